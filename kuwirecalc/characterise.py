@@ -1,0 +1,367 @@
+"""NLDM delay and slew tables and pin capacitance of a cell, from one ngspice session per unit."""
+
+import json
+import math
+import re
+import resource
+import time
+from dataclasses import asdict, dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import grids, kitlib, measure, netlists
+from .kit import corner as find_corner, full_name, kit as find_kit
+from .logic import arcs as find_arcs
+from .ngspice import Session, SpiceError, run_units
+
+ROOT = Path(__file__).resolve().parent.parent
+DECK = ROOT / "decks" / "arc.sp"
+SUPPLIES = {"VPWR", "VPB", "VGND", "VNB"}
+
+# An output counts as settled within this share of the swing of its rail.
+SETTLED = 0.005
+# The hold after each edge doubles up to this many times before the point is an error.
+RETRIES = 6
+
+
+class CharacteriseError(Exception):
+    pass
+
+
+@dataclass
+class Unit:
+    cell: str
+    corner: str
+    kind: str
+    netlist: str
+    folder: str
+    models: str
+    process: str
+    vdd: float
+    temp: float
+    ports: list
+    inputs: list
+    outputs: list
+    arcs: list
+    thresholds: dict
+    points: list
+
+    @property
+    def name(self):
+        return f"{self.cell}.{self.corner}.{self.kind}"
+
+
+def fill(template, fields):
+    """Fills {NAME} fields of a deck template; an unknown or unused field is an error."""
+    names = set(re.findall(r"\{([A-Z_]+)\}", template))
+    if names != set(fields):
+        raise CharacteriseError(f"deck fields {sorted(names)} do not match {sorted(fields)}")
+    return re.sub(r"\{([A-Z_]+)\}", lambda match: str(fields[match.group(1)]), template)
+
+
+def deck_text(unit):
+    levels, sources = [], []
+    for pin in unit.inputs:
+        low, high = f"lo_{pin.lower()}", f"hi_{pin.lower()}"
+        levels.append(f".param {low}=0 {high}=0")
+        sources.append(f"v_{pin.lower()} {pin} 0 pwl(0 {{{low}}} {{t1}} {{{low}}} {{t1+full}} {{{high}}} "
+                       f"{{t2}} {{{high}}} {{t2+full}} {{{low}}})")
+    loads = [f"c_{pin.lower()} {pin} 0 {{cload}}" for pin in unit.outputs]
+    return fill(DECK.read_text(), {
+        "CELL": unit.cell, "CORNER": unit.corner, "KIND": unit.kind, "MODELS": unit.models,
+        "PROCESS": unit.process, "NETLIST": unit.netlist, "TEMP": unit.temp, "VDD": unit.vdd,
+        "LEVELS": "\n".join(levels), "SOURCES": "\n".join(sources), "PINS": " ".join(unit.ports),
+        "LOADS": "\n".join(loads),
+    })
+
+
+def settle_time(time_axis, voltage, start, stop, rail, vdd):
+    """Time after start at which the waveform last lay outside the settled band of its rail."""
+    keep = (time_axis >= start) & (time_axis <= stop)
+    outside = np.flatnonzero(np.abs(voltage[keep] - rail) > SETTLED * vdd)
+    return (time_axis[keep][outside[-1]] - start) if outside.size else 0.0
+
+
+def measure_transient(axis, driven, output, current, vdd, marks, first_rising, t1, t2, stop):
+    """Both output edges and both input charges of one transient.
+
+    The switching input rises at t1 and falls at t2. Edges are keyed by the output's direction and
+    hold (delay, table slew); charges are what the input source delivers on its rise and draws on its fall.
+    """
+    edges = {}
+    for rising, start, input_rising in ((first_rising, t1, True), (not first_rising, t2, False)):
+        share = marks.input_rise if input_rising else marks.input_fall
+        reference = measure.crossing(axis, driven, share * vdd, input_rising, start)
+        if reference is None:
+            raise CharacteriseError(f"input never crosses {share:.0%} on its {'rising' if input_rising else 'falling'} edge")
+        delay_share = marks.output_rise if rising else marks.output_fall
+        lower, upper = (marks.slew_lower_rise, marks.slew_upper_rise) if rising else (marks.slew_lower_fall, marks.slew_upper_fall)
+        found = measure.edge(axis, output, vdd, rising, start, reference, (delay_share, lower, upper))
+        if found is None:
+            raise CharacteriseError(f"output never crosses a threshold on its {'rising' if rising else 'falling'} edge")
+        edges["rise" if rising else "fall"] = (found[0], found[1] / marks.derate)
+    return {"rise": edges["rise"], "fall": edges["fall"],
+            "charge_rise": measure.charge(axis, current, t1, t2),
+            "charge_fall": -measure.charge(axis, current, t2, stop)}
+
+
+def print_step(transition):
+    """Print step, which ngspice also takes as its largest internal step: a hundredth of the
+    output's transition time, from 0.5 ps to 5 ps. Output crossings are interpolated between
+    printed points, so the output's own time scale sets the error.
+
+    Against a 0.05 ps step, at three slews by seven loads of the kit grid, this moved no delay
+    or slew of nand3_1's A arc or buf_8 by more than 0.32 ps."""
+    return min(max(transition / 100, 0.5e-12), 5e-12)
+
+
+def transient(session, step, stop):
+    """Runs one transient. ngspice stops with 'timestep too small' when a ramp corner lies within a
+    rounding error of its step grid, which the previous transient of the session can set up. Such
+    a transient is run once more with a step 2% shorter, which moves the grid off the corner."""
+    try:
+        session.tran(step, stop)
+    except SpiceError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+        session.retried += 1
+        session.tran(step * 0.98, stop)
+
+
+def simulate_point(session, unit, arc, state, slew, load, hold, transition):
+    """One transient at one slew and load, with the hold after each edge doubled until the output settles."""
+    marks = measure.Thresholds(**unit.thresholds)
+    vdd = unit.vdd
+    full = marks.ramp(slew, True)
+    if abs(marks.ramp(slew, False) - full) > 1e-6 * full:
+        raise CharacteriseError("rise and fall slew thresholds differ; the deck has one ramp for both")
+    step = print_step(transition)
+    t1 = 20 * step
+    first_rail = vdd if arc["sense"] == "negative_unate" else 0.0
+    levels = {}
+    for pin in unit.inputs:
+        low, high = (0.0, vdd) if pin == arc["pin"] else (vdd * state[pin],) * 2
+        levels[f"lo_{pin.lower()}"], levels[f"hi_{pin.lower()}"] = low, high
+
+    for attempt in range(RETRIES + 1):
+        t2 = t1 + full + hold
+        stop = t2 + full + hold
+        session.alter({**levels, "slew": slew, "full": full, "t1": t1, "t2": t2, "cload": load})
+        transient(session, step, stop)
+        axis = session.vector("time")
+        driven = session.vector(arc["pin"].lower())
+        output = session.vector(arc["output"].lower())
+        current = session.vector(f"v_{arc['pin'].lower()}#branch")
+        session.clear()
+        if axis[-1] < stop - step / 2:
+            raise SpiceError(f"waveform ends at {axis[-1]:.4g} s, before the stop time {stop:.4g} s")
+
+        # output at its other rail before the second edge, and back by the end
+        before = np.interp(t2, axis, output)
+        if abs(before - (vdd - first_rail)) <= SETTLED * vdd and abs(output[-1] - first_rail) <= SETTLED * vdd:
+            break
+        hold *= 2
+    else:
+        raise CharacteriseError(f"output {arc['output']} did not settle within a hold of {hold / 2:.3g} s")
+
+    point = measure_transient(axis, driven, output, current, vdd, marks, first_rail == 0.0, t1, t2, stop)
+    point["settle"] = max(settle_time(axis, output, t1 + full, t2, vdd - first_rail, vdd),
+                          settle_time(axis, output, t2 + full, stop, first_rail, vdd))
+    return point
+
+
+def first_hold(previous, load):
+    """First guess at the hold after an edge, from the settling time of the last point at this slew.
+
+    Settling grows more slowly than the load at small loads, so the guess grows with the square
+    root of the load ratio; a hold that proves short is doubled by simulate_point.
+    """
+    if previous is None:
+        return 1e-9
+    settle, last_load = previous
+    return max(0.3e-9, 2 * settle * math.sqrt(max(load / last_load, 1.0)))
+
+
+def run(unit):
+    """Work of one unit: every point of every arc and side state, in one ngspice session."""
+    unit = Unit(**unit)
+    folder = Path(unit.folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / "arc.sp"
+    deck.write_text(deck_text(unit))
+    started = resource.getrusage(resource.RUSAGE_SELF)
+    wall = time.time()
+    session = Session(folder / "ngspice.log")
+    marks = measure.Thresholds(**unit.thresholds)
+    results = []
+    try:
+        session.source(deck)
+        for arc_index, arc in enumerate(unit.arcs):
+            for state_index, state in enumerate(arc["states"]):
+                previous = {}
+                for slew, load in sorted(unit.points):
+                    full = marks.ramp(slew, True)
+                    last = previous.get(slew)
+                    # the output slew of a smaller load at this input slew, or the ramp at the first load
+                    hold = full + first_hold(last and last[:2], load)
+                    transition = last[2] if last and load >= last[1] else full
+                    where = (f"{unit.cell} arc {arc['pin']}->{arc['output']} ({arc['sense']}, side "
+                             f"{state or 'none'}) at slew {slew:.4g} s, load {load:.4g} F")
+                    try:
+                        point = simulate_point(session, unit, arc, state, slew, load, hold, transition)
+                    except (SpiceError, CharacteriseError) as error:
+                        raise CharacteriseError(f"{where}: {error}") from None
+                    fastest = min(point["rise"][1], point["fall"][1]) * marks.derate
+                    previous[slew] = (point["settle"], load, fastest)
+                    results.append({"arc": arc_index, "state": state_index, "slew": slew, "load": load, **point})
+    finally:
+        session.close()
+    used = resource.getrusage(resource.RUSAGE_SELF)
+    summary = {"unit": unit.name, "points": results, "transients": session.transients, "loads": session.loads,
+               "retried": session.retried,
+               "cpu_seconds": used.ru_utime + used.ru_stime - started.ru_utime - started.ru_stime,
+               "wall_seconds": time.time() - wall}
+    (folder / "result.json").write_text(json.dumps(summary))
+    return summary
+
+
+@dataclass
+class Cell:
+    name: str
+    area: float
+    ports: list
+    inputs: list
+    outputs: list
+    functions: dict
+    pg_pins: list
+    kit_slews: list
+    kit_loads: list
+
+
+def lef_area(lef, cell):
+    """Area of a macro from its SIZE in the kit's cell LEF."""
+    text = kitlib._text(str(lef))
+    found = re.search(r"^MACRO\s+" + re.escape(cell) + r"\s*$(.*?)^END\s+" + re.escape(cell), text, re.M | re.S)
+    if not found:
+        raise CharacteriseError(f"{lef}: no MACRO {cell}")
+    size = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", found.group(1), re.M)
+    if not size:
+        raise CharacteriseError(f"{lef}: MACRO {cell} has no SIZE")
+    return float(size.group(1)) * float(size.group(2))
+
+
+def cell_facts(kit, cell, corner_name):
+    """Pins, logic, area and the kit's own index values of a cell; no timing figure is taken."""
+    name = full_name(cell)
+    library = kitlib.read(kit.liberty(corner_name), [name])
+    group = kitlib.cell_group(library, name)
+    ports = netlists.ports(netlists.subcircuit(name, kit.spice))
+    inputs, outputs, functions = [], [], {}
+    slews = loads = None
+    for pin in group.get_groups("pin"):
+        pin_name = kitlib.text_of(pin.args[0])
+        direction = kitlib.text_of(pin.get_attribute("direction", ""))
+        if direction == "input":
+            inputs.append(pin_name)
+        elif direction == "output":
+            outputs.append(pin_name)
+            functions[pin_name] = kitlib.text_of(pin.get_attribute("function"))
+            for timing in pin.get_groups("timing"):
+                for table in timing.get_groups("cell_rise"):
+                    if slews is None:
+                        slews = [float(value) for value in table.get_array("index_1").ravel()]
+                        loads = [float(value) for value in table.get_array("index_2").ravel()]
+        else:
+            raise CharacteriseError(f"{name}: pin {pin_name} has direction {direction or 'none'}")
+    if slews is None:
+        raise CharacteriseError(f"{name}: the kit's Liberty has no cell_rise table to take the index from")
+    pg_pins = [(kitlib.text_of(pg.args[0]), kitlib.text_of(pg.get_attribute("pg_type"))) for pg in group.get_groups("pg_pin")]
+    missing = set(ports) - set(inputs) - set(outputs) - SUPPLIES
+    if missing:
+        raise CharacteriseError(f"{name}: netlist ports {sorted(missing)} are neither Liberty pins nor supplies")
+    return Cell(name, lef_area(kit.lef, name), ports, inputs, outputs, functions, pg_pins, slews, loads)
+
+
+def unit_for(kit, cell, corner_name, kind, folder, points, netlist_folder, thresholds):
+    """A picklable work unit; points are (slew, load) pairs in seconds and farads."""
+    corner = find_corner(corner_name)
+    if kind != "plain":
+        raise CharacteriseError(f"netlist kind {kind} is not built yet; kinds are: plain")
+    netlist = netlists.write_plain(cell.name, kit, netlist_folder)
+    found = find_arcs(cell.inputs, cell.functions)
+    return asdict(Unit(
+        cell=cell.name, corner=corner_name, kind=kind, netlist=str(netlist), folder=str(folder),
+        models=str(kit.models), process=corner.process, vdd=corner.vdd, temp=corner.temp,
+        ports=cell.ports, inputs=cell.inputs, outputs=cell.outputs,
+        arcs=[asdict(arc) for arc in found], thresholds=asdict(thresholds), points=points))
+
+
+def slowest(values_by_state):
+    """Entry-by-entry maximum over side states: an arc without `when` must cover its slowest state."""
+    stacked = np.array(values_by_state, dtype=float)
+    if stacked.ndim < 1 or stacked.shape[0] == 0:
+        raise CharacteriseError("no side state to choose from")
+    if not np.all(np.isfinite(stacked)):
+        raise CharacteriseError("a side state has a missing figure")
+    return stacked.max(axis=0)
+
+
+TABLES = {"cell_rise": ("rise", 0), "rise_transition": ("rise", 1), "cell_fall": ("fall", 0), "fall_transition": ("fall", 1)}
+
+
+def tables(result, unit, slews, loads):
+    """Per arc: the four tables on the grid, each the slowest side state's, in seconds."""
+    index = {(point["arc"], point["state"], point["slew"], point["load"]): point for point in result["points"]}
+    built = []
+    for arc_index, arc in enumerate(unit["arcs"]):
+        arc_tables = {}
+        for table, (edge, which) in TABLES.items():
+            per_state = []
+            for state_index in range(len(arc["states"])):
+                grid = [[index[(arc_index, state_index, slew, load)][edge][which] for load in loads] for slew in slews]
+                per_state.append(grid)
+            arc_tables[table] = slowest(per_state).tolist()
+        built.append({**arc, "tables": arc_tables})
+    return built
+
+
+def pin_capacitance(result, unit, slew, load):
+    """Rise and fall capacitance of each input, the charge over the swing divided by VDD, largest over arcs and states."""
+    found = {}
+    for point in result["points"]:
+        if point["slew"] != slew or point["load"] != load:
+            continue
+        pin = unit["arcs"][point["arc"]]["pin"]
+        rise, fall = point["charge_rise"] / unit["vdd"], point["charge_fall"] / unit["vdd"]
+        old = found.get(pin, (-np.inf, -np.inf))
+        found[pin] = (max(old[0], rise), max(old[1], fall))
+    missing = set(unit["inputs"]) - set(found)
+    if missing:
+        raise CharacteriseError(f"{unit['cell']}: no transient switched input {sorted(missing)}")
+    return found
+
+
+def characterise(cells, corner_name="tt_025C_1v80", kind="plain", build="build", kit=None, cores=None):
+    """Characterises cells on their committed grids; returns per cell its facts, tables and capacitances."""
+    kit = kit or find_kit()
+    build = Path(build)
+    thresholds = measure.read_thresholds(kit.liberty(corner_name))
+    prepared = []
+    for cell in cells:
+        facts = cell_facts(kit, cell, corner_name)
+        slews, loads = grids.grid(facts.name, thresholds)
+        points = [(slew, load) for slew in slews for load in loads]
+        unit = unit_for(kit, facts, corner_name, kind, build / "runs" / f"{facts.name}.{corner_name}.{kind}", points,
+                        build / "netlists" / kind, thresholds)
+        prepared.append((facts, unit, slews, loads))
+    results, wall = run_units(run, [unit for _, unit, _, _ in prepared], cores)
+    characterised = []
+    for (facts, unit, slews, loads), result in zip(prepared, results):
+        characterised.append({
+            "cell": facts, "unit": unit, "slews": slews, "loads": loads,
+            "arcs": tables(result, unit, slews, loads),
+            "capacitance": pin_capacitance(result, unit, slews[1], loads[0]),
+            "stats": {key: result[key] for key in ("transients", "retried", "loads", "cpu_seconds", "wall_seconds")},
+        })
+    return characterised, thresholds, wall

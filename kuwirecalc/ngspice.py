@@ -1,0 +1,120 @@
+"""ngspice sessions through libngspice, one per work unit, and the pool that runs units."""
+
+import ctypes
+import ctypes.util
+import os
+import re
+import time
+from concurrent.futures import ProcessPoolExecutor
+from multiprocessing import get_context
+from pathlib import Path
+
+import numpy as np
+
+# ngspice lines that end a run; its warnings are logged and left alone
+FAILURES = re.compile(r"(^|\s)error\b|aborted|timestep too small|singular matrix|no such vector|"
+                      r"could not find|unknown (subckt|model|parameter)|undefined", re.I)
+
+
+class SpiceError(Exception):
+    pass
+
+
+class _Vector(ctypes.Structure):
+    _fields_ = [("name", ctypes.c_char_p), ("type", ctypes.c_int), ("flags", ctypes.c_short),
+                ("real", ctypes.POINTER(ctypes.c_double)), ("complex", ctypes.c_void_p),
+                ("length", ctypes.c_int)]
+
+
+_PRINT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+_EXIT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
+
+
+def library_path():
+    found = os.environ.get("NGSPICE_LIBRARY") or ctypes.util.find_library("ngspice")
+    if not found:
+        raise SpiceError("libngspice is not installed (set NGSPICE_LIBRARY to its path)")
+    return found
+
+
+class Session:
+    """One ngspice instance. Only one may exist in a process, because libngspice keeps global state."""
+
+    _open = False
+
+    def __init__(self, log):
+        if Session._open:
+            raise SpiceError("a process may hold one ngspice session only")
+        Session._open = True
+        self.log = open(log, "w")
+        self.lines = []
+        self.exited = None
+        self.loads = 0
+        self.transients = 0
+        self.retried = 0
+        self.library = ctypes.CDLL(library_path())
+        self.library.ngGet_Vec_Info.restype = ctypes.POINTER(_Vector)
+        self.library.ngGet_Vec_Info.argtypes = [ctypes.c_char_p]
+        self.library.ngSpice_Command.argtypes = [ctypes.c_char_p]
+
+        # callbacks must outlive the session
+        self._print = _PRINT(self._printed)
+        self._exit = _EXIT(self._exited)
+        self.library.ngSpice_Init(self._print, None, self._exit, None, None, None, None)
+        self.command("set num_threads=1")
+
+    def _printed(self, text, ident, user):
+        line = text.decode(errors="replace")
+        self.lines.append(line)
+        self.log.write(line + "\n")
+        return 0
+
+    def _exited(self, status, immediate, quitting, ident, user):
+        self.exited = status
+        return status
+
+    def command(self, text):
+        self.lines = []
+        self.log.write(f"> {text}\n")
+        status = self.library.ngSpice_Command(text.encode())
+        failures = [line for line in self.lines if line.startswith("stderr") and FAILURES.search(line)]
+        if status or failures or self.exited is not None:
+            raise SpiceError(f"ngspice failed on '{text}': " + "; ".join(failures or self.lines[-3:] or ["no output"]))
+        return self.lines
+
+    def source(self, deck):
+        """Loads a deck. Each .lib statement in it is one load of the device models."""
+        text = Path(deck).read_text()
+        self.command(f"source {deck}")
+        self.loads += len(re.findall(r"^\s*\.lib\s", text, re.M | re.I))
+
+    def alter(self, parameters):
+        for name, value in parameters.items():
+            self.command(f"alterparam {name}={value:.9g}")
+        self.command("reset")
+
+    def tran(self, step, stop):
+        self.transients += 1
+        self.command(f"tran {step:.6g} {stop:.9g} 0 {step:.6g}")
+
+    def vector(self, name):
+        info = self.library.ngGet_Vec_Info(name.encode())
+        if not info or not info.contents.real or info.contents.length <= 0:
+            raise SpiceError(f"ngspice has no vector {name}")
+        return np.ctypeslib.as_array(info.contents.real, shape=(info.contents.length,)).copy()
+
+    def clear(self):
+        self.command("destroy all")
+
+    def close(self):
+        self.log.close()
+
+
+def run_units(work, units, cores=None):
+    """Runs work(unit) for every unit, each in a fresh process, as many at once as there are cores."""
+    cores = cores or os.cpu_count() or 1
+    started = time.time()
+    context = get_context("spawn")
+    with ProcessPoolExecutor(max_workers=cores, mp_context=context, max_tasks_per_child=1) as pool:
+        results = list(pool.map(work, units))
+    return results, time.time() - started

@@ -1,0 +1,137 @@
+"""Grid refinement of a cell, run once during development; its result is committed in grids.py."""
+
+import re
+from pathlib import Path
+
+from . import grids, measure
+from .characterise import TABLES, cell_facts, run, slowest, unit_for
+from .kit import kit as find_kit
+from .ngspice import run_units
+from .table import lookup
+
+# Refinement aims at half the specification's bound of 5% or 2 ps, because sign-off's own
+# simulation differs a little from ours and the midpoint is not the only point it may pick.
+BOUND_PERCENT, BOUND_SECONDS, MARGIN = 5.0, 2e-12, 0.5
+ROUNDS = 6
+
+
+def misses(value, reference, margin=MARGIN):
+    return abs(value - reference) > margin * max(BOUND_PERCENT / 100 * abs(reference), BOUND_SECONDS)
+
+
+def midpoints(slews, loads):
+    """Centres of the grid cells and midpoints of their edges, tagged with the intervals they test."""
+    found = []
+    for i in range(len(slews) - 1):
+        middle = (slews[i] + slews[i + 1]) / 2
+        for j, load in enumerate(loads):
+            found.append((middle, load, i, None))
+    for j in range(len(loads) - 1):
+        middle = (loads[j] + loads[j + 1]) / 2
+        for i, slew in enumerate(slews):
+            found.append((slew, middle, None, j))
+    for i in range(len(slews) - 1):
+        for j in range(len(loads) - 1):
+            found.append(((slews[i] + slews[i + 1]) / 2, (loads[j] + loads[j + 1]) / 2, i, j))
+    return found
+
+
+def worst_tables(result, unit, points):
+    """Slowest-state figure of each table at each simulated point."""
+    index = {(p["arc"], p["state"], p["slew"], p["load"]): p for p in result["points"]}
+    found = {}
+    for arc_index, arc in enumerate(unit["arcs"]):
+        for table, (edge, which) in TABLES.items():
+            for slew, load in points:
+                found[(arc_index, table, slew, load)] = float(slowest(
+                    [index[(arc_index, state, slew, load)][edge][which] for state in range(len(arc["states"]))]))
+    return found
+
+
+def check(found, unit, slews, loads, probes):
+    """Intervals to split and the worst miss, from interpolation at each probe.
+
+    A miss at an edge midpoint splits that edge's interval. A miss at a cell centre splits both
+    of its intervals, unless an edge miss already splits one of them.
+    """
+    split_slews, split_loads, centres, worst = set(), set(), set(), (0.0, None)
+    for arc_index, arc in enumerate(unit["arcs"]):
+        for table in TABLES:
+            values = [[found[(arc_index, table, s, l)] for l in loads] for s in slews]
+            for slew, load, i, j in probes:
+                simulated = found[(arc_index, table, slew, load)]
+                estimate = lookup(slews, loads, values, slew, load)
+                error = abs(estimate - simulated) / max(BOUND_PERCENT / 100 * abs(simulated), BOUND_SECONDS)
+                if error > worst[0]:
+                    worst = (error, f"{arc['pin']}->{arc['output']} {table} at {slew:.4g} s, {load:.4g} F")
+                if not misses(estimate, simulated):
+                    continue
+                if i is not None and j is not None:
+                    centres.add((i, j))
+                elif i is not None:
+                    split_slews.add(i)
+                else:
+                    split_loads.add(j)
+    for i, j in centres:
+        if i not in split_slews and j not in split_loads:
+            split_slews.add(i)
+            split_loads.add(j)
+    return split_slews, split_loads, worst
+
+
+def _rounded(value):
+    return float(f"{value:.4g}")
+
+
+def refine(cell, corner_name="tt_025C_1v80", build="build", cores=None, out=print):
+    """Grows the kit's index of a cell until interpolation holds at every midpoint, and commits it.
+
+    Grids are kept in the Liberty units of the kit (ns, pF); the kit's own index values stay exact.
+    """
+    kit = find_kit()
+    thresholds = measure.read_thresholds(kit.liberty(corner_name))
+    facts = cell_facts(kit, cell, corner_name)
+    slews, loads = list(facts.kit_slews), list(facts.kit_loads)
+    time_unit, capacitance_unit = thresholds.time_unit, thresholds.capacitance_unit
+    found = {}
+    for round_number in range(1, ROUNDS + 1):
+        probes = [(s * time_unit, l * capacitance_unit, i, j) for s, l, i, j in midpoints(slews, loads)]
+        grid_seconds = [s * time_unit for s in slews]
+        grid_farads = [l * capacitance_unit for l in loads]
+        points = [(s, l) for s in grid_seconds for l in grid_farads] + [(s, l) for s, l, _, _ in probes]
+
+        # only the points that no earlier round simulated
+        fresh = sorted({(s, l) for s, l in points if (0, "cell_rise", s, l) not in found})
+        unit = unit_for(kit, facts, corner_name, "plain", Path(build) / "refine" / f"{facts.name}.{round_number}",
+                        fresh, Path(build) / "netlists" / "plain", thresholds)
+        [result], _ = run_units(run, [unit], cores)
+        found.update(worst_tables(result, unit, fresh))
+        split_slews, split_loads, worst = check(found, unit, grid_seconds, grid_farads, probes)
+        out(f"round {round_number}: {len(slews)} slews by {len(loads)} loads, "
+            f"worst midpoint at {worst[0]:.2f} of the bound ({worst[1]}), "
+            f"splitting {len(split_slews)} slew and {len(split_loads)} load intervals")
+        if not split_slews and not split_loads:
+            break
+        slews = sorted(slews + [_rounded((slews[i] + slews[i + 1]) / 2) for i in split_slews])
+        loads = sorted(loads + [_rounded((loads[j] + loads[j + 1]) / 2) for j in split_loads])
+    else:
+        raise grids.GridError(f"{facts.name}: midpoints still miss after {ROUNDS} rounds of refinement")
+    entry = {"slews": slews, "loads": loads}
+    write_grid(facts.name, entry)
+    return entry
+
+
+def write_grid(cell, entry, path=Path(grids.__file__)):
+    """Rewrites the GRIDS literal of grids.py with this cell's entry, keeping the others as the file has them."""
+    namespace = {}
+    exec(compile(re.search(r"GRIDS = \{.*?\n\}\n", path.read_text(), re.S).group(0), str(path), "exec"), namespace)
+    current = namespace["GRIDS"]
+    current[cell] = {"slews": entry["slews"], "loads": entry["loads"]}
+    body = "".join(
+        f"    {name!r}: {{\n        'slews': {values['slews']!r},\n        'loads': {values['loads']!r},\n    }},\n"
+        for name, values in sorted(current.items()))
+    text = path.read_text()
+    text = re.sub(r"GRIDS = \{.*?\n\}\n", "GRIDS = {\n" + body + "}\n", text, flags=re.S)
+    path.write_text(text)
+    grids.GRIDS.clear()
+    grids.GRIDS.update(current)

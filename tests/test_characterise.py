@@ -1,0 +1,161 @@
+import math
+
+import numpy as np
+import pytest
+
+from kuwirecalc import characterise as ch
+from kuwirecalc.measure import Thresholds
+from kuwirecalc.ngspice import SpiceError, run_units
+from conftest import CASES
+import spice_work
+
+MARKS = Thresholds(0.5, 0.5, 0.5, 0.5, 0.2, 0.8, 0.2, 0.8, 1.0, 1e-9, 1e-12)
+
+
+def test_slowest_state_in_both_orders():
+    fast, slow = [[1.0, 5.0], [2.0, 1.0]], [[3.0, 4.0], [2.5, 0.5]]
+    expected = [[3.0, 5.0], [2.5, 1.0]]
+    assert ch.slowest([fast, slow]).tolist() == expected
+    assert ch.slowest([slow, fast]).tolist() == expected
+
+
+def test_slowest_without_states_or_with_a_gap_fails():
+    with pytest.raises(ch.CharacteriseError, match="no side state"):
+        ch.slowest([])
+    with pytest.raises(ch.CharacteriseError, match="missing figure"):
+        ch.slowest([[1.0, float("nan")]])
+
+
+def _points(first, second):
+    return {"points": [
+        {"arc": 0, "state": 0, "slew": 1, "load": 2, "charge_rise": first[0], "charge_fall": first[1]},
+        {"arc": 0, "state": 1, "slew": 1, "load": 2, "charge_rise": second[0], "charge_fall": second[1]},
+        {"arc": 0, "state": 1, "slew": 9, "load": 2, "charge_rise": 99.0, "charge_fall": 99.0}]}
+
+
+def test_pin_capacitance_takes_the_largest_state_in_both_orders():
+    unit = {"cell": "x", "vdd": 2.0, "inputs": ["A"], "arcs": [{"pin": "A"}]}
+    for first, second in (((4.0, 2.0), (3.0, 6.0)), ((3.0, 6.0), (4.0, 2.0))):
+        assert ch.pin_capacitance(_points(first, second), unit, 1, 2) == {"A": (2.0, 3.0)}
+
+
+def test_pin_capacitance_of_an_input_never_switched_fails():
+    unit = {"cell": "x", "vdd": 2.0, "inputs": ["A", "B"], "arcs": [{"pin": "A"}]}
+    with pytest.raises(ch.CharacteriseError, match="B"):
+        ch.pin_capacitance(_points((1.0, 1.0), (1.0, 1.0)), unit, 1, 2)
+
+
+def test_deck_fields_must_match():
+    with pytest.raises(ch.CharacteriseError, match="do not match"):
+        ch.fill("* {CELL} {CORNER}\n", {"CELL": "x"})
+    assert ch.fill("* {CELL} {vdd}\n", {"CELL": "x"}) == "* x {vdd}\n"
+
+
+def test_first_hold_grows_with_the_square_root_of_the_load():
+    assert ch.first_hold(None, 1e-15) == 1e-9
+    assert ch.first_hold((1e-9, 1e-15), 4e-15) == pytest.approx(4e-9)
+    assert ch.first_hold((1e-12, 1e-15), 4e-15) == 0.3e-9
+
+
+def test_print_step_limits():
+    assert ch.print_step(1e-12) == 0.5e-12
+    assert ch.print_step(100e-12) == 1e-12
+    assert ch.print_step(10e-9) == 5e-12
+
+
+class TruncatedSession:
+    """Returns a waveform that stops halfway, as an ngspice run that died would."""
+
+    def alter(self, parameters):
+        self.stop = parameters["t2"] + parameters["full"] * 2
+
+    def tran(self, step, stop):
+        self.stop = stop
+
+    def vector(self, name):
+        return np.linspace(0, self.stop / 2, 50)
+
+    def clear(self):
+        pass
+
+
+def _unit():
+    return ch.Unit(cell="x", corner="tt_025C_1v80", kind="plain", netlist="", folder="", models="", process="tt",
+                   vdd=1.8, temp=25, ports=["A", "Y"], inputs=["A"], outputs=["Y"], arcs=[],
+                   thresholds=MARKS.__dict__, points=[])
+
+
+def test_truncated_output_fails():
+    arc = {"pin": "A", "output": "Y", "sense": "positive_unate", "states": [{}]}
+    with pytest.raises(SpiceError, match="before the stop time"):
+        ch.simulate_point(TruncatedSession(), _unit(), arc, {}, 100e-12, 1e-15, 1e-9, 100e-12)
+
+
+def test_rc_section_hand_check(tmp_path):
+    [(waves, loads, transients)], _ = run_units(spice_work.rc_section, [(str(CASES / "rc_section.sp"), str(tmp_path / "log"))], 1)
+    assert (loads, transients) == (0, 1)
+    point = ch.measure_transient(waves["time"], waves["a"], waves["y"], waves["v_a#branch"], 1.8, MARKS,
+                                 True, 1e-12, 1.2e-9, 2.4e-9)
+    rc = 1e3 * 100e-15
+    for edge in ("rise", "fall"):
+        delay, slew = point[edge]
+        assert delay == pytest.approx(rc * math.log(2), rel=1e-3)
+        assert slew == pytest.approx(rc * math.log(4), rel=1e-3)
+    assert point["charge_rise"] / 1.8 == pytest.approx(100e-15, rel=1e-3)
+    assert point["charge_fall"] / 1.8 == pytest.approx(100e-15, rel=1e-3)
+
+
+def test_garbled_deck_fails(tmp_path):
+    deck = tmp_path / "garbled.sp"
+    deck.write_text("* garbled\nr1 a b\nc1 b 0 1f\n.end\n")
+    with pytest.raises(SpiceError):
+        run_units(spice_work.garbled, [(str(deck), str(tmp_path / "log"))], 1)
+
+
+def test_inverting_edges_are_keyed_by_the_output():
+    time = np.linspace(0, 10e-9, 100001)
+    driven = np.interp(time, [0, 1e-9, 2e-9, 5e-9, 6e-9], [0, 0, 1.8, 1.8, 0])
+    # output falls 0.3 ns after the input's middle over 1 ns, and rises 0.5 ns after it over 2 ns
+    output = np.interp(time, [0, 1.8e-9, 2.8e-9, 6e-9, 8e-9, 10e-9], [1.8, 1.8, 0, 0, 1.8, 1.8])
+    point = ch.measure_transient(time, driven, output, np.zeros_like(time), 1.8, MARKS, False, 1e-9, 5e-9, 10e-9)
+    assert point["fall"][0] == pytest.approx(0.8e-9, abs=1e-13)
+    assert point["fall"][1] == pytest.approx(0.6e-9, abs=1e-13)
+    assert point["rise"][0] == pytest.approx(1.5e-9, abs=1e-13)
+    assert point["rise"][1] == pytest.approx(1.2e-9, abs=1e-13)
+
+
+def test_an_output_that_never_switches_fails():
+    time = np.linspace(0, 10e-9, 1001)
+    driven = np.interp(time, [0, 1e-9, 2e-9, 5e-9, 6e-9], [0, 0, 1.8, 1.8, 0])
+    with pytest.raises(ch.CharacteriseError, match="never crosses"):
+        ch.measure_transient(time, driven, np.full_like(time, 1.8), np.zeros_like(time), 1.8, MARKS, False, 1e-9, 5e-9, 10e-9)
+
+
+class StallingSession:
+    """Fails its first transients the way ngspice does when a ramp corner sits on its step grid."""
+
+    def __init__(self, failures, message="stderr doAnalyses: TRAN:  Timestep too small; time = 2e-08"):
+        self.failures, self.message, self.steps, self.retried = failures, message, [], 0
+
+    def tran(self, step, stop):
+        self.steps.append(step)
+        if len(self.steps) <= self.failures:
+            raise SpiceError(f"ngspice failed on 'tran': {self.message}")
+
+
+def test_a_stalled_transient_runs_once_more_with_a_shorter_step():
+    session = StallingSession(1)
+    ch.transient(session, 5e-12, 1e-8)
+    assert session.steps == [5e-12, pytest.approx(4.9e-12)] and session.retried == 1
+
+
+def test_a_transient_that_stalls_twice_fails():
+    with pytest.raises(SpiceError, match="Timestep too small"):
+        ch.transient(StallingSession(2), 5e-12, 1e-8)
+
+
+def test_other_ngspice_failures_are_not_run_again():
+    session = StallingSession(1, "stderr Error: singular matrix")
+    with pytest.raises(SpiceError, match="singular matrix"):
+        ch.transient(session, 5e-12, 1e-8)
+    assert session.steps == [5e-12]

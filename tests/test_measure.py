@@ -1,0 +1,87 @@
+import numpy as np
+import pytest
+from liberty.parser import parse_liberty
+
+from kuwirecalc import measure
+
+HEADER = """library ("test") {
+    time_unit : "1ns";
+    capacitive_load_unit (1.0, "pf");
+    input_threshold_pct_rise : 50.0;
+    input_threshold_pct_fall : 50.0;
+    output_threshold_pct_rise : 50.0;
+    output_threshold_pct_fall : 50.0;
+    slew_lower_threshold_pct_rise : 20.0;
+    slew_upper_threshold_pct_rise : 80.0;
+    slew_lower_threshold_pct_fall : 20.0;
+    slew_upper_threshold_pct_fall : 80.0;
+    slew_derate_from_library : 1.0;
+    cell ("x") { area : 1.0; }
+}
+"""
+
+
+def parsed(text):
+    return parse_liberty(text)
+
+
+def test_header_thresholds():
+    marks = measure.thresholds(parsed(HEADER))
+    assert marks.output_rise == 0.5 and marks.slew_upper_fall == 0.8
+    assert marks.time_unit == 1e-9 and marks.capacitance_unit == 1e-12
+    assert marks.ramp(0.6e-9, True) == pytest.approx(1e-9)
+
+
+def test_missing_threshold_fails():
+    text = HEADER.replace("    slew_upper_threshold_pct_fall : 80.0;\n", "")
+    with pytest.raises(measure.MeasureError, match="slew_upper_threshold_pct_fall"):
+        measure.thresholds(parsed(text))
+
+
+def test_unknown_time_unit_fails():
+    with pytest.raises(measure.MeasureError, match="time_unit"):
+        measure.thresholds(parsed(HEADER.replace('"1ns"', '"1fortnight"')))
+
+
+def test_thresholds_out_of_order_fail():
+    text = HEADER.replace("slew_lower_threshold_pct_rise : 20.0", "slew_lower_threshold_pct_rise : 85.0")
+    with pytest.raises(measure.MeasureError, match="lower threshold"):
+        measure.thresholds(parsed(text))
+
+
+def test_shipped_header(kit):
+    marks = measure.read_thresholds(kit.liberty("tt_025C_1v80"))
+    assert (marks.input_rise, marks.slew_lower_rise, marks.slew_upper_rise, marks.derate) == (0.5, 0.2, 0.8, 1.0)
+
+
+def test_crossing_just_inside_the_end():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    voltage = np.array([0.0, 0.2, 0.4, 0.9])
+    assert measure.crossing(time, voltage, 0.899, True) == pytest.approx(2.998)
+
+
+def test_crossing_just_past_the_end():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    voltage = np.array([0.0, 0.2, 0.4, 0.9])
+    assert measure.crossing(time, voltage, 0.901, True) is None
+
+
+def test_crossing_direction_and_start():
+    time = np.arange(6.0)
+    voltage = np.array([0.0, 1.0, 0.0, 1.0, 0.0, 0.0])
+    assert measure.crossing(time, voltage, 0.5, True) == pytest.approx(0.5)
+    assert measure.crossing(time, voltage, 0.5, False) == pytest.approx(1.5)
+    assert measure.crossing(time, voltage, 0.5, True, after=1.0) == pytest.approx(2.5)
+
+
+def test_edge_falling_slew():
+    time = np.linspace(0, 10, 1001)
+    voltage = np.clip(1.0 - (time - 2.0) / 5.0, 0.0, 1.0)
+    delay, slew = measure.edge(time, voltage, 1.0, False, 0.0, 1.0, (0.5, 0.2, 0.8))
+    assert delay == pytest.approx(3.5) and slew == pytest.approx(3.0)
+
+
+def test_charge_sign():
+    time = np.linspace(0, 1e-9, 11)
+    current = np.full(11, -2e-6)
+    assert measure.charge(time, current, 0, 1e-9) == pytest.approx(2e-15)
