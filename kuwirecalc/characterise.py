@@ -109,7 +109,8 @@ def measure_transient(axis, driven, output, current, vdd, marks, first_rising, t
 def print_step(transition):
     """Print step, which ngspice also takes as its largest internal step: a hundredth of the
     output's transition time, from 0.5 ps to 5 ps. Output crossings are interpolated between
-    printed points, so the output's own time scale sets the error.
+    printed points, so the output's own time scale sets the error. The transition is the output
+    slew of the next smaller load at the same input slew, or the input ramp at the first load.
 
     Against a 0.05 ps step, at three slews by seven loads of the kit grid, this moved no delay
     or slew of nand3_1's A arc or buf_8 by more than 0.32 ps."""

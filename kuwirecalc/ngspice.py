@@ -112,7 +112,7 @@ class Session:
 
 def run_units(work, units, cores=None):
     """Runs work(unit) for every unit, each in a fresh process, as many at once as there are cores."""
-    cores = cores or os.cpu_count() or 1
+    cores = cores or len(os.sched_getaffinity(0))
     started = time.time()
     context = get_context("spawn")
     with ProcessPoolExecutor(max_workers=cores, mp_context=context, max_tasks_per_child=1) as pool:

@@ -1,5 +1,6 @@
 """Grid refinement of a cell, run once during development; its result is committed in grids.py."""
 
+import os
 import re
 from pathlib import Path
 
@@ -19,20 +20,22 @@ def misses(value, reference, margin=MARGIN):
     return abs(value - reference) > margin * max(BOUND_PERCENT / 100 * abs(reference), BOUND_SECONDS)
 
 
+def midpoint(index, interval):
+    """Middle of an interval of an index, to four significant digits."""
+    return float(f"{(index[interval] + index[interval + 1]) / 2:.4g}")
+
+
 def midpoints(slews, loads):
-    """Centres of the grid cells and midpoints of their edges, tagged with the intervals they test."""
-    found = []
-    for i in range(len(slews) - 1):
-        middle = (slews[i] + slews[i + 1]) / 2
-        for j, load in enumerate(loads):
-            found.append((middle, load, i, None))
-    for j in range(len(loads) - 1):
-        middle = (loads[j] + loads[j + 1]) / 2
-        for i, slew in enumerate(slews):
-            found.append((slew, middle, None, j))
-    for i in range(len(slews) - 1):
-        for j in range(len(loads) - 1):
-            found.append(((slews[i] + slews[i + 1]) / 2, (loads[j] + loads[j + 1]) / 2, i, j))
+    """Centres of the grid cells and midpoints of their edges, tagged with the intervals they test.
+
+    A midpoint is rounded as a split would round it, so that a probe that becomes a grid point
+    is not simulated again.
+    """
+    middle_slews = [midpoint(slews, i) for i in range(len(slews) - 1)]
+    middle_loads = [midpoint(loads, j) for j in range(len(loads) - 1)]
+    found = [(middle, load, i, None) for i, middle in enumerate(middle_slews) for load in loads]
+    found += [(slew, middle, None, j) for j, middle in enumerate(middle_loads) for slew in slews]
+    found += [(slew, load, i, j) for i, slew in enumerate(middle_slews) for j, load in enumerate(middle_loads)]
     return found
 
 
@@ -79,8 +82,6 @@ def check(found, unit, slews, loads, probes):
     return split_slews, split_loads, worst
 
 
-def _rounded(value):
-    return float(f"{value:.4g}")
 
 
 def refine(cell, corner_name="tt_025C_1v80", build="build", cores=None, out=print):
@@ -100,20 +101,28 @@ def refine(cell, corner_name="tt_025C_1v80", build="build", cores=None, out=prin
         grid_farads = [l * capacitance_unit for l in loads]
         points = [(s, l) for s in grid_seconds for l in grid_farads] + [(s, l) for s, l, _, _ in probes]
 
-        # only the points that no earlier round simulated
+        # only the points that no earlier round simulated, in one session per group of input slews
         fresh = sorted({(s, l) for s, l in points if (0, "cell_rise", s, l) not in found})
-        unit = unit_for(kit, facts, corner_name, "plain", Path(build) / "refine" / f"{facts.name}.{round_number}",
-                        fresh, Path(build) / "netlists" / "plain", thresholds)
-        [result], _ = run_units(run, [unit], cores)
-        found.update(worst_tables(result, unit, fresh))
+        fresh_slews = sorted({s for s, _ in fresh})
+        sessions = max(1, min(cores or len(os.sched_getaffinity(0)), len(fresh_slews)))
+        units = []
+        for number in range(sessions):
+            chosen = set(fresh_slews[number::sessions])
+            units.append(unit_for(kit, facts, corner_name, "plain",
+                                  Path(build) / "refine" / f"{facts.name}.{round_number}.{number}",
+                                  [point for point in fresh if point[0] in chosen],
+                                  Path(build) / "netlists" / "plain", thresholds))
+        results, _ = run_units(run, units, cores)
+        for unit, result in zip(units, results):
+            found.update(worst_tables(result, unit, unit["points"]))
         split_slews, split_loads, worst = check(found, unit, grid_seconds, grid_farads, probes)
         out(f"round {round_number}: {len(slews)} slews by {len(loads)} loads, "
             f"worst midpoint at {worst[0]:.2f} of the bound ({worst[1]}), "
             f"splitting {len(split_slews)} slew and {len(split_loads)} load intervals")
         if not split_slews and not split_loads:
             break
-        slews = sorted(slews + [_rounded((slews[i] + slews[i + 1]) / 2) for i in split_slews])
-        loads = sorted(loads + [_rounded((loads[j] + loads[j + 1]) / 2) for j in split_loads])
+        slews = sorted(slews + [midpoint(slews, i) for i in split_slews])
+        loads = sorted(loads + [midpoint(loads, j) for j in split_loads])
     else:
         raise grids.GridError(f"{facts.name}: midpoints still miss after {ROUNDS} rounds of refinement")
     entry = {"slews": slews, "loads": loads}

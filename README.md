@@ -45,4 +45,5 @@ and fails if a row of it is an accuracy check.
 | `lib/KIND/CORNER/` | the committed Liberty: a header and one fragment per cell |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `doc/` | the design review table |
+| `reports/` | short reports of what was measured, each naming the command that made it |
 | `tests/` | tests, with inputs that we wrote in `tests/cases/` |
