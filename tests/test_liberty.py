@@ -3,32 +3,9 @@ from liberty.parser import parse_liberty
 
 from kuwirecalc import liberty
 from kuwirecalc.characterise import Cell
+from conftest import CASES
 
-SHIPPED = """library ("kit_tt") {
-    time_unit : "1ns";
-    voltage_unit : "1V";
-    current_unit : "1mA";
-    pulling_resistance_unit : "1kohm";
-    leakage_power_unit : "1nW";
-    capacitive_load_unit (1.0, "pf");
-    input_threshold_pct_rise : 50.0;
-    input_threshold_pct_fall : 50.0;
-    output_threshold_pct_rise : 50.0;
-    output_threshold_pct_fall : 50.0;
-    slew_lower_threshold_pct_rise : 20.0;
-    slew_upper_threshold_pct_rise : 80.0;
-    slew_lower_threshold_pct_fall : 20.0;
-    slew_upper_threshold_pct_fall : 80.0;
-    slew_derate_from_library : 1.0;
-    nom_process : 1.0;
-    nom_temperature : 25.0;
-    nom_voltage : 1.8;
-    voltage_map ("VPWR", 1.8);
-    voltage_map ("VGND", 0.0);
-    operating_conditions ("tt") { process : 1.0; voltage : 1.8; temperature : 25.0; tree_type : "balanced_tree"; }
-    default_operating_conditions : "tt";
-}
-"""
+SHIPPED = (CASES / "header.lib").read_text()
 
 CELL = Cell("sky130_fd_sc_hd__buf_1", 3.7536, ["A", "VGND", "VNB", "VPB", "VPWR", "X"], ["A"], ["X"], {"X": "A"},
             [("VGND", "primary_ground"), ("VNB", "pwell"), ("VPB", "nwell"), ("VPWR", "primary_power")],

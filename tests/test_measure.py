@@ -3,22 +3,9 @@ import pytest
 from liberty.parser import parse_liberty
 
 from kuwirecalc import measure
+from conftest import CASES
 
-HEADER = """library ("test") {
-    time_unit : "1ns";
-    capacitive_load_unit (1.0, "pf");
-    input_threshold_pct_rise : 50.0;
-    input_threshold_pct_fall : 50.0;
-    output_threshold_pct_rise : 50.0;
-    output_threshold_pct_fall : 50.0;
-    slew_lower_threshold_pct_rise : 20.0;
-    slew_upper_threshold_pct_rise : 80.0;
-    slew_lower_threshold_pct_fall : 20.0;
-    slew_upper_threshold_pct_fall : 80.0;
-    slew_derate_from_library : 1.0;
-    cell ("x") { area : 1.0; }
-}
-"""
+HEADER = (CASES / "header.lib").read_text()
 
 
 def parsed(text):
