@@ -51,14 +51,14 @@ def worst_tables(result, unit, points):
     return found
 
 
-def check(found, unit, slews, loads, probes):
+def check(found, arcs, slews, loads, probes):
     """Intervals to split and the worst miss, from interpolation at each probe.
 
     A miss at an edge midpoint splits that edge's interval. A miss at a cell centre splits both
     of its intervals, unless an edge miss already splits one of them.
     """
     split_slews, split_loads, centres, worst = set(), set(), set(), (0.0, None)
-    for arc_index, arc in enumerate(unit["arcs"]):
+    for arc_index, arc in enumerate(arcs):
         for table in TABLES:
             values = [[found[(arc_index, table, s, l)] for l in loads] for s in slews]
             for slew, load, i, j in probes:
@@ -104,7 +104,9 @@ def refine(cell, corner_name="tt_025C_1v80", build="build", cores=None, out=prin
         # only the points that no earlier round simulated, in one session per group of input slews
         fresh = sorted({(s, l) for s, l in points if (0, "cell_rise", s, l) not in found})
         fresh_slews = sorted({s for s, _ in fresh})
-        sessions = max(1, min(cores or len(os.sched_getaffinity(0)), len(fresh_slews)))
+        if not fresh_slews:
+            raise grids.GridError(f"{facts.name}: round {round_number} has no new point to simulate")
+        sessions = min(cores or len(os.sched_getaffinity(0)), len(fresh_slews))
         units = []
         for number in range(sessions):
             chosen = set(fresh_slews[number::sessions])
@@ -115,7 +117,7 @@ def refine(cell, corner_name="tt_025C_1v80", build="build", cores=None, out=prin
         results, _ = run_units(run, units, cores)
         for unit, result in zip(units, results):
             found.update(worst_tables(result, unit, unit["points"]))
-        split_slews, split_loads, worst = check(found, unit, grid_seconds, grid_farads, probes)
+        split_slews, split_loads, worst = check(found, units[0]["arcs"], grid_seconds, grid_farads, probes)
         out(f"round {round_number}: {len(slews)} slews by {len(loads)} loads, "
             f"worst midpoint at {worst[0]:.2f} of the bound ({worst[1]}), "
             f"splitting {len(split_slews)} slew and {len(split_loads)} load intervals")
