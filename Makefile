@@ -8,7 +8,7 @@ CELLS := nand3_1 buf_8
 SAMPLE := nand3_1
 export TMPDIR ?= /tmp
 
-.PHONY: venv lib assemble rebuilt test signoff clean
+.PHONY: venv lib assemble rebuilt wires layer-report test signoff clean
 
 venv: .venv/installed
 .venv/installed: pyproject.toml
@@ -29,6 +29,14 @@ assemble: venv
 # the fixed sample characterised afresh, for sign-off's [[rebuilt]]
 rebuilt: venv
 	$(KUWIRECALC) characterise --corner $(CORNER) --kind $(KIND) --out build/rebuilt/$(KIND)/$(CORNER) $(SAMPLE)
+
+# Magic's reference wires, with corner resistance through OpenROAD's LEF reader, never through lef.py
+wires: venv
+	$(KUWIRECALC) wires --out tests/cases/wire_rc_magic.csv
+
+# the layer RC report from the kit's LEFs, the revision on file, Magic's wires and the platform's figures
+layer-report: venv
+	$(KUWIRECALC) layer-report --out reports/layer_rc.md
 
 test: venv
 	$(PYTHON) -m pytest -q

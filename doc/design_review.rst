@@ -1,7 +1,7 @@
 Design review record
 ====================
 
-This record keeps each finding of the design review of the architecture with its fix and the test or run that covers it, and each case of the second review of the plan with the figures that settle it. So far only the characterisation of nand3_1 and buf_8 at tt_025C_1v80 on the kit's plain netlists, the Liberty writer, sign-off with ``signoff run`` and the planted buf_8 netlist fault are built. A finding or case whose part is not built names the row of ``signoff/pending`` that stands for it until the part and its test exist.
+This record keeps each finding of the design review of the architecture with its fix and the test or run that covers it, and each case of the second review of the plan with the figures that settle it. So far the characterisation of nand3_1 and buf_8 at tt_025C_1v80 on the kit's plain netlists, the Liberty writer, sign-off with ``signoff run``, the planted buf_8 netlist fault, the layer RC reader ``lef.py`` and Magic's reference wires are built. A finding or case whose part is not built names the row of ``signoff/pending`` that stands for it until the part and its test exist.
 
 Findings of the design review
 -----------------------------
@@ -21,7 +21,7 @@ Findings of the design review
      - The reference wire was built from the same ``lef.py`` figures, so dropping the edge capacitance took 20 um of met1 from 1.69 fF to 0.07 fF in the estimate and in the reference alike. nand3_1 into one pin moved about 15% on both sides.
      - high
      - Reference wires come from Magic's extraction of drawn wires, committed per micrometre in ``tests/cases/wire_rc_magic.csv``. No reference deck reads ``lef.py``.
-     - The three ``[[fault]]`` entries, each failing a named short narrow or long wire net of the stage accuracy check. Pending as ``plan:fault:edge_capacitance``, ``plan:fault:pf_as_ff`` and ``plan:fault:li1_on_met1``.
+     - ``make wires`` writes ``tests/cases/wire_rc_magic.csv`` from Magic and OpenROAD, and a test checks that ``kuwirecalc.wires`` never imports ``lef.py``. The three ``[[fault]]`` entries, each failing a named short narrow or long wire net of the stage accuracy check, are pending as ``plan:fault:edge_capacitance``, ``plan:fault:pf_as_ff`` and ``plan:fault:li1_on_met1``.
    * - 2
      - The buf_8 netlist fault cannot fail in the extracted configuration.
      - ``hd_extracted.toml`` simulates the netlist that the patched ``netlists.py`` wrote, so the Liberty and the new simulation agree.
@@ -89,6 +89,61 @@ Findings of the design review
      - The design budget gives playback 2%, and the gate stays at the specification's 5% or 2 ps.
      - ``reports/driver.md`` prints the playback errors against the 2% budget. Pending as ``plan:driver``.
 
+   * - 13
+     - Rd equal to the delay slope leaves no ramp.
+     - With Rd equal to the slope the table slew is shorter than Rd C ln 4 on 10 of 88 probe points, so the fit fails.
+     - high
+     - Rd is ln 2 times the local slope, and a point with no ramp of zero or more length is an error.
+     - A unit test at a point where the slew is shorter than a step through Rd, and Thevenin playback on lumped loads. Pending as ``plan:driver:rd_solve``.
+   * - 14
+     - One Thevenin source misses far-end slews on resistive wires.
+     - With the whole wire solved exactly the Thevenin driver kept 88 of 88 far delays but 69 of 88 far slews, up to 12.4% off on buf_8 met1 2000 um falls.
+     - high
+     - The published figures come from a current-source driver, and the Thevenin and Ceff figures are reported beside them.
+     - Stage accuracy on the held-out nets. Pending as ``plan:driver`` and ``plan:stage``.
+   * - 15
+     - One Ceff cannot serve delay and slew.
+     - On resistive wires the Ceff matched at the end of the slew window is 1.05 to 1.85 times the one matched at 50%.
+     - medium
+     - Two Ceff loops, matched at the delay threshold and at the end of the slew window.
+     - A unit test of both loops on a pi load, rising and falling. Pending as ``plan:stage``.
+   * - 16
+     - A current source from clamped-output runs misses slow edges of two-stage cells.
+     - buf_8 A to X falling into 10.8 fF at a 1.775 ns input slew gives 43.9 ps against 56.6 ps, because the clamp hides the output's coupling back into the internal node.
+     - high
+     - The current is sampled from the unclamped transients of characterisation, with C(V) from AC runs and interpolation as a ratio to I_dc(V).
+     - Current-source playback at the slowest slews of the grid, off the grid and at twice the last load. Pending as ``plan:driver``.
+   * - 17
+     - Blending current tables across slew without alignment misses delay.
+     - buf_8 falling into 10.8 fF, blended at 0.916 ns between tables at 0.63 and 1.2025 ns, is 46.2 ps early.
+     - high
+     - Each table is aligned at its own switching time, which is interpolated linearly in slew.
+     - Current-source playback at slews between grid points. Pending as ``plan:driver``.
+   * - 18
+     - Receiver capacitances from straight ramps miss the far-end slew.
+     - nand3_1 into 20 um of li1 and four nand3_1 inputs at 30 ps, falling, gives a far slew 14.3 ps short.
+     - high
+     - A receiver is a charge Q(v) per edge from edges shaped like a wire's far end, looked up by slew.
+     - Receiver-dominated nets in the stage accuracy check and a hand check of one receiver's charge. Pending as ``plan:receiver``.
+   * - 19
+     - Clamped current tables do not fit CI or the corners.
+     - They cost 24 to 132 CPU s per slew and arc, 80 CPU minutes for one CI sample arc per cell.
+     - high
+     - The current comes from the transients that characterisation runs anyway, with 11 to 15 CPU s of AC and DC runs per arc.
+     - The CI time of ``.ci/run`` on two cores. Pending as ``plan:driver``.
+   * - 20
+     - The li1 reference at the low corner misses by construction.
+     - nand3_1 at ff into 200 um of li1 moves by one bound between 9.2 ohm/sq of the min LEF and 10.5 ohm/sq of Magic's low-resistance style.
+     - medium
+     - A corner's reference wire takes its capacitance from Magic's nominal style and its resistance from the corner LEF through OpenROAD's reader. Magic's own corner styles are a finding outside the accuracy checks.
+     - The min and max rows of ``tests/cases/wire_rc_magic.csv``, and the corner style findings in ``reports/layer_rc.md`` (``make layer-report``), which put Magic's li1 at the low corner 14.1% above the min file. The corner spot checks of the sweep are pending as ``plan:sweep``.
+   * - 21
+     - OpenSTA's two-pole calculator cannot serve as a peer.
+     - dmp_ceff_two_pole gave zero wire delay on all 88 probe points in the installed OpenSTA.
+     - medium
+     - The peers are dmp_ceff_elmore and arnoldi, and two-pole is reported as such.
+     - The peer table of ``reports/stage.md``. Pending as ``plan:spef_sta``.
+
 Cases of the second review
 --------------------------
 
@@ -110,9 +165,9 @@ The second review of the plan raised five cases. Each was settled by the shortes
      - ``plan:driver:rd_solve``
    * - 2
      - Reference wires are nominal only, while the ss and ff estimates use the max and min RC.
-     - The three technology LEF files differ in ``RPERSQ`` only, so the RC of a 2000 um met1 line at 0.14 um lies 16% either side of the nominal reference, and that of li1 28% below and 33% above it (table under Layer RC at the corners). Magic's nominal style matches the nom file. Its corner styles do not match the LEF corners, because their li1 low resistance differs from the min file and they change the capacitance as well. The case holds, and a corner reference wire cannot simply take one of Magic's corner styles.
-     - not built yet
-     - ``plan:layer_rc:corner_wires``
+     - The three technology LEF files differ in ``RPERSQ`` only, so the RC of a 2000 um met1 line at 0.14 um lies 16% either side of the nominal reference, and that of li1 28% below and 33% above it (table under Layer RC at the corners). Magic's nominal style matches the nom file. Its corner styles do not match the LEF corners, because their li1 low resistance differs from the min file and they change the capacitance as well. The case holds, and a corner reference wire cannot simply take one of Magic's corner styles. ``tests/cases/wire_rc_magic.csv`` now holds a row per layer, width and RC corner, with Magic's nominal capacitance and the corner's resistance as OpenROAD reads it, and a test holds those resistances to ``lef.py``'s within rounding.
+     - fixed for the reference wires; the decks that must use them are not built yet
+     - ``plan:stage``
    * - 3
      - Wire-load lengths use the half-perimeter, less than half of the real wire at high fanout.
      - In the 200 um block the mean half-perimeter falls from 0.94 of an iterated 1-Steiner tree over the same 200 draws at fanout 3 to 0.57 at fanout 16 and 0.43 at fanout 32 (table under Wire-load lengths), so "less than half" holds only at the top of the table. From fanout 8 up even the lower Steiner bound exceeds the half-perimeter. Pins on the four corners of a square of side a give a half-perimeter of 2a and a Steiner tree of 3a.

@@ -68,6 +68,60 @@ def _refine(arguments):
     return 0
 
 
+def _layers(arguments):
+    from . import lef
+
+    path = arguments.lef or lef.kit_lef(arguments.rc)
+    tech = lef.read(path)
+    if arguments.width is not None and not arguments.layer:
+        raise lef.LefError("--width needs --layer, because each layer has its own minimum width")
+    names = [arguments.layer] if arguments.layer else tech.routing_layers()
+    wires = [lef.wire_rc(tech, name, arguments.width) for name in names]
+
+    print(f"technology LEF: {path}")
+    print(f"units: {lef.unit_note(tech)}")
+    columns = ["layer", "width (um)", "R (ohm/um)", "C (aF/um)"]
+    if arguments.length is not None:
+        if arguments.length < 0:
+            raise lef.LefError(f"length {arguments.length} um must not be negative")
+        columns += ["length (um)", "R (ohm)", "C (fF)"]
+    rows = []
+    for wire in wires:
+        row = [wire.layer, f"{wire.width:g}", f"{wire.r_per_um:.3g}", f"{wire.c_per_um * 1e18:.3g}"]
+        if arguments.length is not None:
+            row += [f"{arguments.length:g}", f"{wire.resistance(arguments.length):.4g}",
+                    f"{wire.capacitance(arguments.length) * 1e15:.4g}"]
+        rows.append(row)
+    sizes = [max(len(text) for text in column) for column in zip(columns, *rows)]
+    for row in [columns] + rows:
+        print("  ".join(text.ljust(size) for text, size in zip(row, sizes)).rstrip())
+
+    # a narrower wire than the layer's WIDTH breaks the minimum width rule
+    for wire in wires:
+        minimum = tech.layer(wire.layer).width
+        if minimum is not None and wire.width < minimum:
+            print(f"note: {wire.width:g} um is below the minimum width {minimum:g} um of {wire.layer}")
+    for finding in tech.findings:
+        print(f"finding: {finding}")
+    return 0
+
+
+def _wires(arguments):
+    from . import wires
+
+    rows = wires.write(arguments.out, arguments.build)
+    print(f"wrote {len(rows)} reference wires to {arguments.out}")
+    return 0
+
+
+def _layer_report(arguments):
+    from .layer_report import write
+
+    write(arguments.out, arguments.revision, arguments.wires, arguments.platform)
+    print(f"wrote {arguments.out}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="kuwirecalc")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -92,6 +146,28 @@ def main(argv=None):
     step.add_argument("--build", default="build")
     step.add_argument("--cores", type=int)
     step.set_defaults(run=_refine)
+
+    step = commands.add_parser("layers", help="resistance and capacitance per micrometre from a technology LEF")
+    source = step.add_mutually_exclusive_group()
+    source.add_argument("--lef", help="technology LEF (default: the kit's file of --rc)")
+    source.add_argument("--rc", default="nom", choices=("min", "nom", "max"), help="the kit's RC corner")
+    step.add_argument("--layer", help="one routing layer (default: all)")
+    step.add_argument("--width", type=float, help="wire width in um (default: the layer's WIDTH)")
+    step.add_argument("--length", type=float, help="wire length in um, to print its whole R and C")
+    step.set_defaults(run=_layers)
+
+    step = commands.add_parser("wires", help="extract the reference wires in Magic, never through the LEF reader")
+    step.add_argument("--out", default="tests/cases/wire_rc_magic.csv")
+    step.add_argument("--build", default="build")
+    step.set_defaults(run=_wires)
+
+    step = commands.add_parser("layer-report", help="write the layer RC report")
+    step.add_argument("--out", default="reports/layer_rc.md")
+    step.add_argument("--revision", default="tests/fixtures/sky130-fd-pr-tech-lef-on-file.tlef",
+                      help="the technology LEF revision on file")
+    step.add_argument("--wires", default="tests/cases/wire_rc_magic.csv", help="Magic's reference wires")
+    step.add_argument("--platform", default="$FLOW_HOME/platforms/sky130hd", help="the OpenROAD platform, a peer")
+    step.set_defaults(run=_layer_report)
 
     arguments = parser.parse_args(argv)
     try:

@@ -5,10 +5,11 @@ known length on a named layer of the technology LEF, and the pins that the wire 
 that it publishes is proved against ngspice, against OpenSTA and against the kit's own timing tables.
 The kit is sky130A with the sky130_fd_sc_hd cells.
 
-The first part built is the cell characterisation. Each cell is simulated in ngspice on the kit's
-SPICE netlist, and its delay and slew tables and pin capacitance are written as Liberty that
-OpenSTA and Yosys read. The parts that are not built yet are listed, each with its reason, in
-`signoff/pending`.
+Two parts are built so far. The cell characterisation simulates each cell in ngspice on the kit's
+SPICE netlist and writes its delay and slew tables and pin capacitance as Liberty that OpenSTA and
+Yosys read. The layer RC reads the technology LEF and turns a layer, width and length into
+resistance and capacitance, and it reports every figure whose value or unit is implausible as a
+finding. The parts that are not built yet are listed, each with its reason, in `signoff/pending`.
 
 ## Setting up and running
 
@@ -25,8 +26,30 @@ times each work unit loaded the device models, which must be one. `make assemble
 from the committed fragments alone, and `make rebuilt` characterises the fixed sample afresh into
 `build/rebuilt/`.
 
-The tools that the project needs are ngspice with its shared library libngspice, Python 3.11, the kit,
-and `signoff`.
+## Layer RC
+
+`kuwirecalc layers` prints the resistance and capacitance per micrometre of each routing layer, with
+R/um = RPERSQ / w and C/um = CPERSQDIST w + 2 EDGECAPACITANCE, and the findings of the file.
+
+| option | meaning | default |
+|---|---|---|
+| `--lef FILE` | the technology LEF to read | the kit's file of `--rc` |
+| `--rc min\|nom\|max` | the kit's RC corner | nom |
+| `--layer NAME` | one routing layer | every routing layer |
+| `--width UM` | the wire width, with `--layer` | the layer's WIDTH |
+| `--length UM` | a wire length, to print its whole R and C | none |
+
+`make layer-report` writes `reports/layer_rc.md`, which holds the table for the min, nom and max
+files, every finding, the comparison with Magic and the OpenROAD platform's figures as a peer.
+`make wires` extracts the reference wires in Magic into `tests/cases/wire_rc_magic.csv`. Those
+figures never pass through our LEF reader, and the transistor-level references build their wires
+from that file.
+
+## Tools
+
+The tools that the project needs are ngspice with its shared library libngspice, Magic, OpenROAD,
+Python 3.11, the kit under `$PDK_ROOT`, the OpenROAD flow's platforms under `$FLOW_HOME`, and
+`signoff`.
 
 ## Sign-off
 
@@ -46,4 +69,5 @@ and fails if a row of it is an accuracy check.
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `doc/` | the design review table |
 | `reports/` | short reports of what was measured, each naming the command that made it |
-| `tests/` | tests, with inputs that we wrote in `tests/cases/` |
+| `tcl/` | Tcl for Magic and OpenROAD |
+| `tests/` | tests, with inputs that we wrote in `tests/cases/` and files taken from elsewhere in `tests/fixtures/` |
