@@ -100,7 +100,7 @@ Findings of the design review
      - With the whole wire solved exactly the Thevenin driver kept 88 of 88 far delays but 69 of 88 far slews, up to 12.4% off on buf_8 met1 2000 um falls.
      - high
      - The published figures come from a current-source driver, and the Thevenin and Ceff figures are reported beside them.
-     - Stage accuracy on the held-out nets. Pending as ``plan:driver`` and ``plan:stage``.
+     - Stage accuracy on the nets of ``tests/cases/nets.toml``. Pending as ``plan:driver`` and ``plan:stage``.
    * - 15
      - One Ceff cannot serve delay and slew.
      - On resistive wires the Ceff matched at the end of the slew window is 1.05 to 1.85 times the one matched at 50%.

@@ -1,3 +1,4 @@
+import os
 from pathlib import Path
 
 import pytest
@@ -102,3 +103,18 @@ def test_report_needs_the_platform(kit, tmp_path):
     with pytest.raises(Exception, match="no technology LEF|no platform"):
         layer_report.write(tmp_path / "layer_rc.md", FIXTURES / "sky130-fd-pr-tech-lef-on-file.tlef",
                            CASES / "wire_rc_magic.csv", str(tmp_path / "noplatform"))
+
+
+def test_platform_li1_by_hand():
+    # the platform's set_layer_rc gives li1 7.176e-02 in kohm per um, which is 12.2 ohm/sq over 0.17 um
+    platform = Path(os.path.expandvars("$FLOW_HOME/platforms/sky130hd"))
+    units = layer_report.platform_units(platform / "lib" / "sky130_fd_sc_hd__tt_025C_1v80.lib")
+    layers, _ = layer_report.layer_rc_commands(platform / "setRC.tcl", *units)
+    assert layers["li1"][0] == pytest.approx(12.2 / 0.17, rel=1e-3)
+    assert layers["met1"][1] == pytest.approx(172.375e-18, rel=1e-6)
+
+
+@pytest.mark.parametrize("values", [(1.02, 0.97), (0.97, 1.02)])
+def test_spread_of_differences_in_either_order(values):
+    assert layer_report._spread([comparison(value) for value in values]) == "-3.00% to +2.00%"
+    assert layer_report._spread([comparison(1.02), comparison(1.02)]) == "+2.00%"
