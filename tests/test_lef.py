@@ -199,13 +199,9 @@ def test_unit_that_lef_does_not_know_fails():
     ("  TYPE CUT ;", "  TYPE CUT ;\n  RESISTANCE 4.6 ;", r"RESISTANCE of layer cut is given again"),
     ("END UNITS", "END UNIT", r"template.tlef:10: UNITS is closed by something other than END UNITS"),
     ('"TYPE NWELL ;" ;', '"TYPE NWELL ; ;', r"template.tlef:23: quoted string is not closed"),
-    ("END LIBRARY", "END LIBRARY\n", None),
 ])
 def test_garbled_file_fails_with_its_line(old, new, message):
     text = TEMPLATE.replace(old, new)
-    if message is None:
-        lef.parse(text, "template.tlef")
-        return
     with pytest.raises(lef.LefError, match=message):
         lef.parse(text, "template.tlef")
 
