@@ -4,6 +4,8 @@ import argparse
 import sys
 from pathlib import Path
 
+from .kit import RC_CORNERS
+
 FIRST_CELLS = ("sky130_fd_sc_hd__nand3_1", "sky130_fd_sc_hd__buf_8")
 
 
@@ -70,8 +72,9 @@ def _refine(arguments):
 
 def _layers(arguments):
     from . import lef
+    from .kit import kit as find_kit
 
-    path = arguments.lef or lef.kit_lef(arguments.rc)
+    path = arguments.lef or find_kit().techlef(arguments.rc)
     tech = lef.read(path)
     if arguments.width is not None and not arguments.layer:
         raise lef.LefError("--width needs --layer, because each layer has its own minimum width")
@@ -150,7 +153,7 @@ def main(argv=None):
     step = commands.add_parser("layers", help="resistance and capacitance per micrometre from a technology LEF")
     source = step.add_mutually_exclusive_group()
     source.add_argument("--lef", help="technology LEF (default: the kit's file of --rc)")
-    source.add_argument("--rc", default="nom", choices=("min", "nom", "max"), help="the kit's RC corner")
+    source.add_argument("--rc", default="nom", choices=RC_CORNERS, help="the kit's RC corner")
     step.add_argument("--layer", help="one routing layer (default: all)")
     step.add_argument("--width", type=float, help="wire width in um (default: the layer's WIDTH)")
     step.add_argument("--length", type=float, help="wire length in um, to print its whole R and C")

@@ -6,6 +6,8 @@ from pathlib import Path
 
 LIBRARY = "sky130_fd_sc_hd"
 KITS = ("sky130A",)
+# the technology LEF's RC corners
+RC_CORNERS = ("min", "nom", "max")
 
 
 class KitError(Exception):
@@ -61,6 +63,15 @@ class Kit:
     @property
     def lef(self):
         return self.library / "lef" / f"{LIBRARY}.lef"
+
+    def techlef(self, rc):
+        if rc not in RC_CORNERS:
+            raise KitError(f"unknown RC corner {rc!r}; the kit has {', '.join(RC_CORNERS)}")
+        return self.library / "techlef" / f"{LIBRARY}__{rc}.tlef"
+
+    @property
+    def magicrc(self):
+        return self.root / self.name / "libs.tech" / "magic" / f"{self.name}.magicrc"
 
 
 def kit(name="sky130A", root=None):

@@ -6,9 +6,9 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import lef
+from .kit import RC_CORNERS as CORNERS, kit as find_kit
 
 LAYERS = ("li1", "met1", "met2", "met3")
-CORNERS = ("min", "nom", "max")
 # Magic and the LEF must agree within this share
 MAGIC_LIMIT = 0.01
 COMMAND = "make layer-report"
@@ -281,7 +281,8 @@ def _lef_cut(tech, name):
 def write(out, revision_path, wires_path, platform):
     from . import wires
 
-    lefs = {rc: lef.read(lef.kit_lef(rc)) for rc in CORNERS}
+    kit = find_kit()
+    lefs = {rc: lef.read(kit.techlef(rc)) for rc in CORNERS}
     revision = lef.read(revision_path)
     rows = wires.read(wires_path)
     platform = Path(os.path.expandvars(platform))
@@ -292,7 +293,7 @@ def write(out, revision_path, wires_path, platform):
     set_rc = platform / "setRC.tcl"
     platform_lef = lef.read(platform_lef_path)
     layers, vias = layer_rc_commands(set_rc, *platform_units(platform_liberty))
-    sources = [(f"kit, {rc}", lef.kit_lef(rc)) for rc in CORNERS] + [
+    sources = [(f"kit, {rc}", kit.techlef(rc)) for rc in CORNERS] + [
         ("revision on file", revision_path), ("Magic's reference wires", wires_path),
         ("platform LEF", platform_lef_path), ("platform set_layer_rc", set_rc),
         ("platform Liberty, for set_layer_rc's units", platform_liberty)]

@@ -390,18 +390,6 @@ def read(path):
     return parse(path.read_text(), str(path))
 
 
-# the kit's files
-
-def kit_lef(rc, kit=None):
-    """The kit's technology LEF of an RC corner: min, nom or max."""
-    from .kit import kit as find_kit
-
-    if rc not in ("min", "nom", "max"):
-        raise LefError(f"unknown RC corner {rc!r}; the kit has min, nom and max")
-    kit = kit or find_kit()
-    return kit.library / "techlef" / f"{kit.library.name}__{rc}.tlef"
-
-
 # wire figures
 
 def wire_rc(lef, name, width=None):

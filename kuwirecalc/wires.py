@@ -8,11 +8,11 @@ import subprocess
 import time
 from pathlib import Path
 
-from .kit import LIBRARY, kit as find_kit
+from .kit import RC_CORNERS, kit as find_kit
 
 TCL = Path(__file__).resolve().parent.parent / "tcl"
 LAYERS = ("li1", "met1", "met2", "met3")
-STYLES = {"min": "ngspice(lrlc)", "nom": "ngspice()", "max": "ngspice(hrhc)"}
+STYLES = dict(zip(RC_CORNERS, ("ngspice(lrlc)", "ngspice()", "ngspice(hrhc)")))
 SHORT, LONG = 100.0, 200.0
 HEADER = ("layer", "width_um", "rc", "r_ohm_per_um", "c_af_per_um", "c_100um_ff",
           "magic_style", "magic_r_ohm_per_um", "magic_c_af_per_um")
@@ -174,7 +174,7 @@ def write(out, build="build"):
     lefs, versions = {}, set()
     started = time.time()
     for rc in STYLES:
-        lef = kit.library / "techlef" / f"{LIBRARY}__{rc}.tlef"
+        lef = kit.techlef(rc)
         if not lef.is_file():
             raise WireError(f"no technology LEF {lef}")
         output = run(["openroad", "-exit", "-no_init", "-no_splash", str(TCL / "lef_layers.tcl")], folder,
@@ -186,7 +186,7 @@ def write(out, build="build"):
         raise WireError(f"OpenROAD reported versions {sorted(versions)} in one run")
 
     # Magic, once for every wire and style
-    magicrc = kit.root / kit.name / "libs.tech" / "magic" / f"{kit.name}.magicrc"
+    magicrc = kit.magicrc
     if not magicrc.is_file():
         raise WireError(f"no Magic startup file {magicrc}")
     started = time.time()

@@ -27,7 +27,7 @@ def test_magic_difference_has_its_sign():
 
 def test_magic_met1_wire_against_the_lef(kit):
     # Magic gives 8.486 fF for 100 um of met1 at 0.14 um; the LEF gives 8.474 fF
-    lefs = {rc: lef.read(lef.kit_lef(rc, kit)) for rc in layer_report.CORNERS}
+    lefs = {rc: lef.read(kit.techlef(rc)) for rc in layer_report.CORNERS}
     magic, ours = layer_report.hundred_micron_check(lefs, wires.read(CASES / "wire_rc_magic.csv"))
     assert magic == pytest.approx(8.486e-15, rel=1e-3)
     assert ours == pytest.approx(8.474e-15, rel=1e-3)
@@ -35,7 +35,7 @@ def test_magic_met1_wire_against_the_lef(kit):
 
 
 def test_nominal_magic_wires_have_no_finding(kit):
-    lefs = {rc: lef.read(lef.kit_lef(rc, kit)) for rc in layer_report.CORNERS}
+    lefs = {rc: lef.read(kit.techlef(rc)) for rc in layer_report.CORNERS}
     comparisons = layer_report.magic_comparisons(lefs, wires.read(CASES / "wire_rc_magic.csv"))
     assert len([c for c in comparisons if c.rc == "nom"]) == 16
     assert not [c for c in comparisons if c.rc == "nom" and c.finding]

@@ -5,6 +5,7 @@ import pytest
 from conftest import CASES, FIXTURES
 from kuwirecalc import lef
 from kuwirecalc.cli import main
+from kuwirecalc.kit import KitError
 
 TEMPLATE = (CASES / "layer_template.tlef").read_text()
 REVISION = FIXTURES / "sky130-fd-pr-tech-lef-on-file.tlef"
@@ -26,7 +27,7 @@ def findings_of(tech, keyword):
 # hand checks
 
 def test_met1_at_minimum_width_by_hand(kit):
-    wire = lef.wire_rc(lef.read(lef.kit_lef("nom", kit)), "met1", 0.14)
+    wire = lef.wire_rc(lef.read(kit.techlef("nom")), "met1", 0.14)
     # 0.125 ohm/sq over 0.14 um; 25.7784e-6 pF/um² times 0.14 um plus twice 40.567e-6 pF/um
     assert wire.r_per_um == pytest.approx(0.8929, rel=1e-4)
     assert wire.c_per_um == pytest.approx(84.74e-18, rel=1e-4)
@@ -34,7 +35,7 @@ def test_met1_at_minimum_width_by_hand(kit):
 
 
 def test_li1_at_minimum_width_by_hand(kit):
-    wire = lef.wire_rc(lef.read(lef.kit_lef("nom", kit)), "li1")
+    wire = lef.wire_rc(lef.read(kit.techlef("nom")), "li1")
     # 12.8 ohm/sq over 0.17 um; 36.9866e-6 pF/um² times 0.17 um plus twice 40.697e-6 pF/um
     assert wire.width == 0.17
     assert wire.r_per_um == pytest.approx(75.29, rel=1e-4)
@@ -42,7 +43,7 @@ def test_li1_at_minimum_width_by_hand(kit):
 
 
 def test_corner_files_move_resistance_only(kit):
-    files = {rc: lef.read(lef.kit_lef(rc, kit)) for rc in ("min", "nom", "max")}
+    files = {rc: lef.read(kit.techlef(rc)) for rc in ("min", "nom", "max")}
     for rc in ("min", "max"):
         keywords = {keyword for _, keyword, _, _ in lef.differences(files[rc], files["nom"])}
         assert keywords == {"RESISTANCE RPERSQ", "RESISTANCE"}
@@ -152,7 +153,7 @@ def test_revision_on_file_findings():
 
 
 def test_revision_li1_against_installed_nom(kit):
-    rows = lef.differences(lef.read(REVISION), lef.read(lef.kit_lef("nom", kit)), ["li1"])
+    rows = lef.differences(lef.read(REVISION), lef.read(kit.techlef("nom")), ["li1"])
     assert ("li1", "RESISTANCE RPERSQ", "12.2", "12.8") in rows
 
 
@@ -231,9 +232,9 @@ def test_wire_on_a_cut_layer_or_of_no_width_fails():
         lef.wire_rc(tech, "wire", 0.0)
 
 
-def test_unknown_rc_corner_fails():
-    with pytest.raises(lef.LefError, match="unknown RC corner 'typ'"):
-        lef.kit_lef("typ")
+def test_unknown_rc_corner_fails(kit):
+    with pytest.raises(KitError, match="unknown RC corner 'typ'; the kit has min, nom, max"):
+        kit.techlef("typ")
 
 
 # a second reader
@@ -243,7 +244,7 @@ def test_unknown_rc_corner_fails():
 def test_openroad_reads_the_same_figures(kit, rc, tmp_path):
     from kuwirecalc import wires
 
-    path = lef.kit_lef(rc, kit)
+    path = kit.techlef(rc)
     output = wires.run(["openroad", "-exit", "-no_init", "-no_splash", str(wires.TCL / "lef_layers.tcl")], tmp_path,
                        tmp_path / "openroad.log", {**os.environ, "LEF": str(path)})
     _, dbu, theirs = wires.parse_openroad(output)
