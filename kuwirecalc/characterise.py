@@ -279,14 +279,12 @@ def cell_facts(kit, cell, corner_name):
 def unit_for(kit, cell, corner_name, kind, folder, points, netlist_folder, thresholds):
     """A picklable work unit; points are (slew, load) pairs in seconds and farads."""
     corner = find_corner(corner_name)
-    if kind != "plain":
-        raise CharacteriseError(f"netlist kind {kind} is not built yet; kinds are: plain")
-    netlist = netlists.write_plain(cell.name, kit, netlist_folder)
+    netlist, ports = netlists.write(cell.name, kit, kind, netlist_folder, Path(folder) / "netlist")
     found = find_arcs(cell.inputs, cell.functions)
     return asdict(Unit(
         cell=cell.name, corner=corner_name, kind=kind, netlist=str(netlist), folder=str(folder),
         models=str(kit.models), process=corner.process, vdd=corner.vdd, temp=corner.temp,
-        ports=cell.ports, inputs=cell.inputs, outputs=cell.outputs,
+        ports=ports, inputs=cell.inputs, outputs=cell.outputs,
         arcs=[asdict(arc) for arc in found], thresholds=asdict(thresholds), points=points))
 
 
@@ -311,8 +309,18 @@ def tables(result, unit, slews, loads):
         arc_tables = {}
         for table, (edge, which) in TABLES.items():
             per_state = []
-            for state_index in range(len(arc["states"])):
-                grid = [[index[(arc_index, state_index, slew, load)][edge][which] for load in loads] for slew in slews]
+            for state_index, state in enumerate(arc["states"]):
+                grid = []
+                for slew in slews:
+                    row = []
+                    for load in loads:
+                        point = index.get((arc_index, state_index, slew, load))
+                        if point is None:
+                            raise CharacteriseError(f"{unit.get('cell', 'cell')} arc {arc['pin']}->{arc['output']} "
+                                                    f"({arc['sense']}, side {state}): no result at slew {slew:.4g} s, "
+                                                    f"load {load:.4g} F")
+                        row.append(point[edge][which])
+                    grid.append(row)
                 per_state.append(grid)
             arc_tables[table] = slowest(per_state).tolist()
         built.append({**arc, "tables": arc_tables})

@@ -4,9 +4,8 @@ import argparse
 import sys
 from pathlib import Path
 
-from .kit import RC_CORNERS
-
-FIRST_CELLS = ("sky130_fd_sc_hd__nand3_1", "sky130_fd_sc_hd__buf_8")
+from .kit import CELLS, RC_CORNERS
+from .netlists import KINDS
 
 
 def _characterise(arguments):
@@ -16,7 +15,7 @@ def _characterise(arguments):
     from .kit import full_name, kit as find_kit
 
     kit = find_kit()
-    cells = [full_name(cell) for cell in (arguments.cells or FIRST_CELLS)]
+    cells = [full_name(cell) for cell in (arguments.cells or CELLS)]
     characterised, thresholds, wall = characterise(cells, arguments.corner, arguments.kind, arguments.build,
                                                    kit, arguments.cores)
     loads = sorted({entry["stats"]["loads"] for entry in characterised})
@@ -49,6 +48,53 @@ def _characterise(arguments):
     cpu = sum(entry["stats"]["cpu_seconds"] for entry in characterised)
     print(f"{len(characterised)} units: {transients / cpu:.2f} transients per CPU second, "
           f"model loads per unit: {loads[0]}, {wall:.0f} s wall")
+    return 0
+
+
+def _netlists(arguments):
+    from . import netlists
+    from .kit import full_name, kit as find_kit
+
+    kit = find_kit()
+    build = Path(arguments.build)
+    for cell in (arguments.cells or CELLS):
+        name = full_name(cell)
+        path, ports = netlists.write(name, kit, arguments.kind, build / "netlists" / arguments.kind,
+                                     build / "runs" / "netlists" / arguments.kind / name)
+        print(f"{name}: {path}, ports {' '.join(ports)}")
+    return 0
+
+
+def _map(arguments):
+    from . import mapping
+
+    for liberty in arguments.libraries:
+        folder = Path(arguments.build) / "map" / Path(liberty).parent.name / Path(liberty).stem
+        counts = mapping.map_design(liberty, folder)
+        cells = ", ".join(f"{count} {name}" for name, count in sorted(counts.items()))
+        print(f"{liberty}: {mapping.TOP} mapped and proved equal to the design with {cells}")
+    return 0
+
+
+def _reference_report(arguments):
+    from . import kitlib, reference
+    from .kit import kit as find_kit
+
+    shipped = find_kit().liberty(arguments.corner)
+    sections = []
+    for kind in arguments.kinds:
+        folder = Path(arguments.signoff) / f"hd_{kind}"
+        entries = reference.read(folder / "models" / f"reference.{arguments.corner}.csv")
+        figure = reference.signoff_median(folder / "report.json", arguments.corner, kind)
+        cells = sorted({entry.cell for entry in entries})
+        drives = reference.drive(kitlib.read(Path(arguments.libraries) / kind / f"{arguments.corner}.lib", cells),
+                                 kitlib.read(shipped, cells), cells)
+        sections.append(reference.kind_section(kind, entries, figure))
+        sections.append(f"Our delay slope over the kit's between the kit's last two loads, at its middle slew "
+                        f"({kind} netlists):\n\n" + reference.drive_section(drives))
+        print(f"{kind}: {len(entries)} entries, sign-off's median {figure:.2f}%")
+    reference.write(arguments.out, sections)
+    print(f"wrote {arguments.out}")
     return 0
 
 
@@ -189,18 +235,38 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
 
     step = commands.add_parser("characterise", help="characterise cells and write their Liberty fragments")
-    step.add_argument("cells", nargs="*", help="cells (default: the cells built so far)")
+    step.add_argument("cells", nargs="*", help="cells (default: every cell of the library)")
     step.add_argument("--corner", default="tt_025C_1v80")
-    step.add_argument("--kind", default="plain")
+    step.add_argument("--kind", default="plain", choices=KINDS, help="netlist kind")
     step.add_argument("--out", required=True, help="folder for the header and the cell fragments")
     step.add_argument("--build", default="build")
     step.add_argument("--cores", type=int)
     step.set_defaults(run=_characterise)
 
+    step = commands.add_parser("netlists", help="write the cell netlists of a kind to BUILD/netlists/KIND")
+    step.add_argument("cells", nargs="*", help="cells (default: every cell of the library)")
+    step.add_argument("--kind", default="plain", choices=KINDS,
+                      help="plain (the kit's SPICE) or extracted (Magic, held to the plain netlist's devices)")
+    step.add_argument("--build", default="build")
+    step.set_defaults(run=_netlists)
+
     step = commands.add_parser("assemble", help="one library from a folder of fragments")
     step.add_argument("folder")
     step.add_argument("out")
     step.set_defaults(run=_assemble)
+
+    step = commands.add_parser("map", help="map the small design with Yosys onto each library and prove it equal")
+    step.add_argument("libraries", nargs="+", help="Liberty files that we wrote")
+    step.add_argument("--build", default="build")
+    step.set_defaults(run=_map)
+
+    step = commands.add_parser("reference-report", help="our tables against the kit's, from sign-off's reference check")
+    step.add_argument("--corner", default="tt_025C_1v80")
+    step.add_argument("--kinds", nargs="+", default=["plain", "extracted"])
+    step.add_argument("--signoff", default="build/signoff", help="sign-off's output folders, one per configuration")
+    step.add_argument("--libraries", default="build/lib", help="our libraries, one folder per kind")
+    step.add_argument("--out", default="reports/reference.md")
+    step.set_defaults(run=_reference_report)
 
     step = commands.add_parser("refine", help="grow a cell's grid until interpolation holds at midpoints")
     step.add_argument("cell")

@@ -6,6 +6,9 @@ from pathlib import Path
 
 LIBRARY = "sky130_fd_sc_hd"
 KITS = ("sky130A",)
+# the cells of the specification, then the two that Yosys's ABC needs to map any design
+CELLS = tuple(f"{LIBRARY}__{name}" for name in (
+    "nand3_1", "a221oi_2", "mux2i_1", "o2bb2a_1", "xor2_4", "buf_8", "inv_1", "nand2_1"))
 # the technology LEF's RC corners
 RC_CORNERS = ("min", "nom", "max")
 

@@ -4,10 +4,10 @@ import math
 import os
 import re
 import shutil
-import subprocess
 import time
 from pathlib import Path
 
+from . import tools
 from .kit import RC_CORNERS, kit as find_kit
 
 TCL = Path(__file__).resolve().parent.parent / "tcl"
@@ -25,17 +25,7 @@ class WireError(Exception):
 
 
 def run(command, folder, log, environment=None):
-    """Runs a tool in the run folder and returns its stdout; its whole output goes to the log."""
-    if shutil.which(command[0]) is None:
-        raise WireError(f"{command[0]} is not installed")
-    done = subprocess.run(command, cwd=folder, env=environment, stdin=subprocess.DEVNULL,
-                          capture_output=True, text=True)
-    Path(log).write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        errors = [line for line in (done.stdout + done.stderr).splitlines() if re.match(r"(\[ERROR|error|Error)", line)]
-        raise WireError(f"{command[0]} exited with status {done.returncode}: "
-                        + "; ".join(errors or ["no error line, see " + str(log)]))
-    return done.stdout
+    return tools.run(command, folder, log, environment, WireError)
 
 
 def number(text, where):

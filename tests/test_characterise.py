@@ -19,6 +19,37 @@ def test_slowest_state_in_both_orders():
     assert ch.slowest([slow, fast]).tolist() == expected
 
 
+def _result(figures):
+    """Points of one slew and two loads; figures[(arc, state)] gives the rise delay at each load,
+    and every other figure of a point is that delay plus a fixed offset."""
+    points = []
+    for (arc, state), delays in figures.items():
+        for load, delay in zip((1.0, 2.0), delays):
+            points.append({"arc": arc, "state": state, "slew": 5.0, "load": load,
+                           "rise": (delay, delay + 1), "fall": (delay + 2, delay + 3)})
+    return {"points": points}
+
+
+def test_each_sense_of_a_non_unate_arc_keeps_its_own_slowest_state_in_both_orders():
+    arcs = [{"pin": "A", "output": "X", "sense": "positive_unate", "states": [{"B": 0, "C": 0}, {"B": 0, "C": 1}]},
+            {"pin": "A", "output": "X", "sense": "negative_unate", "states": [{"B": 1, "C": 0}, {"B": 1, "C": 1}]}]
+    for order in ((0, 1), (1, 0)):
+        figures = {(0, order[0]): (10.0, 40.0), (0, order[1]): (30.0, 20.0),
+                   (1, order[0]): (50.0, 5.0), (1, order[1]): (6.0, 70.0)}
+        built = ch.tables(_result(figures), {"arcs": arcs}, [5.0], [1.0, 2.0])
+        assert [arc["sense"] for arc in built] == ["positive_unate", "negative_unate"]
+        assert built[0]["tables"]["cell_rise"] == [[30.0, 40.0]]
+        assert built[0]["tables"]["fall_transition"] == [[33.0, 43.0]]
+        assert built[1]["tables"]["cell_rise"] == [[50.0, 70.0]]
+        assert built[1]["tables"]["cell_fall"] == [[52.0, 72.0]]
+
+
+def test_a_side_state_missing_from_the_results_fails():
+    arcs = [{"pin": "A", "output": "X", "sense": "positive_unate", "states": [{"B": 0}, {"B": 1}]}]
+    with pytest.raises(ch.CharacteriseError, match=r"side \{'B': 1\}\): no result at slew 5"):
+        ch.tables(_result({(0, 0): (1.0, 2.0)}), {"arcs": arcs}, [5.0], [1.0, 2.0])
+
+
 def test_slowest_without_states_or_with_a_gap_fails():
     with pytest.raises(ch.CharacteriseError, match="no side state"):
         ch.slowest([])

@@ -1,0 +1,24 @@
+"""Running the EDA tools of the machine in a run folder."""
+
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+
+class ToolError(Exception):
+    pass
+
+
+def run(command, folder, log, environment=None, error=ToolError):
+    """Runs a tool in the run folder and returns its stdout; its whole output goes to the log."""
+    if shutil.which(command[0]) is None:
+        raise error(f"{command[0]} is not installed")
+    done = subprocess.run(command, cwd=folder, env=environment, stdin=subprocess.DEVNULL,
+                          capture_output=True, text=True)
+    Path(log).write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        errors = [line for line in (done.stdout + done.stderr).splitlines() if re.match(r"(\[ERROR|ERROR|error|Error)", line)]
+        raise error(f"{command[0]} exited with status {done.returncode}: "
+                    + "; ".join(errors or ["no error line, see " + str(log)]))
+    return done.stdout
