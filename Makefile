@@ -3,12 +3,14 @@ PYTHON := .venv/bin/python
 # run from the tree, so that a copy of the project runs its own sources
 KUWIRECALC := $(PYTHON) -m kuwirecalc
 CORNER := tt_025C_1v80
+KINDS := plain extracted
 KIND := plain
-CELLS := nand3_1 buf_8
-SAMPLE := nand3_1
+CELLS := nand3_1 a221oi_2 mux2i_1 o2bb2a_1 xor2_4 buf_8 inv_1 nand2_1
+SAMPLE := nand3_1 xor2_4
+LIBRARIES := $(foreach kind,$(KINDS),build/lib/$(kind)/$(CORNER).lib)
 export TMPDIR ?= /tmp
 
-.PHONY: venv lib assemble rebuilt wires layer-report solver-report test signoff clean
+.PHONY: venv lib assemble rebuilt netlists map reference-report wires layer-report solver-report test signoff clean
 
 venv: .venv/installed
 .venv/installed: pyproject.toml
@@ -17,18 +19,35 @@ venv: .venv/installed
 	$(PYTHON) -m pip install --quiet -e ".[test]"
 	touch $@
 
-# characterise the cells into the committed fragments, then assemble
-lib: venv
-	$(KUWIRECALC) characterise --corner $(CORNER) --kind $(KIND) --out lib/$(KIND)/$(CORNER) $(CELLS)
-	$(KUWIRECALC) assemble lib/$(KIND)/$(CORNER) build/lib/$(KIND)/$(CORNER).lib
+# characterise the cells of each kind into the committed fragments, then assemble
+lib: $(addprefix lib-,$(KINDS))
+lib-%: venv
+	$(KUWIRECALC) characterise --corner $(CORNER) --kind $* --out lib/$*/$(CORNER) $(CELLS)
+	$(KUWIRECALC) assemble lib/$*/$(CORNER) build/lib/$*/$(CORNER).lib
 
-# the library that tools read, from the committed fragments alone
-assemble: venv
-	$(KUWIRECALC) assemble lib/$(KIND)/$(CORNER) build/lib/$(KIND)/$(CORNER).lib
+# the libraries that tools read, from the committed fragments alone
+assemble: $(addprefix assemble-,$(KINDS))
+assemble-%: venv
+	$(KUWIRECALC) assemble lib/$*/$(CORNER) build/lib/$*/$(CORNER).lib
 
 # the fixed sample characterised afresh, for sign-off's [[rebuilt]]
-rebuilt: venv
-	$(KUWIRECALC) characterise --corner $(CORNER) --kind $(KIND) --out build/rebuilt/$(KIND)/$(CORNER) $(SAMPLE)
+rebuilt: $(addprefix rebuilt-,$(KINDS))
+rebuilt-%: venv
+	$(KUWIRECALC) characterise --corner $(CORNER) --kind $* --out build/rebuilt/$*/$(CORNER) $(SAMPLE)
+
+# the cell netlists of one kind, which the extracted sign-off simulates
+netlists: venv
+	$(KUWIRECALC) netlists --kind $(KIND) $(CELLS)
+
+# the small design mapped by Yosys onto each library
+map: venv
+	$(KUWIRECALC) map $(LIBRARIES)
+
+# our tables against the kit's, from sign-off's reference check of each kind
+reference-report: assemble
+	signoff run signoff/hd_plain.toml --only reference
+	signoff run signoff/hd_extracted.toml --only reference
+	$(KUWIRECALC) reference-report --corner $(CORNER) --kinds $(KINDS) --out reports/reference.md
 
 # Magic's reference wires, with corner resistance through OpenROAD's LEF reader, never through lef.py
 wires: venv
@@ -46,7 +65,9 @@ test: venv
 	$(PYTHON) -m pytest -q
 
 signoff: assemble rebuilt
+	$(MAKE) netlists KIND=extracted
 	signoff run signoff/hd_plain.toml
+	signoff run signoff/hd_extracted.toml
 
 clean:
 	rm -rf build

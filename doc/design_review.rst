@@ -1,7 +1,7 @@
 Design review record
 ====================
 
-This record keeps each finding of the design review of the architecture with its fix and the test or run that covers it, and each case of the second review of the plan with the figures that settle it. So far the characterisation of nand3_1 and buf_8 at tt_025C_1v80 on the kit's plain netlists, the Liberty writer, sign-off with ``signoff run``, the planted buf_8 netlist fault, the layer RC reader ``lef.py``, Magic's reference wires, and the transient solver with the Elmore, D2M and pi model figures are built. A finding or case whose part is not built names the row of ``signoff/pending`` that stands for it until the part and its test exist.
+This record keeps each finding of the design review of the architecture with its fix and the test or run that covers it, and each case of the second review of the plan with the figures that settle it. So far the characterisation of the eight cells at tt_025C_1v80 on the kit's plain netlists and on our Magic extraction of the kit's layout, the comparison of the extracted devices with the plain netlist, the Liberty writer, Yosys's mapping onto each library, sign-off of both libraries with ``signoff run``, the planted buf_8 netlist fault, the layer RC reader ``lef.py``, Magic's reference wires, and the transient solver with the Elmore, D2M and pi model figures are built. A finding or case whose part is not built names the row of ``signoff/pending`` that stands for it until the part and its test exist.
 
 Findings of the design review
 -----------------------------
@@ -27,7 +27,7 @@ Findings of the design review
      - ``hd_extracted.toml`` simulates the netlist that the patched ``netlists.py`` wrote, so the Liberty and the new simulation agree.
      - medium
      - The fault is registered in ``hd_plain.toml`` only, and the reference decks include the kit's SPICE file directly.
-     - The ``[[fault]]`` entry of ``hd_plain.toml``, which patches ``netlists.py``, characterises buf_8 again and must fail sign-off's arcs item for buf_8's A to X fall delay.
+     - The first ``[[fault]]`` entry of ``hd_plain.toml``, which patches ``netlists.py``, characterises buf_8 again and must fail sign-off's arcs item for buf_8's A to X fall delay. The second entry plants the same patch and runs ``make netlists KIND=extracted CELLS=buf_8``, which must stop because buf_8's extracted devices differ from the damaged plain netlist.
    * - 3
      - The driver fit has three unknowns and two targets.
      - Three fits of buf_8 that all give 141.7 ps and 85.1 ps on a 46 fF lumped load give far-end slews of 96 to 109 ps on 500 um of met1 into four nand3_1 pins. On 300 um of li1 their delays spread from 521 to 671 ps.
@@ -81,7 +81,7 @@ Findings of the design review
      - C-only medians per arc of 10, 5, 5, 14 and 14% pool to a median near 10%, and a missed median fails CI because it cannot be pending.
      - medium
      - All eight cells are measured at all three corners before a library is committed. If the median misses, the cells furthest from the kit are left out and listed with their errors, and the cause is studied while the bound stays.
-     - Sign-off's reference check at every corner of ``hd_extracted.toml``. Pending as ``plan:extracted``.
+     - Sign-off's reference check of ``hd_extracted.toml``, which gives a median of 7.35% over all eight cells at tt_025C_1v80 (``make reference-report``, ``reports/reference.md``). The ss and ff corners of both kinds are pending as ``hd_extracted:liberty:ss_100C_1v60/present``, ``hd_extracted:liberty:ff_n40C_1v95/present`` and the two rows of ``hd_plain``.
    * - 12
      - Playback allowed the whole 5% leaves nothing for the wire and the receivers.
      - A driver error of 5% plus any wire or receiver error exceeds the stage bound.
@@ -176,13 +176,13 @@ The second review of the plan raised five cases. Each was settled by the shortes
    * - 4
      - A wrongly extracted cell passes every check on the extracted library.
      - The kit's tt_025C_1v80 library holds 4704 ``cell_rise``, ``cell_fall``, ``rise_transition`` and ``fall_transition`` entries for the eight cells, and 98 of them (2.1%) are buf_8's fall entries. If every one of them were wrong by any amount, the pooled median would move only from the 50th to about the 51st percentile of the other entries. The arcs check simulates the same extracted netlist, so neither check can see the fault.
-     - not built yet
-     - ``plan:extracted:device_compare``
+     - fixed: ``netlists.compare`` holds each extracted netlist to the plain one by model, gate, channel nets, bulk, length and total width before any extracted cell is characterised, and all eight cells agree
+     - ``tests/test_netlists.py`` and the second buf_8 ``[[fault]]`` entry of ``hd_plain.toml``
    * - 5
      - The plan lets a missed accuracy bound be doubled for a class of arcs.
      - The architecture, section Accuracy, allows a wider bound of up to twice the specification's for a class of arcs. The project drops that paragraph. Every class is held to 5% or 2 ps, and an arc that misses is left out of the library and listed with its measured error. This record keeps that decision, and the project's signoff configurations use no ``wider`` key.
      - fixed
-     - Sign-off's arcs check in ``hd_plain.toml``, and in ``hd_extracted.toml`` once ``plan:extracted`` is built
+     - Sign-off's arcs check in ``hd_plain.toml`` and ``hd_extracted.toml``
 
 Figures of the second review
 ----------------------------

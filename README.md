@@ -5,13 +5,13 @@ known length on a named layer of the technology LEF, and the pins that the wire 
 that it publishes is proved against ngspice, against OpenSTA and against the kit's own timing tables.
 The kit is sky130A with the sky130_fd_sc_hd cells.
 
-Three parts are built so far. The cell characterisation simulates each cell in ngspice on the kit's
-SPICE netlist and writes its delay and slew tables and pin capacitance as Liberty that OpenSTA and
-Yosys read. The layer RC reads the technology LEF and turns a layer, width and length into
-resistance and capacitance, and it reports every figure whose value or unit is implausible as a
-finding. The transient solver gives the delay and slew at every node of an RC network, beside the
-Elmore and D2M estimates and the network's pi model. The parts that are not built yet are listed,
-each with its reason, in `signoff/pending`.
+Three parts are built so far. The cell characterisation simulates each of the eight cells in ngspice,
+on the kit's SPICE netlist and on our Magic extraction of the kit's layout, and writes their delay and
+slew tables and pin capacitance as Liberty that OpenSTA and Yosys read. The layer RC reads the
+technology LEF and turns a layer, width and length into resistance and capacitance, and it reports
+every figure whose value or unit is implausible as a finding. The transient solver gives the delay
+and slew at every node of an RC network, beside the Elmore and D2M estimates and the network's pi
+model. The parts that are not built yet are listed, each with its reason, in `signoff/pending`.
 
 ## Setting up and running
 
@@ -19,14 +19,39 @@ Two commands set everything up on a fresh machine with the kit installed under `
 
 | command | what it does |
 |---|---|
-| `make lib` | creates the virtual environment, characterises nand3_1 and buf_8 at tt_025C_1v80 and writes their Liberty |
+| `make lib` | creates the virtual environment, characterises the eight cells at tt_025C_1v80 on both netlist kinds and writes their Liberty |
 | `make test` | creates the virtual environment and runs the tests (pytest) |
 
-`make lib` writes the cell fragments to `lib/plain/tt_025C_1v80/` and assembles
-`build/lib/plain/tt_025C_1v80.lib`. It prints the number of transients per CPU second and the number of
-times each work unit loaded the device models, which must be one. `make assemble` builds the library
-from the committed fragments alone, and `make rebuilt` characterises the fixed sample afresh into
-`build/rebuilt/`.
+`make lib` writes the cell fragments to `lib/KIND/tt_025C_1v80/` and assembles
+`build/lib/KIND/tt_025C_1v80.lib` for the kinds `plain` and `extracted`. It prints the number of
+transients per CPU second and the number of times each work unit loaded the device models, which
+must be one. `make assemble` builds both libraries from the committed fragments alone, and
+`make rebuilt` characterises the fixed sample (nand3_1 and xor2_4 in both kinds) afresh into
+`build/rebuilt/`. `KINDS=plain` or `CELLS="inv_1 nand2_1"` narrows any of these targets.
+
+## Cells and netlists
+
+The library holds the six cells of the specification, nand3_1, a221oi_2, mux2i_1, o2bb2a_1, xor2_4
+and buf_8, and also inv_1 and nand2_1, because Yosys's ABC cannot map a design without an inverter
+and a two-input gate. Every arc is characterised under each side state that makes it sensitive, and
+its tables hold the slowest one. xor2_4's arcs and the select of mux2i_1 get a positive and a negative
+unate arc each, as in the kit.
+
+| kind | netlist | written by |
+|---|---|---|
+| plain | the kit's SPICE subcircuit | `kuwirecalc netlists --kind plain` |
+| extracted | Magic's extraction of the kit's layout with coupling and substrate capacitance and no resistance (`tcl/extract_cell.tcl`) | `kuwirecalc netlists --kind extracted` |
+
+Both go to `build/netlists/KIND/CELL.spice`. Before an extracted netlist is used, its transistors are
+compared with those of the plain netlist by model, gate, channel nets, bulk, length and total width,
+and any difference is an error that names the devices.
+
+`make map` has Yosys map `tests/cases/map_small.v` with `abc -liberty` onto each library, and then
+proves the mapped netlist equal to the design with the cells read from their Liberty functions. A
+library that ABC cannot map with fails. In our runs ABC also stopped, with "ABC failed with status
+B", on a library without inv_1 and on one without buf_8, so neither may be left out of a library.
+`make reference-report` writes `reports/reference.md`, which compares our tables with the kit's per
+cell and arc from sign-off's reference check.
 
 ## Layer RC
 
@@ -66,16 +91,18 @@ methods and the run times of our solver and of ngspice.
 ## Tools
 
 The tools that the project needs are ngspice with its shared library libngspice, Magic, OpenROAD,
-Python 3.11, the kit under `$PDK_ROOT`, the OpenROAD flow's platforms under `$FLOW_HOME`, and
+Yosys, Python 3.11, the kit under `$PDK_ROOT`, the OpenROAD flow's platforms under `$FLOW_HOME`, and
 `signoff`.
 
 ## Sign-off
 
-The project's sign-off is the `signoff` command. `make signoff` assembles the library, rebuilds the
-fixed sample and runs `signoff run signoff/hd_plain.toml`. Only a run whose last line is SIGNOFF PASS is
-signed off. SIGNOFF OPEN means that everything that failed stands on `signoff/pending`, and no release
-is cut while that list holds a row. `.ci/run` runs the tests and the sign-off, prints the pending list,
-and fails if a row of it is an accuracy check.
+The project's sign-off is the `signoff` command. `make signoff` assembles both libraries, rebuilds the
+fixed sample, writes the extracted netlists and runs `signoff run signoff/hd_plain.toml` and
+`signoff run signoff/hd_extracted.toml`. The extracted configuration names our extracted netlists,
+so sign-off simulates what we characterised. Only a run whose last line is SIGNOFF PASS is signed
+off. SIGNOFF OPEN means that everything that failed stands on `signoff/pending`, and no release is
+cut while that list holds a row. `.ci/run` runs the tests, the mapping and both sign-offs, prints the
+pending list, and fails if a row of it is an accuracy check.
 
 ## Layout
 

@@ -1,28 +1,51 @@
-# Characterisation of the first cells
+# Characterisation of the cells
 
-This report covers sky130_fd_sc_hd__nand3_1 and sky130_fd_sc_hd__buf_8 at tt_025C_1v80 on the
-kit's plain SPICE netlists. Every figure below comes from the commands named with it, run on this
-project's own ngspice sessions.
+This report covers the eight cells of the library at tt_025C_1v80, on the kit's plain SPICE netlists
+and on our Magic extraction of the kit's layout. Every figure below comes from the commands named
+with it, run on this project's own ngspice sessions.
 
 ## Method
 
-Each cell is one work unit, and each unit is one ngspice session that loads the device models once.
-A transient drives the switching input with a straight ramp up and then down, so that it gives one
-rising and one falling output edge. The side pins sit at the levels that make the arc sensitive,
-and each table entry is the slowest side state's. Thresholds, the slew derate and the units are
-read from the kit's Liberty header of the same corner.
+Each cell at one corner with one netlist kind is one work unit, and each unit is one ngspice
+session that loads the device models once. A transient drives the switching input with a straight
+ramp up and then down, so that it gives one rising and one falling output edge. The side pins sit at
+the levels that make the arc sensitive, every such side state is simulated at every grid point, and
+each table entry is the slowest side state's. xor2_4's arcs and the select of mux2i_1 are split by
+side state into a positive and a negative unate arc each. Thresholds, the slew derate and the units
+are read from the kit's Liberty header of the same corner.
+
+| cell | arcs | side states |
+|---|---|---|
+| nand3_1 | 3 | 3 |
+| a221oi_2 | 5 | 21 |
+| mux2i_1 | 4 | 6 |
+| o2bb2a_1 | 4 | 12 |
+| xor2_4 | 4 | 4 |
+| buf_8 | 1 | 1 |
+| inv_1 | 1 | 1 |
+| nand2_1 | 2 | 2 |
 
 The print step is a hundredth of the output's transition time, between 0.5 ps and 5 ps. Against a
 0.05 ps step at three slews by seven loads of the kit grid, it moved no delay or slew of nand3_1's A
 arc or of buf_8 by more than 0.32 ps. The worst relative change was 1.9%, on a 15 ps slew.
 
+## Netlists
+
+The plain netlist is the kit's subcircuit as its SPICE file gives it. The extracted netlist is
+written by `tcl/extract_cell.tcl`, which has Magic extract the kit's layout in the `ngspice()` style
+with coupling and substrate capacitance, `ext2spice cthresh 0` and no resistance. Before an extracted
+netlist is characterised, its transistors are compared with those of the plain netlist, grouped by
+model, gate, channel nets, bulk and length with their widths summed. All eight cells agree group for
+group (`kuwirecalc netlists --kind extracted`), because the kit's SPICE carries Magic's names for the
+internal nets.
+
 ## Grids
 
 The grid of each cell starts from the kit's index for that cell. `kuwirecalc refine CELL`
-simulates the centre of every grid cell and the midpoint of every grid edge, and splits each
-interval where bilinear interpolation misses half of the bound of 5% or 2 ps. The half is our own
-margin, because sign-off picks its own points between grid values. The grids in
-`kuwirecalc/grids.py` are the result.
+simulates the centre of every grid cell and the midpoint of every grid edge on the plain netlist,
+and splits each interval where bilinear interpolation misses half of the bound of 5% or 2 ps. The
+half is our own margin, because sign-off picks its own points between grid values. Both netlist
+kinds use the grids in `kuwirecalc/grids.py` that this gives.
 
 | cell | round | grid | worst midpoint, share of the bound | where |
 |---|---|---|---|---|
@@ -30,50 +53,59 @@ margin, because sign-off picks its own points between grid values. The grids in
 | nand3_1 | 2 | 11 by 11 | 0.72 | A to Y cell_fall, 1.288 ns, 0.894 fF |
 | nand3_1 | 3 | 12 by 12 | 0.53 | A to Y cell_fall, 0.863 ns, 0.697 fF |
 | nand3_1 | 4 | 13 by 13 | 0.42 | A to Y rise_transition, 1.5 ns, 101.7 fF |
+| a221oi_2 | 1 | 7 by 7 (the kit's) | 2.19 | C1 to Y cell_fall, 1.075 ns, 4.91 fF |
+| a221oi_2 | 2 | 11 by 11 | 0.83 | C1 to Y cell_fall, 0.863 ns, 2.044 fF |
+| a221oi_2 | 3 | 14 by 13 | 0.37 | C1 to Y cell_fall, 1.394 ns, 9.367 fF |
+| mux2i_1 | 1 | 7 by 7 (the kit's) | 1.27 | A0 to Y cell_fall, 1.075 ns, 0.5 fF |
+| mux2i_1 | 2 | 11 by 8 | 0.60 | A0 to Y cell_fall, 0.863 ns, 21.77 fF |
+| mux2i_1 | 3 | 13 by 10 | 0.46 | A1 to Y cell_fall, 1.394 ns, 21.77 fF |
+| o2bb2a_1 | 1 | 7 by 7 (the kit's) | 0.86 | B2 to X cell_rise, 1.075 ns, 0.902 fF |
+| o2bb2a_1 | 2 | 9 by 7 | 0.41 | B2 to X fall_transition, 0.374 ns, 1.303 fF |
+| xor2_4 | 1 | 7 by 7 (the kit's) | 1.55 | B to X cell_fall, 1.075 ns, 0.5 fF |
+| xor2_4 | 2 | 11 by 10 | 0.55 | B to X cell_fall, 0.863 ns, 7.142 fF |
+| xor2_4 | 3 | 12 by 11 | 0.38 | B to X cell_fall, 0.374 ns, 41.6 fF |
 | buf_8 | 1 | 7 by 7 (the kit's) | 4.18 | A to X cell_rise, 3.387 ns, 0.5 fF |
 | buf_8 | 2 | 11 by 11 | 1.39 | A to X cell_rise, 5 ns, 20.58 fF |
 | buf_8 | 3 | 13 by 13 | 0.57 | A to X cell_rise, 4.597 ns, 15.68 fF |
 | buf_8 | 4 | 14 by 14 | 0.48 | A to X cell_rise, 0.916 ns, 4.433 fF |
+| inv_1 | 1 | 7 by 7 (the kit's) | 3.29 | A to Y cell_fall, 1.075 ns, 2.45 fF |
+| inv_1 | 2 | 10 by 13 | 1.00 | A to Y cell_fall, 0.863 ns, 1.893 fF |
+| inv_1 | 3 | 12 by 16 | 0.48 | A to Y cell_fall, 1.288 ns, 13.5 fF |
+| nand2_1 | 1 | 7 by 7 (the kit's) | 1.98 | B to Y cell_fall, 1.075 ns, 0.908 fF |
+| nand2_1 | 2 | 10 by 12 | 0.73 | A to Y cell_fall, 1.288 ns, 1.854 fF |
+| nand2_1 | 3 | 12 by 13 | 0.49 | A to Y cell_fall, 1.5 ns, 115 fF |
 
 The largest misses of the kit's own grids lie at slow input ramps and small loads, where the
 output switches while the input is still moving.
 
 ## Cost
 
-`make lib` on this machine gave the figures below. Each unit loaded the device models once, and no
-transient had to be run again with a shorter step.
+Each unit below was run by `kuwirecalc characterise --corner tt_025C_1v80 --kind KIND CELLS` on this
+machine, while other units and refinement runs shared its eight cores, so the CPU seconds carry
+the noise of that load. Each unit loaded the device models once, and no transient had to be run
+again with a shorter step.
 
-| cell | transients | CPU seconds |
-|---|---|---|
-| nand3_1 | 507 | 140.9 |
-| buf_8 | 210 | 538.2 |
+| cell | transients | plain, CPU seconds | extracted, CPU seconds |
+|---|---|---|---|
+| nand3_1 | 507 | 61.7 | 60.0 |
+| a221oi_2 | 3822 | 1881.9 | 2156.9 |
+| mux2i_1 | 780 | 167.9 | 193.6 |
+| o2bb2a_1 | 756 | 255.8 | 281.0 |
+| xor2_4 | 528 | 530.1 | 493.3 |
+| buf_8 | 210 | 220.5 | 202.6 |
+| inv_1 | 192 | 15.9 | 16.5 |
+| nand2_1 | 312 | 27.4 | 31.3 |
 
-That is 1.06 transients per CPU second over both units. buf_8 costs more per transient because its
-loads reach 5 pF, so its output takes tens of nanoseconds to settle.
+The cost of a transient grows with the number of devices and with the settling time of the largest
+load. xor2_4, with 40 transistors, takes about one second per transient, and buf_8's loads reach 5 pF,
+so its output takes tens of nanoseconds to settle. a221oi_2 costs most, because each of its 21
+side states covers the 182 points of its grid.
 
 ## Sign-off
 
-`signoff run signoff/hd_plain.toml` passes liberty, logic, arcs and rebuilt for both cells at
-tt_025C_1v80 and ends with SIGNOFF OPEN, because the other six cells and the ss and ff corners stand
-on `signoff/pending`. Its reference check gives a median error of 10.4% against the kit's tables
-over 2812 entries, against the plain bound of 25%. The planted buf_8 pull-down fault is caught by
-the arcs item of buf_8's A to X fall delay.
-
-The table below splits sign-off's comparison file (`models/reference.tt_025C_1v80.csv` in its
-output folder) by cell and table. A negative signed median means that our table is faster than
-the kit's.
-
-| cell | table | entries | median error | signed median | worst |
-|---|---|---|---|---|---|
-| nand3_1 | cell_rise | 507 | 6.4% | -0.3% | 30.3% |
-| nand3_1 | cell_fall | 507 | 8.6% | -8.3% | 91.3% |
-| nand3_1 | rise_transition | 507 | 9.8% | -5.8% | 38.6% |
-| nand3_1 | fall_transition | 507 | 7.7% | -4.4% | 36.2% |
-| buf_8 | cell_rise | 196 | 15.2% | -15.2% | 273.3% |
-| buf_8 | cell_fall | 196 | 9.4% | -9.4% | 23.6% |
-| buf_8 | rise_transition | 196 | 15.5% | -15.5% | 41.1% |
-| buf_8 | fall_transition | 196 | 17.1% | -17.1% | 31.3% |
-
-The plain netlists carry no wiring capacitance, so our buf_8 is faster than the kit in every table.
-The worst entries lie where a delay is near zero, at slow input ramps and small loads, and a
-small difference there is a large share.
+`signoff run signoff/hd_plain.toml` and `signoff run signoff/hd_extracted.toml` pass liberty, logic
+and arcs for all eight cells at tt_025C_1v80. Both end with SIGNOFF OPEN, because the ss and ff
+corners stand on `signoff/pending`. The medians of the reference check against the kit's tables, and
+their split by cell and arc, are in `reports/reference.md`. The planted buf_8 pull-down fault is
+caught by the arcs item of buf_8's A to X fall delay, and by the comparison of the extracted devices
+with the damaged plain netlist.
