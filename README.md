@@ -27,7 +27,8 @@ Two commands set everything up on a fresh machine with the kit installed under `
 transients per CPU second and the number of times each work unit loaded the device models, which
 must be one. `make assemble` builds both libraries from the committed fragments alone, and
 `make rebuilt` characterises the fixed sample (nand3_1 and xor2_4 in both kinds) afresh into
-`build/rebuilt/`. `KINDS=plain` or `CELLS="inv_1 nand2_1"` narrows any of these targets.
+`build/rebuilt/`. `KINDS=plain` narrows these targets to one kind, and `CELLS="inv_1 nand2_1"` narrows
+`make lib` to those cells.
 
 ## Cells and netlists
 
