@@ -1,6 +1,6 @@
 * kuwirecalc arc deck: {CELL} at {CORNER}, {KIND} netlist
 * The switching input rises at t1 and falls at t2, so one transient gives both output edges.
-* Fields in capitals are filled by kuwirecalc.characterise; lower-case names are ngspice parameters.
+* Fields in capitals are filled by kuwirecalc.cells.characterise; lower-case names are ngspice parameters.
 
 .option scale=1e-6
 .lib "{MODELS}" {PROCESS}

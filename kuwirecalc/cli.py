@@ -5,13 +5,13 @@ import sys
 from pathlib import Path
 
 from .kit import CELLS, RC_CORNERS
-from .netlists import KINDS
+from .cells.netlists import KINDS
 
 
 def _characterise(arguments):
-    from . import kitlib, liberty
-    from .characterise import characterise
-    from .grids import GRIDS
+    from .cells import kitlib, liberty
+    from .cells.characterise import characterise
+    from .cells.grids import GRIDS
     from .kit import full_name, kit as find_kit
 
     kit = find_kit()
@@ -52,7 +52,7 @@ def _characterise(arguments):
 
 
 def _netlists(arguments):
-    from . import netlists
+    from .cells import netlists
     from .kit import full_name, kit as find_kit
 
     kit = find_kit()
@@ -66,7 +66,7 @@ def _netlists(arguments):
 
 
 def _map(arguments):
-    from . import mapping
+    from .cells import mapping
 
     for liberty in arguments.libraries:
         folder = Path(arguments.build) / "map" / Path(liberty).parent.name / Path(liberty).stem
@@ -77,7 +77,7 @@ def _map(arguments):
 
 
 def _reference_report(arguments):
-    from . import kitlib, reference
+    from .cells import kitlib, reference
     from .kit import kit as find_kit
 
     shipped = find_kit().liberty(arguments.corner)
@@ -99,7 +99,7 @@ def _reference_report(arguments):
 
 
 def _assemble(arguments):
-    from . import liberty
+    from .cells import liberty
 
     text = liberty.assemble(arguments.folder)
     Path(arguments.out).parent.mkdir(parents=True, exist_ok=True)
@@ -109,7 +109,7 @@ def _assemble(arguments):
 
 
 def _refine(arguments):
-    from .refine import refine
+    from .cells.refine import refine
 
     entry = refine(arguments.cell, arguments.corner, arguments.build, arguments.cores)
     print(f"{arguments.cell}: {len(entry['slews'])} slews, {len(entry['loads'])} loads, written to grids.py")
@@ -117,7 +117,7 @@ def _refine(arguments):
 
 
 def _layers(arguments):
-    from . import lef
+    from .tech import lef
     from .kit import kit as find_kit
 
     path = arguments.lef or find_kit().techlef(arguments.rc)
@@ -156,7 +156,7 @@ def _layers(arguments):
 
 
 def _wires(arguments):
-    from . import wires
+    from .tech import wires
 
     rows = wires.write(arguments.out, arguments.build)
     print(f"wrote {len(rows)} reference wires to {arguments.out}")
@@ -164,7 +164,7 @@ def _wires(arguments):
 
 
 def _layer_report(arguments):
-    from .layer_report import write
+    from .tech.layer_report import write
 
     write(arguments.out, arguments.revision, arguments.wires, arguments.platform)
     print(f"wrote {arguments.out}")
@@ -172,8 +172,8 @@ def _layer_report(arguments):
 
 
 def _rc(arguments):
-    from . import mna, moments, rctree
-    from .rcnet import MARKS
+    from .rc import mna, moments, rctree
+    from .rc.rcnet import MARKS
 
     network = rctree.read(arguments.deck)
     node_moments = moments.node_moments(network, 2)
@@ -208,7 +208,7 @@ def _rc(arguments):
 def _rc_check(arguments):
     import os
 
-    from . import rcnet
+    from .rc import rcnet
 
     results, wall = rcnet.run(arguments.build, arguments.cores)
     cores = arguments.cores or len(os.sched_getaffinity(0))

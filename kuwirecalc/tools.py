@@ -6,6 +6,12 @@ import subprocess
 from pathlib import Path
 
 
+# the checkout, whose decks/ and tcl/ hold the templates that the package fills
+ROOT = Path(__file__).resolve().parent.parent
+DECKS = ROOT / "decks"
+TCL = ROOT / "tcl"
+
+
 class ToolError(Exception):
     pass
 

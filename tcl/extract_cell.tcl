@@ -1,8 +1,8 @@
 # One cell of the kit's layout extracted by Magic with coupling and substrate capacitance and no
-# resistance. kuwirecalc.netlists sets CELL, LAYOUT (the kit's mag folder) and NETLIST (the SPICE
+# resistance. kuwirecalc.cells.netlists sets CELL, LAYOUT (the kit's mag folder) and NETLIST (the SPICE
 # file to write), and runs Magic in the unit's run folder, where the .ext file goes.
 
-# A failure prints one error line and exits with status 1, which kuwirecalc.netlists reports.
+# A failure prints one error line and exits with status 1, which kuwirecalc.cells.netlists reports.
 proc fail {message} {
     puts "error: $message"
     exit 1

@@ -10,7 +10,7 @@ set layers {
 set lengths {100 200}
 set styles {ngspice() ngspice(lrlc) ngspice(hrhc)}
 
-# A failure prints one error line and exits with status 1, which kuwirecalc.wires reports.
+# A failure prints one error line and exits with status 1, which kuwirecalc.tech.wires reports.
 proc fail {message} {
     puts "error: $message"
     exit 1

@@ -1,4 +1,4 @@
-# Layer RC of one technology LEF as OpenROAD's reader sees it, independent of kuwirecalc.lef.
+# Layer RC of one technology LEF as OpenROAD's reader sees it, independent of kuwirecalc.tech.lef.
 
 read_lef $::env(LEF)
 set tech [[ord::get_db] getTech]

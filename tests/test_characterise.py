@@ -3,8 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from kuwirecalc import characterise as ch
-from kuwirecalc.measure import Thresholds
+from kuwirecalc.cells import characterise as ch
+from kuwirecalc.cells.measure import Thresholds
 from kuwirecalc.ngspice import SpiceError, run_units
 from conftest import CASES
 import spice_work

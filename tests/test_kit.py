@@ -1,7 +1,7 @@
 import pytest
 from liberty.parser import parse_liberty
 
-from kuwirecalc import kitlib, netlists
+from kuwirecalc.cells import kitlib, netlists
 from kuwirecalc.kit import KitError, corner, kit as find_kit
 
 

@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 from conftest import CASES, FIXTURES
-from kuwirecalc import layer_report, lef, wires
+from kuwirecalc.tech import layer_report, lef, wires
 
 ROOT = Path(__file__).parent.parent
 

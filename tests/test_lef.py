@@ -3,7 +3,7 @@ import os
 import pytest
 
 from conftest import CASES, FIXTURES
-from kuwirecalc import lef
+from kuwirecalc.tech import lef
 from kuwirecalc.cli import main
 from kuwirecalc.kit import KitError
 
@@ -242,10 +242,11 @@ def test_unknown_rc_corner_fails(kit):
 @pytest.mark.tools
 @pytest.mark.parametrize("rc", ["min", "nom", "max"])
 def test_openroad_reads_the_same_figures(kit, rc, tmp_path):
-    from kuwirecalc import wires
+    from kuwirecalc import tools
+    from kuwirecalc.tech import wires
 
     path = kit.techlef(rc)
-    output = wires.run(["openroad", "-exit", "-no_init", "-no_splash", str(wires.TCL / "lef_layers.tcl")], tmp_path,
+    output = wires.run(["openroad", "-exit", "-no_init", "-no_splash", str(tools.TCL / "lef_layers.tcl")], tmp_path,
                        tmp_path / "openroad.log", {**os.environ, "LEF": str(path)})
     _, dbu, theirs = wires.parse_openroad(output)
     ours = lef.read(path)

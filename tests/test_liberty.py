@@ -1,8 +1,8 @@
 import pytest
 from liberty.parser import parse_liberty
 
-from kuwirecalc import liberty
-from kuwirecalc.characterise import Cell
+from kuwirecalc.cells import liberty
+from kuwirecalc.cells.characterise import Cell
 from conftest import CASES
 
 SHIPPED = (CASES / "header.lib").read_text()

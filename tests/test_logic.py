@@ -1,6 +1,6 @@
 import pytest
 
-from kuwirecalc.logic import LogicError, arcs, evaluate
+from kuwirecalc.cells.logic import LogicError, arcs, evaluate
 
 
 def test_nand3_arcs():

@@ -3,7 +3,7 @@ import re
 
 import pytest
 
-from kuwirecalc import mapping
+from kuwirecalc.cells import mapping
 from conftest import CASES
 
 LIBRARY = CASES / "map_cells.lib"
@@ -71,7 +71,7 @@ def test_an_unmapped_gate_or_an_empty_netlist_fails(tmp_path, monkeypatch):
 
 
 def test_our_library_without_its_inverter_fails(tmp_path):
-    from kuwirecalc import liberty
+    from kuwirecalc.cells import liberty
 
     committed = CASES.parent.parent / "lib" / "plain" / "tt_025C_1v80"
     folder = tmp_path / "fragments"

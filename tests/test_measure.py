@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
-from kuwirecalc import measure
+from kuwirecalc.cells import measure
 from conftest import CASES
 
 HEADER = (CASES / "header.lib").read_text()

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq
 
-from kuwirecalc import mna, moments, rctree
+from kuwirecalc.rc import mna, moments, rctree
 
 R, C = 1e3, 100e-15
 TAU = R * C

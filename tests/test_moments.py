@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from kuwirecalc import moments, rctree
+from kuwirecalc.rc import moments, rctree
 
 R, C = 1e3, 100e-15
 

@@ -3,7 +3,7 @@ import stat
 
 import pytest
 
-from kuwirecalc import netlists
+from kuwirecalc.cells import netlists
 from kuwirecalc.kit import Kit
 
 HEADER = ".subckt sky130_fd_sc_hd__pair A VGND VNB VPB VPWR Y"

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from conftest import CASES
-from kuwirecalc import rcnet, rctree
+from kuwirecalc.rc import rcnet, rctree
 from kuwirecalc.cli import main
 
 REPORT = Path(__file__).parent.parent / "reports" / "solver.md"

@@ -1,7 +1,7 @@
 import pytest
 
 from conftest import CASES
-from kuwirecalc import rctree
+from kuwirecalc.rc import rctree
 
 SECTION = """* one section
 vin in 0 pwl(0 0 20p 1.8)

@@ -2,7 +2,7 @@ import json
 
 import pytest
 
-from kuwirecalc import reference
+from kuwirecalc.cells import reference
 
 HEADER = "cell,arc,timing_type,table,index,own_ps,kit_ps\n"
 
@@ -101,7 +101,7 @@ def _library(tmp_path, name, loads, rise_rows, sense="negative_unate", fall_shar
             f'    {table("cell_rise", rise_rows)}\n    {table("cell_fall", fall_rows)}\n   }}\n  }}\n }}\n}}\n')
     path = tmp_path / f"{name}.lib"
     path.write_text(text)
-    from kuwirecalc import kitlib
+    from kuwirecalc.cells import kitlib
     return kitlib.read(path, ["cell_a"])
 
 

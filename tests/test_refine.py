@@ -1,6 +1,6 @@
 import pytest
 
-from kuwirecalc import refine
+from kuwirecalc.cells import refine
 
 
 def test_misses_just_past_each_limit():

@@ -1,6 +1,6 @@
 import pytest
 
-from kuwirecalc.table import TableError, lookup
+from kuwirecalc.cells.table import TableError, lookup
 
 SLEWS = [0.01, 0.1, 1.0]
 LOADS = [0.001, 0.01, 0.1]

@@ -4,8 +4,8 @@ import sys
 
 import pytest
 
-from kuwirecalc import wires
-from kuwirecalc.wires import WireError
+from kuwirecalc.tech import wires
+from kuwirecalc.tech.wires import WireError
 from conftest import CASES
 
 COMMITTED = CASES / "wire_rc_magic.csv"
@@ -47,8 +47,8 @@ def openroad_corners():
 
 
 def test_wires_never_import_the_lef_reader():
-    # a fresh interpreter, because the test session may have imported kuwirecalc.lef already
-    check = "import sys, kuwirecalc.wires; sys.exit('kuwirecalc.lef' in sys.modules)"
+    # a fresh interpreter, because the test session may have imported kuwirecalc.tech.lef already
+    check = "import sys, kuwirecalc.tech.wires; sys.exit('kuwirecalc.tech.lef' in sys.modules)"
     assert subprocess.run([sys.executable, "-c", check]).returncode == 0
 
 

@@ -8,10 +8,11 @@ from pathlib import Path
 
 import numpy as np
 
+from ..ngspice import Session, fill, run_units
+from ..tools import DECKS
 from . import mna, moments, rctree
-from .ngspice import Session, fill, run_units
 
-DECK = Path(__file__).resolve().parent.parent / "decks" / "rcnet.sp"
+DECK = DECKS / "rcnet.sp"
 SWING = 1.8
 MARKS = (0.5, 0.2, 0.8)                          # delay, slew lower and slew upper, as shares of the swing
 DRIVES = {"step": 0.0, "ramp 20 ps": 20e-12, "ramp 200 ps": 200e-12}

@@ -5,11 +5,11 @@ import re
 from collections import defaultdict
 from pathlib import Path
 
-from . import rctree, tools
-from .kit import full_name
+from .. import tools
+from ..kit import full_name
+from ..rc import rctree
 
 KINDS = ("plain", "extracted")
-TCL = Path(__file__).resolve().parent.parent / "tcl"
 # share of a device group's total width by which two netlists may differ
 WIDTH_TOLERANCE = 1e-6
 
@@ -132,7 +132,7 @@ def write_extracted(cell, kit, folder, run_folder):
     # an earlier run's file must not stand in for this one
     path.unlink(missing_ok=True)
     try:
-        tools.run(["magic", "-dnull", "-noconsole", "-rcfile", str(kit.magicrc), str(TCL / "extract_cell.tcl")],
+        tools.run(["magic", "-dnull", "-noconsole", "-rcfile", str(kit.magicrc), str(tools.TCL / "extract_cell.tcl")],
                   run_folder, run_folder / "magic.log", environment)
     except tools.ToolError as error:
         raise NetlistError(f"{name}: Magic extraction failed: {error}") from None

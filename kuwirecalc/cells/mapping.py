@@ -4,10 +4,9 @@ import json
 import re
 from pathlib import Path
 
-from . import tools
+from .. import tools
 
-ROOT = Path(__file__).resolve().parent.parent
-DESIGN = ROOT / "tests" / "cases" / "map_small.v"
+DESIGN = tools.ROOT / "tests" / "cases" / "map_small.v"
 TOP = "map_small"
 CELL = re.compile(r'^\s*cell\s*\(\s*"?([^")\s]+)"?\s*\)', re.M)
 

@@ -10,13 +10,13 @@ from pathlib import Path
 
 import numpy as np
 
+from ..kit import corner as find_corner, full_name, kit as find_kit
+from ..ngspice import Session, SpiceError, fill, run_units
+from ..tools import DECKS
 from . import grids, kitlib, measure, netlists
-from .kit import corner as find_corner, full_name, kit as find_kit
 from .logic import arcs as find_arcs
-from .ngspice import Session, SpiceError, fill, run_units
 
-ROOT = Path(__file__).resolve().parent.parent
-DECK = ROOT / "decks" / "arc.sp"
+DECK = DECKS / "arc.sp"
 SUPPLIES = {"VPWR", "VPB", "VGND", "VNB"}
 
 # An output counts as settled within this share of the swing of its rail.

@@ -5,8 +5,8 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
+from ..kit import RC_CORNERS as CORNERS, kit as find_kit
 from . import lef
-from .kit import RC_CORNERS as CORNERS, kit as find_kit
 
 LAYERS = ("li1", "met1", "met2", "met3")
 # Magic and the LEF must agree within this share

@@ -4,10 +4,10 @@ import os
 import re
 from pathlib import Path
 
+from ..kit import kit as find_kit
+from ..ngspice import run_units
 from . import grids, measure
 from .characterise import TABLES, cell_facts, run, slowest, unit_for
-from .kit import kit as find_kit
-from .ngspice import run_units
 from .table import lookup
 
 # Refinement aims at half the specification's bound of 5% or 2 ps, because sign-off's own

@@ -7,10 +7,9 @@ import shutil
 import time
 from pathlib import Path
 
-from . import tools
-from .kit import RC_CORNERS, kit as find_kit
+from .. import tools
+from ..kit import RC_CORNERS, kit as find_kit
 
-TCL = Path(__file__).resolve().parent.parent / "tcl"
 LAYERS = ("li1", "met1", "met2", "met3")
 STYLES = dict(zip(RC_CORNERS, ("ngspice(lrlc)", "ngspice()", "ngspice(hrhc)")))
 SHORT, LONG = 100.0, 200.0
@@ -167,7 +166,7 @@ def write(out, build="build"):
         lef = kit.techlef(rc)
         if not lef.is_file():
             raise WireError(f"no technology LEF {lef}")
-        output = run(["openroad", "-exit", "-no_init", "-no_splash", str(TCL / "lef_layers.tcl")], folder,
+        output = run(["openroad", "-exit", "-no_init", "-no_splash", str(tools.TCL / "lef_layers.tcl")], folder,
                      folder / f"openroad_{rc}.log", {**os.environ, "LEF": str(lef)})
         version, _, lefs[rc] = parse_openroad(output)
         versions.add(version)
@@ -180,7 +179,7 @@ def write(out, build="build"):
     if not magicrc.is_file():
         raise WireError(f"no Magic startup file {magicrc}")
     started = time.time()
-    output = run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc), str(TCL / "extract_wire.tcl")], folder,
+    output = run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc), str(tools.TCL / "extract_wire.tcl")], folder,
                  folder / "magic.log")
     magic_version, wires = parse_magic(output)
     print(f"Magic: {len(wires)} wires extracted in {time.time() - started:.1f} s")

@@ -1,0 +1,1 @@
+"""Cells: netlists, characterisation in ngspice, and the Liberty that it writes."""

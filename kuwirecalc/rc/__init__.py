@@ -1,0 +1,1 @@
+"""RC networks: reading, the transient solver, moments and the pi model."""

@@ -1,0 +1,1 @@
+"""The stage: driver, receiver and wire models, effective capacitance and their playback."""

@@ -109,7 +109,12 @@ pending list, and fails if a row of it is an accuracy check.
 
 | path | holds |
 |---|---|
-| `kuwirecalc/` | the package |
+| `kuwirecalc/tech/` | the technology LEF reader, the layer RC report and Magic's reference wires |
+| `kuwirecalc/rc/` | RC networks, our transient solver, moments and the pi model |
+| `kuwirecalc/cells/` | cell netlists, characterisation in ngspice, Liberty, mapping and the kit comparison |
+| `kuwirecalc/stage/` | the driver, receiver, wire and stage models (none built yet) |
+| `kuwirecalc/peers/` | the formats that OpenSTA reads (none written yet) |
+| `kuwirecalc/` | the command line and the modules that every part uses (`kit`, `ngspice`, `tools`, `pending`) |
 | `decks/` | SPICE deck templates, with `{NAME}` fields that the package fills |
 | `lib/KIND/CORNER/` | the committed Liberty: a header and one fragment per cell |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
@@ -117,3 +122,7 @@ pending list, and fails if a row of it is an accuracy check.
 | `reports/` | short reports of what was measured, each naming the command that made it |
 | `tcl/` | Tcl for Magic and OpenROAD |
 | `tests/` | tests, with inputs that we wrote in `tests/cases/` and files taken from elsewhere in `tests/fixtures/` |
+
+The parts of the package follow the flow in the order of the table. A part imports only from the parts
+before it and from the top-level modules, only the command line imports `peers/`, and
+`tests/test_layout.py` fails on any import against that direction.

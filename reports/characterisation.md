@@ -45,7 +45,7 @@ The grid of each cell starts from the kit's index for that cell. `kuwirecalc ref
 simulates the centre of every grid cell and the midpoint of every grid edge on the plain netlist,
 and splits each interval where bilinear interpolation misses half of the bound of 5% or 2 ps. The
 half is our own margin, because sign-off picks its own points between grid values. Both netlist
-kinds use the grids in `kuwirecalc/grids.py` that this gives.
+kinds use the grids in `kuwirecalc/cells/grids.py` that this gives.
 
 | cell | round | grid | worst midpoint, share of the bound | where |
 |---|---|---|---|---|

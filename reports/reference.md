@@ -59,7 +59,7 @@ Magic with resistance (`extract do resistance`, `ext2sim`, `extresist tolerance 
 `ext2spice extresist on`, which gave 402 resistors in xor2_4 and 216 in buf_8), and our arc deck was
 run on the plain, the capacitance-only and the resistive netlist at the kit's fourth slew
 (0.1225 ns for xor2_4, 0.2236 ns for buf_8) and at its first, second last and last loads. This was a
-one-off run of `kuwirecalc.characterise` with the resistive netlist put in place of the extracted
+one-off run of `kuwirecalc.cells.characterise` with the resistive netlist put in place of the extracted
 one, and it is not a target of the project. The error of each delay against the kit's table is
 below, over the 24 points of xor2_4's four arcs and the 6 points of buf_8.
 
