@@ -91,7 +91,10 @@ def test_first_hold_grows_with_the_square_root_of_the_load():
 def test_print_step_limits():
     assert ch.print_step(1e-12) == 0.5e-12
     assert ch.print_step(100e-12) == 1e-12
-    assert ch.print_step(10e-9) == 5e-12
+    assert ch.print_step(10e-9) == 100e-12
+    # the first load of a slew, where only the input ramp is known
+    assert ch.print_step(10e-9, ch.FIRST_CEILING) == 5e-12
+    assert ch.print_step(400e-12, ch.FIRST_CEILING) == 4e-12
 
 
 class TruncatedSession:
@@ -119,7 +122,7 @@ def _unit():
 def test_truncated_output_fails():
     arc = {"pin": "A", "output": "Y", "sense": "positive_unate", "states": [{}]}
     with pytest.raises(SpiceError, match="before the stop time"):
-        ch.simulate_point(TruncatedSession(), _unit(), arc, {}, 100e-12, 1e-15, 1e-9, 100e-12)
+        ch.simulate_point(TruncatedSession(), _unit(), arc, {}, 100e-12, 1e-15, 1e-9, 1e-12)
 
 
 def test_rc_section_hand_check(tmp_path):

@@ -23,6 +23,8 @@ SUPPLIES = {"VPWR", "VPB", "VGND", "VNB"}
 SETTLED = 0.005
 # The hold after each edge doubles up to this many times before the point is an error.
 RETRIES = 6
+# s, the largest print step at the first load of each input slew
+FIRST_CEILING = 5e-12
 
 
 class CharacteriseError(Exception):
@@ -98,15 +100,18 @@ def measure_transient(axis, driven, output, current, vdd, marks, first_rising, t
             "charge_fall": -measure.charge(axis, current, t2, stop)}
 
 
-def print_step(transition):
+def print_step(transition, ceiling=None):
     """Print step, which ngspice also takes as its largest internal step: a hundredth of the
-    output's transition time, from 0.5 ps to 5 ps. Output crossings are interpolated between
+    output's transition time, and no less than 0.5 ps. Output crossings are interpolated between
     printed points, so the output's own time scale sets the error. The transition is the output
-    slew of the next smaller load at the same input slew, or the input ramp at the first load.
+    slew of the next smaller load at the same input slew. At the first load only the input ramp is
+    known, and the output may switch much faster than a slow input, so there the step is held to
+    FIRST_CEILING as well.
 
-    Against a 0.05 ps step, at three slews by seven loads of the kit grid, this moved no delay
-    or slew of nand3_1's A arc or buf_8 by more than 0.32 ps."""
-    return min(max(transition / 100, 0.5e-12), 5e-12)
+    With a ceiling of 5 ps at every load, and against a 0.05 ps step, at three slews by seven loads
+    of the kit grid, this moved no delay or slew of nand3_1's A arc or buf_8 by more than 0.32 ps."""
+    step = max(transition / 100, 0.5e-12)
+    return step if ceiling is None else min(step, ceiling)
 
 
 def transient(session, step, stop):
@@ -122,14 +127,13 @@ def transient(session, step, stop):
         session.tran(step * 0.98, stop)
 
 
-def simulate_point(session, unit, arc, state, slew, load, hold, transition):
+def simulate_point(session, unit, arc, state, slew, load, hold, step):
     """One transient at one slew and load, with the hold after each edge doubled until the output settles."""
     marks = measure.Thresholds(**unit.thresholds)
     vdd = unit.vdd
     full = marks.ramp(slew, True)
     if abs(marks.ramp(slew, False) - full) > 1e-6 * full:
         raise CharacteriseError("rise and fall slew thresholds differ; the deck has one ramp for both")
-    step = print_step(transition)
     t1 = 20 * step
     first_rail = vdd if arc["sense"] == "negative_unate" else 0.0
     levels = {}
@@ -198,11 +202,13 @@ def run(unit):
                     last = previous.get(slew)
                     # the output slew of a smaller load at this input slew, or the ramp at the first load
                     hold = full + first_hold(last and last[:2], load)
-                    transition = last[2] if last and load >= last[1] else full
+                    grown = bool(last) and load >= last[1]
+                    transition = last[2] if grown else full
                     where = (f"{unit.cell} arc {arc['pin']}->{arc['output']} ({arc['sense']}, side "
                              f"{state or 'none'}) at slew {slew:.4g} s, load {load:.4g} F")
                     try:
-                        point = simulate_point(session, unit, arc, state, slew, load, hold, transition)
+                        point = simulate_point(session, unit, arc, state, slew, load, hold,
+                                               print_step(transition, None if grown else FIRST_CEILING))
                     except (SpiceError, CharacteriseError) as error:
                         raise CharacteriseError(f"{where}: {error}") from None
                     fastest = min(point["rise"][1], point["fall"][1]) * marks.derate

@@ -25,9 +25,15 @@ are read from the kit's Liberty header of the same corner.
 | inv_1 | 1 | 1 |
 | nand2_1 | 2 | 2 |
 
-The print step is a hundredth of the output's transition time, between 0.5 ps and 5 ps. Against a
-0.05 ps step at three slews by seven loads of the kit grid, it moved no delay or slew of nand3_1's A
-arc or of buf_8 by more than 0.32 ps. The worst relative change was 1.9%, on a 15 ps slew.
+The print step is a hundredth of the output's transition time and at least 0.5 ps. The transition
+is the output slew of the next smaller load at the same input slew. At the first load only the input
+ramp is known, so the step there is also held to 5 ps. With 5 ps as the ceiling at every load, and
+against a 0.05 ps step at three slews by seven loads of the kit grid, the rule moved no delay or slew
+of nand3_1's A arc or of buf_8 by more than 0.32 ps, and the worst relative change was 1.9%, on a
+15 ps slew. The ceiling was lifted past the first load when the grids grew to loads of several
+picofarads, whose outputs take nanoseconds to settle. Against the tables made with it,
+`kuwirecalc characterise --kind plain nand3_1 inv_1 buf_8` moved no entry by more than 0.83 ps, which
+is 0.04 of the rebuilt tolerance of 1% or 0.5 ps.
 
 ## Netlists
 
