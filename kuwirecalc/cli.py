@@ -109,9 +109,10 @@ def _assemble(arguments):
 
 
 def _refine(arguments):
-    from .cells.refine import refine
+    from .cells.refine import extend_committed, refine
 
-    entry = refine(arguments.cell, arguments.corner, arguments.build, arguments.cores)
+    grow = extend_committed if arguments.extend_only else refine
+    entry = grow(arguments.cell, arguments.corner, arguments.build, arguments.cores)
     print(f"{arguments.cell}: {len(entry['slews'])} slews, {len(entry['loads'])} loads, written to grids.py")
     return 0
 
@@ -268,8 +269,11 @@ def main(argv=None):
     step.add_argument("--out", default="reports/reference.md")
     step.set_defaults(run=_reference_report)
 
-    step = commands.add_parser("refine", help="grow a cell's grid until interpolation holds at midpoints")
+    step = commands.add_parser("refine", help="grow a cell's grid until interpolation holds at midpoints "
+                                              "and its last load interval extends to twice its last load")
     step.add_argument("cell")
+    step.add_argument("--extend-only", action="store_true",
+                      help="only extend the loads of the committed grid, keeping its midpoint refinement")
     step.add_argument("--corner", default="tt_025C_1v80")
     step.add_argument("--build", default="build")
     step.add_argument("--cores", type=int)

@@ -1,5 +1,6 @@
 import pytest
 
+from conftest import CASES
 from kuwirecalc.cells import refine
 
 
@@ -46,3 +47,64 @@ def test_a_linear_table_splits_nothing():
 def test_a_miss_at_a_centre_alone_splits_both_intervals():
     found, arcs, slews, loads, probes = _found(lambda s, l: 100e-12 + (10e-12 if (s, l) == (1.5, 15.0) else 0.0))
     assert refine.check(found, arcs, slews, loads, probes)[:2] == ({0}, {0})
+
+
+# the extension of the loads
+
+ARCS = [{"pin": "A", "output": "Y", "states": [{}]}]
+
+
+def _extension(value_at, slews, loads):
+    return {(0, table, s, l): value_at(s, l) for table in refine.TABLES for s in slews for l in loads}
+
+
+@pytest.mark.parametrize("bend, missed", [(0.024, False), (0.026, True)])
+def test_an_extension_just_inside_and_past_half_the_bound(bend, missed):
+    # straight from 10 to 20 fF at 5 ps/fF, and bent at 40 fF by a share of its own 200 ps
+    slews, first, last, probe = [1e-10], 10e-15, 20e-15, 40e-15
+
+    def value(s, l):
+        straight = 5e-12 * l / 1e-15
+        return straight * (1 + bend) if l == probe else straight
+
+    worst, found_miss = refine.extension_misses(_extension(value, slews, [first, last, probe]), ARCS, slews,
+                                                first, last, probe)
+    assert found_miss is missed
+    assert worst[0] == pytest.approx(200e-12 * bend / (0.05 * 200e-12 * (1 + bend)))
+
+
+class _Kit:
+    def liberty(self, corner):
+        return CASES / "header.lib"
+
+
+class _Facts:
+    name = "sky130_fd_sc_hd__inv_1"
+
+
+def test_extend_doubles_until_the_last_interval_is_straight(monkeypatch):
+    # a delay that bends below 40 fF and is straight at 5 ps/fF from there on
+    def value(s, l):
+        femto = l / 1e-15
+        return 5e-12 * femto + (0.1e-12 * (40 - femto) ** 2 if femto < 40 else 0.0)
+
+    def simulated(kit, facts, corner, thresholds, points, found, folder, netlists, cores):
+        found.update({(0, table, s, l): value(s, l) for table in refine.TABLES for s, l in points})
+        return ARCS
+
+    monkeypatch.setattr(refine, "simulate", simulated)
+    lines = []
+    loads = refine.extend(_Facts(), [0.1], [0.005, 0.01], out=lines.append, kit=_Kit())
+    # the interval from 20 to 40 fF still bends, and the one from 40 to 80 fF extends to 160 fF
+    assert loads == pytest.approx([0.005, 0.01, 0.02, 0.04, 0.08])
+    assert len(lines) == 4
+
+
+def test_extend_that_never_straightens_fails(monkeypatch):
+    def simulated(kit, facts, corner, thresholds, points, found, folder, netlists, cores):
+        found.update({(0, table, s, l): 1e-12 * (l / 1e-15) ** 2 for table in refine.TABLES for s, l in points})
+        return ARCS
+
+    monkeypatch.setattr(refine, "simulate", simulated)
+    with pytest.raises(refine.grids.GridError, match="still misses at twice its load after 6 extensions"):
+        refine.extend(_Facts(), [0.1], [0.005, 0.01], out=lambda line: None, kit=_Kit())

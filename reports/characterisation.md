@@ -84,28 +84,51 @@ kinds use the grids in `kuwirecalc/cells/grids.py` that this gives.
 The largest misses of the kit's own grids lie at slow input ramps and small loads, where the
 output switches while the input is still moving.
 
+Past the kit's last load, `kuwirecalc refine CELL --extend-only` doubles the last load until the
+straight extension of the last interval holds within half the bound at twice the last load, in every
+table at every grid slew. Liberty readers and our driver model extend a table past its last load
+along that interval, and the driver playback runs at twice the last load. At the kit's own last
+loads the extension missed in five of the seven cells below, always at the 1.5 ns input slew, because a
+slow input still shapes the output there. Each round simulates the loads from the one before the
+kit's last up to the probe in one session per group of slews. The midpoints of the added intervals
+were not simulated. Interpolation there is checked by sign-off's arcs check, which picks its own
+points between grid values, and by the driver playback 60% of the way into the last interval.
+
+| cell | kit's last load (pF) | loads added (pF) | worst extension at each round, share of the bound | where, at the 1.5 ns slew |
+|---|---|---|---|---|
+| nand3_1 | 0.146 | 0.293 | 1.38, 0.24 | A to Y fall_transition |
+| mux2i_1 | 0.0687 | 0.137, 0.275, 0.549 | 1.86, 1.50, 0.84, 0.19 | A0 to Y cell_fall, then A1 to Y fall_transition |
+| o2bb2a_1 | 0.157 | none | 0.23 | B1 to X fall_transition |
+| xor2_4 | 0.220 | 0.439, 0.879, 1.76 | 2.01, 1.67, 1.14, 0.16 | B to X cell_fall, then fall_transition |
+| buf_8 | 5.0 | none | 0.04 (at 5 ns) | A to X fall_transition |
+| inv_1 | 0.181 | 0.363, 0.725 | 1.50, 1.22, 0.15 | A to Y fall_transition |
+| nand2_1 | 0.167 | 0.333, 0.667 | 1.61, 0.53, 0.01 | A to Y fall_transition, then B to Y cell_fall |
+
 ## Cost
 
-Each unit below was run by `kuwirecalc characterise --corner tt_025C_1v80 --kind KIND CELLS` on this
-machine, while other units and refinement runs shared its eight cores, so the CPU seconds carry
-the noise of that load. Each unit loaded the device models once, and no transient had to be run
-again with a shorter step.
+Each unit below was run by `make -j2 lib CELLS="..."`, which runs `kuwirecalc characterise` for both
+kinds side by side, while the load extensions of other cells shared the eight cores. The CPU seconds
+carry the noise of that load. buf_8, whose grid did not change, ran the same 210 transients in
+220.5 CPU s in an earlier and quieter run and in 577.5 CPU s here, so these figures are about 2.6
+times what a quiet machine gives. Each unit loaded the device models once, and no transient had to
+be run again with a shorter step. The row of a221oi_2 is that earlier run's, on its grid before the
+loads were extended.
 
 | cell | transients | plain, CPU seconds | extracted, CPU seconds |
 |---|---|---|---|
-| nand3_1 | 507 | 61.7 | 60.0 |
+| nand3_1 | 546 | 164.9 | 168.2 |
 | a221oi_2 | 3822 | 1881.9 | 2156.9 |
-| mux2i_1 | 780 | 167.9 | 193.6 |
-| o2bb2a_1 | 756 | 255.8 | 281.0 |
-| xor2_4 | 528 | 530.1 | 493.3 |
-| buf_8 | 210 | 220.5 | 202.6 |
-| inv_1 | 192 | 15.9 | 16.5 |
-| nand2_1 | 312 | 27.4 | 31.3 |
+| mux2i_1 | 1014 | 578.2 | 669.8 |
+| o2bb2a_1 | 756 | 661.8 | 750.7 |
+| xor2_4 | 672 | 1957.1 | 2032.4 |
+| buf_8 | 210 | 577.5 | 537.0 |
+| inv_1 | 216 | 51.9 | 50.2 |
+| nand2_1 | 360 | 86.7 | 90.4 |
 
 The cost of a transient grows with the number of devices and with the settling time of the largest
-load. xor2_4, with 40 transistors, takes about one second per transient, and buf_8's loads reach 5 pF,
-so its output takes tens of nanoseconds to settle. a221oi_2 costs most, because each of its 21
-side states covers the 182 points of its grid.
+load. xor2_4 has 40 transistors and loads up to 1.76 pF, and buf_8's loads reach 5 pF, so their
+outputs take tens of nanoseconds to settle. a221oi_2 costs most, because each of its 21 side states
+covers every point of its grid.
 
 ## Sign-off
 
