@@ -10,7 +10,7 @@ SAMPLE := nand3_1 xor2_4
 LIBRARIES := $(foreach kind,$(KINDS),build/lib/$(kind)/$(CORNER).lib)
 export TMPDIR ?= /tmp
 
-.PHONY: venv lib assemble rebuilt netlists map reference-report wires layer-report solver-report test signoff clean
+.PHONY: venv lib assemble rebuilt netlists map reference-report wires layer-report solver-report playback driver-report test signoff clean
 
 venv: .venv/installed
 .venv/installed: pyproject.toml
@@ -60,6 +60,14 @@ layer-report: venv
 # our transient solver, Elmore and D2M against ngspice on the fixed set of RC networks
 solver-report: venv
 	$(KUWIRECALC) rc-check --report reports/solver.md
+
+# the Thevenin driver of each cell's arcs against the kit's netlist in ngspice, on the committed plain tables
+playback: assemble-plain
+	$(KUWIRECALC) playback --corner $(CORNER) --library build/lib/plain/$(CORNER).lib $(CELLS)
+
+# the same for every cell, and reports/driver.md
+driver-report: assemble-plain
+	$(KUWIRECALC) playback --corner $(CORNER) --library build/lib/plain/$(CORNER).lib --report reports/driver.md
 
 test: venv
 	$(PYTHON) -m pytest -q

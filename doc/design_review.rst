@@ -1,7 +1,7 @@
 Design review record
 ====================
 
-This record keeps each finding of the design review of the architecture with its fix and the test or run that covers it, and each case of the second review of the plan with the figures that settle it. So far the characterisation of the eight cells at tt_025C_1v80 on the kit's plain netlists and on our Magic extraction of the kit's layout, the comparison of the extracted devices with the plain netlist, the Liberty writer, Yosys's mapping onto each library, sign-off of both libraries with ``signoff run``, the planted buf_8 netlist fault, the layer RC reader ``lef.py``, Magic's reference wires, and the transient solver with the Elmore, D2M and pi model figures are built. A finding or case whose part is not built names the row of ``signoff/pending`` that stands for it until the part and its test exist.
+This record keeps each finding of the design review of the architecture with its fix and the test or run that covers it, and each case of the second review of the plan with its outcome. The characterisation of the eight cells at tt_025C_1v80 on the kit's plain netlists and on our Magic extraction of the kit's layout, the comparison of the extracted devices with the plain netlist, the Liberty writer, Yosys's mapping onto each library, sign-off of both libraries with ``signoff run``, the planted buf_8 netlist and xor2_4 driver faults, the layer RC reader ``lef.py``, Magic's reference wires, the transient solver with the Elmore, D2M and pi model figures, the Thevenin driver with its playback in ngspice, and the two effective-capacitance loops are built. A finding or case whose part is not built names the row of ``signoff/pending`` that stands for it until the part and its test exist.
 
 Findings of the design review
 -----------------------------
@@ -21,7 +21,7 @@ Findings of the design review
      - The reference wire was built from the same ``lef.py`` figures, so dropping the edge capacitance took 20 um of met1 from 1.69 fF to 0.07 fF in the estimate and in the reference alike. nand3_1 into one pin moved about 15% on both sides.
      - high
      - Reference wires come from Magic's extraction of drawn wires, committed per micrometre in ``tests/cases/wire_rc_magic.csv``. No reference deck reads ``lef.py``.
-     - ``make wires`` writes ``tests/cases/wire_rc_magic.csv`` from Magic and OpenROAD, and a test checks that ``kuwirecalc.wires`` never imports ``lef.py``. The three ``[[fault]]`` entries, each failing a named short narrow or long wire net of the stage accuracy check, are pending as ``plan:fault:edge_capacitance``, ``plan:fault:pf_as_ff`` and ``plan:fault:li1_on_met1``.
+     - ``make wires`` writes ``tests/cases/wire_rc_magic.csv`` from Magic and OpenROAD, and a test checks that ``kuwirecalc.tech.wires`` never imports ``lef.py``. The three ``[[fault]]`` entries, each failing a named short narrow or long wire net of the stage accuracy check, are pending as ``plan:fault:edge_capacitance``, ``plan:fault:pf_as_ff`` and ``plan:fault:li1_on_met1``.
    * - 2
      - The buf_8 netlist fault cannot fail in the extracted configuration.
      - ``hd_extracted.toml`` simulates the netlist that the patched ``netlists.py`` wrote, so the Liberty and the new simulation agree.
@@ -32,20 +32,20 @@ Findings of the design review
      - The driver fit has three unknowns and two targets.
      - Three fits of buf_8 that all give 141.7 ps and 85.1 ps on a 46 fF lumped load give far-end slews of 96 to 109 ps on 500 um of met1 into four nand3_1 pins. On 300 um of li1 their delays spread from 521 to 671 ps.
      - high
-     - Rd is taken from the load slope of the measured delay (Dartu, Menezes and Pileggi) and must be positive. Then t0 and dt follow from the delay and slew. Case 1 of the second review shows that the factor 1/ln 2 leaves no valid ramp.
-     - Playback on resistive pi loads, and a unit test that the solved Rd matches the delay slope. Pending as ``plan:driver:rd_solve``.
+     - Rd is taken from the load slope of the measured delay (Dartu, Menezes and Pileggi) and must be positive. Then t0 and dt follow from the delay and slew. Case 1 of the second review shows that the factor 1/ln 2 leaves no valid ramp, so Rd is ln 2 times the slope (finding 13).
+     - ``tests/test_driver.py`` holds Rd to a slope worked out by hand on a table whose corners all differ, off the grid, in the last interval and past both ends. The driver on three resistive pi loads per arc against the cell is measured in ``reports/driver.md`` (``make driver-report``).
    * - 4
      - Interpolating fitted parameters over a 4 by 4 grid misses by 5% to 40%.
      - buf_8 fitted at 1, 6, 35 and 200 fF is 5% to 10% off in delay and up to 37% off in slew at 83.7 fF, and 24% to 34% off at 512 fF past the last load.
      - high
      - The driver model is the measured delay and slew on the refined grid, interpolated as Liberty does, with the Thevenin parameters solved at the query load. The loads reach twice the largest net capacitance.
-     - Playback between grid points and at twice the last load, and the interpolation tests off the grid and past the last point. Pending as ``plan:driver``.
+     - ``make playback`` runs every arc at slews and loads between grid points, in the last interval of both axes and at twice the last load, against the kit's netlist, and CI runs it on nand3_1 and xor2_4. Its first run missed by up to 9.4% at twice the last load of five cells at slow input slews, so each grid's loads now double past the kit's last until the straight extension of the last interval holds at twice the last load (``kuwirecalc refine CELL --extend-only``). ``tests/test_driver.py`` holds the slope off the grid and past the last load.
    * - 5
      - The Ceff match point is wrong for falling outputs.
      - Matching at 80% of VDD on a falling buf_8 output gives a Ceff of 14.9 to 26.8 fF instead of about 42 fF, and two of three fits take more than 30 iterations.
      - medium
      - The match point is the end of the slew window taken as a share of the swing, for both edges.
-     - A unit test of a falling output on a pi load against the rising one mirrored, and the stage accuracy check on fall arcs. Pending as ``plan:stage``.
+     - ``tests/test_ceff.py`` runs both loops on a falling edge whose tables are the rising edge's and gets the same Ceff, and holds each loop's result to the fixed point of a second integration. The stage accuracy check on fall arcs is pending as ``plan:stage``.
    * - 6
      - Full-swing pin capacitance puts the stage 13.6% off with a perfect driver.
      - nand3_1 driving 0.85 fF of wire and four nand3_1 inputs takes 103.3 ps in ngspice, 117.4 ps with a lumped 9.07 fF of Liberty pin capacitance and 104.1 ps with the effective capacitance up to 50%.
@@ -57,7 +57,7 @@ Findings of the design review
      - At zero length y2 and y3 are 0, so the pi model and D2M are 0/0 and the Ceff loop runs 30 iterations on NaN.
      - medium
      - A wire or branch of zero length is a lumped load with Ceff equal to the pin sum and 0 iterations. Zero-wire stage delays are compared with the kit's tables by the median.
-     - Zero-length cases in the unit tests and in ``tests/cases/nets.toml``, and the zero-wire median check. The moments part is built: a network whose whole capacitance sits on the driver node gives a lumped pi model with R and C2 of zero, and a unit test of ``moments.py`` checks it. The Ceff part is pending as ``plan:stage``.
+     - Zero-length cases in the unit tests and in ``tests/cases/nets.toml``, and the zero-wire median check. The moments part is built: a network whose whole capacitance sits on the driver node gives a lumped pi model with R and C2 of zero, and a unit test of ``moments.py`` checks it. A zero-length wire with its pins is a lumped load with 0 iterations in ``tests/test_ceff.py``. The stage and the zero-wire median check are pending as ``plan:stage``.
    * - 8
      - The wire-load check fails past the last fanout.
      - In the 200 um block the half-perimeters at fanouts 19 and 20 give a slope of 1.9 um, so OpenSTA's linear extension is 5.7% long at fanout 40 and 14% long at 60. The two-point slope varies by a factor of 3 over seeds.
@@ -87,38 +87,38 @@ Findings of the design review
      - A driver error of 5% plus any wire or receiver error exceeds the stage bound.
      - medium
      - The design budget gives playback 2%, and the gate stays at the specification's 5% or 2 ps.
-     - ``reports/driver.md`` prints the playback errors against the 2% budget. Pending as ``plan:driver``.
+     - ``reports/driver.md`` prints each arc's worst playback error as a share of the bound and of the 2% budget (``make driver-report``).
 
    * - 13
      - Rd equal to the delay slope leaves no ramp.
      - With Rd equal to the slope the table slew is shorter than Rd C ln 4 on 10 of 88 probe points, so the fit fails.
      - high
      - Rd is ln 2 times the local slope, and a point with no ramp of zero or more length is an error.
-     - A unit test at a point where the slew is shorter than a step through Rd, and Thevenin playback on lumped loads. Pending as ``plan:driver:rd_solve``.
+     - ``tests/test_driver.py`` fits a point whose table slew is 0.1% short of a step through Rd, which fails and names the cell, arc, edge, slew and load, and one 0.1% longer, which leaves a short ramp. Thevenin playback on lumped loads (``make playback``).
    * - 14
      - One Thevenin source misses far-end slews on resistive wires.
      - With the whole wire solved exactly the Thevenin driver kept 88 of 88 far delays but 69 of 88 far slews, up to 12.4% off on buf_8 met1 2000 um falls.
      - high
      - The published figures come from a current-source driver, and the Thevenin and Ceff figures are reported beside them.
-     - Stage accuracy on the nets of ``tests/cases/nets.toml``. Pending as ``plan:driver`` and ``plan:stage``.
+     - The Thevenin driver's errors on resistive pi loads are in ``reports/driver.md``. The current-source driver and the stage accuracy on the nets of ``tests/cases/nets.toml`` are pending as ``plan:driver:current_source`` and ``plan:stage``.
    * - 15
      - One Ceff cannot serve delay and slew.
      - On resistive wires the Ceff matched at the end of the slew window is 1.05 to 1.85 times the one matched at 50%.
      - medium
      - Two Ceff loops, matched at the delay threshold and at the end of the slew window.
-     - A unit test of both loops on a pi load, rising and falling. Pending as ``plan:stage``.
+     - ``tests/test_ceff.py`` runs both loops on a pi load, rising and falling, and finds the slew loop's Ceff above the delay loop's. The stage that prints both is pending as ``plan:stage``.
    * - 16
      - A current source from clamped-output runs misses slow edges of two-stage cells.
      - buf_8 A to X falling into 10.8 fF at a 1.775 ns input slew gives 43.9 ps against 56.6 ps, because the clamp hides the output's coupling back into the internal node.
      - high
      - The current is sampled from the unclamped transients of characterisation, with C(V) from AC runs and interpolation as a ratio to I_dc(V).
-     - Current-source playback at the slowest slews of the grid, off the grid and at twice the last load. Pending as ``plan:driver``.
+     - Current-source playback at the slowest slews of the grid, off the grid and at twice the last load. Pending as ``plan:driver:current_source``.
    * - 17
      - Blending current tables across slew without alignment misses delay.
      - buf_8 falling into 10.8 fF, blended at 0.916 ns between tables at 0.63 and 1.2025 ns, is 46.2 ps early.
      - high
      - Each table is aligned at its own switching time, which is interpolated linearly in slew.
-     - Current-source playback at slews between grid points. Pending as ``plan:driver``.
+     - Current-source playback at slews between grid points. Pending as ``plan:driver:current_source``.
    * - 18
      - Receiver capacitances from straight ramps miss the far-end slew.
      - nand3_1 into 20 um of li1 and four nand3_1 inputs at 30 ps, falling, gives a far slew 14.3 ps short.
@@ -130,7 +130,7 @@ Findings of the design review
      - They cost 24 to 132 CPU s per slew and arc, 80 CPU minutes for one CI sample arc per cell.
      - high
      - The current comes from the transients that characterisation runs anyway, with 11 to 15 CPU s of AC and DC runs per arc.
-     - The CI time of ``.ci/run`` on two cores. Pending as ``plan:driver``.
+     - The CI time of ``.ci/run`` on two cores. Pending as ``plan:driver:current_source``.
    * - 20
      - The li1 reference at the low corner misses by construction.
      - nand3_1 at ff into 200 um of li1 moves by one bound between 9.2 ohm/sq of the min LEF and 10.5 ohm/sq of Magic's low-resistance style.
@@ -147,7 +147,7 @@ Findings of the design review
 Cases of the second review
 --------------------------
 
-The second review of the plan raised five cases. Each was settled by the shortest run or computation that shows it, and the figures behind cases 1 to 4 are in the next section.
+The second review of the plan raised five cases. Each was settled by the shortest run or computation that shows it, and the figures behind cases 1 to 4 are in the report Figures of the second review of the plan.
 
 .. list-table::
    :header-rows: 1
@@ -161,8 +161,8 @@ The second review of the plan raised five cases. Each was settled by the shortes
    * - 1
      - Rd taken as the delay slope over ln 2 leaves no valid ramp at larger loads (the architecture, section Driver model).
      - A step through Rd into C gives the least 20% to 80% slew that any ramp through Rd can give, Rd C ln 4, which is 2 d C for a delay slope d. The ngspice runs under Driver slopes put the measured slew of nand3_1 and buf_8 below that on all four edges at every load from 20 fF up, so no dt of zero or more exists, and the case holds at small loads too. The slew slope is 1.31 to 1.44 times the delay slope at large loads rather than about 1.2 as the case states, and the kit's own tables give 1.35 to 1.43. With Rd equal to the slope both falling edges still miss from 40 fF, while Rd equal to ln 2 times the slope leaves room at every point. Only playback on resistive pi loads can show whether that Rd splits the wire delay correctly.
-     - not built yet
-     - ``plan:driver:rd_solve``
+     - fixed: Rd is ln 2 times the slope, every lumped point of the playback found a ramp, and the resistive pi loads are measured
+     - ``tests/test_driver.py``, ``make playback`` and ``reports/driver.md``
    * - 2
      - Reference wires are nominal only, while the ss and ff estimates use the max and min RC.
      - The three technology LEF files differ in ``RPERSQ`` only, so the RC of a 2000 um met1 line at 0.14 um lies 16% either side of the nominal reference, and that of li1 28% below and 33% above it (table under Layer RC at the corners). Magic's nominal style matches the nom file. Its corner styles do not match the LEF corners, because their li1 low resistance differs from the min file and they change the capacitance as well. The case holds, and a corner reference wire cannot simply take one of Magic's corner styles. ``tests/cases/wire_rc_magic.csv`` now holds a row per layer, width and RC corner, with Magic's nominal capacitance and the corner's resistance as OpenROAD reads it, and a test holds those resistances to ``lef.py``'s within rounding.
@@ -183,171 +183,3 @@ The second review of the plan raised five cases. Each was settled by the shortes
      - The architecture, section Accuracy, allows a wider bound of up to twice the specification's for a class of arcs. The project drops that paragraph. Every class is held to 5% or 2 ps, and an arc that misses is left out of the library and listed with its measured error. This record keeps that decision, and the project's signoff configurations use no ``wider`` key.
      - fixed
      - Sign-off's arcs check in ``hd_plain.toml`` and ``hd_extracted.toml``
-
-Figures of the second review
-----------------------------
-
-Driver slopes
-~~~~~~~~~~~~~
-
-Each cell was run in one batch ngspice session (``ngspice -b``) with the tt section of the combined device models, the kit's SPICE file, 25 C and 1.8 V. The input was one ramp of 20 ps from 20% to 80% (a full swing of 33.3 ps), B and C of nand3_1 were held at VDD, and the load was changed with ``alterparam`` and ``reset``. Delays were measured at 50% and slews from 20% to 80% with ``.meas``. The loads were 10, 20, 40, 80, 160 and 320 fF for nand3_1 and 10, 20, 40, 80, 160, 300, 600 and 1200 fF for buf_8. For each interval of loads, d is its delay slope and each ratio divides the measured slew S at its upper load C by the least slew of a ramp through one choice of Rd. The slopes below are those of the last interval, and the ratio columns give the range over all intervals, so over upper loads from 20 fF up.
-
-.. list-table::
-   :header-rows: 1
-
-   * - output edge
-     - interval (fF)
-     - delay slope d (ps/fF)
-     - slew slope (ps/fF)
-     - S / (2 d C), Rd = d / ln 2
-     - S / (d C ln 4), Rd = d
-     - S / (2 d C (ln 2)²), Rd = d ln 2
-   * - nand3_1 fall
-     - 160 to 320
-     - 7.58
-     - 10.19
-     - 0.68 to 0.72
-     - 0.97 to 1.03
-     - 1.41 to 1.49
-   * - nand3_1 rise
-     - 160 to 320
-     - 7.26
-     - 10.49
-     - 0.72 to 0.75
-     - 1.04 to 1.08
-     - 1.49 to 1.55
-   * - buf_8 rise
-     - 600 to 1200
-     - 0.920
-     - 1.311
-     - 0.72 to 0.82
-     - 1.03 to 1.19
-     - 1.49 to 1.72
-   * - buf_8 fall
-     - 600 to 1200
-     - 0.401
-     - 0.528
-     - 0.66 to 0.78
-     - 0.96 to 1.13
-     - 1.38 to 1.63
-
-The least slew of a ramp through R into C was taken from the closed-form response. It is RC ln 4 = 1.386 RC at dt = 0 and rises with dt (1.387 RC at 0.5 RC, 1.444 RC at RC, 1.721 RC at 2 RC). The kit's ratios are taken over its last two loads at 10 ps input slew (57 and 146 fF for nand3_1 fall, 1077 and 5000 fF for buf_8).
-
-Layer RC at the corners
-~~~~~~~~~~~~~~~~~~~~~~~
-
-A short Python script read ``RESISTANCE RPERSQ``, ``CAPACITANCE CPERSQDIST`` and ``EDGECAPACITANCE`` from ``$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__{min,nom,max}.tlef`` and the ``resist`` and capacitance lines of Magic's ``$PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech``. It applied the formulas of the architecture, section Layer RC, with capacitance in the files' pF unit. li1 is taken at its minimum width of 0.17 um.
-
-.. list-table::
-   :header-rows: 1
-
-   * - layer and line
-     - corner
-     - RPERSQ (ohm/sq)
-     - R (ohm/um)
-     - C (aF/um)
-     - RC of the line (ps)
-   * - met1, 0.14 um, 2000 um
-     - min
-     - 0.105
-     - 0.750
-     - 84.7
-     - 254.2
-   * -
-     - nom
-     - 0.125
-     - 0.893
-     - 84.7
-     - 302.7
-   * -
-     - max
-     - 0.145
-     - 1.036
-     - 84.7
-     - 351.1
-   * - li1, 0.17 um, 200 um
-     - min
-     - 9.2
-     - 54.1
-     - 87.7
-     - 189.8
-   * -
-     - nom
-     - 12.8
-     - 75.3
-     - 87.7
-     - 264.1
-   * -
-     - max
-     - 17.0
-     - 100.0
-     - 87.7
-     - 350.7
-
-Magic's styles give met1 0.105, 0.125 and 0.145 ohm/sq and li1 10.5, 12.8 and 17.0 ohm/sq (low resistance, nominal, high resistance). For met1 their area capacitance is 20.2, 25.78 and 35.7 aF/um² and their perimeter capacitance 34.41, 40.57 and 49.59 aF/um (low, nominal and high capacitance styles).
-
-Wire-load lengths
-~~~~~~~~~~~~~~~~~
-
-A numpy script with a fixed seed drew 33 pins per draw on the 0.46 um by 2.72 um site grid inside a 200 um square, 2000 draws, and used the first k + 1 pins for fanout k. It took the mean half-perimeter and the mean rectilinear minimum spanning tree (Manhattan distance, ``scipy.sparse.csgraph.minimum_spanning_tree``). The rectilinear Steiner tree lies between two thirds of that tree and the tree itself. An iterated 1-Steiner tree on the Hanan grid of the first 200 draws gives a real tree, and so a tighter upper bound.
-
-.. list-table::
-   :header-rows: 1
-
-   * - fanout
-     - half-perimeter (um)
-     - spanning tree (um)
-     - Steiner bounds (um)
-     - 1-Steiner, 200 draws (um)
-   * - 1
-     - 132.8
-     - 132.8
-     - 88.6 to 132.8
-     - 132.8 (exact)
-   * - 3
-     - 240.3
-     - 280.2
-     - 186.8 to 280.2
-     - 250.9
-   * - 8
-     - 320.7
-     - 488.5
-     - 325.7 to 488.5
-     - 437.5
-   * - 16
-     - 356.6
-     - 694.1
-     - 462.8 to 694.1
-     - 620.5
-   * - 32
-     - 377.9
-     - 976.3
-     - 650.9 to 976.3
-     - 873.7
-
-Kit table entries
-~~~~~~~~~~~~~~~~~
-
-A short Python script counted the values of the four table kinds per cell in ``$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib``. Every table is 7 by 7.
-
-.. list-table::
-   :header-rows: 1
-
-   * - cell
-     - nand3_1
-     - a221oi_2
-     - mux2i_1
-     - o2bb2a_1
-     - xor2_4
-     - buf_8
-     - inv_1
-     - nand2_1
-   * - entries
-     - 588
-     - 980
-     - 784
-     - 784
-     - 784
-     - 196
-     - 196
-     - 392

@@ -231,6 +231,38 @@ def _rc_check(arguments):
     return 1 if missed else 0
 
 
+def _playback(arguments):
+    from .kit import full_name, kit as find_kit
+    from .ngspice import run_units
+    from .stage import driver, playback
+
+    cells = [full_name(cell) for cell in (arguments.cells or CELLS)]
+    library = driver.read(arguments.library, cells)
+    folder = Path(arguments.build) / "playback"
+    folder.mkdir(parents=True, exist_ok=True)
+    with open(folder / "ceff.log", "w") as log:
+        units = playback.plan(library, cells, arguments.corner, arguments.build, find_kit(),
+                              lambda line: print(line, file=log))
+    results, wall = run_units(playback.run, units, arguments.cores)
+    errors, failures, loops = playback.compare(units, results)
+    for line in playback.summary(errors, failures, results):
+        print(line)
+    if arguments.report:
+        Path(arguments.report).write_text(playback.report(units, results, errors, failures, loops, library,
+                                                          wall, arguments.cores))
+        print(f"wrote {arguments.report}")
+    missed, unfitted = playback.misses(errors, failures)
+    for error in missed:
+        print(f"miss: {error.where}: {error.value * 1e12:.5g} ps against the cell's {error.reference * 1e12:.5g} ps "
+              f"({error.relative * 100:+.2f}%)", file=sys.stderr)
+    for failure in unfitted:
+        print(f"miss: {failure.name}, lumped load {failure.load * 1e15:.4g} fF: {failure.message}", file=sys.stderr)
+    lumped = [error for error in errors if error.kind == "lumped"]
+    print(f"{len(missed) + len(unfitted)} of {len(lumped) + len([f for f in failures if f.kind == 'lumped'])} "
+          f"lumped-load figures outside {playback.BOUND_SHARE:.0%} or {playback.BOUND_FLOOR * 1e12:g} ps")
+    return 1 if missed or unfitted else 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="kuwirecalc")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -311,6 +343,15 @@ def main(argv=None):
     step.add_argument("--build", default="build")
     step.add_argument("--cores", type=int)
     step.set_defaults(run=_rc_check)
+
+    step = commands.add_parser("playback", help="the Thevenin driver of every arc against the cell in ngspice")
+    step.add_argument("cells", nargs="*", help="cells (default: every cell of the library)")
+    step.add_argument("--library", default="build/lib/plain/tt_025C_1v80.lib", help="the Liberty that we wrote")
+    step.add_argument("--corner", default="tt_025C_1v80")
+    step.add_argument("--report", help="write the driver report here")
+    step.add_argument("--build", default="build")
+    step.add_argument("--cores", type=int)
+    step.set_defaults(run=_playback)
 
     arguments = parser.parse_args(argv)
     try:

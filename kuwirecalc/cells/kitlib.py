@@ -63,6 +63,14 @@ def read(path, cells=()):
         raise LibertyError(f"{path}: {error}") from None
 
 
+def cell_names(path):
+    """The names of the cell groups of a Liberty file, in their order."""
+    path = Path(path)
+    if not path.is_file():
+        raise LibertyError(f"no Liberty file {path}")
+    return re.findall(r'^\s*cell\s*\(\s*"?([^")\s]+)"?\s*\)', _text(str(path)), re.M)
+
+
 def cell_group(library, cell):
     for group in library.get_groups("cell"):
         if str(group.args[0]).strip('"') == cell:

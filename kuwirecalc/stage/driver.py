@@ -1,0 +1,286 @@
+"""Thevenin driver of a timing arc, solved at the query point from the arc's own delay and slew tables.
+
+F. Dartu, N. Menezes and L. T. Pileggi, "Performance computation for precharacterized CMOS gates
+with RC loads", IEEE Transactions on Computer-Aided Design, 1996. The driver is a ramp from one rail
+to the other that starts at t0 and lasts dt, behind a resistance rd. Where we depart from the paper:
+rd is not fitted to the waveform but taken from the load slope of the tabulated delay, scaled by
+ln 2, so that a ramp of zero or more length is left to match the slew. Fitted parameters are never
+tabulated or interpolated. The delay and slew tables are interpolated as Liberty does, and t0, dt
+and rd are solved at each query.
+
+Times run from the input's delay threshold. Waveforms are normalised to the swing and run from the
+starting rail, so that a falling edge is the rising one mirrored.
+"""
+
+import math
+from dataclasses import dataclass
+
+import numpy as np
+from scipy.optimize import brentq
+
+from ..cells import kitlib, measure
+from ..cells.table import TableError, lookup as table_lookup
+
+EDGES = ("rise", "fall")
+TABLES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
+RD_SCALE = math.log(2)    # rd over the local delay slope against load
+ROOT_TOLERANCE = 1e-15    # s, where a crossing or ramp search stops
+BRACKET_DOUBLINGS = 60    # doublings of the longest ramp tried before the slew is out of reach
+
+
+class DriverError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Marks:
+    """Thresholds of one output edge as progress from the starting rail (0 to 1)."""
+    delay: float
+    lower: float
+    upper: float
+    derate: float
+
+    @property
+    def slew_end(self):
+        return self.upper
+
+
+def edge_marks(thresholds, edge):
+    """A rising edge's thresholds as they stand; a falling edge's measured down from the high rail."""
+    if edge == "rise":
+        return Marks(thresholds.output_rise, thresholds.slew_lower_rise, thresholds.slew_upper_rise,
+                     thresholds.derate)
+    if edge == "fall":
+        return Marks(1 - thresholds.output_fall, 1 - thresholds.slew_upper_fall, 1 - thresholds.slew_lower_fall,
+                     thresholds.derate)
+    raise DriverError(f"unknown edge {edge!r}; edges are {', '.join(EDGES)}")
+
+
+@dataclass(frozen=True)
+class EdgeTables:
+    """The delay and slew tables of one arc and output edge, in seconds, farads and seconds."""
+    cell: str
+    arc: str
+    edge: str
+    slews: tuple
+    loads: tuple
+    delay: tuple
+    slew: tuple
+    marks: Marks
+
+    @property
+    def name(self):
+        return f"{self.cell} {self.arc} {self.edge}"
+
+
+@dataclass
+class Library:
+    """The arcs of a Liberty file that we wrote, keyed by cell and arc name."""
+    path: str
+    thresholds: measure.Thresholds
+    arcs: dict
+
+    def cells(self):
+        return sorted({cell for cell, _ in self.arcs})
+
+    def arc_names(self, cell):
+        return [arc for name, arc in self.arcs if name == cell]
+
+
+def arc_name(pin, output, sense):
+    return f"{pin}->{output} {sense}"
+
+
+def _array(group, name, where):
+    try:
+        return [float(value) for value in group.get_array(name).ravel()]
+    except Exception as error:
+        raise DriverError(f"{where}: unreadable {name}: {error}") from None
+
+
+def read(path, cells=()):
+    """The timing arcs of the named cells (every cell when none is named) from a Liberty file."""
+    try:
+        library = kitlib.read(path, cells or kitlib.cell_names(path))
+        thresholds = measure.thresholds(library, str(path))
+    except (kitlib.LibertyError, measure.MeasureError) as error:
+        raise DriverError(str(error)) from None
+    found = {}
+    for cell in library.get_groups("cell"):
+        cell_name = kitlib.text_of(cell.args[0])
+        for pin in cell.get_groups("pin"):
+            for timing in pin.get_groups("timing"):
+                name = arc_name(kitlib.text_of(timing.get_attribute("related_pin")), kitlib.text_of(pin.args[0]),
+                                kitlib.text_of(timing.get_attribute("timing_sense")))
+                where = f"{path}: {cell_name} {name}"
+                tables = {}
+                for table in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+                    groups = timing.get_groups(table)
+                    if not groups:
+                        raise DriverError(f"{where}: no {table}")
+                    group = groups[0]
+                    slews = _array(group, "index_1", where)
+                    loads = _array(group, "index_2", where)
+                    try:
+                        values = np.array([float(value) for value in group.get_array("values").ravel()])
+                        values = values.reshape(len(slews), len(loads))
+                    except Exception as error:
+                        raise DriverError(f"{where}: {table} values do not fill its index: {error}") from None
+                    tables[table] = (np.array(slews) * thresholds.time_unit,
+                                     np.array(loads) * thresholds.capacitance_unit,
+                                     values * thresholds.time_unit)
+                if (cell_name, name) in found:
+                    raise DriverError(f"{where}: the arc appears twice")
+                found[(cell_name, name)] = tables
+    if not found:
+        raise DriverError(f"{path}: no timing arc in {', '.join(cells) or 'any cell'}")
+    return Library(str(path), thresholds, found)
+
+
+def lookup(library, cell, arc, edge):
+    """The one way to an arc's driver data: its tables for one output edge."""
+    if (cell, arc) not in library.arcs:
+        arcs = library.arc_names(cell)
+        if not arcs:
+            raise DriverError(f"{library.path}: no cell {cell}; cells are {', '.join(library.cells())}")
+        raise DriverError(f"{library.path}: {cell} has no arc {arc}; its arcs are {', '.join(arcs)}")
+    if edge not in TABLES:
+        raise DriverError(f"unknown edge {edge!r}; edges are {', '.join(EDGES)}")
+    tables = library.arcs[(cell, arc)]
+    delay_name, slew_name = TABLES[edge]
+    slews, loads, delay = tables[delay_name]
+    other_slews, other_loads, slew = tables[slew_name]
+    if not (np.array_equal(slews, other_slews) and np.array_equal(loads, other_loads)):
+        raise DriverError(f"{cell} {arc}: {delay_name} and {slew_name} have different indexes")
+    return EdgeTables(cell, arc, edge, tuple(slews.tolist()), tuple(loads.tolist()),
+                      tuple(map(tuple, delay.tolist())), tuple(map(tuple, slew.tolist())),
+                      edge_marks(library.thresholds, edge))
+
+
+# table values at a query
+
+def delay_at(tables, slew, load):
+    return table_lookup(tables.slews, tables.loads, tables.delay, slew, load)
+
+
+def slew_at(tables, slew, load):
+    return table_lookup(tables.slews, tables.loads, tables.slew, slew, load)
+
+
+def delay_slope(tables, slew, load):
+    """Local slope of delay against load at the query, in s/F.
+
+    The delay is first interpolated in slew at every grid load, as Liberty does. At each inner grid
+    load the slope is the derivative of the parabola through it and its two neighbours, which is the
+    mean of the two neighbouring secants weighted by the far interval; at the first and last load it
+    is the secant of the end interval. Between grid loads the slope is linear in load, and outside the
+    grid it is held at the end value, where Liberty's own extrapolation is a straight line. The slope
+    is so continuous in load, which the effective-capacitance loops need to settle.
+    """
+    loads = np.asarray(tables.loads, float)
+    try:
+        column = np.array([delay_at(tables, slew, grid_load) for grid_load in loads])
+    except TableError as error:
+        raise DriverError(f"{tables.name}: {error}") from None
+    steps = np.diff(loads)
+    secants = np.diff(column) / steps
+    slopes = np.empty(len(loads))
+    slopes[0], slopes[-1] = secants[0], secants[-1]
+    slopes[1:-1] = (steps[1:] * secants[:-1] + steps[:-1] * secants[1:]) / (steps[:-1] + steps[1:])
+    return float(np.interp(load, loads, slopes))
+
+
+def intrinsic_delay(tables, slew):
+    """The zero-load intercept of the delay at an input slew, extending the first load interval."""
+    return delay_at(tables, slew, 0.0)
+
+
+# the ramp behind a resistance
+
+def response(time, dt, tau):
+    """Normalised output of a unit ramp of length dt through a time constant tau, from the ramp's start."""
+    time = np.asarray(time, float)
+    if dt == 0 and tau == 0:
+        return np.where(time >= 0, 1.0, 0.0)
+    if tau == 0:
+        return np.clip(time / dt, 0.0, 1.0)
+    if dt == 0:
+        return np.where(time >= 0, -np.expm1(-np.maximum(time, 0.0) / tau), 0.0)
+    inside = np.clip(time, 0.0, dt)
+    during = (inside + tau * np.expm1(-inside / tau)) / dt
+    after = 1 - (tau / dt) * -np.expm1(-dt / tau) * np.exp(-np.maximum(time - dt, 0.0) / tau)
+    return np.where(time <= 0, 0.0, np.where(time <= dt, during, after))
+
+
+def crossing(share, dt, tau):
+    """Time from the ramp's start at which the output reaches share of the swing."""
+    if not 0 < share < 1:
+        raise DriverError(f"threshold {share} is not a share between 0 and 1")
+    if tau == 0:
+        return share * dt
+    if dt == 0:
+        return -tau * math.log1p(-share)
+    at_end = float(response(dt, dt, tau))
+    if share >= at_end:
+        return dt + tau * math.log((tau / dt) * -math.expm1(-dt / tau) / (1 - share))
+    return brentq(lambda time: float(response(time, dt, tau)) - share, 0.0, dt, xtol=ROOT_TOLERANCE, rtol=1e-14)
+
+
+def ramp_slew(marks, dt, tau):
+    """Time between the slew thresholds of the output, before the derate."""
+    return crossing(marks.upper, dt, tau) - crossing(marks.lower, dt, tau)
+
+
+@dataclass(frozen=True)
+class Thevenin:
+    """A ramp from rail to rail that starts at t0 after the input's delay threshold and lasts dt,
+    behind rd, solved at one input slew and load."""
+    rd: float
+    t0: float
+    dt: float
+    load: float
+    delay: float
+    slew: float
+    marks: Marks
+
+    @property
+    def tau(self):
+        return self.rd * self.load
+
+
+def where(tables, slew, load):
+    return (f"{tables.cell} arc {tables.arc}, {tables.edge} edge, at input slew {slew * 1e12:.4g} ps "
+            f"and load {load * 1e15:.4g} fF")
+
+
+def thevenin(tables, slew, load):
+    """The driver of one arc and edge at an input slew and load, both in SI units."""
+    if not (math.isfinite(slew) and math.isfinite(load)) or slew < 0 or load < 0:
+        raise DriverError(f"{where(tables, slew, load)}: slew and load must be finite and not negative")
+    marks = tables.marks
+    rd = RD_SCALE * delay_slope(tables, slew, load)
+    if not rd > 0:
+        raise DriverError(f"{where(tables, slew, load)}: the delay does not grow with load (rd {rd:.4g} ohm)")
+    delay = delay_at(tables, slew, load)
+    target = slew_at(tables, slew, load) * marks.derate
+    tau = rd * load
+    shortest = ramp_slew(marks, 0.0, tau)
+    if target < shortest:
+        raise DriverError(f"{where(tables, slew, load)}: the table slew {target * 1e12:.4g} ps is shorter than "
+                          f"{shortest * 1e12:.4g} ps, the slew of a step through rd {rd:.4g} ohm, so no ramp of "
+                          f"zero or more length fits")
+    if target == shortest:
+        dt = 0.0
+    else:
+        # a ramp through an RC is about as slow as the ramp itself, so the search starts there
+        high = target / (marks.upper - marks.lower)
+        for _ in range(BRACKET_DOUBLINGS):
+            if ramp_slew(marks, high, tau) >= target:
+                break
+            high *= 2
+        else:
+            raise DriverError(f"{where(tables, slew, load)}: no ramp up to {high * 1e12:.4g} ps gives the table slew")
+        dt = brentq(lambda length: ramp_slew(marks, length, tau) - target, 0.0, high, xtol=ROOT_TOLERANCE,
+                    rtol=1e-14)
+    t0 = delay - crossing(marks.delay, dt, tau)
+    return Thevenin(rd, t0, dt, load, delay, target / marks.derate, marks)

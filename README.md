@@ -5,13 +5,15 @@ known length on a named layer of the technology LEF, and the pins that the wire 
 that it publishes is proved against ngspice, against OpenSTA and against the kit's own timing tables.
 The kit is sky130A with the sky130_fd_sc_hd cells.
 
-Three parts are built so far. The cell characterisation simulates each of the eight cells in ngspice,
+Four parts are built so far. The cell characterisation simulates each of the eight cells in ngspice,
 on the kit's SPICE netlist and on our Magic extraction of the kit's layout, and writes their delay and
 slew tables and pin capacitance as Liberty that OpenSTA and Yosys read. The layer RC reads the
 technology LEF and turns a layer, width and length into resistance and capacitance, and it reports
 every figure whose value or unit is implausible as a finding. The transient solver gives the delay
 and slew at every node of an RC network, beside the Elmore and D2M estimates and the network's pi
-model. The parts that are not built yet are listed, each with its reason, in `signoff/pending`.
+model. The Thevenin driver of every arc is solved from our own tables, its effective capacitance on a
+pi load is iterated for delay and for slew, and ngspice plays it back against the kit's netlist. The
+parts that are not built yet are listed, each with its reason, in `signoff/pending`.
 
 ## Setting up and running
 
@@ -36,7 +38,10 @@ The library holds the six cells of the specification, nand3_1, a221oi_2, mux2i_1
 and buf_8, and also inv_1 and nand2_1, because Yosys's ABC cannot map a design without an inverter
 and a two-input gate. Every arc is characterised under each side state that makes it sensitive, and
 its tables hold the slowest one. xor2_4's arcs and the select of mux2i_1 get a positive and a negative
-unate arc each, as in the kit.
+unate arc each, as in the kit. Each cell's grid starts from the kit's index and gains points where
+interpolation missed at a simulated midpoint (`kuwirecalc refine CELL`). Its loads then double past
+the kit's last until the straight extension of the last interval holds at twice the last load, as
+Liberty readers and our driver model extend a table.
 
 | kind | netlist | written by |
 |---|---|---|
@@ -89,6 +94,23 @@ of ngspice's, whichever is larger, and a test holds the set to that bound in `ma
 `make solver-report` runs the same set and writes `reports/solver.md` with the errors of all three
 methods and the run times of our solver and of ngspice.
 
+## Driver model
+
+The driver of an arc and output edge is a ramp from one rail to the other behind a resistance Rd. It
+is solved at each input slew and load from the arc's own delay and slew tables of our plain library,
+interpolated as Liberty does. Rd is ln 2 times the local slope of delay against load, and the ramp's
+start t0 and length dt then give the table's delay and slew. A point where no ramp of zero or more
+length fits is an error. On a pi load the effective capacitance is iterated twice, matched at the
+delay threshold for delay and at the end of the slew window for slew, and each loop prints its
+iterations and stops when successive values differ by less than 1e-4.
+
+`make playback` runs `kuwirecalc playback` on the cells of `CELLS`. It puts the kit's SPICE netlist and
+the driver, a PWL source behind Rd, into the same loads in one ngspice session per cell, at slews and
+loads between grid points, in the last interval of both axes and at twice the last load. Every delay
+and slew on those lumped loads must lie within 5% or 2 ps of the cell's slowest side state, or the
+command fails and names the arc. The same driver on three resistive pi loads per arc is measured
+and reported but not gated. `make driver-report` runs every cell and writes `reports/driver.md`.
+
 ## Tools
 
 The tools that the project needs are ngspice with its shared library libngspice, Magic, OpenROAD,
@@ -102,8 +124,8 @@ fixed sample, writes the extracted netlists and runs `signoff run signoff/hd_pla
 `signoff run signoff/hd_extracted.toml`. The extracted configuration names our extracted netlists,
 so sign-off simulates what we characterised. Only a run whose last line is SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed stands on `signoff/pending`, and no release is
-cut while that list holds a row. `.ci/run` runs the tests, the mapping and both sign-offs, prints the
-pending list, and fails if a row of it is an accuracy check.
+cut while that list holds a row. `.ci/run` runs the tests, the mapping, the driver playback of nand3_1 and xor2_4 and both
+sign-offs, prints the pending list, and fails if a row of it is an accuracy check.
 
 ## Layout
 
@@ -112,7 +134,7 @@ pending list, and fails if a row of it is an accuracy check.
 | `kuwirecalc/tech/` | the technology LEF reader, the layer RC report and Magic's reference wires |
 | `kuwirecalc/rc/` | RC networks, our transient solver, moments and the pi model |
 | `kuwirecalc/cells/` | cell netlists, characterisation in ngspice, Liberty, mapping and the kit comparison |
-| `kuwirecalc/stage/` | the driver, receiver, wire and stage models (none built yet) |
+| `kuwirecalc/stage/` | the Thevenin driver, the effective capacitance, the wire line and the playback |
 | `kuwirecalc/peers/` | the formats that OpenSTA reads (none written yet) |
 | `kuwirecalc/` | the command line and the modules that every part uses (`kit`, `ngspice`, `tools`, `pending`) |
 | `decks/` | SPICE deck templates, with `{NAME}` fields that the package fills |
