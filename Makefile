@@ -61,11 +61,11 @@ layer-report: venv
 solver-report: venv
 	$(KUWIRECALC) rc-check --report reports/solver.md
 
-# the Thevenin driver of each cell's arcs against the kit's netlist in ngspice, on the committed plain tables
+# the Thevenin driver of each cell's arcs against the kit's netlist in ngspice on lumped loads, the gated part
 playback: assemble-plain
-	$(KUWIRECALC) playback --corner $(CORNER) --library build/lib/plain/$(CORNER).lib $(CELLS)
+	$(KUWIRECALC) playback --lumped --corner $(CORNER) --library build/lib/plain/$(CORNER).lib $(CELLS)
 
-# the same for every cell, and reports/driver.md
+# every cell on lumped and resistive loads, and reports/driver.md
 driver-report: assemble-plain
 	$(KUWIRECALC) playback --corner $(CORNER) --library build/lib/plain/$(CORNER).lib --report reports/driver.md
 

@@ -236,13 +236,16 @@ def _playback(arguments):
     from .ngspice import run_units
     from .stage import driver, playback
 
+    if arguments.report and arguments.lumped:
+        print("error: the driver report needs the resistive loads too; leave out --lumped", file=sys.stderr)
+        return 1
     cells = [full_name(cell) for cell in (arguments.cells or CELLS)]
     library = driver.read(arguments.library, cells)
     folder = Path(arguments.build) / "playback"
     folder.mkdir(parents=True, exist_ok=True)
     with open(folder / "ceff.log", "w") as log:
         units = playback.plan(library, cells, arguments.corner, arguments.build, find_kit(),
-                              lambda line: print(line, file=log))
+                              lambda line: print(line, file=log), not arguments.lumped)
     results, wall = run_units(playback.run, units, arguments.cores)
     errors, failures, loops = playback.compare(units, results)
     for line in playback.summary(errors, failures, results):
@@ -349,6 +352,8 @@ def main(argv=None):
     step.add_argument("--library", default="build/lib/plain/tt_025C_1v80.lib", help="the Liberty that we wrote")
     step.add_argument("--corner", default="tt_025C_1v80")
     step.add_argument("--report", help="write the driver report here")
+    step.add_argument("--lumped", action="store_true",
+                      help="only the lumped loads, which the bound gates, and not the resistive pi loads")
     step.add_argument("--build", default="build")
     step.add_argument("--cores", type=int)
     step.set_defaults(run=_playback)

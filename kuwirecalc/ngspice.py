@@ -2,8 +2,10 @@
 
 import ctypes
 import ctypes.util
+import json
 import os
 import re
+import resource
 import time
 from concurrent.futures import ProcessPoolExecutor
 from multiprocessing import get_context
@@ -116,6 +118,30 @@ class Session:
 
     def close(self):
         self.log.close()
+
+
+def run_session(folder, name, deck, text, work):
+    """Writes the deck to the unit's folder, loads it in one session and returns work(session)'s
+    points with the session's counts and CPU time, which folder/result.json also keeps."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / deck
+    path.write_text(text)
+    started = resource.getrusage(resource.RUSAGE_SELF)
+    wall = time.time()
+    session = Session(folder / "ngspice.log")
+    try:
+        session.source(path)
+        points = work(session)
+    finally:
+        session.close()
+    used = resource.getrusage(resource.RUSAGE_SELF)
+    summary = {"unit": name, "points": points, "transients": session.transients, "loads": session.loads,
+               "retried": session.retried,
+               "cpu_seconds": used.ru_utime + used.ru_stime - started.ru_utime - started.ru_stime,
+               "wall_seconds": time.time() - wall}
+    (folder / "result.json").write_text(json.dumps(summary))
+    return summary
 
 
 def run_units(work, units, cores=None):

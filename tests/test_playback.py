@@ -93,7 +93,7 @@ def measured(cell, model):
 
 def test_compare_holds_the_driver_to_the_slowest_state():
     model = {"rise": (20e-12, 30e-12), "fall": (15e-12, 25e-12)}
-    results = [{"results": [
+    results = [{"points": [
         {"arc": 0, "state": 0, "point": 0, **measured({"rise": (19e-12, 31e-12), "fall": (15e-12, 20e-12)}, model)},
         {"arc": 0, "state": 1, "point": 0, **measured({"rise": (18e-12, 33e-12), "fall": (16e-12, 26e-12)}, model)},
     ]}]
@@ -108,7 +108,7 @@ def test_compare_holds_the_driver_to_the_slowest_state():
 
 def test_compare_with_a_missing_side_state_fails():
     model = {"rise": (20e-12, 30e-12), "fall": (15e-12, 25e-12)}
-    results = [{"results": [{"arc": 0, "state": 0, "point": 0,
+    results = [{"points": [{"arc": 0, "state": 0, "point": 0,
                              **measured({"rise": (19e-12, 31e-12), "fall": (15e-12, 20e-12)}, model)}]}]
     with pytest.raises(playback.PlaybackError, match="1 results for 2 side states"):
         playback.compare(planned(), results)
@@ -118,14 +118,14 @@ def test_compare_with_an_uncrossed_edge_fails():
     model = {"rise": (20e-12, 30e-12), "fall": (15e-12, 25e-12)}
     entry = measured({"rise": (19e-12, 31e-12), "fall": (15e-12, 20e-12)}, model)
     entry["cell"]["fall"]["near"] = None
-    results = [{"results": [{"arc": 0, "state": 0, "point": 0, **entry}]}]
+    results = [{"points": [{"arc": 0, "state": 0, "point": 0, **entry}]}]
     with pytest.raises(playback.PlaybackError, match="no crossing"):
         playback.compare(planned(states=1), results)
 
 
 def test_a_point_with_no_driver_is_a_failure():
     model = {"rise": (20e-12, 30e-12), "fall": (15e-12, 25e-12)}
-    results = [{"results": [{"arc": 0, "state": 0, "point": 0,
+    results = [{"points": [{"arc": 0, "state": 0, "point": 0,
                              **measured({"rise": (19e-12, 31e-12), "fall": (15e-12, 20e-12)}, model)}]}]
     errors, failures, _ = playback.compare(planned(states=1, failures={"fall": "no ramp fits"}), results)
     assert [failure.edge for failure in failures] == ["fall"]
@@ -153,7 +153,7 @@ def test_the_deck_plays_the_solved_driver_back(kit, tmp_path):
     resistive = next(point for point in arc["points"] if point["label"] == "long li1")
     arc["points"] = [lumped, resistive]
     results, _ = run_units(playback.run, units, 1)
-    figures = {entry["point"]: entry["model"] for entry in results[0]["results"]}
+    figures = {entry["point"]: entry["model"] for entry in results[0]["points"]}
     for edge in driver.EDGES:
         tables = driver.lookup(library, cell, arc["name"], edge)
         solved = driver.thevenin(tables, lumped["slew"], lumped["c1"])
@@ -180,7 +180,7 @@ def test_the_report_names_each_arc_and_its_worst(tmp_path):
                     ceff={f"{edge}_{fit}": (2e-15, 3) for edge in ("rise", "fall") for fit in ("delay", "slew")})
     units[0]["arcs"][0]["points"].append(pi_point)
     model = {"rise": (20e-12, 30e-12), "fall": (15e-12, 25e-12)}
-    results = [{"transients": 2, "cpu_seconds": 3.0, "loads": 1, "results": [
+    results = [{"transients": 2, "cpu_seconds": 3.0, "loads": 1, "points": [
         {"arc": 0, "state": 0, "point": 0, **measured({"rise": (19e-12, 31e-12), "fall": (15e-12, 20e-12)}, model)},
         {"arc": 0, "state": 0, "point": 1, **measured({"rise": (18e-12, 33e-12), "fall": (16e-12, 26e-12)}, model)},
     ]}]
@@ -190,3 +190,20 @@ def test_the_report_names_each_arc_and_its_worst(tmp_path):
     assert "| case_inv | short li1 | +11.11% (+2.00 ps) | -9.09% (-3.00 ps) |" in text
     assert "loops took 3 to 3 iterations" in text
     assert "3 of 4 figures are within the bound" in text
+
+
+def test_a_lumped_plan_has_no_resistive_point(kit, tmp_path):
+    from pathlib import Path
+
+    from kuwirecalc.cells import liberty
+    from kuwirecalc.stage import driver
+
+    root = Path(__file__).resolve().parent.parent
+    path = tmp_path / "plain.lib"
+    path.write_text(liberty.assemble(root / "lib" / "plain" / "tt_025C_1v80"))
+    cell = "sky130_fd_sc_hd__nand2_1"
+    library = driver.read(path, [cell])
+    for resistive, kinds in ((False, {"lumped"}), (True, {"lumped", "pi"})):
+        units = playback.plan(library, [cell], "tt_025C_1v80", tmp_path, kit, lambda line: None, resistive)
+        assert {point["kind"] for arc in units[0]["arcs"] for point in arc["points"]} == kinds
+        assert [arc["name"] for arc in units[0]["arcs"]] == ["A->Y negative_unate", "B->Y negative_unate"]

@@ -1,17 +1,14 @@
 """NLDM delay and slew tables and pin capacitance of a cell, from one ngspice session per unit."""
 
-import json
 import math
 import re
-import resource
-import time
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
 import numpy as np
 
 from ..kit import corner as find_corner, full_name, kit as find_kit
-from ..ngspice import Session, SpiceError, fill, run_units
+from ..ngspice import SpiceError, fill, run_session, run_units
 from ..tools import DECKS
 from . import grids, kitlib, measure, netlists
 from .logic import arcs as find_arcs
@@ -183,17 +180,10 @@ def first_hold(previous, load):
 def run(unit):
     """Work of one unit: every point of every arc and side state, in one ngspice session."""
     unit = Unit(**unit)
-    folder = Path(unit.folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / "arc.sp"
-    deck.write_text(deck_text(unit))
-    started = resource.getrusage(resource.RUSAGE_SELF)
-    wall = time.time()
-    session = Session(folder / "ngspice.log")
     marks = measure.Thresholds(**unit.thresholds)
-    results = []
-    try:
-        session.source(deck)
+
+    def work(session):
+        results = []
         for arc_index, arc in enumerate(unit.arcs):
             for state_index, state in enumerate(arc["states"]):
                 previous = {}
@@ -214,15 +204,9 @@ def run(unit):
                     fastest = min(point["rise"][1], point["fall"][1]) * marks.derate
                     previous[slew] = (point["settle"], load, fastest)
                     results.append({"arc": arc_index, "state": state_index, "slew": slew, "load": load, **point})
-    finally:
-        session.close()
-    used = resource.getrusage(resource.RUSAGE_SELF)
-    summary = {"unit": unit.name, "points": results, "transients": session.transients, "loads": session.loads,
-               "retried": session.retried,
-               "cpu_seconds": used.ru_utime + used.ru_stime - started.ru_utime - started.ru_stime,
-               "wall_seconds": time.time() - wall}
-    (folder / "result.json").write_text(json.dumps(summary))
-    return summary
+        return results
+
+    return run_session(unit.folder, unit.name, "arc.sp", deck_text(unit), work)
 
 
 @dataclass

@@ -1,9 +1,5 @@
 """The Thevenin driver played back in ngspice beside the kit's transistor-level cell, on the same loads."""
 
-import json
-import math
-import resource
-import time
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
@@ -11,8 +7,8 @@ import numpy as np
 
 from ..cells import characterise, measure
 from ..cells.logic import arcs as find_arcs
-from ..kit import corner as find_corner, full_name, kit as find_kit
-from ..ngspice import Session, SpiceError, fill, run_units
+from ..kit import corner as find_corner
+from ..ngspice import SpiceError, fill, run_session
 from ..tech import lef
 from ..tools import DECKS
 from . import ceff, driver, wire
@@ -134,11 +130,13 @@ class Unit:
         return f"{self.cell}.{self.corner}"
 
 
-def plan(library, cells, corner_name, build, kit, log):
-    """A work unit per cell, with every driver of every point solved from the library's tables."""
+def plan(library, cells, corner_name, build, kit, log, resistive=True):
+    """A work unit per cell, with every driver of every point solved from the library's tables.
+
+    Without resistive, only the lumped loads are planned, which are the ones that the bound gates.
+    """
     corner = find_corner(corner_name)
-    tech = lef.read(kit.techlef(corner.rc))
-    pis = wire_loads(tech)
+    pis = wire_loads(lef.read(kit.techlef(corner.rc))) if resistive else []
     units = []
     for cell in cells:
         facts = characterise.cell_facts(kit, cell, corner_name)
@@ -264,16 +262,9 @@ def simulate_point(session, unit, arc, state, point):
 def run(unit):
     """Every point of every arc and side state of one cell, in one ngspice session."""
     unit = Unit(**unit)
-    folder = Path(unit.folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / "playback.sp"
-    deck.write_text(deck_text(unit))
-    started = resource.getrusage(resource.RUSAGE_SELF)
-    wall = time.time()
-    session = Session(folder / "ngspice.log")
-    results = []
-    try:
-        session.source(deck)
+
+    def work(session):
+        results = []
         for arc_index, arc in enumerate(unit.arcs):
             for state_index, state in enumerate(arc["states"]):
                 for point_index, point in enumerate(arc["points"]):
@@ -284,14 +275,9 @@ def run(unit):
                     except (SpiceError, PlaybackError) as error:
                         raise PlaybackError(f"{where}: {error}") from None
                     results.append({"arc": arc_index, "state": state_index, "point": point_index, **measured})
-    finally:
-        session.close()
-    used = resource.getrusage(resource.RUSAGE_SELF)
-    summary = {"unit": unit.name, "results": results, "transients": session.transients, "loads": session.loads,
-               "cpu_seconds": used.ru_utime + used.ru_stime - started.ru_utime - started.ru_stime,
-               "wall_seconds": time.time() - wall}
-    (folder / "result.json").write_text(json.dumps(summary))
-    return summary
+        return results
+
+    return run_session(unit.folder, unit.name, "playback.sp", deck_text(unit), work)
 
 
 # comparison
@@ -364,7 +350,7 @@ def compare(units, results):
     errors, failures, loops = [], [], []
     for unit, result in zip(units, results):
         by_point = {}
-        for entry in result["results"]:
+        for entry in result["points"]:
             by_point.setdefault((entry["arc"], entry["point"]), []).append(entry)
         for arc_index, arc in enumerate(unit["arcs"]):
             for point_index, point in enumerate(arc["points"]):

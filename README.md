@@ -104,12 +104,13 @@ length fits is an error. On a pi load the effective capacitance is iterated twic
 delay threshold for delay and at the end of the slew window for slew, and each loop prints its
 iterations and stops when successive values differ by less than 1e-4.
 
-`make playback` runs `kuwirecalc playback` on the cells of `CELLS`. It puts the kit's SPICE netlist and
-the driver, a PWL source behind Rd, into the same loads in one ngspice session per cell, at slews and
-loads between grid points, in the last interval of both axes and at twice the last load. Every delay
-and slew on those lumped loads must lie within 5% or 2 ps of the cell's slowest side state, or the
-command fails and names the arc. The same driver on three resistive pi loads per arc is measured
-and reported but not gated. `make driver-report` runs every cell and writes `reports/driver.md`.
+`make playback` runs `kuwirecalc playback --lumped` on the cells of `CELLS`. It puts the kit's SPICE
+netlist and the driver, a PWL source behind Rd, into the same loads in one ngspice session per cell,
+at slews and loads between grid points, in the last interval of both axes and at twice the last load.
+Every delay and slew on those lumped loads must lie within 5% or 2 ps of the cell's slowest side
+state, or the command fails and names the arc. `make driver-report` runs every cell without
+`--lumped`, so that the same driver also drives three resistive pi loads per arc, which are measured
+and reported but not gated, and writes `reports/driver.md`.
 
 ## Tools
 
@@ -124,8 +125,9 @@ fixed sample, writes the extracted netlists and runs `signoff run signoff/hd_pla
 `signoff run signoff/hd_extracted.toml`. The extracted configuration names our extracted netlists,
 so sign-off simulates what we characterised. Only a run whose last line is SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed stands on `signoff/pending`, and no release is
-cut while that list holds a row. `.ci/run` runs the tests, the mapping, the driver playback of nand3_1 and xor2_4 and both
-sign-offs, prints the pending list, and fails if a row of it is an accuracy check.
+cut while that list holds a row. `.ci/run` runs the tests, the mapping, the driver playback of
+nand3_1 and xor2_4 and both sign-offs, prints the pending list, and fails if a row of it is an
+accuracy check.
 
 ## Layout
 
