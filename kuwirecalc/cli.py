@@ -247,6 +247,10 @@ def _playback(arguments):
         units = playback.plan(library, cells, arguments.corner, arguments.build, find_kit(),
                               lambda line: print(line, file=log), not arguments.lumped)
     results, wall = run_units(playback.run, units, arguments.cores)
+    loads = sorted({result["loads"] for result in results})
+    if loads != [1]:
+        print(f"error: cells loaded the device models {loads} times, not once", file=sys.stderr)
+        return 1
     errors, failures, loops = playback.compare(units, results)
     for line in playback.summary(errors, failures, results):
         print(line)
