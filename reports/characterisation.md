@@ -88,15 +88,19 @@ Past the kit's last load, `kuwirecalc refine CELL --extend-only` doubles the las
 straight extension of the last interval holds within half the bound at twice the last load, in every
 table at every grid slew. Liberty readers and our driver model extend a table past its last load
 along that interval, and the driver playback runs at twice the last load. At the kit's own last
-loads the extension missed in five of the seven cells below, always at the 1.5 ns input slew, because a
+loads the extension missed in six of the eight cells, always at the 1.5 ns input slew, because a
 slow input still shapes the output there. Each round simulates the loads from the one before the
 kit's last up to the probe in one session per group of slews. The midpoints of the added intervals
 were not simulated. Interpolation there is checked by sign-off's arcs check, which picks its own
 points between grid values, and by the driver playback 60% of the way into the last interval.
+a221oi_2's committed grid and library still end at the kit's last load, because its 21 side states
+on the four added loads take about two hours of one session per netlist kind, and it stands on
+`signoff/pending` until they are characterised.
 
 | cell | kit's last load (pF) | loads added (pF) | worst extension at each round, share of the bound | where, at the 1.5 ns slew |
 |---|---|---|---|---|
 | nand3_1 | 0.146 | 0.293 | 1.38, 0.24 | A to Y fall_transition |
+| a221oi_2 | 0.0961 | 0.192, 0.385, 0.769, 1.54 (found, not characterised yet) | 2.20, 2.75, 1.71, 1.12, 0.11 | C1 to Y cell_fall, then fall_transition |
 | mux2i_1 | 0.0687 | 0.137, 0.275, 0.549 | 1.86, 1.50, 0.84, 0.19 | A0 to Y cell_fall, then A1 to Y fall_transition |
 | o2bb2a_1 | 0.157 | none | 0.23 | B1 to X fall_transition |
 | xor2_4 | 0.220 | 0.439, 0.879, 1.76 | 2.01, 1.67, 1.14, 0.16 | B to X cell_fall, then fall_transition |
