@@ -51,13 +51,28 @@ class Unit:
         return f"{self.cell}.{self.corner}.{self.kind}"
 
 
-def deck_text(unit):
+def input_lines(inputs):
+    """The level parameters and the PWL source of every input, each ramping up at t1 and down at t2."""
     levels, sources = [], []
-    for pin in unit.inputs:
+    for pin in inputs:
         low, high = f"lo_{pin.lower()}", f"hi_{pin.lower()}"
         levels.append(f".param {low}=0 {high}=0")
         sources.append(f"v_{pin.lower()} {pin} 0 pwl(0 {{{low}}} {{t1}} {{{low}}} {{t1+full}} {{{high}}} "
                        f"{{t2}} {{{high}}} {{t2+full}} {{{low}}})")
+    return levels, sources
+
+
+def side_levels(inputs, arc, state, vdd):
+    """Parameter values that ramp the arc's pin and hold every other input at its side state."""
+    levels = {}
+    for pin in inputs:
+        low, high = (0.0, vdd) if pin == arc["pin"] else (vdd * state[pin],) * 2
+        levels[f"lo_{pin.lower()}"], levels[f"hi_{pin.lower()}"] = low, high
+    return levels
+
+
+def deck_text(unit):
+    levels, sources = input_lines(unit.inputs)
     loads = [f"c_{pin.lower()} {pin} 0 {{cload}}" for pin in unit.outputs]
     return fill(DECK.read_text(), {
         "CELL": unit.cell, "CORNER": unit.corner, "KIND": unit.kind, "MODELS": unit.models,
@@ -133,10 +148,7 @@ def simulate_point(session, unit, arc, state, slew, load, hold, step):
         raise CharacteriseError("rise and fall slew thresholds differ; the deck has one ramp for both")
     t1 = 20 * step
     first_rail = vdd if arc["sense"] == "negative_unate" else 0.0
-    levels = {}
-    for pin in unit.inputs:
-        low, high = (0.0, vdd) if pin == arc["pin"] else (vdd * state[pin],) * 2
-        levels[f"lo_{pin.lower()}"], levels[f"hi_{pin.lower()}"] = low, high
+    levels = side_levels(unit.inputs, arc, state, vdd)
 
     for attempt in range(RETRIES + 1):
         t2 = t1 + full + hold

@@ -154,12 +154,7 @@ def plan(library, cells, corner_name, build, kit, log, resistive=True):
 # the work unit
 
 def deck_text(unit):
-    levels, sources = [], []
-    for pin in unit.inputs:
-        low, high = f"lo_{pin.lower()}", f"hi_{pin.lower()}"
-        levels.append(f".param {low}=0 {high}=0")
-        sources.append(f"v_{pin.lower()} {pin} 0 pwl(0 {{{low}}} {{t1}} {{{low}}} {{t1+full}} {{{high}}} "
-                       f"{{t2}} {{{high}}} {{t2+full}} {{{low}}})")
+    levels, sources = characterise.input_lines(unit.inputs)
     return fill(DECK.read_text(), {
         "CELL": unit.cell, "CORNER": unit.corner, "MODELS": unit.models, "PROCESS": unit.process,
         "SPICE": unit.spice, "TEMP": unit.temp, "VDD": unit.vdd, "LEVELS": "\n".join(levels),
@@ -205,10 +200,7 @@ def simulate_point(session, unit, arc, state, point):
     t1 = early + 20 * step
     hold = full + settle
 
-    levels = {}
-    for pin in unit.inputs:
-        low, high = (0.0, vdd) if pin == arc["pin"] else (vdd * state[pin],) * 2
-        levels[f"lo_{pin.lower()}"], levels[f"hi_{pin.lower()}"] = low, high
+    levels = characterise.side_levels(unit.inputs, arc, state, vdd)
     load_values = {"c1": point["c1"], "r": point["r"], "c2": point["c2"]}
 
     for attempt in range(RETRIES + 1):
