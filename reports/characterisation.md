@@ -93,9 +93,9 @@ slow input still shapes the output there. Each round simulates the loads from th
 kit's last up to the probe in one session per group of slews. The midpoints of the added intervals
 were not simulated. Interpolation there is checked by sign-off's arcs check, which picks its own
 points between grid values, and by the driver playback 60% of the way into the last interval.
-a221oi_2's committed grid and library still end at the kit's last load, because its 21 side states
-on the four added loads take about two hours of one session per netlist kind, and it stands on
-`signoff/pending` until they are characterised.
+a221oi_2's grid holds its four added loads, but its committed library still ends at the kit's last
+load, because its 21 side states on them take about two hours of one session per netlist kind. It
+stands on `signoff/pending` until they are characterised.
 
 | cell | kit's last load (pF) | loads added (pF) | worst extension at each round, share of the bound | where, at the 1.5 ns slew |
 |---|---|---|---|---|
