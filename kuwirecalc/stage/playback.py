@@ -275,7 +275,8 @@ def run(unit):
 # comparison
 
 @dataclass(frozen=True)
-class Error:
+class Point:
+    """Where a figure was played back: cell, arc, output edge, load kind and label, input slew and load."""
     cell: str
     arc: str
     edge: str
@@ -283,6 +284,14 @@ class Error:
     label: str
     slew: float
     load: float
+
+    @property
+    def name(self):
+        return f"{self.cell} {self.arc} {self.edge}"
+
+
+@dataclass(frozen=True)
+class Error(Point):
     quantity: str
     node: str
     reference: float
@@ -301,30 +310,15 @@ class Error:
         return self.share() <= 1.0
 
     @property
-    def name(self):
-        return f"{self.cell} {self.arc} {self.edge}"
-
-    @property
     def where(self):
         return (f"{self.name}, {self.label} load {self.load * 1e15:.4g} fF, input slew {self.slew * 1e12:.4g} ps, "
                 f"{self.quantity} at the {self.node} end")
 
 
 @dataclass(frozen=True)
-class Failure:
-    """A point whose driver could not be solved; on a lumped load it is a miss."""
-    cell: str
-    arc: str
-    edge: str
-    kind: str
-    label: str
-    slew: float
-    load: float
+class Failure(Point):
+    """A point whose driver could not be solved. On a lumped load it is a miss."""
     message: str
-
-    @property
-    def name(self):
-        return f"{self.cell} {self.arc} {self.edge}"
 
 
 def slowest(figures):
