@@ -149,17 +149,20 @@ def loops(tables, slew, pi, net, out=print):
     total = pi.c1 + pi.c2
     if not (math.isfinite(total) and total > 0):
         raise CeffError(f"{net}: the load of {total!r} F is not a finite positive capacitance")
+    def fit(ceff):
+        try:
+            return driver.thevenin(tables, slew, ceff)
+        except driver.DriverError as error:
+            raise CeffError(f"{net}: {error}") from None
+
     if pi.lumped:
         out(f"{net}: a lumped load of {total * 1e15:.6g} fF, 0 iterations")
-        lumped = Loop(total, 0, driver.thevenin(tables, slew, total))
+        lumped = Loop(total, 0, fit(total))
         return Ceff(pi, lumped, lumped)
 
     def update(share):
         def step(ceff):
-            try:
-                fitted = driver.thevenin(tables, slew, ceff)
-            except driver.DriverError as error:
-                raise CeffError(f"{net}: {error}") from None
+            fitted = fit(ceff)
             return float(charge_ratio(fitted.rd, fitted.dt, pi, share))
         return step
 
@@ -168,5 +171,5 @@ def loops(tables, slew, pi, net, out=print):
     for what, share in (("delay", marks.delay), ("slew", marks.slew_end)):
         out(f"{net}: ceff for {what}, matched at {share:.0%} of the swing")
         ceff, count = converge(update(share), total, net, f"the {what} loop", out)
-        found[what] = Loop(ceff, count, driver.thevenin(tables, slew, ceff))
+        found[what] = Loop(ceff, count, fit(ceff))
     return Ceff(pi, found["delay"], found["slew"])
