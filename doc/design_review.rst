@@ -39,7 +39,7 @@ Findings of the design review
      - buf_8 fitted at 1, 6, 35 and 200 fF is 5% to 10% off in delay and up to 37% off in slew at 83.7 fF, and 24% to 34% off at 512 fF past the last load.
      - high
      - The driver model is the measured delay and slew on the refined grid, interpolated as Liberty does, with the Thevenin parameters solved at the query load. The loads reach twice the largest net capacitance.
-     - ``make playback`` runs every arc at slews and loads between grid points, in the last interval of both axes and at twice the last load, against the kit's netlist, and CI runs it on nand3_1 and xor2_4. Its first run missed by up to 9.4% at twice the last load of five cells at slow input slews, so each grid's loads now double past the kit's last until the straight extension of the last interval holds at twice the last load (``kuwirecalc refine CELL --extend-only``). a221oi_2's added loads are not characterised yet, and its playback at twice its last load stands on ``signoff/pending`` as ``plan:driver:a221oi_2``. ``tests/test_driver.py`` holds the slope off the grid and past the last load.
+     - ``make playback`` runs every arc at slews and loads between grid points, in the last interval of both axes and at twice the last load, against the kit's netlist, and CI runs it on nand3_1 and xor2_4. Its first run missed by up to 9.4% at twice the last load of five cells at slow input slews, so each grid's loads now double past the kit's last until the straight extension of the last interval holds at twice the last load (``kuwirecalc refine CELL --extend-only``). a221oi_2's four added loads were then characterised in both kinds. ``tests/test_driver.py`` holds the slope off the grid and past the last load.
    * - 5
      - The Ceff match point is wrong for falling outputs.
      - Matching at 80% of VDD on a falling buf_8 output gives a Ceff of 14.9 to 26.8 fF instead of about 42 fF, and two of three fits take more than 30 iterations.

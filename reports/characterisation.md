@@ -93,14 +93,13 @@ slow input still shapes the output there. Each round simulates the loads from th
 kit's last up to the probe in one session per group of slews. The midpoints of the added intervals
 were not simulated. Interpolation there is checked by sign-off's arcs check, which picks its own
 points between grid values, and by the driver playback 60% of the way into the last interval.
-a221oi_2's grid holds its four added loads, but its committed library still ends at the kit's last
-load, because its 21 side states on them take about two hours of one session per netlist kind. It
-stands on `signoff/pending` until they are characterised.
+a221oi_2's four added loads were characterised later than the other cells' loads, because its 21
+side states on them took about an hour and a half of one session per netlist kind.
 
 | cell | kit's last load (pF) | loads added (pF) | worst extension at each round, share of the bound | where, at the 1.5 ns slew |
 |---|---|---|---|---|
 | nand3_1 | 0.146 | 0.293 | 1.38, 0.24 | A to Y fall_transition |
-| a221oi_2 | 0.0961 | 0.192, 0.385, 0.769, 1.54 (found, not characterised yet) | 2.20, 2.75, 1.71, 1.12, 0.11 | C1 to Y cell_fall, then fall_transition |
+| a221oi_2 | 0.0961 | 0.192, 0.385, 0.769, 1.54 | 2.20, 2.75, 1.71, 1.12, 0.11 | C1 to Y cell_fall, then fall_transition |
 | mux2i_1 | 0.0687 | 0.137, 0.275, 0.549 | 1.86, 1.50, 0.84, 0.19 | A0 to Y cell_fall, then A1 to Y fall_transition |
 | o2bb2a_1 | 0.157 | none | 0.23 | B1 to X fall_transition |
 | xor2_4 | 0.220 | 0.439, 0.879, 1.76 | 2.01, 1.67, 1.14, 0.16 | B to X cell_fall, then fall_transition |
@@ -115,13 +114,13 @@ kinds side by side, while the load extensions of other cells shared the eight co
 carry the noise of that load. buf_8, whose grid did not change, ran the same 210 transients in
 220.5 CPU s in an earlier and quieter run and in 577.5 CPU s here, so these figures are about 2.6
 times what a quiet machine gives. Each unit loaded the device models once, and no transient had to
-be run again with a shorter step. The row of a221oi_2 is that earlier run's, on its grid before the
-loads were extended.
+be run again with a shorter step. a221oi_2's row is from a later `make -j2 lib CELLS=a221oi_2` on its
+extended grid, while the receiver runs and checks shared the same cores.
 
 | cell | transients | plain, CPU seconds | extracted, CPU seconds |
 |---|---|---|---|
 | nand3_1 | 546 | 164.9 | 168.2 |
-| a221oi_2 | 3822 | 1881.9 | 2156.9 |
+| a221oi_2 | 4998 | 5574.3 | 6335.0 |
 | mux2i_1 | 1014 | 578.2 | 669.8 |
 | o2bb2a_1 | 756 | 661.8 | 750.7 |
 | xor2_4 | 672 | 1957.1 | 2032.4 |
