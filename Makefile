@@ -10,7 +10,7 @@ SAMPLE := nand3_1 xor2_4
 LIBRARIES := $(foreach kind,$(KINDS),build/lib/$(kind)/$(CORNER).lib)
 export TMPDIR ?= /tmp
 
-.PHONY: venv lib assemble rebuilt netlists map reference-report wires layer-report solver-report playback driver-report test signoff clean
+.PHONY: venv lib receivers-lib assemble rebuilt netlists map reference-report wires layer-report solver-report playback driver-report receiver-tables receivers receivers-sample test signoff clean
 
 venv: .venv/installed
 .venv/installed: pyproject.toml
@@ -24,6 +24,11 @@ lib: $(addprefix lib-,$(KINDS))
 lib-%: venv
 	$(KUWIRECALC) characterise --corner $(CORNER) --kind $* --out lib/$*/$(CORNER) $(CELLS)
 	$(KUWIRECALC) assemble lib/$*/$(CORNER) build/lib/$*/$(CORNER).lib
+
+# the receiver tables of each kind put into the committed fragments, leaving their arcs as they are
+receivers-lib: $(addprefix receivers-lib-,$(KINDS))
+receivers-lib-%: venv
+	$(KUWIRECALC) characterise --receivers-only --corner $(CORNER) --kind $* --out lib/$*/$(CORNER) $(CELLS)
 
 # the libraries that tools read, from the committed fragments alone
 assemble: $(addprefix assemble-,$(KINDS))
@@ -68,6 +73,18 @@ playback: assemble-plain
 # every cell on lumped and resistive loads, and reports/driver.md
 driver-report: assemble-plain
 	$(KUWIRECALC) playback --corner $(CORNER) --library build/lib/plain/$(CORNER).lib --report reports/driver.md
+
+# the charge tables of every input pin under build/receivers, which are never committed
+receiver-tables: venv
+	$(KUWIRECALC) receiver-tables --corner $(CORNER) $(CELLS)
+
+# the receiver model against real receivers on CI's fixed sample, whose tables `make rebuilt` measures
+receivers-sample: assemble-plain
+	$(KUWIRECALC) receivers --sample --corner $(CORNER) --library build/lib/plain/$(CORNER).lib
+
+# the whole set of receiver nets, and reports/receiver.md
+receivers: assemble-plain receiver-tables
+	$(KUWIRECALC) receivers --corner $(CORNER) --library build/lib/plain/$(CORNER).lib --report reports/receiver.md
 
 test: venv
 	$(PYTHON) -m pytest -q

@@ -1,7 +1,7 @@
 Design review record
 ====================
 
-This record keeps each finding of the design review of the architecture with its fix and the test or run that covers it, and each case of the second review of the plan with its outcome. The characterisation of the eight cells at tt_025C_1v80 on the kit's plain netlists and on our Magic extraction of the kit's layout, the comparison of the extracted devices with the plain netlist, the Liberty writer, Yosys's mapping onto each library, sign-off of both libraries with ``signoff run``, the planted buf_8 netlist and xor2_4 driver faults, the layer RC reader ``lef.py``, Magic's reference wires, the transient solver with the Elmore, D2M and pi model figures, the Thevenin driver with its playback in ngspice, and the two effective-capacitance loops are built. A finding or case whose part is not built names the row of ``signoff/pending`` that stands for it until the part and its test exist.
+This record keeps each finding of the design review of the architecture with its fix and the test or run that covers it, and each case of the second review of the plan with its outcome. The characterisation of the eight cells at tt_025C_1v80 on the kit's plain netlists and on our Magic extraction of the kit's layout, the comparison of the extracted devices with the plain netlist, the Liberty writer, Yosys's mapping onto each library, sign-off of both libraries with ``signoff run``, the planted buf_8 netlist and xor2_4 driver faults, the layer RC reader ``lef.py``, Magic's reference wires, the transient solver with the Elmore, D2M and pi model figures, the Thevenin driver with its playback in ngspice, the two effective-capacitance loops, and the receiver model of every input pin with its check against real receiver cells are built. A finding or case whose part is not built names the row of ``signoff/pending`` that stands for it until the part and its test exist.
 
 Findings of the design review
 -----------------------------
@@ -51,7 +51,7 @@ Findings of the design review
      - nand3_1 driving 0.85 fF of wire and four nand3_1 inputs takes 103.3 ps in ngspice, 117.4 ps with a lumped 9.07 fF of Liberty pin capacitance and 104.1 ps with the effective capacitance up to 50%.
      - high
      - A receiver model gives the effective capacitance up to the delay threshold and over the slew window, per pin, edge and input slew. Liberty keeps the full-swing figures.
-     - The receiver-dominated nets of ``tests/cases/nets.toml`` under the stage accuracy check, and a hand check of one receiver's charge up to 50%. Pending as ``plan:receiver``.
+     - ``tests/test_receiver.py`` holds one receiver's charge up to 50% to a hand integration of its input current. ``kuwirecalc receivers`` holds the receiver model to real receiver cells on the nets of ``tests/cases/receiver_nets.toml`` (CI runs its sample, ``make receivers`` the whole set, ``reports/receiver.md``). The stage accuracy check on the receiver-dominated nets of ``tests/cases/nets.toml`` is pending as ``plan:stage``.
    * - 7
      - A zero-length wire divides zero by zero.
      - At zero length y2 and y3 are 0, so the pi model and D2M are 0/0 and the Ceff loop runs 30 iterations on NaN.
@@ -124,7 +124,7 @@ Findings of the design review
      - nand3_1 into 20 um of li1 and four nand3_1 inputs at 30 ps, falling, gives a far slew 14.3 ps short.
      - high
      - A receiver is a charge Q(v) per edge from edges shaped like a wire's far end, looked up by slew.
-     - Receiver-dominated nets in the stage accuracy check and a hand check of one receiver's charge. Pending as ``plan:receiver``.
+     - The receiver check of ``kuwirecalc receivers`` on ``tests/cases/receiver_nets.toml``, whose receivers are each pin's charge looked up at the slew of a first run with Liberty pin capacitances, and the hand check of one receiver's charge in ``tests/test_receiver.py``. The stage accuracy check is pending as ``plan:stage``.
    * - 19
      - Clamped current tables do not fit CI or the corners.
      - They cost 24 to 132 CPU s per slew and arc, 80 CPU minutes for one CI sample arc per cell.

@@ -9,45 +9,81 @@ from .cells.netlists import KINDS
 
 
 def _characterise(arguments):
-    from .cells import kitlib, liberty
-    from .cells.characterise import characterise
-    from .cells.grids import GRIDS
-    from .kit import full_name, kit as find_kit
+    from .cells import characterise, kitlib, liberty, measure, receiver
+    from .cells.grids import GRIDS, grid
+    from .kit import corner as find_corner, full_name, kit as find_kit
 
     kit = find_kit()
     cells = [full_name(cell) for cell in (arguments.cells or CELLS)]
-    characterised, thresholds, wall = characterise(cells, arguments.corner, arguments.kind, arguments.build,
-                                                   kit, arguments.cores)
-    loads = sorted({entry["stats"]["loads"] for entry in characterised})
+    out = Path(arguments.out)
+    command = f"kuwirecalc characterise --corner {arguments.corner} --kind {arguments.kind}"
+    thresholds = measure.read_thresholds(kit.liberty(arguments.corner))
+    time_unit, capacitance_unit = thresholds.time_unit, thresholds.capacitance_unit
+
+    # the arcs, unless only the receivers are asked for
+    characterised, wall = [], 0.0
+    if not arguments.receivers_only:
+        characterised, thresholds, wall = characterise.characterise(cells, arguments.corner, arguments.kind,
+                                                                    arguments.build, kit, arguments.cores)
+        facts = [entry["cell"] for entry in characterised]
+    else:
+        facts = [characterise.cell_facts(kit, cell, arguments.corner) for cell in cells]
+        missing = [cell.name for cell in facts if not (out / f"{cell.name}.lib").is_file()]
+        if missing:
+            print(f"error: {out} has no fragment of {', '.join(missing)} to put receiver tables in", file=sys.stderr)
+            return 1
+
+    # the receivers of every input pin
+    slews = {cell.name: grid(cell.name, thresholds)[0] for cell in facts}
+    receivers, receiver_wall = receiver.measure_cells(facts, arguments.corner, arguments.kind, arguments.build, kit,
+                                                      thresholds, slews, arguments.cores)
+    stats = [entry["stats"] for entry in characterised] + [entry["stats"] for entry in receivers.values()]
+    loads = sorted({entry["loads"] for entry in stats})
     if loads != [1]:
         print(f"error: units loaded the device models {loads} times, not once; no library is written", file=sys.stderr)
         return 1
+    receiver_tables = {}
+    for cell in facts:
+        found = receiver.liberty_tables(receivers[cell.name]["pins"], slews[cell.name], find_corner(arguments.corner).vdd,
+                                        thresholds)
+        receiver_tables[cell.name] = {pin: {name: [value / capacitance_unit for value in values]
+                                            for name, values in tables.items()} for pin, tables in found.items()}
 
-    out = Path(arguments.out)
     out.mkdir(parents=True, exist_ok=True)
-    shipped = kit.liberty(arguments.corner)
-    library_name = f"kuwirecalc_{arguments.kind}_{arguments.corner}"
-    # the header is the same whichever cells a run characterises
-    command = f"kuwirecalc characterise --corner {arguments.corner} --kind {arguments.kind}"
-    (out / liberty.HEADER).write_text(liberty.header(kitlib.read(shipped), library_name, command, str(shipped)))
-    time_unit, capacitance_unit = thresholds.time_unit, thresholds.capacitance_unit
-    for entry in characterised:
-        cell = entry["cell"]
-        arcs = [{**arc, "tables": {name: [[value / time_unit for value in row] for row in table]
-                                   for name, table in arc["tables"].items()}} for arc in entry["arcs"]]
-        capacitance = {pin: (rise / capacitance_unit, fall / capacitance_unit)
-                       for pin, (rise, fall) in entry["capacitance"].items()}
-        grid = GRIDS[cell.name]
-        (out / f"{cell.name}.lib").write_text(
-            liberty.fragment(cell, arcs, capacitance, grid["slews"], grid["loads"], f"{command} {cell.name}"))
-        stats = entry["stats"]
-        print(f"{cell.name}: {stats['transients']} transients in {stats['cpu_seconds']:.1f} CPU s, "
-              f"{stats['retried']} run again with a shorter step")
+    if arguments.receivers_only:
+        for cell in facts:
+            path = out / f"{cell.name}.lib"
+            path.write_text(liberty.with_receivers(path.read_text(), cell.name, receiver_tables[cell.name],
+                                                   GRIDS[cell.name]["slews"], f"{command} --receivers-only {cell.name}"))
+    else:
+        shipped = kit.liberty(arguments.corner)
+        library_name = f"kuwirecalc_{arguments.kind}_{arguments.corner}"
+        # the header is the same whichever cells a run characterises
+        (out / liberty.HEADER).write_text(liberty.header(kitlib.read(shipped), library_name, command, str(shipped)))
+        for entry in characterised:
+            cell = entry["cell"]
+            arcs = [{**arc, "tables": {name: [[value / time_unit for value in row] for row in table]
+                                       for name, table in arc["tables"].items()}} for arc in entry["arcs"]]
+            capacitance = {pin: (rise / capacitance_unit, fall / capacitance_unit)
+                           for pin, (rise, fall) in entry["capacitance"].items()}
+            grid_entry = GRIDS[cell.name]
+            (out / f"{cell.name}.lib").write_text(liberty.fragment(
+                cell, arcs, capacitance, receiver_tables[cell.name], grid_entry["slews"], grid_entry["loads"],
+                f"{command} {cell.name}"))
 
-    transients = sum(entry["stats"]["transients"] for entry in characterised)
-    cpu = sum(entry["stats"]["cpu_seconds"] for entry in characterised)
-    print(f"{len(characterised)} units: {transients / cpu:.2f} transients per CPU second, "
-          f"model loads per unit: {loads[0]}, {wall:.0f} s wall")
+    # what each unit cost
+    for entry in characterised:
+        unit_stats = entry["stats"]
+        print(f"{entry['cell'].name}: {unit_stats['transients']} transients in {unit_stats['cpu_seconds']:.1f} CPU s, "
+              f"{unit_stats['retried']} run again with a shorter step")
+    for name, entry in receivers.items():
+        unit_stats = entry["stats"]
+        print(f"{name} receivers: {len(entry['pins'])} pins, {unit_stats['transients']} transients in "
+              f"{unit_stats['cpu_seconds']:.1f} CPU s, tables in {entry['path']}")
+    transients = sum(entry["transients"] for entry in stats)
+    cpu = sum(entry["cpu_seconds"] for entry in stats)
+    print(f"{len(stats)} units: {transients / cpu:.2f} transients per CPU second, "
+          f"model loads per unit: {loads[0]}, {wall + receiver_wall:.0f} s wall")
     return 0
 
 
@@ -270,6 +306,66 @@ def _playback(arguments):
     return 1 if missed or unfitted else 0
 
 
+def _receiver_tables(arguments):
+    from .cells import characterise, measure, receiver
+    from .cells.grids import grid
+    from .kit import full_name, kit as find_kit
+
+    kit = find_kit()
+    thresholds = measure.read_thresholds(kit.liberty(arguments.corner))
+    facts = [characterise.cell_facts(kit, full_name(cell), arguments.corner) for cell in (arguments.cells or CELLS)]
+    slews = {cell.name: grid(cell.name, thresholds)[0] for cell in facts}
+    found, wall = receiver.measure_cells(facts, arguments.corner, arguments.kind, arguments.build, kit, thresholds,
+                                         slews, arguments.cores)
+    for name, entry in found.items():
+        print(f"{name}: {len(entry['pins'])} pins, {entry['stats']['transients']} transients in "
+              f"{entry['stats']['cpu_seconds']:.1f} CPU s, tables in {entry['path']}")
+    loads = sorted({entry["stats"]["loads"] for entry in found.values()})
+    if loads != [1]:
+        print(f"error: units loaded the device models {loads} times, not once", file=sys.stderr)
+        return 1
+    return 0
+
+
+def _receivers(arguments):
+    from .cells import characterise, measure
+    from .cells.grids import grid
+    from .kit import kit as find_kit
+    from .ngspice import run_units
+    from .stage import receiver_nets
+
+    kit = find_kit()
+    inputs = {cell: characterise.cell_facts(kit, cell, arguments.corner).inputs for cell in CELLS}
+    nets, sample, cases = receiver_nets.read_nets(arguments.nets, inputs)
+    chosen = (sample if arguments.sample else nets) + cases
+    units = receiver_nets.plan(chosen, arguments.corner, arguments.library, arguments.build, kit)
+    results, wall = run_units(receiver_nets.run, units, arguments.cores)
+    loads = sorted({result["loads"] for result in results})
+    if loads != [1]:
+        print(f"error: nets loaded the device models {loads} times, not once", file=sys.stderr)
+        return 1
+    errors = receiver_nets.compare(units, results)
+    for line in receiver_nets.summary(errors, results, wall):
+        print(line)
+    if arguments.report:
+        thresholds = measure.read_thresholds(kit.liberty(arguments.corner))
+        slews = {cell: grid(cell, thresholds)[0] for cell in CELLS}
+        Path(arguments.report).write_text(receiver_nets.report(units, results, errors, arguments.library,
+                                                               arguments.build, arguments.corner, slews, wall,
+                                                               arguments.cores))
+        print(f"wrote {arguments.report}")
+    missed = [error for error in errors if error.model == "receiver" and not error.within]
+    gated = [error for error in missed if not error.case]
+    for error in missed:
+        print(f"{'miss' if not error.case else 'case miss (not gated)'}: {error.net}: far {error.edge} {error.quantity} "
+              f"{error.value * 1e12:.5g} ps against the real receivers' {error.reference * 1e12:.5g} ps "
+              f"({error.relative * 100:+.2f}%)", file=sys.stderr)
+    figures = [error for error in errors if error.model == "receiver" and not error.case]
+    print(f"{len(gated)} of {len(figures)} far-end figures of the receiver model outside "
+          f"{receiver_nets.BOUND_SHARE:.0%} or {receiver_nets.BOUND_FLOOR * 1e12:g} ps")
+    return 1 if gated else 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="kuwirecalc")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -281,6 +377,8 @@ def main(argv=None):
     step.add_argument("--out", required=True, help="folder for the header and the cell fragments")
     step.add_argument("--build", default="build")
     step.add_argument("--cores", type=int)
+    step.add_argument("--receivers-only", action="store_true",
+                      help="only the receiver runs, put into the fragments already in --out")
     step.set_defaults(run=_characterise)
 
     step = commands.add_parser("netlists", help="write the cell netlists of a kind to BUILD/netlists/KIND")
@@ -361,6 +459,24 @@ def main(argv=None):
     step.add_argument("--build", default="build")
     step.add_argument("--cores", type=int)
     step.set_defaults(run=_playback)
+
+    step = commands.add_parser("receiver-tables", help="measure the receiver tables of each input pin into build/receivers")
+    step.add_argument("cells", nargs="*", help="cells (default: every cell of the library)")
+    step.add_argument("--corner", default="tt_025C_1v80")
+    step.add_argument("--kind", default="plain", choices=KINDS, help="netlist kind")
+    step.add_argument("--build", default="build")
+    step.add_argument("--cores", type=int)
+    step.set_defaults(run=_receiver_tables)
+
+    step = commands.add_parser("receivers", help="the receiver model against real receiver cells on nets they dominate")
+    step.add_argument("--nets", default="tests/cases/receiver_nets.toml")
+    step.add_argument("--sample", action="store_true", help="only CI's fixed sample and the cases")
+    step.add_argument("--library", default="build/lib/plain/tt_025C_1v80.lib", help="the Liberty that we wrote")
+    step.add_argument("--corner", default="tt_025C_1v80")
+    step.add_argument("--report", help="write the receiver report here")
+    step.add_argument("--build", default="build")
+    step.add_argument("--cores", type=int)
+    step.set_defaults(run=_receivers)
 
     arguments = parser.parse_args(argv)
     try:

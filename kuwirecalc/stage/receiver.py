@@ -1,0 +1,92 @@
+"""Receivers of a stage: each input pin's charge against its own voltage, looked up by the slew of its edge."""
+
+import json
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from ..cells import receiver as runs
+
+EDGES = runs.EDGES
+
+
+class ReceiverError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Edges:
+    """One pin and edge: the characterised edges' slews, ascending, and their charge tables."""
+    cell: str
+    pin: str
+    edge: str
+    vdd: float
+    slews: tuple
+    charges: tuple
+
+
+@dataclass(frozen=True)
+class Tables:
+    cell: str
+    kind: str
+    corner: str
+    vdd: float
+    load: float
+    states: dict
+    edges: dict
+
+
+def read(path):
+    """A cell's receiver tables from build/receivers/, each table checked as characterisation checks it."""
+    path = Path(path)
+    if not path.is_file():
+        raise ReceiverError(f"{path}: no receiver tables; `kuwirecalc receiver-tables` writes them")
+    try:
+        data = json.loads(path.read_text())
+        cell, vdd, pins = data["cell"], float(data["vdd"]), data["pins"]
+        if float(data["bin"]) != runs.BIN:
+            raise ReceiverError(f"{path}: bins of {data['bin']} V, not {runs.BIN} V")
+        states, edges = {}, {}
+        for pin, found in pins.items():
+            states[pin] = {name: int(level) for name, level in found["state"].items()}
+            for edge in EDGES:
+                entries = found["edges"][edge]
+                slews = [float(entry["slew"]) for entry in entries]
+                where = f"{cell} pin {pin} {edge}"
+                if len(slews) < 2 or any(later <= earlier for earlier, later in zip(slews, slews[1:])):
+                    raise ReceiverError(f"{where}: the edges' slews do not grow")
+                charges = tuple(tuple(runs.check_table(entry["charge"], vdd, where).tolist()) for entry in entries)
+                edges[(pin, edge)] = Edges(cell, pin, edge, vdd, tuple(slews), charges)
+        return Tables(cell, data["kind"], data["corner"], vdd, float(data["load"]), states, edges)
+    except (KeyError, TypeError, ValueError, runs.ReceiverError) as error:
+        raise ReceiverError(f"{path}: {error}") from None
+
+
+def lookup(tables, pin, edge, slew):
+    """The charge table of a pin's edge at a slew, linear in slew between the two nearest characterised edges."""
+    found = tables.edges.get((pin, edge))
+    if found is None:
+        raise ReceiverError(f"{tables.cell} has no receiver table for pin {pin} {edge}")
+    slews = found.slews
+    if not slews[0] <= slew <= slews[-1]:
+        raise ReceiverError(f"{tables.cell} pin {pin} {edge}: slew {slew * 1e12:.4g} ps lies outside its "
+                            f"characterised edges, {slews[0] * 1e12:.4g} to {slews[-1] * 1e12:.4g} ps")
+    upper = min(int(np.searchsorted(slews, slew, side="right")), len(slews) - 1)
+    lower = upper - 1
+    share = (slew - slews[lower]) / (slews[upper] - slews[lower])
+    charges = (1 - share) * np.asarray(found.charges[lower]) + share * np.asarray(found.charges[upper])
+    return np.asarray(runs.bins(found.vdd)), charges
+
+
+def stored_charge(distances, charges, vdd, edge):
+    """The pin's charge as a function of its absolute voltage, rising with it on either edge.
+
+    A rise draws its charge from 0 V upwards; a fall gives its charge back from VDD downwards, so
+    its stored charge at v is the total less what it has given back by then."""
+    distances, charges = np.asarray(distances, dtype=float), np.asarray(charges, dtype=float)
+    if edge == "rise":
+        return distances, charges
+    if edge == "fall":
+        return (vdd - distances)[::-1], (charges[-1] - charges)[::-1]
+    raise ReceiverError(f"unknown edge {edge!r}")

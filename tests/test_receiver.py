@@ -1,0 +1,288 @@
+import json
+import math
+from dataclasses import asdict, replace
+
+import numpy as np
+import pytest
+from liberty.parser import parse_liberty
+
+from kuwirecalc.cells import measure
+from kuwirecalc.cells import receiver as cells
+from kuwirecalc.stage import receiver as stage
+from conftest import CASES
+
+MARKS = measure.thresholds(parse_liberty((CASES / "header.lib").read_text()))
+VDD = 1.8
+DISTANCES = np.array(cells.bins(VDD))
+SLEWS = [10e-12, 20e-12, 40e-12, 80e-12]
+
+
+def table(edge, index):
+    """A charge table that differs from every other one at every bin past the starting rail."""
+    fall = 1 if edge == "fall" else 0
+    return (1e-15 * DISTANCES * (1.7 + 0.31 * index + 0.05 * fall)
+            + 1e-16 * DISTANCES ** 2 * (1 + 0.13 * index + 0.07 * fall)).tolist()
+
+
+def pin_record(slews=SLEWS):
+    edges = {edge: [{"resistance": 100.0 * (index + 1), "slew": slew, "charge": table(edge, index)}
+                    for index, slew in enumerate(slews)] for edge in cells.EDGES}
+    return {"arc": "A->Y negative_unate", "state": {"B": 1}, "delays": [[3.1e-11, 2.7e-11]],
+            "capacitance": 2.3e-15, "edges": edges, "transients": 10, "cpu_seconds": 1.0}
+
+
+def cell_record():
+    return {"cell": "sky130_fd_sc_hd__nand2_1", "corner": "tt_025C_1v80", "kind": "plain", "vdd": VDD,
+            "bin": cells.BIN, "load": cells.LOAD, "thresholds": asdict(MARKS),
+            "pins": {"A": pin_record()}}
+
+
+def written(folder, record):
+    path = folder / "sky130_fd_sc_hd__nand2_1.json"
+    path.write_text(json.dumps(record, indent=1))
+    return path
+
+
+# bins and the table check
+
+def test_bins_step_25_mv_and_stop_short_of_the_far_rail():
+    assert len(DISTANCES) == 72
+    assert np.allclose(np.diff(DISTANCES), 0.025)
+    assert DISTANCES[0] == 0.0 and DISTANCES[-1] == pytest.approx(1.775, rel=1e-9, abs=0)
+    assert cells.bins(1.79)[-1] == pytest.approx(1.775, rel=1e-9, abs=0)
+    assert cells.bins(1.95)[-1] == pytest.approx(1.925, rel=1e-9, abs=0)
+
+
+def test_check_table_passes_a_monotonic_table():
+    assert cells.check_table(table("rise", 0), VDD, "A rise").tolist() == table("rise", 0)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda values: values[:40] + values[41:], "71 charges"),
+    (lambda values: values + [values[-1]], "73 charges"),
+    (lambda values: values[:10] + [math.nan] + values[11:], "no finite charge"),
+    (lambda values: values[:-1] + [math.inf], "no finite charge"),
+    (lambda values: [1e-18] + values[1:], "starting rail"),
+    (lambda values: values[:30] + [values[28]] + values[31:], "falls at 750 mV"),
+    (lambda values: values[:-1] + [values[-2] * (1 - 1e-9)], "not monotonic"),
+])
+def test_check_table_fails_on_a_bad_table(change, message):
+    with pytest.raises(cells.ReceiverError, match=message):
+        cells.check_table(change(table("rise", 0)), VDD, "A rise")
+
+
+# charge and capacitance from one waveform
+
+def test_charge_to_half_swing_matches_a_hand_integration():
+    """An RC rise into 2 fF, then an RC fall out of 3 fF, with ngspice's sign on the sensing source."""
+    tau, rise_capacitance, fall_capacitance = 50e-12, 2e-15, 3e-15
+    step = tau / 400
+    axis = np.arange(0, 41 * tau, step)
+    start, end = 10 * step, 10 * step + 20 * tau
+    # put the fall's own start half a step after end, so that no sample sits on its corner
+    corner = end + step / 2
+    high = VDD * (1 - math.exp(-(end - start) / tau))
+    rising, falling = (axis >= start) & (axis < corner), axis >= corner
+    voltage = np.zeros_like(axis)
+    current = np.zeros_like(axis)
+    voltage[rising] = VDD * (1 - np.exp(-(axis[rising] - start) / tau))
+    current[rising] = rise_capacitance * VDD / tau * np.exp(-(axis[rising] - start) / tau)
+    voltage[falling] = high * np.exp(-(axis[falling] - corner) / tau)
+    current[falling] = -fall_capacitance * high / tau * np.exp(-(axis[falling] - corner) / tau)
+
+    # the rise
+    charges = cells.charge_table(axis, voltage, current, start, True, VDD)
+    assert cells.charge_at(charges, 0.9, VDD) == pytest.approx(rise_capacitance * 0.9, rel=1e-4, abs=0)
+    assert charges[-1] == pytest.approx(rise_capacitance * 1.775, rel=1e-4, abs=0)
+    assert cells.capacitances(charges, VDD, MARKS, "rise") == pytest.approx((rise_capacitance,) * 2, rel=1e-4, abs=0)
+    assert cells.edge_slew(axis, voltage, start, True, VDD, MARKS) == pytest.approx(tau * math.log(4), rel=1e-4, abs=0)
+
+    # the fall
+    charges = cells.charge_table(axis, voltage, current, end, False, VDD)
+    assert cells.charge_at(charges, 0.9, VDD) == pytest.approx(fall_capacitance * (high - 0.9), rel=1e-4, abs=0)
+    assert charges[-1] == pytest.approx(fall_capacitance * (high - 0.025), rel=1e-4, abs=0)
+    assert cells.capacitances(charges, VDD, MARKS, "fall") == pytest.approx((fall_capacitance,) * 2, rel=1e-4, abs=0)
+
+
+def test_capacitances_use_each_edge_s_own_thresholds():
+    """Charge k d squared gives k times the mean of each span's two ends."""
+    marks = replace(MARKS, input_fall=0.4, slew_upper_rise=0.7, slew_lower_fall=0.1)
+    charges = (1e-15 * DISTANCES ** 2).tolist()
+    assert cells.capacitances(charges, VDD, marks, "rise") == pytest.approx((0.9e-15, 2.16e-15), rel=1e-3, abs=0)
+    assert cells.capacitances(charges, VDD, marks, "fall") == pytest.approx((1.08e-15, 2.70e-15), rel=1e-3, abs=0)
+
+
+# choices made before the runs
+
+def test_targets_and_resistances_span_the_grid():
+    targets = cells.targets(10e-12, 1.5e-9)
+    assert len(targets) == cells.EDGES_PER_PIN
+    assert targets[0] == pytest.approx(7e-12, rel=1e-9, abs=0) and targets[-1] == pytest.approx(3.6e-9, rel=1e-9, abs=0)
+    assert np.allclose(np.diff(np.log(targets)), math.log(targets[1] / targets[0]))
+    resistances = cells.resistances(10e-12, 1.5e-9, 2e-15, 1.0)
+    assert [r * math.log(4) * (2e-15 + cells.SHUNT) for r in resistances] == pytest.approx(targets, rel=1e-9, abs=0)
+    with pytest.raises(cells.ReceiverError, match="not positive"):
+        cells.resistances(10e-12, 1.5e-9, 0.0, 1.0)
+
+
+@pytest.mark.parametrize("delays, chosen", [
+    ([[5e-11, 2e-11], [3e-11, 4e-11]], 0),
+    ([[3e-11, 4e-11], [2e-11, 5e-11]], 1),
+    ([[1e-11, 2e-11], [6e-11, 1e-11], [2e-11, 3e-11]], 1),
+])
+def test_slowest_state_takes_the_largest_slower_edge(delays, chosen):
+    assert cells.slowest_state(delays) == chosen
+
+
+def test_slowest_state_on_a_tie_takes_the_first():
+    assert cells.slowest_state([[4e-11, 2e-11], [1e-11, 4e-11]]) == 0
+
+
+def test_slowest_state_of_no_arc_fails():
+    with pytest.raises(cells.ReceiverError, match="no arc"):
+        cells.slowest_state([])
+
+
+@pytest.mark.parametrize("delays", [
+    [[math.nan, 2e-11], [3e-11, 4e-11]],
+    [[2e-11, math.nan], [3e-11, 4e-11]],
+    [[2e-11, 3e-11], [4e-11, math.nan]],
+    [[2e-11, math.inf], [3e-11, 4e-11]],
+    [[2e-11, 3e-11], [4e-11, -math.inf]],
+])
+def test_slowest_state_with_a_non_finite_delay_fails(delays):
+    with pytest.raises(cells.ReceiverError, match="no delay"):
+        cells.slowest_state(delays)
+
+
+# the span check, on a grid from 10 ps to 1.5 ns
+
+@pytest.mark.parametrize("slews", [
+    [10e-12, 100e-12, 3e-9],
+    [9.9e-12, 100e-12, 3.1e-9],
+    [10e-12 * (1 - 1e-9), 100e-12, 3e-9 * (1 + 1e-9)],
+])
+def test_check_span_passes_edges_just_inside(slews):
+    cells.check_span(slews, 10e-12, 1.5e-9, "A rise")
+
+
+@pytest.mark.parametrize("slews", [
+    [10e-12 * (1 + 1e-9), 100e-12, 3e-9],
+    [10e-12, 100e-12, 3e-9 * (1 - 1e-9)],
+])
+def test_check_span_fails_edges_just_past(slews):
+    with pytest.raises(cells.ReceiverError, match="A rise: the edges span"):
+        cells.check_span(slews, 10e-12, 1.5e-9, "A rise")
+
+
+@pytest.mark.parametrize("slews", [[10e-12, 100e-12, 100e-12, 3e-9], [10e-12, 3e-9, 100e-12, 3e-9]])
+def test_check_span_fails_slews_that_do_not_grow(slews):
+    with pytest.raises(cells.ReceiverError, match="do not grow"):
+        cells.check_span(slews, 10e-12, 1.5e-9, "A rise")
+
+
+def test_liberty_tables_are_linear_in_slew_between_edges():
+    """Linear charge tables give both capacitances equal to each edge's own capacitance."""
+    capacitance = [2e-15, 2.4e-15, 3.2e-15]
+    edges = [{"slew": slew, "charge": (value * DISTANCES).tolist()}
+             for slew, value in zip([5e-12, 50e-12, 2.5e-9], capacitance)]
+    found = cells.liberty_tables({"A": {"edges": {"rise": edges, "fall": edges}}}, [10e-12, 1e-9], VDD, MARKS)
+    expected = [2e-15 + 0.4e-15 / 9, 2.4e-15 + 0.8e-15 * 0.95 / 2.45]
+    for name in ("receiver_capacitance1_rise", "receiver_capacitance2_rise", "receiver_capacitance2_fall"):
+        assert found["A"][name] == pytest.approx(expected, rel=1e-6, abs=0)
+
+
+# stage lookup
+
+def test_lookup_between_two_slews_is_linear_in_slew(tmp_path):
+    record = cell_record()
+    values = [c for edge in cells.EDGES for entry in record["pins"]["A"]["edges"][edge] for c in entry["charge"][1:]]
+    assert len(set(values)) == len(values)
+    tables = stage.read(written(tmp_path, record))
+
+    # 13 ps lies 0.3 of the way from 10 to 20 ps, and 70 ps 0.75 of the way from 40 to 80 ps
+    distances, charges = stage.lookup(tables, "A", "rise", 13e-12)
+    assert distances.tolist() == DISTANCES.tolist()
+    assert charges == pytest.approx(0.7 * np.array(table("rise", 0)) + 0.3 * np.array(table("rise", 1)), rel=1e-12, abs=0)
+    _, charges = stage.lookup(tables, "A", "fall", 70e-12)
+    assert charges == pytest.approx(0.25 * np.array(table("fall", 2)) + 0.75 * np.array(table("fall", 3)), rel=1e-12, abs=0)
+    assert charges[36] == pytest.approx(0.25 * table("fall", 2)[36] + 0.75 * table("fall", 3)[36], rel=1e-12, abs=0)
+
+
+def test_lookup_at_the_end_slews_gives_their_own_tables(tmp_path):
+    tables = stage.read(written(tmp_path, cell_record()))
+    assert stage.lookup(tables, "A", "rise", 10e-12)[1].tolist() == table("rise", 0)
+    assert stage.lookup(tables, "A", "fall", 80e-12)[1].tolist() == table("fall", 3)
+
+
+@pytest.mark.parametrize("slew", [80e-12 * (1 + 1e-9), 9.99e-12])
+def test_lookup_outside_the_characterised_edges_fails_naming_the_pin(tmp_path, slew):
+    tables = stage.read(written(tmp_path, cell_record()))
+    with pytest.raises(stage.ReceiverError, match="pin A rise: slew .* outside its characterised edges"):
+        stage.lookup(tables, "A", "rise", slew)
+
+
+def test_lookup_of_an_unknown_pin_fails(tmp_path):
+    tables = stage.read(written(tmp_path, cell_record()))
+    with pytest.raises(stage.ReceiverError, match="pin B rise"):
+        stage.lookup(tables, "B", "rise", 20e-12)
+
+
+def test_read_keeps_the_side_state_and_load(tmp_path):
+    tables = stage.read(written(tmp_path, cell_record()))
+    assert tables.states == {"A": {"B": 1}}
+    assert (tables.cell, tables.vdd, tables.load) == ("sky130_fd_sc_hd__nand2_1", VDD, cells.LOAD)
+    assert tables.edges[("A", "fall")].slews == tuple(SLEWS)
+
+
+# stage read of a bad file
+
+def test_read_of_a_table_with_a_missing_bin_fails(tmp_path):
+    record = cell_record()
+    del record["pins"]["A"]["edges"]["fall"][2]["charge"][20]
+    with pytest.raises(stage.ReceiverError, match="pin A fall: 71 charges"):
+        stage.read(written(tmp_path, record))
+
+
+def test_read_of_a_table_not_monotonic_in_v_fails(tmp_path):
+    record = cell_record()
+    charge = record["pins"]["A"]["edges"]["rise"][1]["charge"]
+    charge[50] = charge[48]
+    with pytest.raises(stage.ReceiverError, match="pin A rise: the charge falls at 1250 mV"):
+        stage.read(written(tmp_path, record))
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda record: record.pop("pins"), "pins"),
+    (lambda record: record.update(bin=0.05), "bins of 0.05 V"),
+    (lambda record: record["pins"]["A"]["edges"]["rise"].reverse(), "slews do not grow"),
+])
+def test_read_of_a_bad_record_fails(tmp_path, change, message):
+    record = cell_record()
+    change(record)
+    with pytest.raises(stage.ReceiverError, match=message):
+        stage.read(written(tmp_path, record))
+
+
+@pytest.mark.parametrize("text", ['{"cell": "sky130_fd_sc_hd__nand2_1", "vdd": 1.8,', "", "[]", "null"])
+def test_read_of_a_garbled_file_fails(tmp_path, text):
+    path = tmp_path / "sky130_fd_sc_hd__nand2_1.json"
+    path.write_text(text)
+    with pytest.raises(stage.ReceiverError, match="nand2_1.json"):
+        stage.read(path)
+
+
+def test_read_of_a_missing_file_fails(tmp_path):
+    with pytest.raises(stage.ReceiverError, match="no receiver tables"):
+        stage.read(tmp_path / "sky130_fd_sc_hd__nand2_1.json")
+
+
+def test_stored_charge_of_a_fall_rises_with_absolute_voltage():
+    charges = np.array(table("fall", 0))
+    voltage, stored = stage.stored_charge(DISTANCES, charges, VDD, "fall")
+    assert voltage[0] == pytest.approx(VDD - 1.775, rel=1e-9, abs=0) and voltage[-1] == VDD and np.all(np.diff(voltage) > 0)
+    assert stored[0] == 0.0 and stored[-1] == charges[-1] and np.all(np.diff(stored) > 0)
+    assert stage.stored_charge(DISTANCES, charges, VDD, "rise")[1].tolist() == charges.tolist()
+    with pytest.raises(stage.ReceiverError, match="unknown edge"):
+        stage.stored_charge(DISTANCES, charges, VDD, "both")
+

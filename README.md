@@ -112,6 +112,33 @@ state, or the command fails and names the arc. `make driver-report` runs every c
 `--lumped`, so that the same driver also drives three resistive pi loads per arc, which are measured
 and reported but not gated, and writes `reports/driver.md`.
 
+## Receiver model
+
+Every input pin is characterised as a receiver in one ngspice session per cell (`decks/receiver.sp`).
+The pin is driven through eight series resistances into a 1 fF shunt, so that its edges have the
+rounded shape of a wire's far end and their slews reach from below the first slew of the cell's grid
+to past twice its last. The other inputs sit at the side state of the pin's slowest arc, and the
+cell's output carries a fixed 5 fF. The charge that the pin draws is tabulated against its own
+voltage in 25 mV bins, per edge and slew, under `build/receivers/`, which is never committed. A
+stage looks a receiver up by the slew of its edge, linearly between the two nearest characterised
+edges, and a slew outside them is an error that names the pin.
+
+The same runs give Liberty's `receiver_capacitance1_rise`, `receiver_capacitance1_fall`,
+`receiver_capacitance2_rise` and `receiver_capacitance2_fall` of every input pin, at the slews of the
+cell's grid. `kuwirecalc characterise` measures the receivers with the arcs, and `make receivers-lib`
+puts them into the committed fragments without characterising the arcs again.
+
+| command | does |
+|---|---|
+| `make receiver-tables` | measures the tables of every input pin into `build/receivers/` |
+| `make receivers-sample` | runs CI's fixed sample of `tests/cases/receiver_nets.toml` and fails on a miss |
+| `make receivers` | measures the tables, runs the whole set and writes `reports/receiver.md` |
+
+`kuwirecalc receivers` holds the receiver model to real receiver cells on nets where the receivers
+dominate the load. The driver and the wire are the same on both sides, and the model's receivers are
+capacitors whose charge is an expression of their voltage. Every far-end delay and slew must lie
+within 5% or 2 ps of the real receivers. A `[[case]]` of that file is reported and not gated.
+
 ## Tools
 
 The tools that the project needs are ngspice with its shared library libngspice, Magic, OpenROAD,
@@ -126,8 +153,8 @@ fixed sample, writes the extracted netlists and runs `signoff run signoff/hd_pla
 so sign-off simulates what we characterised. Only a run whose last line is SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed stands on `signoff/pending`, and no release is
 cut while that list holds a row. `.ci/run` runs the tests, the mapping, the driver playback of
-nand3_1 and xor2_4 and both sign-offs, prints the pending list, and fails if a row of it is an
-accuracy check.
+nand3_1 and xor2_4, the fixed sample afresh, the receiver check's sample and both sign-offs, prints
+the pending list, and fails if a row of it is an accuracy check.
 
 ## Layout
 
@@ -135,8 +162,8 @@ accuracy check.
 |---|---|
 | `kuwirecalc/tech/` | the technology LEF reader, the layer RC report and Magic's reference wires |
 | `kuwirecalc/rc/` | RC networks, our transient solver, moments and the pi model |
-| `kuwirecalc/cells/` | cell netlists, characterisation in ngspice, Liberty, mapping and the kit comparison |
-| `kuwirecalc/stage/` | the Thevenin driver, the effective capacitance, the wire line and the playback |
+| `kuwirecalc/cells/` | cell netlists, characterisation and receiver runs in ngspice, Liberty, mapping and the kit comparison |
+| `kuwirecalc/stage/` | the Thevenin driver, the receiver model, the effective capacitance, the wire line, the playback and the receiver check |
 | `kuwirecalc/peers/` | the formats that OpenSTA reads (none written yet) |
 | `kuwirecalc/` | the command line and the modules that every part uses (`kit`, `ngspice`, `tools`, `pending`) |
 | `decks/` | SPICE deck templates, with `{NAME}` fields that the package fills |
