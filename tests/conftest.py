@@ -4,6 +4,20 @@ from pathlib import Path
 import pytest
 
 CASES = Path(__file__).parent / "cases"
+
+# pytest.approx's default absolute tolerance of 1e-12 would swallow any figure in seconds or farads,
+# so a comparison here takes none unless it names one.
+_approx = pytest.approx
+
+
+def _approx_without_floor(expected, rel=None, abs=None, nan_ok=False):
+    if abs is None:
+        rel, abs = (1e-6 if rel is None else rel), 0
+    return _approx(expected, rel=rel, abs=abs, nan_ok=nan_ok)
+
+
+pytest.approx = _approx_without_floor
+
 FIXTURES = Path(__file__).parent / "fixtures"
 
 

@@ -101,7 +101,7 @@ def test_an_empty_net_fails():
 
 # the pi's response, against a second integration
 
-def integrated(rd, pi, dt, times):
+def integration(rd, pi, dt, span, times=None):
     """Node voltages by solve_ivp, sharing no code with the modal form."""
     def source(time):
         return min(max(time / dt, 0.0), 1.0) if dt > 0 else 1.0
@@ -110,9 +110,12 @@ def integrated(rd, pi, dt, times):
         near, far = state
         return [((source(time) - near) / rd - (near - far) / pi.r) / pi.c1, (near - far) / (pi.r * pi.c2)]
 
-    done = solve_ivp(slope, (0.0, times[-1]), [0.0, 0.0], t_eval=times, rtol=1e-11, atol=1e-14, max_step=dt / 50,
-                     method="Radau")
-    return done.y
+    return solve_ivp(slope, (0.0, span), [0.0, 0.0], t_eval=times, rtol=1e-11, atol=1e-14, max_step=dt / 50,
+                     method="Radau", dense_output=times is None)
+
+
+def integrated(rd, pi, dt, times):
+    return integration(rd, pi, dt, times[-1], times).y
 
 
 @pytest.mark.parametrize("dt", [20e-12, 300e-12])
@@ -128,11 +131,14 @@ def test_pi_response_against_an_integration(dt):
 def fixed_point(rd, dt, pi, share):
     """The charge ratio at the match time, by the integration."""
     span = 40 * (rd + pi.r) * (pi.c1 + pi.c2) + dt
+    solution = integration(rd, pi, dt, span).sol
     times = np.linspace(0, span, 40001)
-    near, far = integrated(rd, pi, dt, times)
+    near = solution(times)[0]
     index = int(np.argmax(near >= share))
-    match = brentq(lambda time: np.interp(time, times, near) - share, times[index - 1], times[index])
-    return pi.c1 + pi.c2 * np.interp(match, times, far) / share
+
+    # the crossing on the solver's own interpolant, not on straight lines between samples
+    match = brentq(lambda time: solution(time)[0] - share, times[index - 1], times[index], xtol=1e-18, rtol=1e-14)
+    return pi.c1 + pi.c2 * solution(match)[1] / share
 
 
 @pytest.mark.parametrize("edge", ["rise", "fall"])
@@ -142,7 +148,7 @@ def test_both_loops_settle_on_the_fixed_point(library, edge):
     found = ceff.loops(tables, 0.3 * NS, PI, "case net", lines.append)
     for loop, share in ((found.delay, tables.marks.delay), (found.slew, tables.marks.slew_end)):
         fitted = driver.thevenin(tables, 0.3 * NS, loop.ceff)
-        assert loop.ceff == pytest.approx(fixed_point(fitted.rd, fitted.dt, PI, share), rel=2e-4)
+        assert loop.ceff == pytest.approx(fixed_point(fitted.rd, fitted.dt, PI, share), rel=2e-4, abs=0)
         assert 0 < loop.iterations <= ceff.MAX_ITERATIONS
     # the slew loop sees more of the far capacitance
     assert PI.c1 < found.delay.ceff < found.slew.ceff < PI.c1 + PI.c2

@@ -135,8 +135,11 @@ def test_fit_gives_back_the_table_delay_and_slew(library, edge, slew, load):
     found = driver.thevenin(tables(library, edge), slew * NS, load * PF)
     marks = found.marks
     assert found.dt > 0
-    assert found.t0 + driver.crossing(marks.delay, found.dt, found.tau) == pytest.approx(found.delay, rel=1e-9)
-    assert driver.ramp_slew(marks, found.dt, found.tau) == pytest.approx(found.slew * marks.derate, rel=1e-9)
+    # the ramp search stops within ROOT_TOLERANCE
+    assert found.t0 + driver.crossing(marks.delay, found.dt, found.tau) == \
+        pytest.approx(found.delay, rel=0, abs=driver.ROOT_TOLERANCE)
+    assert driver.ramp_slew(marks, found.dt, found.tau) == \
+        pytest.approx(found.slew * marks.derate, rel=0, abs=driver.ROOT_TOLERANCE)
     expected = driver.delay_at(tables(library, edge), slew * NS, load * PF)
     assert found.delay == pytest.approx(expected)
 

@@ -53,7 +53,8 @@ def test_a_node_without_capacitance_follows_its_neighbours():
     assert network.nodes == ["y", "z"]
     assert timing.delay[1] == pytest.approx(TAU * math.log(2), rel=1e-4)
     # y = (1.8 + z) / 2 reaches 0.9 at once, and 1.44 when z reaches 1.08
-    assert timing.slew[0] == pytest.approx(TAU * math.log(1 / 0.4), rel=1e-4)
+    # y's 20% crossing lies on the step at zero, which the solver's crossing search places within its floor
+    assert timing.slew[0] == pytest.approx(TAU * math.log(1 / 0.4), rel=0, abs=0.2e-12)
 
 
 # crossings
