@@ -51,7 +51,7 @@ Findings of the design review
      - nand3_1 driving 0.85 fF of wire and four nand3_1 inputs takes 103.3 ps in ngspice, 117.4 ps with a lumped 9.07 fF of Liberty pin capacitance and 104.1 ps with the effective capacitance up to 50%.
      - high
      - A receiver model gives the effective capacitance up to the delay threshold and over the slew window, per pin, edge and input slew. Liberty keeps the full-swing figures.
-     - ``tests/test_receiver.py`` holds one receiver's charge up to 50% to a hand integration of its input current. ``kuwirecalc receivers`` holds the receiver model to real receiver cells on the nets of ``tests/cases/receiver_nets.toml`` (CI runs its sample, ``make receivers`` the whole set, ``reports/receiver.md``). The stage accuracy check on the receiver-dominated nets of ``tests/cases/nets.toml`` is pending as ``plan:stage``.
+     - ``tests/test_receiver.py`` holds one receiver's charge up to 50% to a hand integration of its input current. ``kuwirecalc receivers`` holds the receiver model to real receiver cells on the nets of ``tests/cases/receiver_nets.toml`` (CI runs its sample, ``make receivers`` the whole set, ``reports/receiver.md``). Eight far slews of the whole set miss and are pending as ``plan:receiver:far_slew``. The stage accuracy check on the receiver-dominated nets of ``tests/cases/nets.toml`` is pending as ``plan:stage``.
    * - 7
      - A zero-length wire divides zero by zero.
      - At zero length y2 and y3 are 0, so the pi model and D2M are 0/0 and the Ceff loop runs 30 iterations on NaN.
@@ -124,7 +124,7 @@ Findings of the design review
      - nand3_1 into 20 um of li1 and four nand3_1 inputs at 30 ps, falling, gives a far slew 14.3 ps short.
      - high
      - A receiver is a charge Q(v) per edge from edges shaped like a wire's far end, looked up by slew.
-     - The receiver check of ``kuwirecalc receivers`` on ``tests/cases/receiver_nets.toml``, whose receivers are each pin's charge looked up at the slew of a first run with Liberty pin capacitances, and the hand check of one receiver's charge in ``tests/test_receiver.py``. The stage accuracy check is pending as ``plan:stage``.
+     - The receiver check of ``kuwirecalc receivers`` on ``tests/cases/receiver_nets.toml``, whose receivers are each pin's charge looked up at the slew of a first run with Liberty pin capacitances, and the hand check of one receiver's charge in ``tests/test_receiver.py``. The receiver check's eight misses are pending as ``plan:receiver:far_slew``, and the stage accuracy check as ``plan:stage``.
    * - 19
      - Clamped current tables do not fit CI or the corners.
      - They cost 24 to 132 CPU s per slew and arc, 80 CPU minutes for one CI sample arc per cell.
