@@ -1,5 +1,6 @@
 import json
 import math
+import re
 from dataclasses import asdict, replace
 
 import numpy as np
@@ -286,3 +287,30 @@ def test_stored_charge_of_a_fall_rises_with_absolute_voltage():
     with pytest.raises(stage.ReceiverError, match="unknown edge"):
         stage.stored_charge(DISTANCES, charges, VDD, "both")
 
+
+# weights of the characterised edges
+
+EDGE_SLEWS = [10e-12, 20e-12, 50e-12, 120e-12]
+
+
+@pytest.mark.parametrize("slew, expected", [
+    (12.5e-12, [0.75, 0.25, 0.0, 0.0]),
+    (64e-12, [0.0, 0.0, 0.8, 0.2]),
+])
+def test_weights_are_linear_between_the_nearest_edges(slew, expected):
+    found = stage.weights(EDGE_SLEWS, slew, "nand2_1 pin A rise")
+    assert found == pytest.approx(expected, rel=1e-12, abs=1e-12)
+    assert sum(found) == pytest.approx(1.0, rel=1e-12, abs=0)
+    assert sum(weight != 0 for weight in found) == 2
+
+
+@pytest.mark.parametrize("index", range(len(EDGE_SLEWS)))
+def test_weights_at_a_characterised_slew_take_that_edge_alone(index):
+    found = stage.weights(EDGE_SLEWS, EDGE_SLEWS[index], "nand2_1 pin A rise")
+    assert found == [1.0 if place == index else 0.0 for place in range(len(EDGE_SLEWS))]
+
+
+@pytest.mark.parametrize("slew", [EDGE_SLEWS[-1] * (1 + 1e-9), EDGE_SLEWS[0] * (1 - 1e-9)], ids=["past the last", "before the first"])
+def test_weights_outside_the_edges_fail_with_where(slew):
+    with pytest.raises(stage.ReceiverError, match=re.escape("nand2_1 pin A rise")):
+        stage.weights(EDGE_SLEWS, slew, "nand2_1 pin A rise")

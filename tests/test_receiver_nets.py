@@ -97,34 +97,6 @@ def test_missing_nets_file_fails(tmp_path):
         checks.read_nets(tmp_path / "absent.toml", SMALL)
 
 
-# weights of the characterised edges
-
-SLEWS = [10e-12, 20e-12, 50e-12, 120e-12]
-
-
-@pytest.mark.parametrize("slew, expected", [
-    (12.5e-12, [0.75, 0.25, 0.0, 0.0]),
-    (64e-12, [0.0, 0.0, 0.8, 0.2]),
-])
-def test_weights_are_linear_between_the_nearest_edges(slew, expected):
-    found = checks.weights(SLEWS, slew, "nand2_1 pin A rise")
-    assert found == pytest.approx(expected, rel=1e-12, abs=1e-12)
-    assert sum(found) == pytest.approx(1.0, rel=1e-12, abs=0)
-    assert sum(weight != 0 for weight in found) == 2
-
-
-@pytest.mark.parametrize("index", range(len(SLEWS)))
-def test_weights_at_a_characterised_slew_take_that_edge_alone(index):
-    found = checks.weights(SLEWS, SLEWS[index], "nand2_1 pin A rise")
-    assert found == [1.0 if place == index else 0.0 for place in range(len(SLEWS))]
-
-
-@pytest.mark.parametrize("slew", [SLEWS[-1] * (1 + 1e-9), SLEWS[0] * (1 - 1e-9)], ids=["past the last", "before the first"])
-def test_weights_outside_the_edges_fail_with_where(slew):
-    with pytest.raises(NetError, match=re.escape("nand2_1 pin A rise")):
-        checks.weights(SLEWS, slew, "nand2_1 pin A rise")
-
-
 # Elmore delay of the wire
 
 def test_elmore_of_two_unequal_sections_with_a_far_load():

@@ -63,20 +63,25 @@ def read(path):
         raise ReceiverError(f"{path}: {error}") from None
 
 
+def weights(slews, slew, where):
+    """Weights of the characterised edges that give the table at slew: linear between the two nearest."""
+    if not slews[0] <= slew <= slews[-1]:
+        raise ReceiverError(f"{where}: slew {slew * 1e12:.4g} ps lies outside its characterised edges, "
+                            f"{slews[0] * 1e12:.4g} to {slews[-1] * 1e12:.4g} ps")
+    upper = min(int(np.searchsorted(slews, slew, side="right")), len(slews) - 1)
+    share = (slew - slews[upper - 1]) / (slews[upper] - slews[upper - 1])
+    found = [0.0] * len(slews)
+    found[upper - 1], found[upper] = 1 - share, share
+    return found
+
+
 def lookup(tables, pin, edge, slew):
     """The charge table of a pin's edge at a slew, linear in slew between the two nearest characterised edges."""
     found = tables.edges.get((pin, edge))
     if found is None:
         raise ReceiverError(f"{tables.cell} has no receiver table for pin {pin} {edge}")
-    slews = found.slews
-    if not slews[0] <= slew <= slews[-1]:
-        raise ReceiverError(f"{tables.cell} pin {pin} {edge}: slew {slew * 1e12:.4g} ps lies outside its "
-                            f"characterised edges, {slews[0] * 1e12:.4g} to {slews[-1] * 1e12:.4g} ps")
-    upper = min(int(np.searchsorted(slews, slew, side="right")), len(slews) - 1)
-    lower = upper - 1
-    share = (slew - slews[lower]) / (slews[upper] - slews[lower])
-    charges = (1 - share) * np.asarray(found.charges[lower]) + share * np.asarray(found.charges[upper])
-    return np.asarray(runs.bins(found.vdd)), charges
+    share = weights(found.slews, slew, f"{tables.cell} pin {pin} {edge}")
+    return np.asarray(runs.bins(found.vdd)), np.asarray(share) @ np.asarray(found.charges)
 
 
 def stored_charge(distances, charges, vdd, edge):

@@ -14,12 +14,12 @@ from ..ngspice import SpiceError, fill, run_session
 from ..tech import wires
 from ..tools import DECKS
 from . import receiver, wire
+from .playback import BOUND_FLOOR, BOUND_SHARE
 
 DECK = DECKS / "receiver_net.sp"
 NETS = Path("tests/cases/receiver_nets.toml")
 WIRES = Path("tests/cases/wire_rc_magic.csv")
 COMMAND = "make receivers (kuwirecalc receivers --report reports/receiver.md)"
-BOUND_SHARE, BOUND_FLOOR = 0.05, 2e-12      # the specification's bound: 5% or 2 ps
 SHORTEST_STEP = 1e-12                       # s, the finest print step, which ngspice takes as its largest step
 STEP_SHARE = 0.01                           # print step over the wire's Elmore delay, where that is longer
 SETTLED = 0.005                             # share of the swing within which a node counts as at its rail
@@ -240,29 +240,17 @@ def deck_text(unit):
     })
 
 
-def weights(slews, slew, where):
-    """Weights of the characterised edges that give the lookup at slew: linear between the two nearest."""
-    if not slews[0] <= slew <= slews[-1]:
-        raise NetError(f"{where}: slew {slew * 1e12:.4g} ps lies outside the characterised edges, "
-                       f"{slews[0] * 1e12:.4g} to {slews[-1] * 1e12:.4g} ps")
-    upper = min(int(np.searchsorted(slews, slew, side="right")), len(slews) - 1)
-    share = (slew - slews[upper - 1]) / (slews[upper] - slews[upper - 1])
-    found = [0.0] * len(slews)
-    found[upper - 1], found[upper] = 1 - share, share
-    return found
-
-
 def _edges(axis, voltage, vdd, marks, starts, references):
     """Far-end delay from the driver input's threshold and table slew, per edge."""
     found = {}
     for edge, start in starts.items():
         rising = edge == "rise"
-        share = marks.input_rise if rising else marks.input_fall
-        lower, upper = (marks.slew_lower_rise, marks.slew_upper_rise) if rising else (marks.slew_lower_fall, marks.slew_upper_fall)
-        points = [measure.crossing(axis, voltage, level * vdd, rising, start) for level in (share, lower, upper)]
-        if any(point is None for point in points):
+        shares = ((marks.input_rise, marks.slew_lower_rise, marks.slew_upper_rise) if rising
+                  else (marks.input_fall, marks.slew_lower_fall, marks.slew_upper_fall))
+        figures = measure.edge(axis, voltage, vdd, rising, start, references[edge], shares)
+        if figures is None:
             raise NetError(f"the far end has no {edge} edge")
-        found[edge] = (points[0] - references[edge], abs(points[2] - points[1]) / marks.derate)
+        found[edge] = (figures[0], figures[1] / marks.derate)
     return found
 
 
@@ -329,10 +317,10 @@ def run(unit):
                 for edge in runs.EDGES:
                     looked_up[index][edge] = first[index][edge][edge][1]
                     where = f"{net['name']}: {net['net']['cell']} pin {net['net']['pin']} {edge}"
-                    for table, weight in enumerate(weights(net["slews"][edge], looked_up[index][edge], where)):
+                    for table, weight in enumerate(receiver.weights(net["slews"][edge], looked_up[index][edge], where)):
                         chosen[f"w_{index}_{edge}_{table}"] = weight
             second = simulate(session, unit, {**chosen, "wliberty": 0.0}, runs.EDGES)
-        except (SpiceError, NetError) as error:
+        except (SpiceError, NetError, receiver.ReceiverError) as error:
             raise NetError(f"{unit.name}: {error}") from None
         return [{"name": net["name"], "reference": first[index]["reference"],
                  "liberty": {edge: first[index][edge][edge] for edge in runs.EDGES},
