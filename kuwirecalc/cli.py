@@ -38,7 +38,8 @@ def _characterise(arguments):
     receivers, receiver_wall = receiver.measure_cells(facts, arguments.corner, arguments.kind, arguments.build, kit,
                                                       thresholds, slews, arguments.cores)
     stats = [entry["stats"] for entry in characterised] + [entry["stats"] for entry in receivers.values()]
-    loads = sorted({entry["loads"] for entry in stats})
+    loads = sorted({entry["loads"] for entry in stats} |
+                   {count for entry in characterised for count in entry["output_stats"]["loads"]})
     if loads != [1]:
         print(f"error: units loaded the device models {loads} times, not once; no library is written", file=sys.stderr)
         return 1
@@ -76,6 +77,8 @@ def _characterise(arguments):
         unit_stats = entry["stats"]
         print(f"{entry['cell'].name}: {unit_stats['transients']} transients in {unit_stats['cpu_seconds']:.1f} CPU s, "
               f"{unit_stats['retried']} run again with a shorter step")
+    for entry in characterised:
+        print(f"{entry['cell'].name}: output C(V) and I_dc(V) in {entry['output_stats']['cpu_seconds']:.1f} CPU s")
     for name, entry in receivers.items():
         unit_stats = entry["stats"]
         print(f"{name} receivers: {len(entry['pins'])} pins, {unit_stats['transients']} transients in "

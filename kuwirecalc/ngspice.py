@@ -113,6 +113,15 @@ class Session:
             raise SpiceError(f"ngspice has no vector {name}")
         return np.ctypeslib.as_array(info.contents.real, shape=(info.contents.length,)).copy()
 
+    def complex_vector(self, name):
+        """A vector of an AC run, whose values ngspice keeps as pairs of real and imaginary parts."""
+        info = self.library.ngGet_Vec_Info(name.encode())
+        if not info or not info.contents.complex or info.contents.length <= 0:
+            raise SpiceError(f"ngspice has no complex vector {name}")
+        pairs = ctypes.cast(info.contents.complex, ctypes.POINTER(ctypes.c_double))
+        values = np.ctypeslib.as_array(pairs, shape=(info.contents.length, 2)).copy()
+        return values[:, 0] + 1j * values[:, 1]
+
     def clear(self):
         self.command("destroy all")
 

@@ -1,5 +1,6 @@
 """NLDM delay and slew tables and pin capacitance of a cell, from one ngspice session per unit."""
 
+import json
 import math
 import re
 from dataclasses import asdict, dataclass
@@ -10,7 +11,7 @@ import numpy as np
 from ..kit import corner as find_corner, full_name, kit as find_kit
 from ..ngspice import SpiceError, fill, run_session, run_units
 from ..tools import DECKS
-from . import grids, kitlib, measure, netlists
+from . import grids, kitlib, measure, netlists, output
 from .logic import arcs as find_arcs
 
 DECK = DECKS / "arc.sp"
@@ -22,6 +23,11 @@ SETTLED = 0.005
 RETRIES = 6
 # s, the largest print step at the first load of each input slew
 FIRST_CEILING = 5e-12
+# samples of a kept output edge: evenly spaced in time, and at each percent of the swing
+UNIFORM_SAMPLES = 160
+PROGRESS_LEVELS = np.linspace(0.01, 0.99, 99)
+# An edge's kept window ends this share of the swing from its final rail.
+KEPT_BAND = 0.001
 
 
 class CharacteriseError(Exception):
@@ -45,6 +51,7 @@ class Unit:
     arcs: list
     thresholds: dict
     points: list
+    drivers: str = ""
 
     @property
     def name(self):
@@ -139,8 +146,31 @@ def transient(session, step, stop):
         session.tran(step * 0.98, stop)
 
 
-def simulate_point(session, unit, arc, state, slew, load, hold, step):
-    """One transient at one slew and load, with the hold after each edge doubled until the output settles."""
+def trajectory(axis, output, vdd, rising, start, stop, reference):
+    """One output edge between start and stop, resampled, with time taken from reference.
+
+    Samples lie evenly in time up to where the output is within KEPT_BAND of its final rail, and at
+    each crossing of PROGRESS_LEVELS of the swing, with the stop time last, so that a kept edge
+    always ends where the transient showed it settled.
+    """
+    keep = (axis >= start) & (axis <= stop)
+    time, voltage = axis[keep], output[keep]
+    final = vdd if rising else 0.0
+    outside = np.flatnonzero(np.abs(voltage - final) > KEPT_BAND * vdd)
+    end = time[min(outside[-1] + 1, time.size - 1)] if outside.size else time[0]
+    samples = [np.linspace(start, max(end, start + (stop - start) / UNIFORM_SAMPLES), UNIFORM_SAMPLES), [stop]]
+    for share in PROGRESS_LEVELS:
+        found = measure.crossing(time, voltage, share * vdd if rising else (1 - share) * vdd, rising, start)
+        if found is not None:
+            samples.append([found])
+    times = np.unique(np.concatenate(samples))
+    return times - reference, np.interp(times, axis, output)
+
+
+def simulate_point(session, unit, arc, state, slew, load, hold, step, keep=False):
+    """One transient at one slew and load, with the hold after each edge doubled until the output settles.
+
+    With keep, the point also holds each output edge resampled, under "waveforms"."""
     marks = measure.Thresholds(**unit.thresholds)
     vdd = unit.vdd
     full = marks.ramp(slew, True)
@@ -174,6 +204,14 @@ def simulate_point(session, unit, arc, state, slew, load, hold, step):
     point = measure_transient(axis, driven, output, current, vdd, marks, first_rail == 0.0, t1, t2, stop)
     point["settle"] = max(settle_time(axis, output, t1 + full, t2, vdd - first_rail, vdd),
                           settle_time(axis, output, t2 + full, stop, first_rail, vdd))
+    if keep:
+        # time from the input's delay threshold, as the driver model takes it
+        rising = first_rail == 0.0
+        first = t1 + marks.input_rise * full
+        second = t2 + (1 - marks.input_fall) * full
+        point["waveforms"] = {
+            "rise" if rising else "fall": trajectory(axis, output, vdd, rising, t1, t2, first),
+            "fall" if rising else "rise": trajectory(axis, output, vdd, not rising, t2, stop, second)}
     return point
 
 
@@ -195,7 +233,7 @@ def run(unit):
     marks = measure.Thresholds(**unit.thresholds)
 
     def work(session):
-        results = []
+        results, waveforms = [], {}
         for arc_index, arc in enumerate(unit.arcs):
             for state_index, state in enumerate(arc["states"]):
                 previous = {}
@@ -210,15 +248,69 @@ def run(unit):
                              f"{state or 'none'}) at slew {slew:.4g} s, load {load:.4g} F")
                     try:
                         point = simulate_point(session, unit, arc, state, slew, load, hold,
-                                               print_step(transition, None if grown else FIRST_CEILING))
+                                               print_step(transition, None if grown else FIRST_CEILING),
+                                               keep=bool(unit.drivers))
                     except (SpiceError, CharacteriseError) as error:
                         raise CharacteriseError(f"{where}: {error}") from None
+                    if unit.drivers:
+                        waveforms[(arc_index, state_index, slew, load)] = point.pop("waveforms")
                     fastest = min(point["rise"][1], point["fall"][1]) * marks.derate
                     previous[slew] = (point["settle"], load, fastest)
                     results.append({"arc": arc_index, "state": state_index, "slew": slew, "load": load, **point})
+        if unit.drivers:
+            write_trajectories(unit, results, waveforms)
         return results
 
     return run_session(unit.folder, unit.name, "arc.sp", deck_text(unit), work)
+
+
+# the load trajectories of the driver model
+
+def driver_states(unit, results):
+    """Per arc and output edge, the side state whose delays summed over the grid are largest."""
+    totals = {}
+    for point in results:
+        for edge in ("rise", "fall"):
+            key = (point["arc"], edge, point["state"])
+            totals[key] = totals.get(key, 0.0) + point[edge][0]
+    chosen = {}
+    for arc_index, arc in enumerate(unit.arcs):
+        for edge in ("rise", "fall"):
+            sums = [totals.get((arc_index, edge, state), -np.inf) for state in range(len(arc["states"]))]
+            if not sums or not np.all(np.isfinite(sums)):
+                raise CharacteriseError(f"{unit.cell} arc {arc['pin']}->{arc['output']} ({arc['sense']}): "
+                                        f"a side state has no {edge} delays")
+            chosen[(arc_index, edge)] = int(np.argmax(sums))
+    return chosen
+
+
+def write_trajectories(unit, results, waveforms):
+    """The output edges of each arc's chosen side state at every grid point, with what the driver
+    model needs to read them, into one npz file per unit."""
+    chosen = driver_states(unit, results)
+    slews = sorted({slew for slew, _ in unit.points})
+    loads = sorted({load for _, load in unit.points})
+    arrays, arcs = {}, []
+    for arc_index, arc in enumerate(unit.arcs):
+        states = {}
+        for edge in ("rise", "fall"):
+            state_index = chosen[(arc_index, edge)]
+            states[edge] = arc["states"][state_index]
+            for slew_index, slew in enumerate(slews):
+                for load_index, load in enumerate(loads):
+                    found = waveforms.get((arc_index, state_index, slew, load))
+                    if found is None:
+                        raise CharacteriseError(f"{unit.cell} arc {arc['pin']}->{arc['output']}: no waveform at slew "
+                                                f"{slew:.4g} s, load {load:.4g} F")
+                    time, voltage = found[edge]
+                    arrays[f"{arc_index}/{edge}/{slew_index}/{load_index}/time"] = time
+                    arrays[f"{arc_index}/{edge}/{slew_index}/{load_index}/voltage"] = voltage
+        arcs.append({"pin": arc["pin"], "output": arc["output"], "sense": arc["sense"], "states": states})
+    meta = {"cell": unit.cell, "corner": unit.corner, "kind": unit.kind, "vdd": unit.vdd, "netlist": unit.netlist,
+            "slews": slews, "loads": loads, "thresholds": unit.thresholds, "arcs": arcs}
+    path = Path(unit.drivers)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    np.savez_compressed(path, meta=np.array(json.dumps(meta)), **arrays)
 
 
 @dataclass
@@ -278,8 +370,9 @@ def cell_facts(kit, cell, corner_name):
     return Cell(name, lef_area(kit.lef, name), ports, inputs, outputs, functions, pg_pins, slews, loads)
 
 
-def unit_for(kit, cell, corner_name, kind, folder, points, netlist_folder, thresholds):
-    """A picklable work unit; points are (slew, load) pairs in seconds and farads."""
+def unit_for(kit, cell, corner_name, kind, folder, points, netlist_folder, thresholds, drivers=""):
+    """A picklable work unit; points are (slew, load) pairs in seconds and farads. With drivers, the
+    unit also writes its load trajectories to that file."""
     corner = find_corner(corner_name)
     netlist, ports = netlists.write(cell.name, kit, kind, netlist_folder, Path(folder) / "netlist")
     found = find_arcs(cell.inputs, cell.functions)
@@ -287,7 +380,7 @@ def unit_for(kit, cell, corner_name, kind, folder, points, netlist_folder, thres
         cell=cell.name, corner=corner_name, kind=kind, netlist=str(netlist), folder=str(folder),
         models=str(kit.models), process=corner.process, vdd=corner.vdd, temp=corner.temp,
         ports=ports, inputs=cell.inputs, outputs=cell.outputs,
-        arcs=[asdict(arc) for arc in found], thresholds=asdict(thresholds), points=points))
+        arcs=[asdict(arc) for arc in found], thresholds=asdict(thresholds), points=points, drivers=str(drivers)))
 
 
 def slowest(values_by_state):
@@ -345,6 +438,19 @@ def pin_capacitance(result, unit, slew, load):
     return found
 
 
+def read_meta(path):
+    """What a trajectory file says of itself: cell, grid, thresholds and each arc's side states."""
+    try:
+        with np.load(path) as found:
+            return json.loads(str(found["meta"]))
+    except (OSError, KeyError, ValueError) as error:
+        raise CharacteriseError(f"{path}: no readable trajectory file: {error}") from None
+
+
+def trajectories_path(build, kind, corner_name, cell):
+    return Path(build) / "drivers" / kind / corner_name / f"{cell}.npz"
+
+
 def characterise(cells, corner_name="tt_025C_1v80", kind="plain", build="build", kit=None, cores=None):
     """Characterises cells on their committed grids; returns per cell its facts, tables and capacitances."""
     kit = kit or find_kit()
@@ -356,9 +462,19 @@ def characterise(cells, corner_name="tt_025C_1v80", kind="plain", build="build",
         slews, loads = grids.grid(facts.name, thresholds)
         points = [(slew, load) for slew in slews for load in loads]
         unit = unit_for(kit, facts, corner_name, kind, build / "runs" / f"{facts.name}.{corner_name}.{kind}", points,
-                        build / "netlists" / kind, thresholds)
+                        build / "netlists" / kind, thresholds, trajectories_path(build, kind, corner_name, facts.name))
         prepared.append((facts, unit, slews, loads))
     results, wall = run_units(run, [unit for _, unit, _, _ in prepared], cores)
+
+    # the output's C(V) and I_dc(V) in each arc's chosen side states
+    outputs = []
+    for facts, unit, _, _ in prepared:
+        meta = read_meta(unit["drivers"])
+        outputs.append((facts, output.units_for(kit, facts, corner_name, kind, build, unit["netlist"], unit["ports"],
+                                                meta["arcs"]),
+                        output.output_path(build, kind, corner_name, facts.name)))
+    output_stats, output_wall = output.measure_cells(outputs, cores)
+
     characterised = []
     for (facts, unit, slews, loads), result in zip(prepared, results):
         characterised.append({
@@ -366,5 +482,6 @@ def characterise(cells, corner_name="tt_025C_1v80", kind="plain", build="build",
             "arcs": tables(result, unit, slews, loads),
             "capacitance": pin_capacitance(result, unit, slews[1], loads[0]),
             "stats": {key: result[key] for key in ("transients", "retried", "loads", "cpu_seconds", "wall_seconds")},
+            "output_stats": output_stats[facts.name],
         })
-    return characterised, thresholds, wall
+    return characterised, thresholds, wall + output_wall
