@@ -23,9 +23,12 @@ SETTLED = 0.005
 RETRIES = 6
 # s, the largest print step at the first load of each input slew
 FIRST_CEILING = 5e-12
-# samples of a kept output edge: evenly spaced in time, and at each percent of the swing
+# samples of a kept output edge: evenly spaced in time and over the input ramp, at each percent of
+# the swing, and at times from the ramp's start that grow by a fixed ratio
 UNIFORM_SAMPLES = 160
+RAMP_SAMPLES = 40
 PROGRESS_LEVELS = np.linspace(0.01, 0.99, 99)
+FIRST_OFFSET, OFFSET_RATIO = 0.05e-12, 1.04
 # An edge's kept window ends this share of the swing from its final rail.
 KEPT_BAND = 0.001
 
@@ -146,19 +149,24 @@ def transient(session, step, stop):
         session.tran(step * 0.98, stop)
 
 
-def trajectory(axis, output, vdd, rising, start, stop, reference):
+def trajectory(axis, output, vdd, rising, start, stop, reference, ramp):
     """One output edge between start and stop, resampled, with time taken from reference.
 
-    Samples lie evenly in time up to where the output is within KEPT_BAND of its final rail, and at
-    each crossing of PROGRESS_LEVELS of the swing, with the stop time last, so that a kept edge
-    always ends where the transient showed it settled.
+    Samples lie evenly in time up to where the output is within KEPT_BAND of its final rail, evenly
+    over the input ramp, at each crossing of PROGRESS_LEVELS of the swing, and at offsets from the
+    ramp's start that grow geometrically, with the stop time last, so that a kept edge always ends
+    where the transient showed it settled. The geometric offsets keep the first picoseconds of a
+    slow edge, where the output's kick and the cell's first current lie, as finely as a fast one's.
     """
     keep = (axis >= start) & (axis <= stop)
     time, voltage = axis[keep], output[keep]
     final = vdd if rising else 0.0
     outside = np.flatnonzero(np.abs(voltage - final) > KEPT_BAND * vdd)
     end = time[min(outside[-1] + 1, time.size - 1)] if outside.size else time[0]
-    samples = [np.linspace(start, max(end, start + (stop - start) / UNIFORM_SAMPLES), UNIFORM_SAMPLES), [stop]]
+    count = math.ceil(math.log(max((stop - start) / FIRST_OFFSET, 1.0)) / math.log(OFFSET_RATIO))
+    offsets = FIRST_OFFSET * OFFSET_RATIO ** np.arange(count)
+    samples = [np.linspace(start, max(end, start + (stop - start) / UNIFORM_SAMPLES), UNIFORM_SAMPLES),
+               np.linspace(start, min(start + ramp, stop), RAMP_SAMPLES), start + offsets[offsets < stop - start], [stop]]
     for share in PROGRESS_LEVELS:
         found = measure.crossing(time, voltage, share * vdd if rising else (1 - share) * vdd, rising, start)
         if found is not None:
@@ -210,8 +218,8 @@ def simulate_point(session, unit, arc, state, slew, load, hold, step, keep=False
         first = t1 + marks.input_rise * full
         second = t2 + (1 - marks.input_fall) * full
         point["waveforms"] = {
-            "rise" if rising else "fall": trajectory(axis, output, vdd, rising, t1, t2, first),
-            "fall" if rising else "rise": trajectory(axis, output, vdd, not rising, t2, stop, second)}
+            "rise" if rising else "fall": trajectory(axis, output, vdd, rising, t1, t2, first, full),
+            "fall" if rising else "rise": trajectory(axis, output, vdd, not rising, t2, stop, second, full)}
     return point
 
 

@@ -12,8 +12,11 @@ Times run from the input's delay threshold. Waveforms are normalised to the swin
 starting rail, so that a falling edge is the rising one mirrored.
 """
 
+import json
 import math
-from dataclasses import dataclass
+import zipfile
+from dataclasses import dataclass, replace
+from pathlib import Path
 
 import numpy as np
 from scipy.optimize import brentq
@@ -75,10 +78,12 @@ class EdgeTables:
 
 @dataclass
 class Library:
-    """The arcs of a Liberty file that we wrote, keyed by cell and arc name."""
+    """The arcs of a Liberty file that we wrote, keyed by cell and arc name, and the folder of
+    characterisation's load trajectories and output runs, which the current source reads."""
     path: str
     thresholds: measure.Thresholds
     arcs: dict
+    drivers: str = ""
 
     def cells(self):
         return sorted({cell for cell, _ in self.arcs})
@@ -98,7 +103,7 @@ def _array(group, name, where):
         raise DriverError(f"{where}: unreadable {name}: {error}") from None
 
 
-def read(path, cells=()):
+def read(path, cells=(), drivers=""):
     """The timing arcs of the named cells (every cell when none is named) from a Liberty file."""
     try:
         library = kitlib.read(path, cells or kitlib.cell_names(path))
@@ -134,11 +139,12 @@ def read(path, cells=()):
                 found[(cell_name, name)] = tables
     if not found:
         raise DriverError(f"{path}: no timing arc in {', '.join(cells) or 'any cell'}")
-    return Library(str(path), thresholds, found)
+    return Library(str(path), thresholds, found, str(drivers))
 
 
-def lookup(library, cell, arc, edge):
-    """The one way to an arc's driver data: its tables for one output edge."""
+def lookup(library, cell, arc, edge, model="thevenin"):
+    """The one way to an arc's driver data for one output edge: its tables for the Thevenin driver,
+    or its current source."""
     if (cell, arc) not in library.arcs:
         arcs = library.arc_names(cell)
         if not arcs:
@@ -146,6 +152,10 @@ def lookup(library, cell, arc, edge):
         raise DriverError(f"{library.path}: {cell} has no arc {arc}; its arcs are {', '.join(arcs)}")
     if edge not in TABLES:
         raise DriverError(f"unknown edge {edge!r}; edges are {', '.join(EDGES)}")
+    if model == "current":
+        return current_source(library, cell, arc, edge)
+    if model != "thevenin":
+        raise DriverError(f"unknown driver model {model!r}; models are thevenin and current")
     tables = library.arcs[(cell, arc)]
     delay_name, slew_name = TABLES[edge]
     slews, loads, delay = tables[delay_name]
@@ -284,3 +294,202 @@ def thevenin(tables, slew, load):
                     rtol=1e-14)
     t0 = delay - crossing(marks.delay, dt, tau)
     return Thevenin(rd, t0, dt, load, delay, target / marks.derate, marks)
+
+
+# the current source
+
+RATIO_FLOOR = 0.05      # share of the static current at the starting rail below which a ratio is held
+SETTLED = 0.005         # share of the swing within which a kept edge must end at its final rail
+_SOURCES = {}           # files already read, by path and modification time
+
+
+@dataclass(frozen=True)
+class Trajectory:
+    """One lumped-load transient: the output and the intrinsic current's ratio to I_dc at each sample."""
+    load: float
+    time: np.ndarray
+    voltage: np.ndarray
+    ratio: np.ndarray
+
+
+@dataclass(frozen=True)
+class SlewTable:
+    """The trajectories of every load at one input slew, and the switching time that aligns them."""
+    slew: float
+    switching: float
+    trajectories: tuple
+
+
+@dataclass(frozen=True)
+class CurrentSource:
+    """I(t, v) of one arc and output edge in parallel with the output's own C(v). Times run from the
+    input's delay threshold, and a current is positive into the output node."""
+    cell: str
+    arc: str
+    edge: str
+    vdd: float
+    marks: Marks
+    tables: tuple
+    capacitance_levels: np.ndarray
+    capacitance: np.ndarray
+    current_levels: np.ndarray
+    current: np.ndarray
+
+    @property
+    def name(self):
+        return f"{self.cell} {self.arc} {self.edge}"
+
+    @property
+    def slews(self):
+        return tuple(table.slew for table in self.tables)
+
+    def static(self, voltage):
+        """I_dc at voltage, held at the sweep's end values past it."""
+        return np.interp(voltage, self.current_levels, self.current)
+
+    def output_capacitance(self, voltage):
+        return np.interp(voltage, self.capacitance_levels, self.capacitance)
+
+
+def _array(found, key, path):
+    try:
+        return np.asarray(found[key], dtype=float)
+    except KeyError:
+        raise DriverError(f"{path}: no {key}; the trajectory file is cut short") from None
+
+
+def _read_files(folder, cell):
+    """The trajectory file and the output file of a cell, each checked and read once."""
+    trajectories = Path(folder) / f"{cell}.npz"
+    outputs = Path(folder) / f"{cell}.output.json"
+    for path in (trajectories, outputs):
+        if not path.is_file():
+            raise DriverError(f"{path}: missing; characterisation writes it (kuwirecalc characterise)")
+    key = (str(trajectories), trajectories.stat().st_mtime, outputs.stat().st_mtime)
+    if key not in _SOURCES:
+        try:
+            with np.load(trajectories) as found:
+                arrays = {name: found[name] for name in found.files}
+            meta = json.loads(str(arrays.pop("meta")))
+            runs = json.loads(outputs.read_text())
+        except (OSError, ValueError, KeyError, zipfile.BadZipFile) as error:
+            raise DriverError(f"{trajectories}: unreadable: {error}") from None
+        _SOURCES.clear()
+        _SOURCES[key] = (meta, arrays, runs, str(trajectories))
+    return _SOURCES[key]
+
+
+def ratios(time, voltage, load, capacitance, static, floor):
+    """The intrinsic current (load + C(v)) dv/dt over I_dc(v) along one trajectory. Where |I_dc| is
+    below floor, near the final rail, the ratio of the nearest sample outside that band is held."""
+    if time.size < 3 or np.any(np.diff(time) <= 0):
+        raise DriverError("a trajectory needs three or more samples in rising time")
+    current = (load + capacitance(voltage)) * np.gradient(voltage, time)
+    drive = static(voltage)
+    valid = np.abs(drive) >= floor
+    if not np.any(valid):
+        raise DriverError("the static current is below its floor at every sample")
+    ratio = np.where(valid, current / np.where(valid, drive, 1.0), np.nan)
+    index = np.where(valid, np.arange(time.size), 0)
+    np.maximum.accumulate(index, out=index)
+    held = ratio[index]
+    first = np.flatnonzero(valid)[0]
+    held[:first] = ratio[first]
+    return held
+
+
+def current_source(library, cell, arc, edge):
+    """The current source of one arc and output edge, from characterisation's files for the cell."""
+    if not library.drivers:
+        raise DriverError(f"{library.path}: no folder of load trajectories was given for the current source")
+    meta, arrays, runs, path = _read_files(library.drivers, cell)
+    names = [f"{entry['pin']}->{entry['output']} {entry['sense']}" for entry in meta["arcs"]]
+    if arc not in names:
+        raise DriverError(f"{path}: no arc {arc}; its arcs are {', '.join(names)}")
+    arc_index = names.index(arc)
+    found = runs.get("arcs", {}).get(arc, {}).get(edge)
+    if not found or "capacitance" not in found or "current" not in found:
+        raise DriverError(f"{path}: the output runs of {cell} have no C(V) and I_dc(V) of {arc} {edge}")
+    vdd = float(meta["vdd"])
+    capacitance_levels = np.asarray(runs["capacitance_levels"], float)
+    current_levels = np.asarray(runs["current_levels"], float)
+    capacitance = np.asarray(found["capacitance"], float)
+    current = np.asarray(found["current"], float)
+    if capacitance.shape != capacitance_levels.shape or current.shape != current_levels.shape:
+        raise DriverError(f"{path}: the output runs of {arc} {edge} do not fill their levels")
+    if not (np.all(np.isfinite(capacitance)) and np.all(np.isfinite(current))):
+        raise DriverError(f"{path}: the output runs of {arc} {edge} hold a value that is not finite")
+    marks = edge_marks(measure.Thresholds(**meta["thresholds"]), edge)
+    source = CurrentSource(cell, arc, edge, vdd, marks, (), capacitance_levels, capacitance, current_levels, current)
+    start_rail, final_rail = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
+    floor = RATIO_FLOOR * abs(float(source.static(start_rail)))
+
+    tables = []
+    for slew_index, slew in enumerate(meta["slews"]):
+        trajectories = []
+        for load_index, load in enumerate(meta["loads"]):
+            key = f"{arc_index}/{edge}/{slew_index}/{load_index}"
+            time = _array(arrays, f"{key}/time", path)
+            voltage = _array(arrays, f"{key}/voltage", path)
+            where = f"{path}: {arc} {edge} at slew {slew * 1e12:.4g} ps, load {load * 1e15:.4g} fF"
+            if time.shape != voltage.shape:
+                raise DriverError(f"{where}: time and voltage differ in length")
+            if abs(voltage[-1] - final_rail) > SETTLED * vdd:
+                raise DriverError(f"{where}: the waveform ends at {voltage[-1]:.4g} V, short of its final rail")
+            try:
+                ratio = ratios(time, voltage, load, source.output_capacitance, source.static, floor)
+            except DriverError as error:
+                raise DriverError(f"{where}: {error}") from None
+            trajectories.append(Trajectory(float(load), time, voltage, ratio))
+        lightest = trajectories[0]
+        switching = measure.crossing(lightest.time, progress(lightest.voltage, edge, vdd), marks.delay, True,
+                                     lightest.time[0])
+        if switching is None:
+            raise DriverError(f"{path}: {arc} {edge} at slew {slew * 1e12:.4g} ps never switches")
+        tables.append(SlewTable(float(slew), switching, tuple(trajectories)))
+    return replace(source, tables=tuple(tables))
+
+
+def progress(voltage, edge, vdd):
+    """Share of the swing covered from the starting rail."""
+    voltage = np.asarray(voltage, float)
+    return voltage / vdd if edge == "rise" else 1 - voltage / vdd
+
+
+def blend(source, slew):
+    """The tables around slew, each with its weight and its time shift onto the query's switching time."""
+    slews = source.slews
+    if not (math.isfinite(slew) and slews[0] <= slew <= slews[-1]):
+        raise DriverError(f"{source.name}: input slew {slew * 1e12:.4g} ps is outside the characterised "
+                          f"{slews[0] * 1e12:.4g} to {slews[-1] * 1e12:.4g} ps")
+    upper = min(int(np.searchsorted(slews, slew, side="left")), len(slews) - 1)
+    if slews[upper] == slew:
+        return [(source.tables[upper], 1.0, 0.0)]
+    lower = upper - 1
+    weight = (slew - slews[lower]) / (slews[upper] - slews[lower])
+    first, second = source.tables[lower], source.tables[upper]
+    switching = (1 - weight) * first.switching + weight * second.switching
+    return [(first, 1 - weight, first.switching - switching), (second, weight, second.switching - switching)]
+
+
+def ratio_surface(source, slew, times, voltages):
+    """The ratio I/I_dc at every time by every voltage: between the trajectories of a table at that
+    time, linear in voltage and held past the outermost, and blended across slew after alignment."""
+    times, voltages = np.asarray(times, float), np.asarray(voltages, float)
+    surface = np.zeros((times.size, voltages.size))
+    for table, weight, shift in blend(source, slew):
+        shifted = times + shift
+        at = np.array([np.interp(shifted, trajectory.time, trajectory.voltage) for trajectory in table.trajectories])
+        ratio = np.array([np.interp(shifted, trajectory.time, trajectory.ratio) for trajectory in table.trajectories])
+        for index in range(times.size):
+            order = np.argsort(at[:, index], kind="stable")
+            levels = at[order, index]
+            # trajectories that meet at one voltage are separated by rounding's worth, so the order holds
+            levels = levels + np.arange(levels.size) * 1e-12
+            surface[index] += weight * np.interp(voltages, levels, ratio[order, index])
+    return surface
+
+
+def current_surface(source, slew, times, voltages):
+    """I(t, v) in amperes at every time by every voltage."""
+    return ratio_surface(source, slew, times, voltages) * source.static(np.asarray(voltages, float))[None, :]
