@@ -10,7 +10,7 @@ SAMPLE := nand3_1 xor2_4
 LIBRARIES := $(foreach kind,$(KINDS),build/lib/$(kind)/$(CORNER).lib)
 export TMPDIR ?= /tmp
 
-.PHONY: venv lib receivers-lib assemble rebuilt netlists map reference-report wires layer-report solver-report playback driver-report receiver-tables receivers receivers-sample test signoff clean
+.PHONY: venv lib receivers-lib assemble rebuilt netlists map reference-report wires layer-report solver-report playback playback-current driver-report receiver-tables receivers receivers-sample test signoff clean
 
 venv: .venv/installed
 .venv/installed: pyproject.toml
@@ -70,9 +70,16 @@ solver-report: venv
 playback: assemble-plain
 	$(KUWIRECALC) playback --lumped --corner $(CORNER) --library build/lib/plain/$(CORNER).lib $(CELLS)
 
-# every cell on lumped and resistive loads, and reports/driver.md
+# the current source of each cell's arcs against the kit's netlist on lumped and resistive loads, from
+# the trajectories and output runs that characterisation left in build/drivers
+playback-current: assemble-plain
+	$(KUWIRECALC) playback --model current --corner $(CORNER) --library build/lib/plain/$(CORNER).lib $(CELLS)
+
+# both drivers of every cell on lumped and resistive loads, and reports/driver.md; the current source
+# needs the trajectories of `make lib KINDS=plain`
 driver-report: assemble-plain
 	$(KUWIRECALC) playback --corner $(CORNER) --library build/lib/plain/$(CORNER).lib --report reports/driver.md
+	$(KUWIRECALC) playback --model current --corner $(CORNER) --library build/lib/plain/$(CORNER).lib --report reports/driver.md
 
 # the charge tables of every input pin under build/receivers, which are never committed
 receiver-tables: venv

@@ -270,11 +270,52 @@ def _rc_check(arguments):
     return 1 if missed else 0
 
 
+def _current_playback(arguments, cells):
+    from .kit import kit as find_kit
+    from .ngspice import run_units
+    from .stage import current_playback, driver, playback
+
+    drivers = arguments.drivers or str(Path(arguments.build) / "drivers" / "plain" / arguments.corner)
+    library = driver.read(arguments.library, cells, drivers)
+    cases = current_playback.read_cases(arguments.cases)
+    units = current_playback.plan(library, cells, arguments.corner, arguments.build, find_kit(),
+                                  not arguments.lumped, cases)
+    results, wall = run_units(current_playback.run, units, arguments.cores)
+    loads = sorted({result["loads"] for result in results})
+    if loads != [1]:
+        print(f"error: cells loaded the device models {loads} times, not once", file=sys.stderr)
+        return 1
+    errors, failures = current_playback.compare(units, results)
+    for line in current_playback.summary(errors, failures, results):
+        print(line)
+    if arguments.report:
+        thevenin = playback.read_errors(Path(arguments.build) / "playback" / "errors.json")
+        path = Path(arguments.report)
+        path.write_text(current_playback.with_section(path.read_text(), current_playback.section(
+            units, results, errors, failures, thevenin, wall, arguments.cores, arguments.build)))
+        print(f"wrote the current-source section of {arguments.report}")
+    missed, unmade = current_playback.misses(errors, failures)
+    for error in missed:
+        print(f"miss: {error.where}: {error.value * 1e12:.5g} ps against the cell's {error.reference * 1e12:.5g} ps "
+              f"({error.relative * 100:+.2f}%)", file=sys.stderr)
+    for failure in unmade:
+        print(f"miss: {failure.name}, {failure.label} load {failure.load * 1e15:.4g} fF, input slew "
+              f"{failure.slew * 1e12:.4g} ps: {failure.message}", file=sys.stderr)
+    gated = [error for error in errors if error.kind != "case"]
+    gated_misses = [error for error in missed if error.kind != "case"] + [f for f in unmade if f.kind != "case"]
+    print(f"{len(gated_misses)} of {len(gated) + len([f for f in failures if f.kind != 'case'])} current-source "
+          f"figures outside {playback.BOUND_SHARE:.0%} or {playback.BOUND_FLOOR * 1e12:g} ps, and "
+          f"{len(missed) + len(unmade) - len(gated_misses)} missed on the written cases")
+    return 1 if gated_misses else 0
+
+
 def _playback(arguments):
     from .kit import full_name, kit as find_kit
     from .ngspice import run_units
     from .stage import driver, playback
 
+    if arguments.model == "current":
+        return _current_playback(arguments, [full_name(cell) for cell in (arguments.cells or CELLS)])
     if arguments.report and arguments.lumped:
         print("error: the driver report needs the resistive loads too; leave out --lumped", file=sys.stderr)
         return 1
@@ -291,6 +332,7 @@ def _playback(arguments):
         print(f"error: cells loaded the device models {loads} times, not once", file=sys.stderr)
         return 1
     errors, failures, loops = playback.compare(units, results)
+    playback.write_errors(Path(arguments.build) / "playback" / "errors.json", errors)
     for line in playback.summary(errors, failures, results):
         print(line)
     if arguments.report:
@@ -452,8 +494,13 @@ def main(argv=None):
     step.add_argument("--cores", type=int)
     step.set_defaults(run=_rc_check)
 
-    step = commands.add_parser("playback", help="the Thevenin driver of every arc against the cell in ngspice")
+    step = commands.add_parser("playback", help="a driver model of every arc against the cell in ngspice")
     step.add_argument("cells", nargs="*", help="cells (default: every cell of the library)")
+    step.add_argument("--model", choices=("thevenin", "current"), default="thevenin")
+    step.add_argument("--drivers", help="the folder of load trajectories and output runs "
+                                        "(default: BUILD/drivers/plain/CORNER)")
+    step.add_argument("--cases", default="tests/cases/current_source.toml",
+                      help="written cases of the current source, measured and listed, not gated")
     step.add_argument("--library", default="build/lib/plain/tt_025C_1v80.lib", help="the Liberty that we wrote")
     step.add_argument("--corner", default="tt_025C_1v80")
     step.add_argument("--report", help="write the driver report here")

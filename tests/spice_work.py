@@ -19,3 +19,19 @@ def garbled(arguments):
     session.source(deck)
     session.tran(1e-12, 1e-9)
     return "ran"
+
+
+def output_step(arguments):
+    """A transient of an output deck whose source steps the output by a small amount."""
+    text, folder, levels, stop, step = arguments
+    from pathlib import Path
+
+    deck = Path(folder) / "output_step.sp"
+    deck.write_text(text)
+    session = Session(Path(folder) / "output_step.log")
+    session.source(str(deck))
+    session.alter(levels)
+    session.tran(step, stop)
+    waves = {name: session.vector(name) for name in ("time", "vforce#branch", "y")}
+    session.close()
+    return waves

@@ -193,3 +193,24 @@ def test_other_ngspice_failures_are_not_run_again():
     with pytest.raises(SpiceError, match="singular matrix"):
         ch.transient(session, 5e-12, 1e-8)
     assert session.steps == [5e-12]
+
+
+def test_a_kept_edge_holds_every_percent_of_its_swing_and_ends_at_the_stop():
+    axis = np.linspace(0, 2e-9, 20001)
+    output = 1.8 * np.clip((axis - 0.5e-9) / 0.2e-9, 0, 1) ** 2
+    time, voltage = ch.trajectory(axis, output, 1.8, True, 0.4e-9, 1.9e-9, 0.45e-9, 0.1e-9)
+    assert time[0] == pytest.approx(-0.05e-9) and time[-1] == pytest.approx(1.45e-9)
+    assert np.all(np.diff(time) > 0)
+    for share in (0.01, 0.5, 0.99):
+        assert np.min(np.abs(voltage - share * 1.8)) < 1e-9
+    assert voltage == pytest.approx(np.interp(time + 0.45e-9, axis, output), abs=1e-12)
+    # the first picoseconds after the ramp's start
+    assert np.sum(time < -0.05e-9 + 1e-12) >= 20
+
+
+def test_a_falling_kept_edge_crosses_its_levels_downwards():
+    axis = np.linspace(0, 1e-9, 10001)
+    output = 1.8 * (1 - np.clip((axis - 0.2e-9) / 0.3e-9, 0, 1))
+    time, voltage = ch.trajectory(axis, output, 1.8, False, 0.1e-9, 1e-9, 0.1e-9, 0.05e-9)
+    assert np.min(np.abs(voltage - 0.99 * 1.8)) < 1e-9 and np.min(np.abs(voltage - 0.01 * 1.8)) < 1e-9
+    assert voltage[-1] == pytest.approx(0.0, abs=1e-12)

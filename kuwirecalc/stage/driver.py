@@ -351,7 +351,7 @@ class CurrentSource:
         return np.interp(voltage, self.capacitance_levels, self.capacitance)
 
 
-def _array(found, key, path):
+def _stored(found, key, path):
     try:
         return np.asarray(found[key], dtype=float)
     except KeyError:
@@ -429,8 +429,8 @@ def current_source(library, cell, arc, edge):
         trajectories = []
         for load_index, load in enumerate(meta["loads"]):
             key = f"{arc_index}/{edge}/{slew_index}/{load_index}"
-            time = _array(arrays, f"{key}/time", path)
-            voltage = _array(arrays, f"{key}/voltage", path)
+            time = _stored(arrays, f"{key}/time", path)
+            voltage = _stored(arrays, f"{key}/voltage", path)
             where = f"{path}: {arc} {edge} at slew {slew * 1e12:.4g} ps, load {load * 1e15:.4g} fF"
             if time.shape != voltage.shape:
                 raise DriverError(f"{where}: time and voltage differ in length")
@@ -459,6 +459,10 @@ def progress(voltage, edge, vdd):
 def blend(source, slew):
     """The tables around slew, each with its weight and its time shift onto the query's switching time."""
     slews = source.slews
+    # a slew within rounding of a grid end is that end, because grids are kept in Liberty's units
+    for end in (slews[0], slews[-1]):
+        if math.isfinite(slew) and abs(slew - end) <= 1e-9 * end:
+            slew = end
     if not (math.isfinite(slew) and slews[0] <= slew <= slews[-1]):
         raise DriverError(f"{source.name}: input slew {slew * 1e12:.4g} ps is outside the characterised "
                           f"{slews[0] * 1e12:.4g} to {slews[-1] * 1e12:.4g} ps")
@@ -474,13 +478,16 @@ def blend(source, slew):
 
 def ratio_surface(source, slew, times, voltages):
     """The ratio I/I_dc at every time by every voltage: between the trajectories of a table at that
-    time, linear in voltage and held past the outermost, and blended across slew after alignment."""
+    time, linear in voltage and held past the outermost, and blended across slew after alignment.
+    Before a trajectory's first sample, the start of the input ramp, its ratio is 0."""
     times, voltages = np.asarray(times, float), np.asarray(voltages, float)
     surface = np.zeros((times.size, voltages.size))
     for table, weight, shift in blend(source, slew):
         shifted = times + shift
         at = np.array([np.interp(shifted, trajectory.time, trajectory.voltage) for trajectory in table.trajectories])
-        ratio = np.array([np.interp(shifted, trajectory.time, trajectory.ratio) for trajectory in table.trajectories])
+        # no current before the input moves, and the last ratio held after the output settles
+        ratio = np.array([np.interp(shifted, trajectory.time, trajectory.ratio, left=0.0)
+                          for trajectory in table.trajectories])
         for index in range(times.size):
             order = np.argsort(at[:, index], kind="stable")
             levels = at[order, index]

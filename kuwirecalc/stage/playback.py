@@ -1,5 +1,6 @@
 """The Thevenin driver played back in ngspice beside the kit's transistor-level cell, on the same loads."""
 
+import json
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
@@ -369,6 +370,20 @@ def compare(units, results):
                                                 point["slew"], load, quantity, side, float(reference[index]),
                                                 float(model[index])))
     return errors, failures, loops
+
+
+def write_errors(path, errors):
+    """Every figure of a run, for the current-source report to set beside its own."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps([asdict(error) for error in errors]))
+
+
+def read_errors(path):
+    try:
+        return [Error(**entry) for entry in json.loads(Path(path).read_text())]
+    except (OSError, ValueError, TypeError) as error:
+        raise PlaybackError(f"{path}: no readable Thevenin playback figures ({error}); run make driver-report") from None
 
 
 def misses(errors, failures):

@@ -1,0 +1,234 @@
+import json
+
+import numpy as np
+import pytest
+
+from kuwirecalc.cells import characterise as ch
+from kuwirecalc.cells.measure import Thresholds
+from kuwirecalc.stage import current_playback as cp
+from kuwirecalc.stage import driver
+
+PS, FF = 1e-12, 1e-15
+MARKS = Thresholds(0.5, 0.5, 0.5, 0.5, 0.2, 0.8, 0.2, 0.8, 1.0, 1e-9, 1e-12)
+TIMES = np.array([0.0, 20.0, 40.0, 60.0]) * PS
+# voltage and ratio of each trajectory at TIMES, two loads at each of two slews, every value distinct
+FIRST = [([0, 0.6, 1.2, 1.8], [0.1, 0.5, 0.9, 1.0]), ([0, 0.3, 0.6, 0.9], [0.2, 0.4, 0.8, 0.95])]
+SECOND = [([0, 0.5, 1.0, 1.5], [0.05, 0.3, 0.7, 0.9]), ([0, 0.2, 0.4, 0.6], [0.15, 0.35, 0.6, 0.85])]
+
+
+def _table(slew, switching, trajectories, times=TIMES):
+    return driver.SlewTable(slew, switching, tuple(
+        driver.Trajectory(load, np.asarray(times, float), np.asarray(volts, float), np.asarray(ratio, float))
+        for load, (volts, ratio) in zip((1 * FF, 3 * FF), trajectories)))
+
+
+def _source(tables):
+    # I_dc(v) = 1e-4 (1.8 - v), and C(v) of 1 fF
+    return driver.CurrentSource("cell", "A->Y positive_unate", "rise", 1.8, driver.edge_marks(MARKS, "rise"),
+                                tuple(tables), np.array([-0.1, 1.9]), np.array([1 * FF, 1 * FF]),
+                                np.array([-0.1, 1.9]), np.array([1.9e-4, -0.1e-4]))
+
+
+SOURCE = _source([_table(100 * PS, 10 * PS, FIRST), _table(300 * PS, 40 * PS, SECOND)])
+
+
+def test_ratio_between_trajectories_and_slews_by_hand():
+    # slew 250 ps: weight 0.75 on the second table, switching 0.25 * 10 + 0.75 * 40 = 32.5 ps
+    # t = 30 ps: the first table at 7.5 ps, the second at 37.5 ps
+    first = 0.275 + (0.15 - 0.1125) / (0.225 - 0.1125) * (0.25 - 0.275)    # between its two trajectories
+    second = 0.35 + 0.875 * 0.25                                            # below both: the lower one's, held
+    # t = 50 ps: the first table at 27.5 ps, the second at 57.5 ps, in the last interval of time
+    first_late = 0.55 + (0.5 - 0.4125) / (0.825 - 0.4125) * (0.65 - 0.55)
+    second_late = 0.6 + 0.875 * 0.25
+    found = driver.ratio_surface(SOURCE, 250 * PS, [30 * PS, 50 * PS], [0.15, 0.5])
+    assert found[0, 0] == pytest.approx(0.25 * first + 0.75 * second)
+    assert found[1, 1] == pytest.approx(0.25 * first_late + 0.75 * second_late)
+    current = driver.current_surface(SOURCE, 250 * PS, [30 * PS], [0.15])
+    assert current[0, 0] == pytest.approx((0.25 * first + 0.75 * second) * 1e-4 * (1.8 - 0.15))
+
+
+def test_a_query_past_the_envelope_holds_the_outermost_ratio():
+    # on the first table's grid slew: above both trajectories, after the last sample, before the first
+    found = driver.ratio_surface(SOURCE, 100 * PS, [20 * PS, 90 * PS, -5 * PS], [1.85])
+    assert found[:, 0] == pytest.approx([0.5, 1.0, 0.0], abs=1e-12)
+
+
+def test_a_slew_outside_the_grid_fails_and_one_within_rounding_does_not():
+    with pytest.raises(driver.DriverError, match=r"A->Y positive_unate rise: input slew 301 ps is outside"):
+        driver.ratio_surface(SOURCE, 301 * PS, [0.0], [0.0])
+    with pytest.raises(driver.DriverError, match="outside"):
+        driver.ratio_surface(SOURCE, 99 * PS, [0.0], [0.0])
+    assert driver.blend(SOURCE, 300 * PS * (1 + 1e-12))[0][1] == 1.0
+
+
+@pytest.mark.parametrize("switching", [(10 * PS, 40 * PS), (40 * PS, 10 * PS)])
+def test_tables_are_aligned_at_their_switching_times_in_both_orders(switching):
+    # one ramp of ratio, shifted in each table by its own switching time
+    shape = np.linspace(0.0, 1.0, 4)
+    tables = [_table(slew, at, [([0, 0.6, 1.2, 1.8], shape), ([0, 0.3, 0.6, 0.9], shape)], TIMES + at)
+              for slew, at in zip((100 * PS, 300 * PS), switching)]
+    source = _source(tables)
+    query = 200 * PS
+    at = 0.5 * switching[0] + 0.5 * switching[1]
+    times = at + TIMES[[0, 1, 2]] + 5 * PS
+    found = driver.ratio_surface(source, query, times, [0.7])[:, 0]
+    assert found == pytest.approx(np.interp(times - at, TIMES, shape))
+
+
+def test_held_ratio_near_the_final_rail_and_none_valid_fails():
+    time = np.array([0.0, 1.0, 2.0, 3.0]) * PS
+    voltage = np.array([0.0, 0.6, 1.2, 1.79])
+
+    def static(volts):
+        return 1e-4 * (1.8 - np.asarray(volts))
+
+    ratio = driver.ratios(time, voltage, 1 * FF, lambda volts: 0 * np.asarray(volts), static, 0.5e-4)
+    slope = np.gradient(voltage, time)
+    assert ratio[:3] == pytest.approx(1 * FF * slope[:3] / static(voltage[:3]))
+    assert ratio[3] == ratio[2]
+    with pytest.raises(driver.DriverError, match="below its floor at every sample"):
+        driver.ratios(time, voltage, 1 * FF, lambda volts: 0 * np.asarray(volts), static, 1.0)
+
+
+# files written by characterisation
+
+def _unit(tmp_path):
+    arcs = [{"pin": "A", "output": "Y", "sense": "negative_unate", "states": [{"B": 0}, {"B": 1}]}]
+    return ch.Unit(cell="cell", corner="tt_025C_1v80", kind="plain", netlist="", folder="", models="", process="tt",
+                   vdd=1.8, temp=25, ports=["A", "B", "Y"], inputs=["A", "B"], outputs=["Y"], arcs=arcs,
+                   thresholds=MARKS.__dict__, points=[(100 * PS, 1 * FF), (100 * PS, 3 * FF)],
+                   drivers=str(tmp_path / "cell.npz"))
+
+
+def _edge(rising, load, end=None):
+    time = np.linspace(-10, 200, 50) * PS
+    progress = np.clip((time + 10 * PS) / (40 * PS * load), 0, 1)
+    voltage = 1.8 * (progress if rising else 1 - progress)
+    if end is not None:
+        voltage[-1] = end
+    return time, voltage
+
+
+def _write(tmp_path, slow_rise, slow_fall, end=None):
+    unit = _unit(tmp_path)
+    results, waves = [], {}
+    for state in (0, 1):
+        for slew, load in unit.points:
+            rise = 50 * PS if state == slow_rise else 20 * PS
+            fall = 50 * PS if state == slow_fall else 20 * PS
+            results.append({"arc": 0, "state": state, "slew": slew, "load": load, "rise": (rise, 1.0),
+                            "fall": (fall, 1.0)})
+            waves[(0, state, slew, load)] = {"rise": _edge(True, load / FF, end), "fall": _edge(False, load / FF)}
+    ch.write_trajectories(unit, results, waves)
+    (tmp_path / "cell.output.json").write_text(json.dumps({
+        "capacitance_levels": [-0.1, 1.9], "current_levels": [-0.1, 1.9],
+        "arcs": {"A->Y negative_unate": {edge: {"capacitance": [1e-15, 1e-15], "current": current}
+                                         for edge, current in (("rise", [1.9e-4, -0.1e-4]),
+                                                               ("fall", [0.1e-4, -1.9e-4]))}}}))
+    return driver.Library("case", MARKS, {("cell", "A->Y negative_unate"): None}, str(tmp_path))
+
+
+@pytest.mark.parametrize("slow", [(0, 1), (1, 0)])
+def test_each_edge_keeps_its_slowest_side_state_in_both_orders(tmp_path, slow):
+    _write(tmp_path, *slow)
+    meta = ch.read_meta(tmp_path / "cell.npz")
+    assert meta["arcs"][0]["states"] == {"rise": [{"B": 0}, {"B": 1}][slow[0]], "fall": [{"B": 0}, {"B": 1}][slow[1]]}
+
+
+def test_a_written_source_reads_back_through_the_one_lookup(tmp_path):
+    library = _write(tmp_path, 0, 1)
+    source = driver.lookup(library, "cell", "A->Y negative_unate", "fall", model="current")
+    assert source.slews == (100 * PS,)
+    lightest = source.tables[0].trajectories[0]
+    assert lightest.load == 1 * FF
+    # the lightest load's fall crosses 50% at 10 ps after the ramp's start
+    assert source.tables[0].switching == pytest.approx(10 * PS)
+
+
+def test_a_missing_or_cut_short_trajectory_file_fails(tmp_path):
+    library = _write(tmp_path, 0, 1)
+    (tmp_path / "cell.output.json").unlink()
+    with pytest.raises(driver.DriverError, match="cell.output.json: missing"):
+        driver.lookup(library, "cell", "A->Y negative_unate", "rise", model="current")
+
+    library = _write(tmp_path, 0, 1)
+    with np.load(tmp_path / "cell.npz") as found:
+        arrays = {name: found[name] for name in found.files if name != "0/rise/0/1/voltage"}
+    np.savez(tmp_path / "cell.npz", **arrays)
+    with pytest.raises(driver.DriverError, match="no 0/rise/0/1/voltage; the trajectory file is cut short"):
+        driver.lookup(library, "cell", "A->Y negative_unate", "rise", model="current")
+
+    library = _write(tmp_path, 0, 1, end=1.5)
+    with pytest.raises(driver.DriverError, match="ends at 1.5 V, short of its final rail"):
+        driver.lookup(library, "cell", "A->Y negative_unate", "rise", model="current")
+
+
+def test_a_garbled_trajectory_file_fails(tmp_path):
+    library = _write(tmp_path, 0, 1)
+    (tmp_path / "cell.npz").write_bytes(b"not a zip file")
+    with pytest.raises(driver.DriverError, match="unreadable"):
+        driver.lookup(library, "cell", "A->Y negative_unate", "rise", model="current")
+
+
+# the table that ngspice reads
+
+def test_thinning_keeps_a_column_just_past_the_tolerance():
+    times = np.array([0.0, 1.0, 2.0, 3.0])
+    bent = np.array([[0.0], [1.0 + 0.0011], [2.0], [3.0]])
+    straight = np.array([[0.0], [1.0 + 0.0009], [2.0], [3.0]])
+    assert cp.thin(times, bent, 0.001) == [0, 1, 3]
+    assert cp.thin(times, straight, 0.001) == [0, 3]
+
+
+def test_the_table_file_keeps_zero_current_before_the_input_moves():
+    text = cp.table_text(SOURCE, 250 * PS).splitlines()
+    columns = [float(value) for value in text[3].split()]
+    rows = [[float(value) for value in line.split()] for line in text[5:]]
+    assert int(text[1]) == len(columns) and int(text[2]) == len(rows)
+    assert columns[0] == -1.0 and columns[-1] == 1.0
+    head = 1 + cp.ZERO_COLUMNS
+    assert all(not any(row[:head]) for row in rows)
+    assert any(row[head] != 0 for row in rows)
+
+
+def test_the_output_charge_is_the_integral_of_its_capacitance_from_the_low_rail():
+    source = driver.CurrentSource("cell", "A->Y positive_unate", "rise", 1.8, driver.edge_marks(MARKS, "rise"), (),
+                                  np.array([-0.1, 1.9]), np.array([1 * FF, 3 * FF]), np.array([-0.1, 1.9]),
+                                  np.array([1e-4, -1e-5]))
+    points = cp.charge_points(1.8)
+    found = cp.charges(source, 1.8)
+    # C(v) = 1 fF + 1 fF/V (v + 0.1) between the levels, held past them
+    at = list(points).index(0.9)
+    assert found[at] == pytest.approx(0.9 * 1 * FF + 1 * FF * ((1.0 ** 2 - 0.1 ** 2) / 2))
+    assert found[-1] - found[-2] == pytest.approx(3 * FF * (points[-1] - points[-2]))
+    assert found[list(points).index(0.0)] == 0
+
+
+def test_playback_points_of_an_arc():
+    slews, loads = [1.0, 2.0, 3.0, 4.0, 5.0, 6.0, 7.0], [10.0, 20.0, 40.0, 80.0, 160.0, 320.0, 640.0]
+    pis = [("short li1", type("Pi", (), {"c1": 1.0, "r": 2.0, "c2": 3.0})())]
+    points = cp.arc_points(slews, loads, pis, [{"label": "case", "slew": 2.5, "load": 15.0}])
+    lumped = [(point["slew"], point["c1"]) for point in points if point["kind"] == "lumped"]
+    assert sorted({slew for slew, _ in lumped}) == pytest.approx([3.4, 5.4, 6.4, 7.0])
+    assert sorted({load for _, load in lumped}) == pytest.approx([64.0, 256.0, 512.0, 1280.0])
+    assert len(lumped) == 16
+    assert [point["slew"] for point in points if point["kind"] == "pi"] == pytest.approx([3.4, 5.4, 6.4])
+    assert points[-1]["kind"] == "case" and points[-1]["c1"] == 15.0
+
+
+def test_a_case_file_without_a_load_fails(tmp_path):
+    path = tmp_path / "cases.toml"
+    path.write_text('[[case]]\ncell = "a221oi_2"\narc = "C1->Y negative_unate"\nlabel = "x"\nslew_ps = 1500\n')
+    with pytest.raises(cp.PlaybackError, match="lacks a readable 'load_ff'"):
+        cp.read_cases(path)
+    path.write_text("[[case]\n")
+    with pytest.raises(cp.PlaybackError, match="cases.toml"):
+        cp.read_cases(path)
+
+
+def test_the_report_section_is_replaced_or_added():
+    report = "# Thevenin driver\n\ntext\n"
+    added = cp.with_section(report, "## Current source\n\nfirst\n")
+    assert added == "# Thevenin driver\n\ntext\n\n## Current source\n\nfirst\n"
+    assert cp.with_section(added, "## Current source\n\nsecond\n") == \
+        "# Thevenin driver\n\ntext\n\n## Current source\n\nsecond\n"

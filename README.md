@@ -5,15 +5,18 @@ known length on a named layer of the technology LEF, and the pins that the wire 
 that it publishes is proved against ngspice, against OpenSTA and against the kit's own timing tables.
 The kit is sky130A with the sky130_fd_sc_hd cells.
 
-Four parts are built so far. The cell characterisation simulates each of the eight cells in ngspice,
+Five parts are built so far. The cell characterisation simulates each of the eight cells in ngspice,
 on the kit's SPICE netlist and on our Magic extraction of the kit's layout, and writes their delay and
-slew tables and pin capacitance as Liberty that OpenSTA and Yosys read. The layer RC reads the
-technology LEF and turns a layer, width and length into resistance and capacitance, and it reports
-every figure whose value or unit is implausible as a finding. The transient solver gives the delay
-and slew at every node of an RC network, beside the Elmore and D2M estimates and the network's pi
-model. The Thevenin driver of every arc is solved from our own tables, its effective capacitance on a
-pi load is iterated for delay and for slew, and ngspice plays it back against the kit's netlist. The
-parts that are not built yet are listed, each with its reason, in `signoff/pending`.
+slew tables, pin capacitance and receiver capacitances as Liberty that OpenSTA and Yosys read. The
+layer RC reads the technology LEF and turns a layer, width and length into resistance and
+capacitance, and it reports every figure whose value or unit is implausible as a finding. The
+transient solver gives the delay and slew at every node of an RC network, beside the Elmore and D2M
+estimates and the network's pi model. Each arc has two driver models, a Thevenin source solved from
+our own tables, whose effective capacitance on a pi load is iterated for delay and for slew, and a
+current source sampled from characterisation's own waveforms, and ngspice plays both back against the
+kit's netlist. The receiver model gives each input pin's charge against its voltage, and is held to
+real receiver cells on nets that they dominate. The parts that are not built yet are listed, each
+with its reason, in `signoff/pending`.
 
 ## Setting up and running
 
@@ -112,6 +115,24 @@ state, or the command fails and names the arc. `make driver-report` runs every c
 `--lumped`, so that the same driver also drives three resistive pi loads per arc, which are measured
 and reported but not gated, and writes `reports/driver.md`.
 
+The stage's published figures will come from a current source, because one Rd cannot follow a CMOS
+output into a resistive wire. Characterisation keeps the output waveform of each transient of an
+arc's slowest side state under `build/drivers/`, which is never committed, and measures the output's
+own capacitance C(V) by AC runs (`decks/output_cap.sp`) and its static current I_dc(V) by a DC sweep
+(`decks/output_dc.sp`), both with the inputs at their final levels. Along each load trajectory the
+cell's current is (C_load + C(V)) dV/dt. Between trajectories it is interpolated as its ratio to
+I_dc(V), and between characterised slews the tables are aligned at their switching times before they
+are blended. A slew outside the grid is an error. Both models are reached through the one lookup of
+an arc's driver data in `stage/driver.py`.
+
+`make playback-current` plays the current source back beside the kit's netlist on the cells of
+`CELLS`, as an XSPICE `table2d` model of I(t, v) beside a capacitor whose charge follows C(v)
+(`decks/playback_current.sp`). Its loads are the Thevenin driver's lumped loads, the last slew of the
+grid and the three pi loads, and every delay and slew at both ends of the wire must lie within 5% or
+2 ps of the cell in the same side state. The written cases of `tests/cases/current_source.toml` are
+measured and printed, and gate nothing. CI runs it on nand3_1 and xor2_4 after `make rebuilt`, and
+`make driver-report` adds its section to `reports/driver.md` after a full `make lib KINDS=plain`.
+
 ## Receiver model
 
 Every input pin is characterised as a receiver in one ngspice session per cell (`decks/receiver.sp`).
@@ -152,9 +173,10 @@ fixed sample, writes the extracted netlists and runs `signoff run signoff/hd_pla
 `signoff run signoff/hd_extracted.toml`. The extracted configuration names our extracted netlists,
 so sign-off simulates what we characterised. Only a run whose last line is SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed stands on `signoff/pending`, and no release is
-cut while that list holds a row. `.ci/run` runs the tests, the mapping, the driver playback of
-nand3_1 and xor2_4, the fixed sample afresh, the receiver check's sample and both sign-offs, prints
-the pending list, and fails if a row of it is an accuracy check.
+cut while that list holds a row. `.ci/run` runs the tests, the mapping, the Thevenin driver's
+playback of nand3_1 and xor2_4, the fixed sample afresh, the current source's playback of the same two
+cells, the receiver check's sample and both sign-offs, prints the pending list, and fails if a row of
+it is an accuracy check.
 
 ## Layout
 
@@ -162,8 +184,8 @@ the pending list, and fails if a row of it is an accuracy check.
 |---|---|
 | `kuwirecalc/tech/` | the technology LEF reader, the layer RC report and Magic's reference wires |
 | `kuwirecalc/rc/` | RC networks, our transient solver, moments and the pi model |
-| `kuwirecalc/cells/` | cell netlists, characterisation and receiver runs in ngspice, Liberty, mapping and the kit comparison |
-| `kuwirecalc/stage/` | the Thevenin driver, the receiver model, the effective capacitance, the wire line, the playback and the receiver check |
+| `kuwirecalc/cells/` | cell netlists, characterisation, output and receiver runs in ngspice, Liberty, mapping and the kit comparison |
+| `kuwirecalc/stage/` | the Thevenin driver and current source, the receiver model, the effective capacitance, the wire line, both playbacks and the receiver check |
 | `kuwirecalc/peers/` | the formats that OpenSTA reads (none written yet) |
 | `kuwirecalc/` | the command line and the modules that every part uses (`kit`, `ngspice`, `tools`, `pending`) |
 | `decks/` | SPICE deck templates, with `{NAME}` fields that the package fills |
