@@ -294,18 +294,22 @@ def _current_playback(arguments, cells):
         path.write_text(current_playback.with_section(path.read_text(), current_playback.section(
             units, results, errors, failures, thevenin, wall, arguments.cores, arguments.build)))
         print(f"wrote the current-source section of {arguments.report}")
-    missed, unmade = current_playback.misses(errors, failures)
+    missed, unmade, held = current_playback.misses(errors, failures)
     for error in missed:
         print(f"miss: {error.where}: {error.value * 1e12:.5g} ps against the cell's {error.reference * 1e12:.5g} ps "
               f"({error.relative * 100:+.2f}%)", file=sys.stderr)
     for failure in unmade:
         print(f"miss: {failure.name}, {failure.label} load {failure.load * 1e15:.4g} fF, input slew "
               f"{failure.slew * 1e12:.4g} ps: {failure.message}", file=sys.stderr)
-    gated = [error for error in errors if error.kind != "case"]
-    gated_misses = [error for error in missed if error.kind != "case"] + [f for f in unmade if f.kind != "case"]
-    print(f"{len(gated_misses)} of {len(gated) + len([f for f in failures if f.kind != 'case'])} current-source "
-          f"figures outside {playback.BOUND_SHARE:.0%} or {playback.BOUND_FLOOR * 1e12:g} ps, and "
-          f"{len(missed) + len(unmade) - len(gated_misses)} missed on the written cases")
+    for entry in held:
+        text = (f"{entry.value * 1e12:.5g} ps against the cell's {entry.reference * 1e12:.5g} ps "
+                f"({entry.relative * 100:+.2f}%)" if hasattr(entry, "value") else entry.message)
+        print(f"withheld, on signoff/pending: {entry.where if hasattr(entry, 'where') else entry.name}: {text}")
+    gated = [error for error in errors if error.kind != "case" and not current_playback.withheld(error)]
+    gated_misses = [entry for entry in missed + unmade if entry.kind != "case"]
+    print(f"{len(gated_misses)} of {len(gated)} current-source figures of the sources that the lookup hands out "
+          f"outside {playback.BOUND_SHARE:.0%} or {playback.BOUND_FLOOR * 1e12:g} ps, {len(missed) + len(unmade) - "
+          f"len(gated_misses)} missed on the written cases, and {len(held)} on withheld sources")
     return 1 if gated_misses else 0
 
 

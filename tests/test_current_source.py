@@ -232,3 +232,12 @@ def test_the_report_section_is_replaced_or_added():
     assert added == "# Thevenin driver\n\ntext\n\n## Current source\n\nfirst\n"
     assert cp.with_section(added, "## Current source\n\nsecond\n") == \
         "# Thevenin driver\n\ntext\n\n## Current source\n\nsecond\n"
+
+
+def test_a_withheld_source_is_refused_to_a_stage_and_handed_to_playback(tmp_path, monkeypatch):
+    library = _write(tmp_path, 0, 1)
+    monkeypatch.setattr(driver, "WITHHELD", {("cell", "A->Y negative_unate", "fall")})
+    with pytest.raises(driver.DriverError, match="cell A->Y negative_unate fall: the current source is withheld"):
+        driver.lookup(library, "cell", "A->Y negative_unate", "fall", model="current")
+    assert driver.lookup(library, "cell", "A->Y negative_unate", "fall", model="current", withheld=True).edge == "fall"
+    assert driver.lookup(library, "cell", "A->Y negative_unate", "rise", model="current").edge == "rise"

@@ -318,13 +318,13 @@ def run(unit):
     # a first table of each edge, because ngspice reads the files when it loads the deck
     first_arc = unit.arcs[0]
     for edge in driver.EDGES:
-        source = driver.lookup(library, unit.cell, first_arc["name"], edge, model="current")
+        source = driver.lookup(library, unit.cell, first_arc["name"], edge, model="current", withheld=True)
         Path(files[edge]).write_text(table_text(source, source.slews[0]))
 
     def work(session):
         results, written = [], {}
         for arc_index, arc in enumerate(unit.arcs):
-            sources = {edge: driver.lookup(library, unit.cell, arc["name"], edge, model="current")
+            sources = {edge: driver.lookup(library, unit.cell, arc["name"], edge, model="current", withheld=True)
                        for edge in driver.EDGES}
             tables = {edge: driver.lookup(library, unit.cell, arc["name"], edge) for edge in driver.EDGES}
             for point_index, point in enumerate(arc["points"]):
@@ -376,9 +376,16 @@ def compare(units, results):
     return errors, failures
 
 
+def withheld(entry):
+    return (entry.cell, entry.arc, entry.edge) in driver.WITHHELD
+
+
 def misses(errors, failures):
-    """Every figure outside the bound and every edge that the source never made, on any load."""
-    return [error for error in errors if not error.within], list(failures)
+    """Every figure outside the bound and every edge that the source never made, on any load, of the
+    sources that the lookup hands out and of the withheld ones apart."""
+    missed = [error for error in errors if not error.within]
+    return ([error for error in missed if not withheld(error)], [failure for failure in failures if not withheld(failure)],
+            [entry for entry in missed + list(failures) if withheld(entry)])
 
 
 # what the command prints
@@ -468,9 +475,10 @@ def section(units, results, errors, failures, thevenin, wall, cores, build="buil
     import os
 
     cores = cores or len(os.sched_getaffinity(0))
-    gated = [error for error in errors if error.kind != "case"]
-    unmade = [failure for failure in failures if failure.kind != "case"]
+    gated = [error for error in errors if error.kind != "case" and not withheld(error)]
+    unmade = [failure for failure in failures if failure.kind != "case" and not withheld(failure)]
     missed = [error for error in gated if not error.within]
+    held = sorted(driver.WITHHELD)
     transients = sum(result["transients"] for result in results)
     cpu = sum(result["cpu_seconds"] for result in results)
     lines = [
@@ -511,10 +519,14 @@ def section(units, results, errors, failures, thevenin, wall, cores, build="buil
         "Each arc is played back at the off-grid slews of the Thevenin driver and at the last grid slew, by the "
         "off-grid loads and twice the last load, and on the three pi loads at the off-grid slews. Every figure "
         f"is held to {BOUND_SHARE:.0%} or {BOUND_FLOOR * 1e12:g} ps and reported against the design budget of "
-        f"{BUDGET_SHARE:.0%}. {len(gated) - len(missed)} of {len(gated) + len(unmade)} figures are within the bound, "
-        f"and the source's node never made its edge at {len(unmade)} points.",
+        f"{BUDGET_SHARE:.0%}. Of the sources that the lookup hands out, {len(gated) - len(missed)} of "
+        f"{len(gated) + len(unmade)} figures are within the bound, and the source's node never made its edge at "
+        f"{len(unmade)} points. A source that misses is withheld: the lookup refuses it to a stage, playback "
+        f"still measures it, and it stands on `signoff/pending` with its worst figure. {len(held)} sources are "
+        "withheld, and their rows below are among the rest.",
         "",
-        *playback._arc_rows(gated, unmade),
+        *playback._arc_rows([error for error in errors if error.kind != "case"],
+                            [failure for failure in failures if failure.kind != "case"]),
         "",
         "### Resistive loads beside the Thevenin driver",
         "",

@@ -142,7 +142,15 @@ def read(path, cells=(), drivers=""):
     return Library(str(path), thresholds, found, str(drivers))
 
 
-def lookup(library, cell, arc, edge, model="thevenin"):
+# Current sources that missed playback, by cell, arc and output edge. The lookup leaves each out of
+# what it hands a stage until it passes, and each stands on signoff/pending with its measured error.
+# Playback still measures them, with withheld=True.
+WITHHELD = {
+    ("sky130_fd_sc_hd__xor2_4", "B->X positive_unate", "rise"),
+}
+
+
+def lookup(library, cell, arc, edge, model="thevenin", withheld=False):
     """The one way to an arc's driver data for one output edge: its tables for the Thevenin driver,
     or its current source."""
     if (cell, arc) not in library.arcs:
@@ -153,6 +161,9 @@ def lookup(library, cell, arc, edge, model="thevenin"):
     if edge not in TABLES:
         raise DriverError(f"unknown edge {edge!r}; edges are {', '.join(EDGES)}")
     if model == "current":
+        if (cell, arc, edge) in WITHHELD and not withheld:
+            raise DriverError(f"{cell} {arc} {edge}: the current source is withheld, because it missed playback "
+                              f"(signoff/pending)")
         return current_source(library, cell, arc, edge)
     if model != "thevenin":
         raise DriverError(f"unknown driver model {model!r}; models are thevenin and current")
