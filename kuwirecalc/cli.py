@@ -307,9 +307,10 @@ def _current_playback(arguments, cells):
         print(f"withheld, on signoff/pending: {entry.where if hasattr(entry, 'where') else entry.name}: {text}")
     gated = [error for error in errors if error.kind != "case" and not current_playback.withheld(error)]
     gated_misses = [entry for entry in missed + unmade if entry.kind != "case"]
+    case_misses = len(missed) + len(unmade) - len(gated_misses)
     print(f"{len(gated_misses)} of {len(gated)} current-source figures of the sources that the lookup hands out "
-          f"outside {playback.BOUND_SHARE:.0%} or {playback.BOUND_FLOOR * 1e12:g} ps, {len(missed) + len(unmade) - "
-          f"len(gated_misses)} missed on the written cases, and {len(held)} on withheld sources")
+          f"outside {playback.BOUND_SHARE:.0%} or {playback.BOUND_FLOOR * 1e12:g} ps, {case_misses} missed on the "
+          f"written cases, and {len(held)} on withheld sources")
     return 1 if gated_misses else 0
 
 
