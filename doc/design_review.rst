@@ -1,7 +1,7 @@
 Design review record
 ====================
 
-This record keeps each finding of the design review of the architecture with its fix and the test or run that covers it, and each case of the second review of the plan with its outcome. The characterisation of the eight cells at tt_025C_1v80 on the kit's plain netlists and on our Magic extraction of the kit's layout, the comparison of the extracted devices with the plain netlist, the Liberty writer, Yosys's mapping onto each library, sign-off of both libraries with ``signoff run``, the planted buf_8 netlist and xor2_4 driver faults, the layer RC reader ``lef.py``, Magic's reference wires, the transient solver with the Elmore, D2M and pi model figures, the Thevenin driver with its playback in ngspice, the two effective-capacitance loops, and the receiver model of every input pin with its check against real receiver cells are built. A finding or case whose part is not built names the row of ``signoff/pending`` that stands for it until the part and its test exist.
+This record keeps each finding of the design review of the architecture with its fix and the test or run that covers it, and each case of the second review of the plan with its outcome. The characterisation of the eight cells at tt_025C_1v80 on the kit's plain netlists and on our Magic extraction of the kit's layout, the comparison of the extracted devices with the plain netlist, the Liberty writer, Yosys's mapping onto each library, sign-off of both libraries with ``signoff run``, the planted buf_8 netlist and xor2_4 driver faults, the layer RC reader ``lef.py``, Magic's reference wires, the transient solver with the Elmore, D2M and pi model figures, the Thevenin driver and the current-source driver with their playback in ngspice, the two effective-capacitance loops, and the receiver model of every input pin with its check against real receiver cells are built. A finding or case whose part is not built names the row of ``signoff/pending`` that stands for it until the part and its test exist.
 
 Findings of the design review
 -----------------------------
@@ -100,7 +100,7 @@ Findings of the design review
      - With the whole wire solved exactly the Thevenin driver kept 88 of 88 far delays but 69 of 88 far slews, up to 12.4% off on buf_8 met1 2000 um falls.
      - high
      - The published figures come from a current-source driver, and the Thevenin and Ceff figures are reported beside them.
-     - The Thevenin driver's errors on resistive pi loads are in ``reports/driver.md``. The current-source driver and the stage accuracy on the nets of ``tests/cases/nets.toml`` are pending as ``plan:driver:current_source`` and ``plan:stage``.
+     - ``reports/driver.md`` sets the Thevenin driver's far-end errors on three resistive pi loads beside the current source's on the same loads and slews (``make driver-report``). The stage accuracy on the nets of ``tests/cases/nets.toml`` is pending as ``plan:stage``.
    * - 15
      - One Ceff cannot serve delay and slew.
      - On resistive wires the Ceff matched at the end of the slew window is 1.05 to 1.85 times the one matched at 50%.
@@ -112,13 +112,13 @@ Findings of the design review
      - buf_8 A to X falling into 10.8 fF at a 1.775 ns input slew gives 43.9 ps against 56.6 ps, because the clamp hides the output's coupling back into the internal node.
      - high
      - The current is sampled from the unclamped transients of characterisation, with C(V) from AC runs and interpolation as a ratio to I_dc(V).
-     - Current-source playback at the slowest slews of the grid, off the grid and at twice the last load. Pending as ``plan:driver:current_source``.
+     - ``make playback-current`` plays every arc's current source back against the kit's netlist at the last slew of the grid, at slews and loads between grid points, at twice the last load and on three pi loads. CI runs it on nand3_1 and xor2_4, and ``reports/driver.md`` gives each arc's worst figure. A source that misses is withheld from the stage and pending as ``plan:driver:current_source:withheld``.
    * - 17
      - Blending current tables across slew without alignment misses delay.
      - buf_8 falling into 10.8 fF, blended at 0.916 ns between tables at 0.63 and 1.2025 ns, is 46.2 ps early.
      - high
      - Each table is aligned at its own switching time, which is interpolated linearly in slew.
-     - Current-source playback at slews between grid points. Pending as ``plan:driver:current_source``.
+     - The same playback at slews between grid points, and the test in ``tests/test_current_source.py`` that blends two tables whose switching times differ, in both orders, into the one shape shifted to the interpolated time.
    * - 18
      - Receiver capacitances from straight ramps miss the far-end slew.
      - nand3_1 into 20 um of li1 and four nand3_1 inputs at 30 ps, falling, gives a far slew 14.3 ps short.
@@ -130,7 +130,7 @@ Findings of the design review
      - They cost 24 to 132 CPU s per slew and arc, 80 CPU minutes for one CI sample arc per cell.
      - high
      - The current comes from the transients that characterisation runs anyway, with 11 to 15 CPU s of AC and DC runs per arc.
-     - The CI time of ``.ci/run`` on two cores. Pending as ``plan:driver:current_source``.
+     - Characterisation keeps the trajectories of the transients that it runs anyway, and ``reports/driver.md`` gives the CPU seconds of the AC and DC sessions per arc. The CI time of ``.ci/run`` on two cores is pending as ``plan:ci:two_cores``.
    * - 20
      - The li1 reference at the low corner misses by construction.
      - nand3_1 at ff into 200 um of li1 moves by one bound between 9.2 ohm/sq of the min LEF and 10.5 ohm/sq of Magic's low-resistance style.

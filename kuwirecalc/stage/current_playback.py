@@ -470,6 +470,17 @@ def _case_rows(errors):
     return lines
 
 
+def _load_sentence(errors, failures):
+    """Whether playback between trajectories asks for more load points in the grids."""
+    between = [error for error in errors if error.kind == "lumped" and not error.within]
+    between += [failure for failure in failures if failure.kind == "lumped"]
+    if not between:
+        return ("No figure on a lumped load between trajectories or past the last one missed, so the committed "
+                "grids gained no load point for the current source.")
+    return (f"{len(between)} figures on lumped loads between trajectories or past the last one missed, and the "
+            "load points that they ask for are not in the grids yet (`signoff/pending`).")
+
+
 def section(units, results, errors, failures, thevenin, wall, cores, build="build"):
     """The current-source section of reports/driver.md from one run of every cell."""
     import os
@@ -527,6 +538,8 @@ def section(units, results, errors, failures, thevenin, wall, cores, build="buil
         "",
         *playback._arc_rows([error for error in errors if error.kind != "case"],
                             [failure for failure in failures if failure.kind != "case"]),
+        "",
+        _load_sentence(errors, failures),
         "",
         "### Resistive loads beside the Thevenin driver",
         "",

@@ -129,8 +129,10 @@ an arc's driver data in `stage/driver.py`.
 `CELLS`, as an XSPICE `table2d` model of I(t, v) beside a capacitor whose charge follows C(v)
 (`decks/playback_current.sp`). Its loads are the Thevenin driver's lumped loads, the last slew of the
 grid and the three pi loads, and every delay and slew at both ends of the wire must lie within 5% or
-2 ps of the cell in the same side state. The written cases of `tests/cases/current_source.toml` are
-measured and printed, and gate nothing. CI runs it on nand3_1 and xor2_4 after `make rebuilt`, and
+2 ps of the cell in the same side state. A source that misses is withheld: it is named in
+`WITHHELD` of `stage/driver.py`, the lookup refuses it to a stage, playback still measures it without
+gating it, and it stands on `signoff/pending` with its measured error. The written cases of
+`tests/cases/current_source.toml` are measured and printed, and gate nothing. CI runs it on nand3_1 and xor2_4 after `make rebuilt`, and
 `make driver-report` adds its section to `reports/driver.md` after a full `make lib KINDS=plain`.
 
 ## Receiver model
