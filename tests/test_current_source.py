@@ -241,3 +241,52 @@ def test_a_withheld_source_is_refused_to_a_stage_and_handed_to_playback(tmp_path
         driver.lookup(library, "cell", "A->Y negative_unate", "fall", model="current")
     assert driver.lookup(library, "cell", "A->Y negative_unate", "fall", model="current", withheld=True).edge == "fall"
     assert driver.lookup(library, "cell", "A->Y negative_unate", "rise", model="current").edge == "rise"
+
+
+# comparison
+
+def _compared(model_rise, withheld_set, monkeypatch):
+    monkeypatch.setattr(driver, "WITHHELD", withheld_set)
+    point = {"kind": "lumped", "label": "lumped", "slew": 100 * PS, "c1": 5 * FF, "r": 1.0, "c2": 0.0}
+    unit = {"cell": "cell", "arcs": [{"name": "A->Y negative_unate", "points": [point]}]}
+    cell = {"rise": {"near": (100 * PS, 50 * PS)}, "fall": {"near": (80 * PS, 40 * PS)}}
+    model = {"rise": {"near": model_rise}, "fall": {"near": (81 * PS, 40.5 * PS)}}
+    result = {"points": [{"arc": 0, "point": 0, "cell": cell, "model": model}]}
+    errors, failures = cp.compare([unit], [result])
+    return errors, failures, cp.misses(errors, failures)
+
+
+def test_a_figure_just_past_the_bound_misses_and_a_withheld_one_is_apart(monkeypatch):
+    # 5% of 100 ps is the bound of the rise delay: 105.1 ps misses, 104.9 ps does not
+    errors, failures, (missed, unmade, held) = _compared((105.1 * PS, 50 * PS), set(), monkeypatch)
+    assert [(error.edge, error.quantity) for error in missed] == [("rise", "delay")] and not failures
+    errors, failures, (missed, unmade, held) = _compared((104.9 * PS, 50 * PS), set(), monkeypatch)
+    assert not missed
+    errors, failures, (missed, unmade, held) = _compared(
+        (105.1 * PS, 50 * PS), {("cell", "A->Y negative_unate", "rise")}, monkeypatch)
+    assert not missed and [(entry.edge, entry.quantity) for entry in held] == [("rise", "delay")]
+
+
+def test_a_source_that_never_makes_its_edge_is_a_miss_and_a_cell_without_one_fails(monkeypatch):
+    errors, failures, (missed, unmade, held) = _compared(None, set(), monkeypatch)
+    assert [(failure.edge, failure.kind) for failure in unmade] == [("rise", "lumped")]
+    assert "never crosses" in unmade[0].message
+    point = {"kind": "lumped", "label": "lumped", "slew": 100 * PS, "c1": 5 * FF, "r": 1.0, "c2": 0.0}
+    unit = {"cell": "cell", "arcs": [{"name": "A->Y negative_unate", "points": [point]}]}
+    result = {"points": [{"arc": 0, "point": 0, "cell": {"rise": {"near": None}, "fall": {"near": None}},
+                          "model": {"rise": {"near": None}, "fall": {"near": None}}}]}
+    with pytest.raises(cp.PlaybackError, match="the cell has no crossing"):
+        cp.compare([unit], [result])
+    with pytest.raises(cp.PlaybackError, match="no result for point 0"):
+        cp.compare([unit], [{"points": []}])
+
+
+def test_the_first_edge_waits_for_the_earliest_source_in_both_orders():
+    early = _source([_table(100 * PS, 10 * PS, FIRST, TIMES - 50 * PS)])
+    late = _source([_table(100 * PS, 10 * PS, FIRST)])
+    lead = 20 * PS
+    # the early source's first column lies 50 ps and four zero columns before its threshold
+    expected = 20 * 1e-12 + 50 * PS + cp.ZERO_COLUMNS * cp.SHORTEST_STEP - lead
+    assert cp.first_edge({"rise": early, "fall": late}, 100 * PS, lead, 1e-12) == pytest.approx(expected)
+    assert cp.first_edge({"rise": late, "fall": early}, 100 * PS, lead, 1e-12) == pytest.approx(expected)
+    assert cp.first_edge({"rise": late, "fall": late}, 100 * PS, lead, 1e-12) == pytest.approx(20e-12)

@@ -223,6 +223,15 @@ def deck_text(unit, tables):
     })
 
 
+def first_edge(sources, slew, lead, step):
+    """Time of the first input edge's start: 20 print steps, or later where a source's first column
+    lies further than lead (the ramp's start to its delay threshold) before the threshold. A blend's
+    slower table starts its current before the query's own ramp does, and every source must be at
+    rest when the transient begins."""
+    earliest = min(time_columns(source, slew)[1] for source in sources.values())
+    return 20 * step + max(0.0, -earliest - lead)
+
+
 def _settling(trajectory, edge, vdd):
     """Time from the input's delay threshold at which a trajectory last lay outside its final band."""
     final = vdd if edge == "rise" else 0.0
@@ -256,10 +265,7 @@ def simulate_point(session, unit, arc, point, sources, files, states, written):
             Path(files[edge]).write_text(table_text(source, point["slew"]))
             written[edge] = (source.name, point["slew"])
     step = characterise.print_step(point["transition"])
-    # A blend's slower table starts its current before the query's own ramp does, so the first
-    # edge starts late enough that every source is at rest when the transient begins.
-    earliest = min(time_columns(source, point["slew"])[1] for source in sources.values())
-    t1 = 20 * step + max(0.0, -earliest - marks.input_rise * full)
+    t1 = first_edge(sources, point["slew"], marks.input_rise * full, step)
     hold = _first_hold(sources, point, full)
     load_values = {"c1": point["c1"], "r": point["r"], "c2": point["c2"]}
     charge_values = {f"q_{edge}_{index}": value for edge, source in sources.items()
