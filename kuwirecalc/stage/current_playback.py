@@ -301,7 +301,7 @@ def simulate_point(session, unit, arc, point, sources, files, states, written):
                 break
             hold *= 2
         else:
-            raise PlaybackError(f"the nodes did not settle within a hold of {hold / 2:.3g} s")
+            raise PlaybackError(f"the cell did not settle within a hold of {hold / 2:.3g} s")
         starts = {first: t1, second: t2}
         for edge in edges:
             measured["cell"][edge] = {side: playback._edge(axis, waves[name], vdd, edge, starts[edge], inputs[edge], marks)

@@ -394,7 +394,7 @@ def _read_files(folder, cell):
 
 def ratios(time, voltage, load, capacitance, static, floor):
     """The intrinsic current (load + C(v)) dv/dt over I_dc(v) along one trajectory. Where |I_dc| is
-    below floor, near the final rail, the ratio of the nearest sample outside that band is held."""
+    below floor, near the final rail, the last ratio before that band is held."""
     if time.size < 3 or np.any(np.diff(time) <= 0):
         raise DriverError("a trajectory needs three or more samples in rising time")
     current = (load + capacitance(voltage)) * np.gradient(voltage, time)
