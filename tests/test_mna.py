@@ -125,3 +125,50 @@ def test_reused_factorisations():
     span = mna.window(network, moments.elmore(moments.node_moments(network)))
     run = mna.timing(network, span).transient
     assert run.factorisations < run.steps / 5
+
+
+# nonlinear elements
+
+def _ladder(ramp=200e-12):
+    source = rctree.drive(1.8, ramp)
+    return rctree.uniform_ladder("ladder", 3, R, C, source, R)
+
+
+def test_a_newton_node_with_a_linear_current_matches_the_linear_solver():
+    # the source resistance taken out of the network and given back as a current into the driver node
+    linear = _ladder()
+    bare = rctree.Network(linear.title, linear.nodes, linear.resistors, linear.capacitors, linear.source,
+                          [(0, 1e30)])
+    resistor = mna.Nonlinear(0, current=lambda time, volts: ((linear.source.value(time) - volts) / R, -1 / R),
+                             corners=linear.source.corners)
+    span = 20 * TAU
+    expected = mna.timing(linear, span)
+    found = mna.timing(bare, span, nonlinear=[resistor])
+    assert found.transient.steps == expected.transient.steps
+    assert found.delay == pytest.approx(expected.delay, rel=1e-9)
+    assert found.slew == pytest.approx(expected.slew, rel=1e-9)
+
+
+def test_a_capacitance_that_steps_in_v_against_a_hand_charge_balance():
+    # a step through R into 100 fF below 0.6 V and 300 fF above: dt = R C(v) dv / (Vs - v)
+    low, high, knee, supply = 100e-15, 300e-15, 0.6, 1.8
+
+    def charge(volts):
+        if volts <= knee:
+            return low * volts, low
+        return low * knee + high * (volts - knee), high
+
+    network = rctree.parse(f"* step\nvin in 0 dc {supply}\nr1 in y {R}\nc1 y 0 1e-21\n")
+    element = mna.Nonlinear(network.index("y"), charge=charge)
+    transient = mna.simulate(network, 20 * R * high, (0.3, 1.2), nonlinear=[element])
+    by_hand = [R * low * math.log(supply / (supply - 0.3)),
+               R * low * math.log(supply / (supply - knee)) + R * high * math.log((supply - knee) / (supply - 1.2))]
+    assert transient.crossings[:, 0] == pytest.approx(by_hand, rel=2e-4)
+
+
+def test_a_newton_loop_that_cannot_converge_fails_and_names_the_node():
+    # a current that flips at 0.3 V with no slope, so every update overshoots the flip
+    network = section()
+    flip = mna.Nonlinear(0, current=lambda time, volts: (-1e-2 if volts > 0.3 else 1e-2, 0.0))
+    with pytest.raises(mna.SolverError, match=r"Newton's iteration at node y did not converge in 40 iterations at"):
+        mna.simulate(network, 10 * TAU, (0.9,), nonlinear=[flip])

@@ -9,9 +9,10 @@ inconsistent at time zero and trapezoidal steps would carry that as ringing.
 """
 
 from dataclasses import dataclass
+from typing import Callable, Optional
 
 import numpy as np
-from scipy.sparse import csc_matrix
+from scipy.sparse import csc_matrix, diags
 from scipy.sparse.linalg import splu
 
 TOLERANCE = 1e-7        # local truncation error allowed per step, as a share of the swing
@@ -21,6 +22,8 @@ MAX_REJECTIONS = 50     # rejected steps in a row
 ROOT_ITERATIONS = 60    # Newton or bisection steps when a crossing is searched
 ROOT_TOLERANCE = 1e-12  # of the step, where the crossing search stops
 SPAN_ELMORES = 5.0      # window after the source's last corner, in the largest Elmore delay
+NEWTON_ITERATIONS = 40  # Newton steps within one time step before the step is an error
+NEWTON_TOLERANCE = 1e-9 # largest Newton update at convergence, as a share of the swing
 
 
 class SolverError(Exception):
@@ -46,6 +49,17 @@ class Timing:
     delay: np.ndarray
     slew: np.ndarray
     transient: Transient
+
+
+@dataclass(frozen=True)
+class Nonlinear:
+    """An element between one node and ground: a current into the node, current(t, v) giving amperes
+    and their slope in v, and a stored charge, charge(v) giving coulombs and their slope, the
+    capacitance. corners are times where the current bends steeply, which the solver steps onto."""
+    node: int
+    current: Optional[Callable] = None
+    charge: Optional[Callable] = None
+    corners: tuple = ()
 
 
 # matrices
@@ -125,8 +139,10 @@ def hermite_crossing(start, step, x0, x1, d0, d1, level):
 
 # the run
 
-def simulate(network, span, levels, tolerance=TOLERANCE, max_steps=MAX_STEPS, max_rejections=MAX_REJECTIONS):
-    """Runs from the discharged network until every node has reached every level, or to span."""
+def simulate(network, span, levels, tolerance=TOLERANCE, max_steps=MAX_STEPS, max_rejections=MAX_REJECTIONS,
+             nonlinear=()):
+    """Runs from the discharged network until every node has reached every level, or to span. With
+    nonlinear elements each step is solved by Newton's iteration, from the step's starting voltages."""
     source = network.source
     if span <= 0:
         raise SolverError(f"{network.title}: span {span:g} s is not positive")
@@ -138,10 +154,64 @@ def simulate(network, span, levels, tolerance=TOLERANCE, max_steps=MAX_STEPS, ma
     conductance, capacitance, feed = matrices(network)
     count = len(network.nodes)
     limit = tolerance * abs(source.final)
-    breaks = sorted({corner for corner in source.corners if corner < span} | {span})
+    corners = set(source.corners) | {corner for element in nonlinear for corner in element.corners}
+    breaks = sorted({corner for corner in corners if 0 < corner < span} | {span})
     first = FIRST_STEP * span
+    swing = abs(source.final)
+
+    def evaluate(moment, present):
+        """Current into each node with its slope, and stored charge with its capacitance, of the elements."""
+        current, current_slope = np.zeros(count), np.zeros(count)
+        charge, charge_slope = np.zeros(count), np.zeros(count)
+        for element in nonlinear:
+            if element.current is not None:
+                value, slope = element.current(moment, present[element.node])
+                current[element.node] += value
+                current_slope[element.node] += slope
+            if element.charge is not None:
+                value, slope = element.charge(present[element.node])
+                charge[element.node] += value
+                charge_slope[element.node] += slope
+        return current, current_slope, charge, charge_slope
+
+    def rate(moment, present):
+        """dv/dt from the node balance, (C + dQ/dv) dv/dt = feed s(t) - G v + I(t, v). The trapezoidal
+        recursion of the linear solver holds for voltages only where the capacitance is constant."""
+        current, _, _, charge_slope = evaluate(moment, present)
+        total = (capacitance + diags(charge_slope)).tocsc()
+        try:
+            return splu(total).solve(feed * source.value(moment) - conductance @ present + current)
+        except RuntimeError:
+            raise SolverError(f"{network.title}: a node has no capacitance at {moment:.6g} s, so its slope is "
+                              f"undefined") from None
+
+    def newton(moment, later, present, step, euler):
+        """The voltages at later, by Newton's iteration on the step's trapezoidal or backward Euler balance."""
+        weight = 1.0 if euler else 0.5
+        current, _, charge, _ = evaluate(moment, present)
+        constant = capacitance @ present / step + charge / step
+        if euler:
+            constant = constant + feed * source.value(later)
+        else:
+            constant = constant - conductance @ present / 2 + feed * (source.value(moment) + source.value(later)) / 2
+            constant = constant + current / 2
+        guess = present.copy()
+        for _ in range(NEWTON_ITERATIONS):
+            current, current_slope, charge, charge_slope = evaluate(later, guess)
+            residual = capacitance @ guess / step + charge / step + weight * (conductance @ guess) \
+                - weight * current - constant
+            jacobian = capacitance / step + weight * conductance + diags(charge_slope / step - weight * current_slope)
+            update = splu(jacobian.tocsc()).solve(-residual)
+            newton_factorisations[0] += 1
+            guess = guess + update
+            if float(np.max(np.abs(update))) <= NEWTON_TOLERANCE * swing:
+                return guess
+        node = int(np.argmax(np.abs(update)))
+        raise SolverError(f"{network.title}: Newton's iteration at node {network.nodes[node]} did not converge in "
+                          f"{NEWTON_ITERATIONS} iterations at {later:.6g} s")
 
     factors = {}
+    newton_factorisations = [0]
 
     def factor(euler, step):
         key = (euler, step)
@@ -161,7 +231,9 @@ def simulate(network, span, levels, tolerance=TOLERANCE, max_steps=MAX_STEPS, ma
         if target - (time + step) < 1e-3 * step:
             step = target - time
         later = time + step
-        if euler:
+        if nonlinear:
+            following = newton(time, later, voltage, step, euler)
+        elif euler:
             following = factor(True, step).solve(capacitance @ voltage / step + feed * source.value(later))
         else:
             right = capacitance @ voltage / step - conductance @ voltage / 2
@@ -189,7 +261,10 @@ def simulate(network, span, levels, tolerance=TOLERANCE, max_steps=MAX_STEPS, ma
         run = 0
         if steps > max_steps:
             raise SolverError(f"{network.title}: more than {max_steps} steps before {span:.6g} s")
-        derivative = (following - voltage) / step if euler else 2 * (following - voltage) / step - slope
+        if nonlinear:
+            derivative = rate(later, following)
+        else:
+            derivative = (following - voltage) / step if euler else 2 * (following - voltage) / step - slope
 
         # first crossing of each level
         rows, columns = np.nonzero(np.isnan(crossings) & (sense * (following - targets) >= 0))
@@ -212,14 +287,16 @@ def simulate(network, span, levels, tolerance=TOLERANCE, max_steps=MAX_STEPS, ma
         row, node = np.argwhere(missing)[0]
         raise SolverError(f"{network.title}: node {network.nodes[node]} never reaches {levels[row]:.6g} V "
                           f"within {span:.6g} s")
-    return Transient(list(network.nodes), levels, crossings, steps, rejections, longest, len(factors))
+    return Transient(list(network.nodes), levels, crossings, steps, rejections, longest,
+                     len(factors) + newton_factorisations[0])
 
 
-def timing(network, span, marks=(0.5, 0.2, 0.8), **limits):
+def timing(network, span, marks=(0.5, 0.2, 0.8), nonlinear=(), **limits):
     """Delay and slew at every node for thresholds given as shares of the source's swing."""
     middle, lower, upper = marks
     final = network.source.final
-    transient = simulate(network, span, (middle * final, lower * final, upper * final), **limits)
+    transient = simulate(network, span, (middle * final, lower * final, upper * final), nonlinear=nonlinear,
+                         **limits)
     at_middle, at_lower, at_upper = transient.crossings
     delay = at_middle - network.source.crossing(middle * final)
     return Timing(list(network.nodes), delay, np.abs(at_upper - at_lower), transient)
