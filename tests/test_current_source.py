@@ -1,4 +1,5 @@
 import json
+import math
 
 import numpy as np
 import pytest
@@ -6,6 +7,7 @@ import pytest
 from kuwirecalc.cells import characterise as ch
 from kuwirecalc.cells.measure import Thresholds
 from kuwirecalc.stage import current_playback as cp
+from kuwirecalc.rc import mna, rctree
 from kuwirecalc.stage import driver
 
 PS, FF = 1e-12, 1e-15
@@ -176,8 +178,8 @@ def test_thinning_keeps_a_column_just_past_the_tolerance():
     times = np.array([0.0, 1.0, 2.0, 3.0])
     bent = np.array([[0.0], [1.0 + 0.0011], [2.0], [3.0]])
     straight = np.array([[0.0], [1.0 + 0.0009], [2.0], [3.0]])
-    assert cp.thin(times, bent, 0.001) == [0, 1, 3]
-    assert cp.thin(times, straight, 0.001) == [0, 3]
+    assert driver.thin(times, bent, 0.001) == [0, 1, 3]
+    assert driver.thin(times, straight, 0.001) == [0, 3]
 
 
 def test_the_table_file_keeps_zero_current_before_the_input_moves():
@@ -186,7 +188,7 @@ def test_the_table_file_keeps_zero_current_before_the_input_moves():
     rows = [[float(value) for value in line.split()] for line in text[5:]]
     assert int(text[1]) == len(columns) and int(text[2]) == len(rows)
     assert columns[0] == -1.0 and columns[-1] == 1.0
-    head = 1 + cp.ZERO_COLUMNS
+    head = 1 + driver.ZERO_COLUMNS
     assert all(not any(row[:head]) for row in rows)
     assert any(row[head] != 0 for row in rows)
 
@@ -195,8 +197,8 @@ def test_the_output_charge_is_the_integral_of_its_capacitance_from_the_low_rail(
     source = driver.CurrentSource("cell", "A->Y positive_unate", "rise", 1.8, driver.edge_marks(MARKS, "rise"), (),
                                   np.array([-0.1, 1.9]), np.array([1 * FF, 3 * FF]), np.array([-0.1, 1.9]),
                                   np.array([1e-4, -1e-5]))
-    points = cp.charge_points(1.8)
-    found = cp.charges(source, 1.8)
+    points = driver.charge_points(1.8)
+    found = driver.charges(source, 1.8)
     # C(v) = 1 fF + 1 fF/V (v + 0.1) between the levels, held past them
     at = list(points).index(0.9)
     assert found[at] == pytest.approx(0.9 * 1 * FF + 1 * FF * ((1.0 ** 2 - 0.1 ** 2) / 2))
@@ -286,7 +288,40 @@ def test_the_first_edge_waits_for_the_earliest_source_in_both_orders():
     late = _source([_table(100 * PS, 10 * PS, FIRST)])
     lead = 20 * PS
     # the early source's first column lies 50 ps and four zero columns before its threshold
-    expected = 20 * 1e-12 + 50 * PS + cp.ZERO_COLUMNS * cp.SHORTEST_STEP - lead
+    expected = 20 * 1e-12 + 50 * PS + driver.ZERO_COLUMNS * driver.SHORTEST_STEP - lead
     assert cp.first_edge({"rise": early, "fall": late}, 100 * PS, lead, 1e-12) == pytest.approx(expected)
     assert cp.first_edge({"rise": late, "fall": early}, 100 * PS, lead, 1e-12) == pytest.approx(expected)
     assert cp.first_edge({"rise": late, "fall": late}, 100 * PS, lead, 1e-12) == pytest.approx(20e-12)
+
+
+
+def test_the_table_is_the_surface_at_its_own_points_and_bilinear_between():
+    found = driver.table(SOURCE, 250 * PS)
+    column, row = 1 + driver.ZERO_COLUMNS + 3, list(np.round(found.voltages, 6)).index(0.15)
+    time = found.times[column]
+    assert found.at(time, 0.15)[0] == pytest.approx(driver.current_surface(SOURCE, 250 * PS, [time], [0.15])[0, 0])
+    # halfway between two rows, and its slope across them
+    middle = 0.5 * (found.values[column, row] + found.values[column, row + 1])
+    value, slope = found.at(time, 0.15 + driver.VOLTAGE_STEP / 2)
+    assert value == pytest.approx(middle)
+    assert slope == pytest.approx((found.values[column, row + 1] - found.values[column, row]) / driver.VOLTAGE_STEP)
+
+
+def test_our_solver_with_a_source_element_against_a_hand_exponential():
+    # I_dc(v) = g (1.8 - v) and a ratio of 1, so a load C with C(v) = 1 fF charges with tau = (C + 1 fF) / g
+    conductance = 1e-4
+    times = np.linspace(0.0, 400 * PS, 801)
+
+    def trajectory(load):
+        tau = (load + 1 * FF) / conductance
+        return driver.Trajectory(load, times, 1.8 * -np.expm1(-times / tau), np.ones(times.size))
+
+    tables = (driver.SlewTable(100 * PS, 0.0, tuple(trajectory(load) for load in (1 * FF, 3 * FF, 9 * FF))),)
+    source = driver.CurrentSource("cell", "A->Y positive_unate", "rise", 1.8, driver.edge_marks(MARKS, "rise"),
+                                  tables, np.array([-0.1, 1.9]), np.array([1 * FF, 1 * FF]), np.array([-0.1, 1.9]),
+                                  np.array([conductance * 1.9, -conductance * 0.1]))
+    network = rctree.Network("lumped", ["y"], [], [(0, None, 2 * FF)], rctree.drive(1.8, 0.0), [(0, 1e30)])
+    found = mna.simulate(network, 400 * PS, (0.9, 0.36, 1.44), nonlinear=[driver.element(source, 100 * PS, 0, 0.0)])
+    tau = 3 * FF / conductance
+    assert found.crossings[:, 0] == pytest.approx([tau * math.log(2), tau * math.log(1 / 0.8), tau * math.log(5)],
+                                                  rel=1e-3)

@@ -314,3 +314,18 @@ def test_weights_at_a_characterised_slew_take_that_edge_alone(index):
 def test_weights_outside_the_edges_fail_with_where(slew):
     with pytest.raises(stage.ReceiverError, match=re.escape("nand2_1 pin A rise")):
         stage.weights(EDGE_SLEWS, slew, "nand2_1 pin A rise")
+
+
+def test_a_receiver_element_holds_fanout_pins_of_its_stored_charge_and_extends_it(tmp_path):
+    tables = stage.read(written(tmp_path, cell_record()))
+    volts, stored = stage.stored_charge(*stage.lookup(tables, "A", "fall", 10e-12), VDD, "fall")
+    element = stage.element(tables, "A", "fall", 10e-12, 3, fanout=4)
+    assert element.node == 3 and element.current is None
+    # on a bin, halfway along a segment, and past the high rail along the last segment
+    assert element.charge(volts[5])[0] == pytest.approx(4 * stored[5], rel=1e-12, abs=0)
+    middle = 0.5 * (volts[5] + volts[6])
+    slope = (stored[6] - stored[5]) / (volts[6] - volts[5])
+    assert element.charge(middle) == pytest.approx((4 * 0.5 * (stored[5] + stored[6]), 4 * slope), rel=1e-12, abs=0)
+    last = (stored[-1] - stored[-2]) / (volts[-1] - volts[-2])
+    assert element.charge(volts[-1] + 0.1) == pytest.approx((4 * (stored[-1] + 0.1 * last), 4 * last), rel=1e-12,
+                                                           abs=0)

@@ -17,12 +17,6 @@ from . import driver, playback
 from .playback import BOUND_FLOOR, BOUND_SHARE, BUDGET_SHARE, LOAD_STRETCH, SLEW_SHARE, PlaybackError
 
 DECK = DECKS / "playback_current.sp"
-EXTENSION = 10.0            # V, how far past each rail the tables and charges reach, held flat or linear
-VOLTAGE_STEP = 0.025        # V, between the voltage rows of a table
-VOLTAGE_MARGIN = 0.5        # V, past each rail where the rows still lie that close
-SHORTEST_STEP = 0.02e-12    # s, the least time between a table's columns
-TABLE_TOLERANCE = 1e-3      # share of the largest current within which a left-out column is redrawn
-ZERO_COLUMNS = 4            # columns of zero current just before a table's first sample
 RETRIES = 6                 # doublings of the hold before a point is an error
 SETTLING = 1.1              # a trajectory's time to its final band, as a multiple, in the first hold
 COMMAND = "make driver-report (kuwirecalc playback --model current --report reports/driver.md)"
@@ -116,95 +110,20 @@ def plan(library, cells, corner_name, build, kit, resistive=True, cases=()):
 
 # the tables that ngspice reads
 
-def voltage_rows(vdd):
-    inner = np.arange(-VOLTAGE_MARGIN, vdd + VOLTAGE_MARGIN + VOLTAGE_STEP / 2, VOLTAGE_STEP)
-    return np.concatenate(([-EXTENSION], np.round(inner, 9), [vdd + EXTENSION]))
-
-
-def time_columns(source, slew):
-    """Every sample time of the trajectories that the query blends, on the query's time axis, no closer
-    than SHORTEST_STEP, behind a far column and ZERO_COLUMNS columns just before the first sample, and
-    ahead of a far column, so that the table covers any transient. The columns before the first
-    sample hold the zero current before the input moves. table2d interpolates linearly across the
-    far column's interval, and takes its slopes from neighbouring columns, so one zero column would
-    leave a slope where there is no current."""
-    times = np.concatenate([trajectory.time - shift for table, _, shift in driver.blend(source, slew)
-                            for trajectory in table.trajectories])
-    times = np.unique(times)
-    kept = [times[0]]
-    for time in times[1:]:
-        if time - kept[-1] >= SHORTEST_STEP:
-            kept.append(time)
-    before = kept[0] - SHORTEST_STEP * np.arange(ZERO_COLUMNS, 0, -1)
-    return np.concatenate(([-1.0], before, kept, [1.0]))
-
-
-def thin(times, surface, tolerance):
-    """Indexes of the columns to keep: a column is left out where the straight line between its kept
-    neighbours stays within tolerance of it and of every column left out between them. The span
-    from each kept column is found by doubling and then halving."""
-    def straight(start, end):
-        inside = slice(start + 1, end)
-        share = (times[inside] - times[start]) / (times[end] - times[start])
-        line = surface[start][None, :] + share[:, None] * (surface[end] - surface[start])[None, :]
-        return end == start + 1 or np.max(np.abs(line - surface[inside])) <= tolerance
-
-    last = times.size - 1
-    kept, start = [0], 0
-    while start < last:
-        span = 1
-        while start + 2 * span <= last and straight(start, start + 2 * span):
-            span *= 2
-        good, bad = start + span, min(start + 2 * span, last + 1)
-        while bad - good > 1:
-            middle = (good + bad) // 2
-            if straight(start, middle):
-                good = middle
-            else:
-                bad = middle
-        kept.append(good)
-        start = good
-    return kept
-
-
 def table_text(source, slew):
-    """The table2d file of I(t, v) at one input slew: times as x, voltages as y, current in amperes.
-    Columns that a straight line between their neighbours gives within TABLE_TOLERANCE of the largest
-    current are left out, because table2d reads and searches every column at each reset."""
-    times, voltages = time_columns(source, slew), voltage_rows(source.vdd)
-    surface = driver.current_surface(source, slew, times, voltages)
-    # the far columns and the zero columns before the first sample stay, whatever their neighbours
-    head = 1 + ZERO_COLUMNS
-    inner = slice(head, times.size - 1)
-    kept = list(range(head)) + [head + index for index in
-                                thin(times[inner], surface[inner], TABLE_TOLERANCE * np.max(np.abs(surface)))]
-    kept.append(times.size - 1)
-    times, surface = times[kept], surface[kept]
+    """The table2d file of I(t, v) at one input slew: times as x, voltages as y, current in amperes."""
+    found = driver.table(source, slew)
     lines = [f"* {source.name} at input slew {slew * 1e12:.6g} ps, written by kuwirecalc.stage.current_playback",
-             str(times.size), str(voltages.size), " ".join(f"{time:.9g}" for time in times),
-             " ".join(f"{voltage:.6g}" for voltage in voltages)]
-    lines += [" ".join(f"{value:.6g}" for value in surface[:, row]) for row in range(voltages.size)]
+             str(found.times.size), str(found.voltages.size), " ".join(f"{time:.9g}" for time in found.times),
+             " ".join(f"{voltage:.6g}" for voltage in found.voltages)]
+    lines += [" ".join(f"{value:.6g}" for value in found.values[:, row]) for row in range(found.voltages.size)]
     return "\n".join(lines) + "\n"
 
 
-def charge_points(vdd):
-    """The voltages of the output's charge table: the capacitance levels and a far point past each rail."""
-    levels = np.round(np.arange(-0.1, vdd + 0.1 + 0.025, 0.05), 9)
-    return np.concatenate(([-EXTENSION], levels, [vdd + EXTENSION]))
-
-
-def charges(source, vdd):
-    """The output's own charge at each charge point, the integral of C(v) from the low rail, extended linearly."""
-    points = charge_points(vdd)
-    capacitance = source.output_capacitance(points)
-    stored = np.concatenate(([0.0], np.cumsum(np.diff(points) * (capacitance[1:] + capacitance[:-1]) / 2)))
-    return stored - np.interp(0.0, points, stored)
-
-
 def charge_lines(vdd):
-    names = {edge: [f"q_{edge}_{index}" for index in range(charge_points(vdd).size)] for edge in driver.EDGES}
+    names = {edge: [f"q_{edge}_{index}" for index in range(driver.charge_points(vdd).size)] for edge in driver.EDGES}
     params = [f".param {' '.join(f'{name}=0' for name in names[edge])}" for edge in driver.EDGES]
-    pwl = {edge: ", ".join(f"{point:.6g}, {name}" for point, name in zip(charge_points(vdd), names[edge]))
+    pwl = {edge: ", ".join(f"{point:.6g}, {name}" for point, name in zip(driver.charge_points(vdd), names[edge]))
            for edge in driver.EDGES}
     return "\n".join(params), pwl
 
@@ -228,7 +147,7 @@ def first_edge(sources, slew, lead, step):
     lies further than lead (the ramp's start to its delay threshold) before the threshold. A blend's
     slower table starts its current before the query's own ramp does, and every source must be at
     rest when the transient begins."""
-    earliest = min(time_columns(source, slew)[1] for source in sources.values())
+    earliest = min(driver.time_columns(source, slew)[1] for source in sources.values())
     return 20 * step + max(0.0, -earliest - lead)
 
 
@@ -269,7 +188,7 @@ def simulate_point(session, unit, arc, point, sources, files, states, written):
     hold = _first_hold(sources, point, full)
     load_values = {"c1": point["c1"], "r": point["r"], "c2": point["c2"]}
     charge_values = {f"q_{edge}_{index}": value for edge, source in sources.items()
-                     for index, value in enumerate(charges(source, vdd))}
+                     for index, value in enumerate(driver.charges(source, vdd))}
     rail = {"rise": vdd, "fall": 0.0}
 
     measured = {"cell": {}, "model": {}}

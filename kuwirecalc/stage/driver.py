@@ -23,6 +23,7 @@ from scipy.optimize import brentq
 
 from ..cells import kitlib, measure
 from ..cells.table import TableError, lookup as table_lookup
+from ..rc import mna
 
 EDGES = ("rise", "fall")
 TABLES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
@@ -513,3 +514,134 @@ def ratio_surface(source, slew, times, voltages):
 def current_surface(source, slew, times, voltages):
     """I(t, v) in amperes at every time by every voltage."""
     return ratio_surface(source, slew, times, voltages) * source.static(np.asarray(voltages, float))[None, :]
+
+
+# the tables that ngspice and our solver read
+EXTENSION = 10.0            # V, how far past each rail the tables and charges reach, held flat or linear
+VOLTAGE_STEP = 0.025        # V, between the voltage rows of a table
+VOLTAGE_MARGIN = 0.5        # V, past each rail where the rows still lie that close
+SHORTEST_STEP = 0.02e-12    # s, the least time between a table's columns
+TABLE_TOLERANCE = 1e-3      # share of the largest current within which a left-out column is redrawn
+ZERO_COLUMNS = 4            # columns of zero current just before a table's first sample
+
+
+def voltage_rows(vdd):
+    inner = np.arange(-VOLTAGE_MARGIN, vdd + VOLTAGE_MARGIN + VOLTAGE_STEP / 2, VOLTAGE_STEP)
+    return np.concatenate(([-EXTENSION], np.round(inner, 9), [vdd + EXTENSION]))
+
+
+def time_columns(source, slew):
+    """Every sample time of the trajectories that the query blends, on the query's time axis, no closer
+    than SHORTEST_STEP, behind a far column and ZERO_COLUMNS columns just before the first sample, and
+    ahead of a far column, so that the table covers any transient. The columns before the first
+    sample hold the zero current before the input moves. table2d interpolates linearly across the
+    far column's interval, and takes its slopes from neighbouring columns, so one zero column would
+    leave a slope where there is no current."""
+    times = np.concatenate([trajectory.time - shift for table, _, shift in blend(source, slew)
+                            for trajectory in table.trajectories])
+    times = np.unique(times)
+    kept = [times[0]]
+    for time in times[1:]:
+        if time - kept[-1] >= SHORTEST_STEP:
+            kept.append(time)
+    before = kept[0] - SHORTEST_STEP * np.arange(ZERO_COLUMNS, 0, -1)
+    return np.concatenate(([-1.0], before, kept, [1.0]))
+
+
+def thin(times, surface, tolerance):
+    """Indexes of the columns to keep: a column is left out where the straight line between its kept
+    neighbours stays within tolerance of it and of every column left out between them. The span
+    from each kept column is found by doubling and then halving."""
+    def straight(start, end):
+        inside = slice(start + 1, end)
+        share = (times[inside] - times[start]) / (times[end] - times[start])
+        line = surface[start][None, :] + share[:, None] * (surface[end] - surface[start])[None, :]
+        return end == start + 1 or np.max(np.abs(line - surface[inside])) <= tolerance
+
+    last = times.size - 1
+    kept, start = [0], 0
+    while start < last:
+        span = 1
+        while start + 2 * span <= last and straight(start, start + 2 * span):
+            span *= 2
+        good, bad = start + span, min(start + 2 * span, last + 1)
+        while bad - good > 1:
+            middle = (good + bad) // 2
+            if straight(start, middle):
+                good = middle
+            else:
+                bad = middle
+        kept.append(good)
+        start = good
+    return kept
+
+
+def charge_points(vdd):
+    """The voltages of the output's charge table: the capacitance levels and a far point past each rail."""
+    levels = np.round(np.arange(-0.1, vdd + 0.1 + 0.025, 0.05), 9)
+    return np.concatenate(([-EXTENSION], levels, [vdd + EXTENSION]))
+
+
+def charges(source, vdd):
+    """The output's own charge at each charge point, the integral of C(v) from the low rail, extended linearly."""
+    points = charge_points(vdd)
+    capacitance = source.output_capacitance(points)
+    stored = np.concatenate(([0.0], np.cumsum(np.diff(points) * (capacitance[1:] + capacitance[:-1]) / 2)))
+    return stored - np.interp(0.0, points, stored)
+
+
+@dataclass(frozen=True)
+class Table:
+    """I(t, v) of one current source at one input slew on a grid, as ngspice's table2d and our solver
+    read it: values[time, voltage], interpolated bilinearly."""
+    times: np.ndarray
+    voltages: np.ndarray
+    values: np.ndarray
+
+    def at(self, time, voltage):
+        """The current at one time and voltage and its slope in voltage, held past the grid's edges."""
+        column = int(np.clip(np.searchsorted(self.times, time, side="right") - 1, 0, self.times.size - 2))
+        row = int(np.clip(np.searchsorted(self.voltages, voltage, side="right") - 1, 0, self.voltages.size - 2))
+        t0, t1 = self.times[column], self.times[column + 1]
+        v0, v1 = self.voltages[row], self.voltages[row + 1]
+        share = min(max((time - t0) / (t1 - t0), 0.0), 1.0)
+        low = (1 - share) * self.values[column, row] + share * self.values[column + 1, row]
+        high = (1 - share) * self.values[column, row + 1] + share * self.values[column + 1, row + 1]
+        place = min(max((voltage - v0) / (v1 - v0), 0.0), 1.0)
+        return low + place * (high - low), (high - low) / (v1 - v0)
+
+
+def table(source, slew):
+    """The source's table at one input slew. Columns that a straight line between their neighbours
+    gives within TABLE_TOLERANCE of the largest current are left out, because table2d reads and
+    searches every column at each reset."""
+    times, voltages = time_columns(source, slew), voltage_rows(source.vdd)
+    surface = current_surface(source, slew, times, voltages)
+    # the far columns and the zero columns before the first sample stay, whatever their neighbours
+    head = 1 + ZERO_COLUMNS
+    inner = slice(head, times.size - 1)
+    kept = list(range(head)) + [head + index for index in
+                                thin(times[inner], surface[inner], TABLE_TOLERANCE * np.max(np.abs(surface)))]
+    kept.append(times.size - 1)
+    return Table(times[kept], voltages, surface[kept])
+
+
+def element(source, slew, node, threshold):
+    """The source at one input slew as a nonlinear element of our solver at node, with its input's
+    delay threshold at time threshold: the table's current and the output's own charge. The first
+    sample's time is a corner, where the current starts."""
+    found = table(source, slew)
+    points = charge_points(source.vdd)
+    stored = charges(source, source.vdd)
+    slopes = np.diff(stored) / np.diff(points)
+
+    def current(time, voltage):
+        return found.at(time - threshold, voltage)
+
+    # the charge's own segment slope, as ngspice's pwl charge gives it, so that Newton's Jacobian is exact
+    def charge(voltage):
+        segment = int(np.clip(np.searchsorted(points, voltage, side="right") - 1, 0, slopes.size - 1))
+        return float(stored[segment] + slopes[segment] * (voltage - points[segment])), float(slopes[segment])
+
+    start = threshold + found.times[1 + ZERO_COLUMNS]
+    return mna.Nonlinear(node, current=current, charge=charge, corners=(start,) if start > 0 else ())

@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from ..cells import receiver as runs
+from ..rc import mna
 
 EDGES = runs.EDGES
 
@@ -95,3 +96,18 @@ def stored_charge(distances, charges, vdd, edge):
     if edge == "fall":
         return (vdd - distances)[::-1], (charges[-1] - charges)[::-1]
     raise ReceiverError(f"unknown edge {edge!r}")
+
+
+def element(tables, pin, edge, slew, node, fanout=1):
+    """fanout pins of one receiver at a slew as a nonlinear element of our solver at node: their
+    stored charge against the node's voltage, and its slope, extended past the table's ends along
+    its end segments as the receiver decks extend it."""
+    volts, stored = stored_charge(*lookup(tables, pin, edge, slew), tables.vdd, edge)
+    slopes = np.diff(stored) / np.diff(volts)
+
+    def charge(voltage):
+        segment = int(np.clip(np.searchsorted(volts, voltage, side="right") - 1, 0, slopes.size - 1))
+        return (fanout * float(stored[segment] + slopes[segment] * (voltage - volts[segment])),
+                fanout * float(slopes[segment]))
+
+    return mna.Nonlinear(node, charge=charge)

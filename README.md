@@ -97,6 +97,12 @@ of ngspice's, whichever is larger, and a test holds the set to that bound in `ma
 `make solver-report` runs the same set and writes `reports/solver.md` with the errors of all three
 methods and the run times of our solver and of ngspice.
 
+The solver also takes nonlinear elements between a node and ground: a current into the node with
+its slope in voltage, and a stored charge with its capacitance. Each step is then solved by Newton's
+iteration, which must settle within 40 iterations or the run fails and names the node and time. The
+current source of an arc gives such an element at the driver node, from the same table that ngspice
+reads in playback, and a receiver's charge table gives one at each sink.
+
 ## Driver model
 
 The driver of an arc and output edge is a ramp from one rail to the other behind a resistance Rd. It
