@@ -10,7 +10,7 @@ SAMPLE := nand3_1 xor2_4
 LIBRARIES := $(foreach kind,$(KINDS),build/lib/$(kind)/$(CORNER).lib)
 export TMPDIR ?= /tmp
 
-.PHONY: venv lib receivers-lib assemble rebuilt netlists map reference-report wires layer-report solver-report playback playback-current driver-report receiver-tables receivers receivers-sample test signoff clean
+.PHONY: venv lib receivers-lib assemble rebuilt netlists map reference-report wires layer-report solver-report solver-nonlinear solver-nonlinear-report playback playback-current driver-report receiver-tables receivers receivers-sample test signoff clean
 
 venv: .venv/installed
 .venv/installed: pyproject.toml
@@ -65,6 +65,15 @@ layer-report: venv
 # our transient solver, Elmore and D2M against ngspice on the fixed set of RC networks
 solver-report: venv
 	$(KUWIRECALC) rc-check --report reports/solver.md
+
+# our solver against ngspice with the current source and receivers on the playback loads of CI's
+# sample, from the trajectories and receiver tables that `make rebuilt` leaves in build/
+solver-nonlinear: assemble-plain
+	$(KUWIRECALC) nonlinear-check --corner $(CORNER) --library build/lib/plain/$(CORNER).lib $(SAMPLE)
+
+# the same, and its section of reports/solver.md
+solver-nonlinear-report: assemble-plain
+	$(KUWIRECALC) nonlinear-check --corner $(CORNER) --library build/lib/plain/$(CORNER).lib --report reports/solver.md $(SAMPLE)
 
 # the Thevenin driver of each cell's arcs against the kit's netlist in ngspice on lumped loads, the gated part
 playback: assemble-plain

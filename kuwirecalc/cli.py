@@ -1,6 +1,7 @@
 """The kuwirecalc command."""
 
 import argparse
+import os
 import sys
 from pathlib import Path
 
@@ -314,6 +315,38 @@ def _current_playback(arguments, cells):
     return 1 if gated_misses else 0
 
 
+def _nonlinear_check(arguments):
+    from .kit import full_name, kit as find_kit
+    from .ngspice import run_units
+    from .stage import driver, solver_check
+
+    cells = [full_name(cell) for cell in (arguments.cells or ("nand3_1", "xor2_4"))]
+    folder = Path(arguments.build) / "drivers" / "plain" / arguments.corner
+    library = driver.read(arguments.library, cells, folder)
+    receivers = Path(arguments.build) / "receivers" / "plain" / arguments.corner / f"{solver_check.RECEIVER[0]}.json"
+    units = solver_check.plan(library, cells, arguments.corner, arguments.build, find_kit(), receivers)
+    results, wall = run_units(solver_check.run, units, arguments.cores)
+    errors = solver_check.compare(results)
+    for cell in cells:
+        chosen = [error for error in errors if error.cell == cell]
+        bad = solver_check.worst(chosen)
+        print(f"{cell}: {len(chosen)} figures, worst {bad.share():.2f} of the bound ({bad.where})")
+    spent = solver_check.seconds(results)
+    print(f"our solver {spent['solver']:.1f} CPU s, ngspice's transient analyses {spent['ngspice']:.1f} s")
+    if arguments.report:
+        path = Path(arguments.report)
+        path.write_text(solver_check.with_section(path.read_text(), solver_check.section(
+            results, errors, wall, arguments.cores or len(os.sched_getaffinity(0)))))
+        print(f"wrote the nonlinear section of {arguments.report}")
+    missed = solver_check.misses(errors)
+    for error in missed:
+        print(f"miss: {error.where}: ours {error.value * 1e12:.5g} ps against ngspice's {error.reference * 1e12:.5g} ps",
+              file=sys.stderr)
+    print(f"{len(missed)} of {len(errors)} figures outside {solver_check.BOUND_SHARE:.0%} or "
+          f"{solver_check.BOUND_FLOOR * 1e12:g} ps")
+    return 1 if missed else 0
+
+
 def _playback(arguments):
     from .kit import full_name, kit as find_kit
     from .ngspice import run_units
@@ -498,6 +531,16 @@ def main(argv=None):
     step.add_argument("--build", default="build")
     step.add_argument("--cores", type=int)
     step.set_defaults(run=_rc_check)
+
+    step = commands.add_parser("nonlinear-check", help="our solver against ngspice with the current source and "
+                                                       "receivers, on the playback loads")
+    step.add_argument("cells", nargs="*", help="driver cells (default: nand3_1 and xor2_4)")
+    step.add_argument("--library", default="build/lib/plain/tt_025C_1v80.lib", help="the Liberty that we wrote")
+    step.add_argument("--corner", default="tt_025C_1v80")
+    step.add_argument("--report", help="write the nonlinear section of this solver report")
+    step.add_argument("--build", default="build")
+    step.add_argument("--cores", type=int)
+    step.set_defaults(run=_nonlinear_check)
 
     step = commands.add_parser("playback", help="a driver model of every arc against the cell in ngspice")
     step.add_argument("cells", nargs="*", help="cells (default: every cell of the library)")

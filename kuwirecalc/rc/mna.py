@@ -24,6 +24,7 @@ ROOT_TOLERANCE = 1e-12  # of the step, where the crossing search stops
 SPAN_ELMORES = 5.0      # window after the source's last corner, in the largest Elmore delay
 NEWTON_ITERATIONS = 40  # Newton steps within one time step before the step is an error
 NEWTON_TOLERANCE = 1e-9 # largest Newton update at convergence, as a share of the swing
+DENSE_NODES = 200       # networks up to this size are solved densely in Newton's iteration
 
 
 class SolverError(Exception):
@@ -174,14 +175,31 @@ def simulate(network, span, levels, tolerance=TOLERANCE, max_steps=MAX_STEPS, ma
                 charge_slope[element.node] += slope
         return current, current_slope, charge, charge_slope
 
+    # Small networks are solved densely, because assembling a sparse matrix costs more than the solve.
+    dense = bool(nonlinear) and count <= DENSE_NODES
+    capacitance_dense = capacitance.toarray() if dense else None
+    conductance_dense = conductance.toarray() if dense else None
+
+    def solve(base_capacitance, base_conductance, diagonal, right):
+        """(C' + G' + diag) x = right, densely for a small network."""
+        if dense:
+            matrix = base_capacitance + base_conductance
+            matrix[np.diag_indices(count)] += diagonal
+            return np.linalg.solve(matrix, right)
+        return splu((base_capacitance + base_conductance + diags(diagonal)).tocsc()).solve(right)
+
+    stored_capacitance = capacitance_dense if dense else capacitance
+    stored_conductance = conductance_dense if dense else conductance
+
     def rate(moment, present):
         """dv/dt from the node balance, (C + dQ/dv) dv/dt = feed s(t) - G v + I(t, v). The trapezoidal
         recursion of the linear solver holds for voltages only where the capacitance is constant."""
         current, _, _, charge_slope = evaluate(moment, present)
-        total = (capacitance + diags(charge_slope)).tocsc()
+        zero = np.zeros((count, count)) if dense else capacitance * 0
         try:
-            return splu(total).solve(feed * source.value(moment) - conductance @ present + current)
-        except RuntimeError:
+            return solve(capacitance_dense if dense else capacitance, zero, charge_slope,
+                         feed * source.value(moment) - stored_conductance @ present + current)
+        except (RuntimeError, np.linalg.LinAlgError):
             raise SolverError(f"{network.title}: a node has no capacitance at {moment:.6g} s, so its slope is "
                               f"undefined") from None
 
@@ -189,19 +207,24 @@ def simulate(network, span, levels, tolerance=TOLERANCE, max_steps=MAX_STEPS, ma
         """The voltages at later, by Newton's iteration on the step's trapezoidal or backward Euler balance."""
         weight = 1.0 if euler else 0.5
         current, _, charge, _ = evaluate(moment, present)
-        constant = capacitance @ present / step + charge / step
+        constant = stored_capacitance @ present / step + charge / step
         if euler:
             constant = constant + feed * source.value(later)
         else:
-            constant = constant - conductance @ present / 2 + feed * (source.value(moment) + source.value(later)) / 2
+            constant = constant - stored_conductance @ present / 2
+            constant = constant + feed * (source.value(moment) + source.value(later)) / 2
             constant = constant + current / 2
         guess = present.copy()
         for _ in range(NEWTON_ITERATIONS):
             current, current_slope, charge, charge_slope = evaluate(later, guess)
-            residual = capacitance @ guess / step + charge / step + weight * (conductance @ guess) \
+            residual = stored_capacitance @ guess / step + charge / step + weight * (stored_conductance @ guess) \
                 - weight * current - constant
-            jacobian = capacitance / step + weight * conductance + diags(charge_slope / step - weight * current_slope)
-            update = splu(jacobian.tocsc()).solve(-residual)
+            if dense:
+                update = solve(capacitance_dense / step, weight * conductance_dense,
+                               charge_slope / step - weight * current_slope, -residual)
+            else:
+                update = solve(capacitance / step, weight * conductance, charge_slope / step - weight * current_slope,
+                               -residual)
             newton_factorisations[0] += 1
             guess = guess + update
             if float(np.max(np.abs(update))) <= NEWTON_TOLERANCE * swing:

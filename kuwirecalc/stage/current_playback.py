@@ -110,9 +110,10 @@ def plan(library, cells, corner_name, build, kit, resistive=True, cases=()):
 
 # the tables that ngspice reads
 
-def table_text(source, slew):
-    """The table2d file of I(t, v) at one input slew: times as x, voltages as y, current in amperes."""
-    found = driver.table(source, slew)
+def table_text(source, slew, found=None):
+    """The table2d file of I(t, v) at one input slew: times as x, voltages as y, current in amperes.
+    found is the table, when it is at hand."""
+    found = found or driver.table(source, slew)
     lines = [f"* {source.name} at input slew {slew * 1e12:.6g} ps, written by kuwirecalc.stage.current_playback",
              str(found.times.size), str(found.voltages.size), " ".join(f"{time:.9g}" for time in found.times),
              " ".join(f"{voltage:.6g}" for voltage in found.voltages)]

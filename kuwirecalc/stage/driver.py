@@ -12,6 +12,7 @@ Times run from the input's delay threshold. Waveforms are normalised to the swin
 starting rail, so that a falling edge is the rising one mirrored.
 """
 
+import bisect
 import json
 import math
 import zipfile
@@ -599,14 +600,18 @@ class Table:
     values: np.ndarray
 
     def at(self, time, voltage):
-        """The current at one time and voltage and its slope in voltage, held past the grid's edges."""
-        column = int(np.clip(np.searchsorted(self.times, time, side="right") - 1, 0, self.times.size - 2))
-        row = int(np.clip(np.searchsorted(self.voltages, voltage, side="right") - 1, 0, self.voltages.size - 2))
-        t0, t1 = self.times[column], self.times[column + 1]
-        v0, v1 = self.voltages[row], self.voltages[row + 1]
+        """The current at one time and voltage and its slope in voltage, held past the grid's edges.
+        The solver calls this at every Newton iteration, so it works on Python lists, not arrays."""
+        if not hasattr(self, "_lists"):
+            object.__setattr__(self, "_lists", (self.times.tolist(), self.voltages.tolist(), self.values.tolist()))
+        times, voltages, values = self._lists
+        column = min(max(bisect.bisect_right(times, time) - 1, 0), len(times) - 2)
+        row = min(max(bisect.bisect_right(voltages, voltage) - 1, 0), len(voltages) - 2)
+        t0, t1 = times[column], times[column + 1]
+        v0, v1 = voltages[row], voltages[row + 1]
         share = min(max((time - t0) / (t1 - t0), 0.0), 1.0)
-        low = (1 - share) * self.values[column, row] + share * self.values[column + 1, row]
-        high = (1 - share) * self.values[column, row + 1] + share * self.values[column + 1, row + 1]
+        low = (1 - share) * values[column][row] + share * values[column + 1][row]
+        high = (1 - share) * values[column][row + 1] + share * values[column + 1][row + 1]
         place = min(max((voltage - v0) / (v1 - v0), 0.0), 1.0)
         return low + place * (high - low), (high - low) / (v1 - v0)
 
@@ -626,22 +631,23 @@ def table(source, slew):
     return Table(times[kept], voltages, surface[kept])
 
 
-def element(source, slew, node, threshold):
+def element(source, slew, node, threshold, found=None):
     """The source at one input slew as a nonlinear element of our solver at node, with its input's
     delay threshold at time threshold: the table's current and the output's own charge. The first
-    sample's time is a corner, where the current starts."""
-    found = table(source, slew)
-    points = charge_points(source.vdd)
-    stored = charges(source, source.vdd)
-    slopes = np.diff(stored) / np.diff(points)
+    sample's time is a corner, where the current starts. found is the table, when it is at hand."""
+    found = found or table(source, slew)
+    points = charge_points(source.vdd).tolist()
+    stored = charges(source, source.vdd).tolist()
+    slopes = [(stored[index + 1] - stored[index]) / (points[index + 1] - points[index])
+              for index in range(len(points) - 1)]
 
     def current(time, voltage):
         return found.at(time - threshold, voltage)
 
     # the charge's own segment slope, as ngspice's pwl charge gives it, so that Newton's Jacobian is exact
     def charge(voltage):
-        segment = int(np.clip(np.searchsorted(points, voltage, side="right") - 1, 0, slopes.size - 1))
-        return float(stored[segment] + slopes[segment] * (voltage - points[segment])), float(slopes[segment])
+        segment = min(max(bisect.bisect_right(points, voltage) - 1, 0), len(slopes) - 1)
+        return stored[segment] + slopes[segment] * (voltage - points[segment]), slopes[segment]
 
     start = threshold + found.times[1 + ZERO_COLUMNS]
     return mna.Nonlinear(node, current=current, charge=charge, corners=(start,) if start > 0 else ())

@@ -1,5 +1,6 @@
 """Receivers of a stage: each input pin's charge against its own voltage, looked up by the slew of its edge."""
 
+import bisect
 import json
 from dataclasses import dataclass
 from pathlib import Path
@@ -103,11 +104,11 @@ def element(tables, pin, edge, slew, node, fanout=1):
     stored charge against the node's voltage, and its slope, extended past the table's ends along
     its end segments as the receiver decks extend it."""
     volts, stored = stored_charge(*lookup(tables, pin, edge, slew), tables.vdd, edge)
-    slopes = np.diff(stored) / np.diff(volts)
+    volts, stored = volts.tolist(), stored.tolist()
+    slopes = [(stored[index + 1] - stored[index]) / (volts[index + 1] - volts[index]) for index in range(len(volts) - 1)]
 
     def charge(voltage):
-        segment = int(np.clip(np.searchsorted(volts, voltage, side="right") - 1, 0, slopes.size - 1))
-        return (fanout * float(stored[segment] + slopes[segment] * (voltage - volts[segment])),
-                fanout * float(slopes[segment]))
+        segment = min(max(bisect.bisect_right(volts, voltage) - 1, 0), len(slopes) - 1)
+        return fanout * (stored[segment] + slopes[segment] * (voltage - volts[segment])), fanout * slopes[segment]
 
     return mna.Nonlinear(node, charge=charge)

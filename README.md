@@ -101,7 +101,15 @@ The solver also takes nonlinear elements between a node and ground: a current in
 its slope in voltage, and a stored charge with its capacitance. Each step is then solved by Newton's
 iteration, which must settle within 40 iterations or the run fails and names the node and time. The
 current source of an arc gives such an element at the driver node, from the same table that ngspice
-reads in playback, and a receiver's charge table gives one at each sink.
+reads in playback, and a receiver's charge table gives one at each sink. A falling edge is solved from
+the other rail, with each element turned over, because the solver starts every network discharged.
+
+`make solver-nonlinear` solves every point of the current-source playback of nand3_1 and xor2_4 twice,
+by our solver and by ngspice on the same table, charges and wire, with four nand3_1 A pins at the far
+end of each pi (`decks/solver_nonlinear.sp`). Every delay and slew at both ends must agree within 1%
+or 0.2 ps, or the command fails. CI runs it after `make rebuilt`, whose trajectories and receiver
+tables it reads, and `make solver-nonlinear-report` adds its table and run times to
+`reports/solver.md`.
 
 ## Driver model
 
@@ -193,7 +201,7 @@ it is an accuracy check.
 | `kuwirecalc/tech/` | the technology LEF reader, the layer RC report and Magic's reference wires |
 | `kuwirecalc/rc/` | RC networks, our transient solver, moments and the pi model |
 | `kuwirecalc/cells/` | cell netlists, characterisation, output and receiver runs in ngspice, Liberty, mapping and the kit comparison |
-| `kuwirecalc/stage/` | the Thevenin driver and current source, the receiver model, the effective capacitance, the wire line, both playbacks and the receiver check |
+| `kuwirecalc/stage/` | the Thevenin driver and current source, the receiver model, the effective capacitance, the wire line, both playbacks, the receiver check and the nonlinear solver check |
 | `kuwirecalc/peers/` | the formats that OpenSTA reads (none written yet) |
 | `kuwirecalc/` | the command line and the modules that every part uses (`kit`, `ngspice`, `tools`, `pending`) |
 | `decks/` | SPICE deck templates, with `{NAME}` fields that the package fills |
