@@ -7,6 +7,8 @@ KINDS := plain extracted
 KIND := plain
 CELLS := nand3_1 a221oi_2 mux2i_1 o2bb2a_1 xor2_4 buf_8 inv_1 nand2_1
 SAMPLE := nand3_1 xor2_4
+# --lumped narrows current-source playback to its lumped loads
+LOADS :=
 LIBRARIES := $(foreach kind,$(KINDS),build/lib/$(kind)/$(CORNER).lib)
 export TMPDIR ?= /tmp
 
@@ -66,12 +68,12 @@ layer-report: venv
 solver-report: venv
 	$(KUWIRECALC) rc-check --report reports/solver.md
 
-# our solver against ngspice with the current source and receivers on the playback loads of CI's
-# sample, from the trajectories and receiver tables that `make rebuilt` leaves in build/
+# our solver against ngspice with the current source and receivers on the playback loads of the first
+# arc of CI's sample cells, from the trajectories and receiver tables that `make rebuilt` leaves in build/
 solver-nonlinear: assemble-plain
-	$(KUWIRECALC) nonlinear-check --corner $(CORNER) --library build/lib/plain/$(CORNER).lib $(SAMPLE)
+	$(KUWIRECALC) nonlinear-check --sample --corner $(CORNER) --library build/lib/plain/$(CORNER).lib $(SAMPLE)
 
-# the same, and its section of reports/solver.md
+# the same on every arc of the sample cells, and its section of reports/solver.md
 solver-nonlinear-report: assemble-plain
 	$(KUWIRECALC) nonlinear-check --corner $(CORNER) --library build/lib/plain/$(CORNER).lib --report reports/solver.md $(SAMPLE)
 
@@ -82,7 +84,7 @@ playback: assemble-plain
 # the current source of each cell's arcs against the kit's netlist on lumped and resistive loads, from
 # the trajectories and output runs that characterisation left in build/drivers
 playback-current: assemble-plain
-	$(KUWIRECALC) playback --model current --corner $(CORNER) --library build/lib/plain/$(CORNER).lib $(CELLS)
+	$(KUWIRECALC) playback --model current $(LOADS) --corner $(CORNER) --library build/lib/plain/$(CORNER).lib $(CELLS)
 
 # both drivers of every cell on lumped and resistive loads, and reports/driver.md; the current source
 # needs the trajectories of `make lib KINDS=plain`

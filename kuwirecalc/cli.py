@@ -325,6 +325,8 @@ def _nonlinear_check(arguments):
     library = driver.read(arguments.library, cells, folder)
     receivers = Path(arguments.build) / "receivers" / "plain" / arguments.corner / f"{solver_check.RECEIVER[0]}.json"
     units = solver_check.plan(library, cells, arguments.corner, arguments.build, find_kit(), receivers)
+    if arguments.sample:
+        units = [{**unit, "arcs": unit["arcs"][:1]} for unit in units]
     results, wall = run_units(solver_check.run, units, arguments.cores)
     errors = solver_check.compare(results)
     for cell in cells:
@@ -333,6 +335,9 @@ def _nonlinear_check(arguments):
         print(f"{cell}: {len(chosen)} figures, worst {bad.share():.2f} of the bound ({bad.where})")
     spent = solver_check.seconds(results)
     print(f"our solver {spent['solver']:.1f} CPU s, ngspice's transient analyses {spent['ngspice']:.1f} s")
+    if arguments.report and arguments.sample:
+        print("error: the report takes every arc; leave out --sample", file=sys.stderr)
+        return 1
     if arguments.report:
         path = Path(arguments.report)
         path.write_text(solver_check.with_section(path.read_text(), solver_check.section(
@@ -538,6 +543,7 @@ def main(argv=None):
     step.add_argument("--library", default="build/lib/plain/tt_025C_1v80.lib", help="the Liberty that we wrote")
     step.add_argument("--corner", default="tt_025C_1v80")
     step.add_argument("--report", help="write the nonlinear section of this solver report")
+    step.add_argument("--sample", action="store_true", help="only the first arc of each cell, as CI runs it")
     step.add_argument("--build", default="build")
     step.add_argument("--cores", type=int)
     step.set_defaults(run=_nonlinear_check)

@@ -104,12 +104,12 @@ current source of an arc gives such an element at the driver node, from the same
 reads in playback, and a receiver's charge table gives one at each sink. A falling edge is solved from
 the other rail, with each element turned over, because the solver starts every network discharged.
 
-`make solver-nonlinear` solves every point of the current-source playback of nand3_1 and xor2_4 twice,
-by our solver and by ngspice on the same table, charges and wire, with four nand3_1 A pins at the far
-end of each pi (`decks/solver_nonlinear.sp`). Every delay and slew at both ends must agree within 1%
-or 0.2 ps, or the command fails. CI runs it after `make rebuilt`, whose trajectories and receiver
-tables it reads, and `make solver-nonlinear-report` adds its table and run times to
-`reports/solver.md`.
+`make solver-nonlinear-report` solves every point of the current-source playback of nand3_1 and
+xor2_4 twice, by our solver and by ngspice on the same table, charges and wire, with four nand3_1 A
+pins at the far end of each pi (`decks/solver_nonlinear.sp`), and adds its table and run times to
+`reports/solver.md`. Every delay and slew at both ends must agree within 1% or 0.2 ps, or the command
+fails. CI runs `make solver-nonlinear`, the same check on the first arc of each of the two cells, after
+`make rebuilt`, whose trajectories and receiver tables it reads.
 
 ## Driver model
 
