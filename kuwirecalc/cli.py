@@ -37,9 +37,10 @@ def _characterise(arguments):
     # the receivers of every input pin
     slews = {cell.name: grid(cell.name, thresholds)[0] for cell in facts}
     receivers, receiver_wall = receiver.measure_cells(facts, arguments.corner, arguments.kind, arguments.build, kit,
-                                                      thresholds, slews, arguments.cores)
+                                                      thresholds, slews, arguments.cores, print)
     stats = [entry["stats"] for entry in characterised] + [entry["stats"] for entry in receivers.values()]
-    loads = sorted({entry["loads"] for entry in stats} |
+    loads = sorted({count for entry in characterised for count in entry["stats"]["unit_loads"]} |
+                   {entry["stats"]["loads"] for entry in receivers.values()} |
                    {count for entry in characterised for count in entry["output_stats"]["loads"]})
     if loads != [1]:
         print(f"error: units loaded the device models {loads} times, not once; no library is written", file=sys.stderr)
@@ -76,7 +77,8 @@ def _characterise(arguments):
     # what each unit cost
     for entry in characterised:
         unit_stats = entry["stats"]
-        print(f"{entry['cell'].name}: {unit_stats['transients']} transients in {unit_stats['cpu_seconds']:.1f} CPU s, "
+        print(f"{entry['cell'].name}: {unit_stats['transients']} transients in {unit_stats['cpu_seconds']:.1f} CPU s "
+              f"over {unit_stats['units']} units, the longest {unit_stats['wall_seconds']:.0f} s wall, "
               f"{unit_stats['retried']} run again with a shorter step")
     for entry in characterised:
         print(f"{entry['cell'].name}: output C(V) and I_dc(V) in {entry['output_stats']['cpu_seconds']:.1f} CPU s")

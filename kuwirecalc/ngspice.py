@@ -7,7 +7,7 @@ import os
 import re
 import resource
 import time
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, as_completed
 from multiprocessing import get_context
 from pathlib import Path
 
@@ -99,9 +99,16 @@ class Session:
         self.loads += len(re.findall(r"^\s*\.lib\s", text, re.M | re.I))
 
     def alter(self, parameters):
+        """Sets deck parameters, which ngspice applies only when it rebuilds the circuit at a reset."""
         for name, value in parameters.items():
             self.command(f"alterparam {name}={value:.9g}")
         self.command("reset")
+
+    def alter_devices(self, values):
+        """Sets device values in place with no reset, such as a capacitor's value or a source's
+        `@name[pwl]` vector. A reset puts back what the deck's parameters give."""
+        for device, value in values.items():
+            self.command(f"alter {device} = {value}")
 
     def tran(self, step, stop):
         self.transients += 1
@@ -153,11 +160,37 @@ def run_session(folder, name, deck, text, work):
     return summary
 
 
-def run_units(work, units, cores=None):
-    """Runs work(unit) for every unit, each in a fresh process, as many at once as there are cores."""
-    cores = cores or len(os.sched_getaffinity(0))
+def cores_allowed():
+    """Cores that this process may run on, which a CPU mask can make fewer than the machine's."""
+    return len(os.sched_getaffinity(0))
+
+
+def run_units(work, units, cores=None, out=None):
+    """Runs work(unit) for every unit, each in a fresh process, as many at once as there are cores.
+
+    With out, a line of progress is printed for each unit as it ends."""
+    cores = cores or cores_allowed()
     started = time.time()
     context = get_context("spawn")
+    results = [None] * len(units)
     with ProcessPoolExecutor(max_workers=cores, mp_context=context, max_tasks_per_child=1) as pool:
-        results = list(pool.map(work, units))
+        futures = {pool.submit(work, unit): index for index, unit in enumerate(units)}
+        try:
+            for done, future in enumerate(as_completed(futures), start=1):
+                result = future.result()
+                results[futures[future]] = result
+                if out is not None:
+                    out(progress_line(done, len(units), result, time.time() - started))
+        except BaseException:
+            # units not yet started are dropped; running ones end before the error is raised
+            pool.shutdown(wait=True, cancel_futures=True)
+            raise
     return results, time.time() - started
+
+
+def progress_line(done, count, result, wall):
+    """One unit's end, as run_session reports it."""
+    if not isinstance(result, dict) or "unit" not in result:
+        return f"[{done}/{count}] unit ended, {wall:.0f} s wall"
+    return (f"[{done}/{count}] {result['unit']}: {result['transients']} transients in "
+            f"{result['cpu_seconds']:.1f} CPU s, {wall:.0f} s wall")

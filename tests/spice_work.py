@@ -35,3 +35,29 @@ def output_step(arguments):
     waves = {name: session.vector(name) for name in ("time", "vforce#branch", "y")}
     session.close()
     return waves
+
+
+def rc_section_at(arguments):
+    """The RC section's transient under a given largest step and hold."""
+    deck, log, step, t2, stop = arguments
+    session = Session(log)
+    session.source(deck)
+    session.alter({"t2": t2})
+    session.tran(step, stop)
+    waves = {name: session.vector(name) for name in ("time", "a", "y", "v_a#branch")}
+    session.close()
+    return waves
+
+
+def unit_with_resets(unit):
+    """A characterisation unit run with a reset before every transient, which the product never does."""
+    from kuwirecalc.cells import characterise
+
+    in_place = Session.alter_devices
+
+    def after_reset(self, values):
+        self.command("reset")
+        in_place(self, values)
+
+    Session.alter_devices = after_reset
+    return characterise.run(unit)

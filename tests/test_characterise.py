@@ -82,16 +82,22 @@ def test_deck_fields_must_match():
     assert ch.fill("* {CELL} {vdd}\n", {"CELL": "x"}) == "* x {vdd}\n"
 
 
-def test_first_hold_grows_with_the_square_root_of_the_load():
-    assert ch.first_hold(None, 1e-15) == 1e-9
-    assert ch.first_hold((1e-9, 1e-15), 4e-15) == pytest.approx(4e-9)
-    assert ch.first_hold((1e-12, 1e-15), 4e-15) == 0.3e-9
+def test_hold_follows_the_last_settling_and_slew_in_proportion_to_the_load():
+    assert ch.first_hold(None, 1e-15) == ch.FIRST_HOLD
+    # settling decides, then the output slew, in both orders
+    assert ch.first_hold((1e-9, 1e-15, 0.1e-9), 4e-15) == pytest.approx(4 * ch.HOLD_MARGIN * 1e-9)
+    assert ch.first_hold((0.1e-9, 1e-15, 1e-9), 4e-15) == pytest.approx(4 * ch.HOLD_TRANSITIONS * 1e-9)
+    # a smaller load than the last one keeps the last hold
+    assert ch.first_hold((1e-9, 4e-15, 0.1e-9), 1e-15) == pytest.approx(ch.HOLD_MARGIN * 1e-9)
+    assert ch.first_hold((1e-12, 1e-15, 1e-12), 4e-15) == ch.LEAST_HOLD
 
 
 def test_print_step_limits():
     assert ch.print_step(1e-12) == 0.5e-12
     assert ch.print_step(100e-12) == 1e-12
     assert ch.print_step(10e-9) == 100e-12
+    assert ch.print_step(100e-12, share=ch.STEP_SHARE) == pytest.approx(100e-12 * ch.STEP_SHARE)
+    assert ch.print_step(10e-12, share=ch.STEP_SHARE) == 0.5e-12
     # the first load of a slew, where only the input ramp is known
     assert ch.print_step(10e-9, ch.FIRST_CEILING) == 5e-12
     assert ch.print_step(400e-12, ch.FIRST_CEILING) == 4e-12
@@ -100,8 +106,8 @@ def test_print_step_limits():
 class TruncatedSession:
     """Returns a waveform that stops halfway, as an ngspice run that died would."""
 
-    def alter(self, parameters):
-        self.stop = parameters["t2"] + parameters["full"] * 2
+    def alter_devices(self, values):
+        self.altered = values
 
     def tran(self, step, stop):
         self.stop = stop

@@ -21,8 +21,19 @@ SUPPLIES = {"VPWR", "VPB", "VGND", "VNB"}
 SETTLED = 0.005
 # The hold after each edge doubles up to this many times before the point is an error.
 RETRIES = 6
+# largest step as a share of the output's transition, characterisation and playback
+STEP_SHARE = 1 / 25
+PLAYBACK_STEP_SHARE = 1 / 100
 # s, the largest print step at the first load of each input slew
 FIRST_CEILING = 5e-12
+# s, hold at the first load of each input slew, and the least hold after that
+FIRST_HOLD = 1e-9
+LEAST_HOLD = 0.05e-9
+# the hold's margin over the last settling, and its least length in the last slowest output slew
+HOLD_MARGIN = 1.25
+HOLD_TRANSITIONS = 4.0
+# A unit of one arc and side state is split by input slew past this many model loads' worth of transients.
+UNIT_LOADS = 20
 # samples of a kept output edge: evenly spaced in time and over the input ramp, at each percent of
 # the swing, and at times from the ramp's start that grow by a fixed ratio
 UNIFORM_SAMPLES = 160
@@ -55,10 +66,19 @@ class Unit:
     thresholds: dict
     points: list
     drivers: str = ""
+    pairs: list = None
+    label: str = ""
+
+    def __post_init__(self):
+        # every arc and side state of the cell unless the unit names some
+        if self.pairs is None:
+            self.pairs = [(arc_index, state_index) for arc_index, arc in enumerate(self.arcs)
+                          for state_index in range(len(arc["states"]))]
+        self.pairs = [tuple(pair) for pair in self.pairs]
 
     @property
     def name(self):
-        return f"{self.cell}.{self.corner}.{self.kind}"
+        return f"{self.cell}.{self.corner}.{self.kind}{self.label}"
 
 
 def input_lines(inputs):
@@ -122,17 +142,18 @@ def measure_transient(axis, driven, output, current, vdd, marks, first_rising, t
             "charge_fall": -measure.charge(axis, current, t2, stop)}
 
 
-def print_step(transition, ceiling=None):
-    """Print step, which ngspice also takes as its largest internal step: a hundredth of the
-    output's transition time, and no less than 0.5 ps. Output crossings are interpolated between
-    printed points, so the output's own time scale sets the error. The transition is the output
-    slew of the next smaller load at the same input slew. At the first load only the input ramp is
-    known, and the output may switch much faster than a slow input, so there the step is held to
+def print_step(transition, ceiling=None, share=PLAYBACK_STEP_SHARE):
+    """Print step, which ngspice also takes as its largest internal step: a share of the output's
+    transition time, and no less than 0.5 ps. Output crossings are interpolated between printed
+    points, so the output's own time scale sets the error. The transition is the output slew of the
+    next smaller load at the same input slew. At the first load only the input ramp is known, and
+    the output may switch much faster than a slow input, so there the step is held to
     FIRST_CEILING as well.
 
-    With a ceiling of 5 ps at every load, and against a 0.05 ps step, at three slews by seven loads
-    of the kit grid, this moved no delay or slew of nand3_1's A arc or buf_8 by more than 0.32 ps."""
-    step = max(transition / 100, 0.5e-12)
+    Characterisation takes STEP_SHARE and playback the finer PLAYBACK_STEP_SHARE. The share of
+    characterisation was chosen by its error on the whole grid of every cell in both netlist kinds,
+    which reports/characterisation.md gives."""
+    step = max(transition * share, 0.5e-12)
     return step if ceiling is None else min(step, ceiling)
 
 
@@ -175,10 +196,18 @@ def trajectory(axis, output, vdd, rising, start, stop, reference, ramp):
     return times - reference, np.interp(times, axis, output)
 
 
+def ramp_pwl(t1, t2, full, vdd):
+    """The switching input's PWL vector, up at t1 and down at t2, as `alter @source[pwl]` takes it."""
+    pairs = ((0.0, 0.0), (t1, 0.0), (t1 + full, vdd), (t2, vdd), (t2 + full, 0.0))
+    return "[ " + " ".join(f"{time:.9g} {value:.9g}" for time, value in pairs) + " ]"
+
+
 def simulate_point(session, unit, arc, state, slew, load, hold, step, keep=False):
     """One transient at one slew and load, with the hold after each edge doubled until the output settles.
 
-    With keep, the point also holds each output edge resampled, under "waveforms"."""
+    Only the load capacitors and the switching input's PWL are altered here, in place and with no
+    reset, so the session must already hold the arc's side levels (run_pair sets them). With keep,
+    the point also holds each output edge resampled, under "waveforms"."""
     marks = measure.Thresholds(**unit.thresholds)
     vdd = unit.vdd
     full = marks.ramp(slew, True)
@@ -186,12 +215,12 @@ def simulate_point(session, unit, arc, state, slew, load, hold, step, keep=False
         raise CharacteriseError("rise and fall slew thresholds differ; the deck has one ramp for both")
     t1 = 20 * step
     first_rail = vdd if arc["sense"] == "negative_unate" else 0.0
-    levels = side_levels(unit.inputs, arc, state, vdd)
+    loads = {f"c_{pin.lower()}": f"{load:.9g}" for pin in unit.outputs}
 
     for attempt in range(RETRIES + 1):
         t2 = t1 + full + hold
         stop = t2 + full + hold
-        session.alter({**levels, "slew": slew, "full": full, "t1": t1, "t2": t2, "cload": load})
+        session.alter_devices({**loads, f"@v_{arc['pin'].lower()}[pwl]": ramp_pwl(t1, t2, full, vdd)})
         transient(session, step, stop)
         axis = session.vector("time")
         driven = session.vector(arc["pin"].lower())
@@ -224,49 +253,75 @@ def simulate_point(session, unit, arc, state, slew, load, hold, step, keep=False
 
 
 def first_hold(previous, load):
-    """First guess at the hold after an edge, from the settling time of the last point at this slew.
+    """The hold after an edge, from the previous load at this slew: the settling that it showed
+    after the input's ramp with a margin, and no less than HOLD_TRANSITIONS of its slower output
+    slew, grown in proportion to the load. previous is (settle, load, slower output slew).
 
-    Settling grows more slowly than the load at small loads, so the guess grows with the square
-    root of the load ratio; a hold that proves short is doubled by simulate_point.
+    On nand3_1 the settling after the ramp lay at 0 to 3.8 output slews, and it grows by more than
+    the load between small loads, where the slope of settling against load is steeper than its
+    ratio. A hold that proves short is doubled by simulate_point, which costs the whole transient
+    again, so the guess errs long.
     """
     if previous is None:
-        return 1e-9
-    settle, last_load = previous
-    return max(0.3e-9, 2 * settle * math.sqrt(max(load / last_load, 1.0)))
+        return FIRST_HOLD
+    settle, last_load, transition = previous
+    return max(LEAST_HOLD, max(load / last_load, 1.0) * max(HOLD_MARGIN * settle, HOLD_TRANSITIONS * transition))
+
+
+def run_pair(session, unit, arc_index, state_index, waveforms):
+    """Every point of the unit at one arc and side state. The side levels are parameters, so they
+    take effect at the one reset here; between points only the load and the switching PWL change."""
+    marks = measure.Thresholds(**unit.thresholds)
+    arc = unit.arcs[arc_index]
+    state = arc["states"][state_index]
+    session.alter(side_levels(unit.inputs, arc, state, unit.vdd))
+    results, previous, first = [], {}, None
+    for slew, load in sorted(unit.points):
+        last = previous.get(slew)
+        hold = first_hold(last and (last[0], last[1], last[3]), load)
+        grown = bool(last) and load >= last[1]
+        # the output slew of a smaller load at this input slew; at the first load, the ramp or the
+        # first load's output slew at a faster input, whichever is shorter
+        transition = last[2] if grown else min(marks.ramp(slew, True), first or math.inf)
+        where = (f"{unit.cell} arc {arc['pin']}->{arc['output']} ({arc['sense']}, side "
+                 f"{state or 'none'}) at slew {slew:.4g} s, load {load:.4g} F")
+        try:
+            point = simulate_point(session, unit, arc, state, slew, load, hold,
+                                   print_step(transition, None if grown else FIRST_CEILING, STEP_SHARE),
+                                   keep=bool(unit.drivers))
+        except (SpiceError, CharacteriseError) as error:
+            raise CharacteriseError(f"{where}: {error}") from None
+        if unit.drivers:
+            waveforms[(arc_index, state_index, slew, load)] = point.pop("waveforms")
+        fastest = min(point["rise"][1], point["fall"][1]) * marks.derate
+        slowest = max(point["rise"][1], point["fall"][1]) * marks.derate
+        if not grown:
+            first = fastest
+        previous[slew] = (point["settle"], load, fastest, slowest)
+        results.append({"arc": arc_index, "state": state_index, "slew": slew, "load": load, **point})
+    return results
+
+
+def waveform_key(arc_index, state_index, slew, load, edge):
+    return f"{arc_index}/{state_index}/{slew:.9g}/{load:.9g}/{edge}"
 
 
 def run(unit):
-    """Work of one unit: every point of every arc and side state, in one ngspice session."""
+    """Work of one unit: its points at each of its arcs and side states, in one ngspice session.
+    With drivers, the unit's kept output edges go to waveforms.npz in its folder."""
     unit = Unit(**unit)
-    marks = measure.Thresholds(**unit.thresholds)
 
     def work(session):
         results, waveforms = [], {}
-        for arc_index, arc in enumerate(unit.arcs):
-            for state_index, state in enumerate(arc["states"]):
-                previous = {}
-                for slew, load in sorted(unit.points):
-                    full = marks.ramp(slew, True)
-                    last = previous.get(slew)
-                    # the output slew of a smaller load at this input slew, or the ramp at the first load
-                    hold = full + first_hold(last and last[:2], load)
-                    grown = bool(last) and load >= last[1]
-                    transition = last[2] if grown else full
-                    where = (f"{unit.cell} arc {arc['pin']}->{arc['output']} ({arc['sense']}, side "
-                             f"{state or 'none'}) at slew {slew:.4g} s, load {load:.4g} F")
-                    try:
-                        point = simulate_point(session, unit, arc, state, slew, load, hold,
-                                               print_step(transition, None if grown else FIRST_CEILING),
-                                               keep=bool(unit.drivers))
-                    except (SpiceError, CharacteriseError) as error:
-                        raise CharacteriseError(f"{where}: {error}") from None
-                    if unit.drivers:
-                        waveforms[(arc_index, state_index, slew, load)] = point.pop("waveforms")
-                    fastest = min(point["rise"][1], point["fall"][1]) * marks.derate
-                    previous[slew] = (point["settle"], load, fastest)
-                    results.append({"arc": arc_index, "state": state_index, "slew": slew, "load": load, **point})
+        for arc_index, state_index in unit.pairs:
+            results += run_pair(session, unit, arc_index, state_index, waveforms)
         if unit.drivers:
-            write_trajectories(unit, results, waveforms)
+            arrays = {}
+            for (arc_index, state_index, slew, load), edges in waveforms.items():
+                for edge, (time, voltage) in edges.items():
+                    key = waveform_key(arc_index, state_index, slew, load, edge)
+                    arrays[f"{key}/time"], arrays[f"{key}/voltage"] = time, voltage
+            np.savez(Path(unit.folder) / "waveforms.npz", **arrays)
         return results
 
     return run_session(unit.folder, unit.name, "arc.sp", deck_text(unit), work)
@@ -378,17 +433,85 @@ def cell_facts(kit, cell, corner_name):
     return Cell(name, lef_area(kit.lef, name), ports, inputs, outputs, functions, pg_pins, slews, loads)
 
 
-def unit_for(kit, cell, corner_name, kind, folder, points, netlist_folder, thresholds, drivers=""):
-    """A picklable work unit; points are (slew, load) pairs in seconds and farads. With drivers, the
-    unit also writes its load trajectories to that file."""
+def unit_for(kit, cell, corner_name, kind, folder, points, netlist_folder, thresholds, drivers="", written=None):
+    """A picklable work unit of every arc and side state of a cell; points are (slew, load) pairs in
+    seconds and farads. With drivers, the unit keeps its output edges for that trajectory file.
+    written is the netlist and ports that netlists.write gave, when the cell's netlist is written already."""
     corner = find_corner(corner_name)
-    netlist, ports = netlists.write(cell.name, kit, kind, netlist_folder, Path(folder) / "netlist")
+    netlist, ports = written or netlists.write(cell.name, kit, kind, netlist_folder, Path(folder) / "netlist")
     found = find_arcs(cell.inputs, cell.functions)
     return asdict(Unit(
         cell=cell.name, corner=corner_name, kind=kind, netlist=str(netlist), folder=str(folder),
         models=str(kit.models), process=corner.process, vdd=corner.vdd, temp=corner.temp,
         ports=ports, inputs=cell.inputs, outputs=cell.outputs,
         arcs=[asdict(arc) for arc in found], thresholds=asdict(thresholds), points=points, drivers=str(drivers)))
+
+
+def slew_groups(cell, slews, loads):
+    """The input slews of one arc and side state, in one group unless its transients are estimated
+    to cost more than UNIT_LOADS model loads. Groups take every n-th slew, so that slow and fast
+    slews share each group."""
+    cost = grids.COSTS.get(cell)
+    if cost is None:
+        return [list(slews)]
+    count = max(1, min(len(slews), math.ceil(len(slews) * len(loads) * cost / UNIT_LOADS)))
+    return [list(slews[number::count]) for number in range(count)]
+
+
+def split(whole, slews, loads):
+    """Units of one arc and side state each, and of a group of input slews where slew_groups splits."""
+    groups = slew_groups(whole["cell"], slews, loads)
+    units = []
+    for arc_index, arc in enumerate(whole["arcs"]):
+        for state_index in range(len(arc["states"])):
+            for group_index, group in enumerate(groups):
+                label = f".{arc['pin']}-{arc['output']}.{arc['sense']}.{state_index}"
+                if len(groups) > 1:
+                    label += f".{group_index}"
+                units.append({**whole, "folder": str(Path(whole["folder"]) / label[1:]), "label": label,
+                              "pairs": [(arc_index, state_index)],
+                              "points": [(slew, load) for slew in group for load in loads]})
+    return units
+
+
+def assemble(whole, results):
+    """The points of a cell's units as one list, with the unit that claimed each. A point that two
+    units claim is an error, because the tables would then rest on whichever came last."""
+    claimed, points = {}, []
+    for result in results:
+        for point in result["points"]:
+            key = (point["arc"], point["state"], point["slew"], point["load"])
+            if key in claimed:
+                arc = whole["arcs"][point["arc"]]
+                raise CharacteriseError(
+                    f"{whole['cell']}: units {claimed[key]} and {result['unit']} both claim arc {arc['pin']}->"
+                    f"{arc['output']} ({arc['sense']}) in side state {arc['states'][point['state']] or 'none'} "
+                    f"at slew {point['slew']:.4g} s, load {point['load']:.4g} F")
+            claimed[key] = result["unit"]
+            points.append(point)
+    return points
+
+
+def kept_waveforms(whole, points, results, folders):
+    """The kept output edges of each arc's chosen side states, read from the units' folders."""
+    chosen = driver_states(Unit(**whole), points)
+    wanted = set((arc_index, state) for (arc_index, _), state in chosen.items())
+    waveforms = {}
+    for result, folder in zip(results, folders):
+        path = Path(folder) / "waveforms.npz"
+        try:
+            with np.load(path) as found:
+                for point in result["points"]:
+                    if (point["arc"], point["state"]) not in wanted:
+                        continue
+                    edges = {}
+                    for edge in ("rise", "fall"):
+                        key = waveform_key(point["arc"], point["state"], point["slew"], point["load"], edge)
+                        edges[edge] = (found[f"{key}/time"], found[f"{key}/voltage"])
+                    waveforms[(point["arc"], point["state"], point["slew"], point["load"])] = edges
+        except (OSError, KeyError, ValueError) as error:
+            raise CharacteriseError(f"{result['unit']}: no kept edges in {path}: {error}") from None
+    return waveforms
 
 
 def slowest(values_by_state):
@@ -459,20 +582,37 @@ def trajectories_path(build, kind, corner_name, cell):
     return Path(build) / "drivers" / kind / corner_name / f"{cell}.npz"
 
 
-def characterise(cells, corner_name="tt_025C_1v80", kind="plain", build="build", kit=None, cores=None):
-    """Characterises cells on their committed grids; returns per cell its facts, tables and capacitances."""
+def characterise(cells, corner_name="tt_025C_1v80", kind="plain", build="build", kit=None, cores=None, out=print):
+    """Characterises cells on their committed grids; returns per cell its facts, tables and capacitances.
+
+    Every cell's units go to one pool, and each cell's tables, slowest states and trajectories are
+    assembled from its units' results."""
     kit = kit or find_kit()
     build = Path(build)
     thresholds = measure.read_thresholds(kit.liberty(corner_name))
-    prepared = []
+    prepared, units, owners = [], [], []
     for cell in cells:
         facts = cell_facts(kit, cell, corner_name)
         slews, loads = grids.grid(facts.name, thresholds)
         points = [(slew, load) for slew in slews for load in loads]
-        unit = unit_for(kit, facts, corner_name, kind, build / "runs" / f"{facts.name}.{corner_name}.{kind}", points,
-                        build / "netlists" / kind, thresholds, trajectories_path(build, kind, corner_name, facts.name))
-        prepared.append((facts, unit, slews, loads))
-    results, wall = run_units(run, [unit for _, unit, _, _ in prepared], cores)
+        folder = build / "runs" / f"{facts.name}.{corner_name}.{kind}"
+        written = netlists.write(facts.name, kit, kind, build / "netlists" / kind, folder / "netlist")
+        whole = unit_for(kit, facts, corner_name, kind, folder, points, build / "netlists" / kind, thresholds,
+                         trajectories_path(build, kind, corner_name, facts.name), written)
+        parts = split(whole, slews, loads)
+        prepared.append((facts, whole, slews, loads))
+        units += parts
+        owners += [len(prepared) - 1] * len(parts)
+    unit_results, wall = run_units(run, units, cores, out)
+
+    # each cell's points, and the trajectories of its chosen side states
+    results = []
+    for number, (facts, whole, _, _) in enumerate(prepared):
+        mine = [(unit, result) for unit, result, owner in zip(units, unit_results, owners) if owner == number]
+        points = assemble(whole, [result for _, result in mine])
+        waveforms = kept_waveforms(whole, points, [result for _, result in mine], [unit["folder"] for unit, _ in mine])
+        write_trajectories(Unit(**whole), points, waveforms)
+        results.append({"points": points, "units": [result for _, result in mine]})
 
     # the output's C(V) and I_dc(V) in each arc's chosen side states
     outputs = []
@@ -481,7 +621,7 @@ def characterise(cells, corner_name="tt_025C_1v80", kind="plain", build="build",
         outputs.append((facts, output.units_for(kit, facts, corner_name, kind, build, unit["netlist"], unit["ports"],
                                                 meta["arcs"]),
                         output.output_path(build, kind, corner_name, facts.name)))
-    output_stats, output_wall = output.measure_cells(outputs, cores)
+    output_stats, output_wall = output.measure_cells(outputs, cores, out)
 
     characterised = []
     for (facts, unit, slews, loads), result in zip(prepared, results):
@@ -489,7 +629,11 @@ def characterise(cells, corner_name="tt_025C_1v80", kind="plain", build="build",
             "cell": facts, "unit": unit, "slews": slews, "loads": loads,
             "arcs": tables(result, unit, slews, loads),
             "capacitance": pin_capacitance(result, unit, slews[1], loads[0]),
-            "stats": {key: result[key] for key in ("transients", "retried", "loads", "cpu_seconds", "wall_seconds")},
+            "stats": {"units": len(result["units"]),
+                      "unit_loads": [part["loads"] for part in result["units"]],
+                      **{key: sum(part[key] for part in result["units"])
+                         for key in ("transients", "retried", "cpu_seconds")},
+                      "wall_seconds": max(part["wall_seconds"] for part in result["units"])},
             "output_stats": output_stats[facts.name],
         })
     return characterised, thresholds, wall + output_wall

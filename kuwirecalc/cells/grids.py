@@ -42,6 +42,10 @@ GRIDS = {
     },
 }
 
+# CPU seconds of one transient over those of one model load, per cell. characterise.slew_groups
+# splits a unit by input slew from these; a cell without a figure is never split.
+COSTS = {}
+
 
 class GridError(Exception):
     pass

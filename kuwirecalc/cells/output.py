@@ -155,11 +155,11 @@ def units_for(kit, cell, corner_name, kind, build, netlist, ports, arcs):
             for name in DECKS_BY_RUN]
 
 
-def measure_cells(prepared, cores=None):
+def measure_cells(prepared, cores=None, out=None):
     """Runs the output units of every cell and writes each cell's C(V) and I_dc(V) beside its
     trajectories; prepared holds (cell, units, path) per cell. Returns per cell its stats."""
     units = [unit for _, cell_units, _ in prepared for unit in cell_units]
-    results, wall = run_units(run, units, cores)
+    results, wall = run_units(run, units, cores, out)
     by_unit = {result["unit"]: result for result in results}
     stats = {}
     for cell, cell_units, path in prepared:

@@ -362,13 +362,13 @@ def liberty_tables(pins, slews, vdd, marks):
     return tables
 
 
-def measure_cells(cells, corner_name, kind, build, kit, thresholds, grids, cores=None):
+def measure_cells(cells, corner_name, kind, build, kit, thresholds, grids, cores=None, out=None):
     """Runs every cell's receiver unit and writes its tables under build/receivers/; returns per cell its pins and stats."""
     build = Path(build)
     units = [unit_for(kit, cell, corner_name, kind, build / "runs" / f"{cell.name}.{corner_name}.{kind}.receivers",
                       build / "netlists" / kind, thresholds, grids[cell.name])
              for cell in cells]
-    results, wall = run_units(run, units, cores)
+    results, wall = run_units(run, units, cores, out)
     found = {}
     for cell, unit, result in zip(cells, units, results):
         path = table_path(build, kind, corner_name, cell.name)
