@@ -7,6 +7,12 @@ KINDS := plain extracted
 KIND := plain
 CELLS := nand3_1 a221oi_2 mux2i_1 o2bb2a_1 xor2_4 buf_8 inv_1 nand2_1
 SAMPLE := nand3_1 xor2_4
+# The plain kind also rebuilds buf_8, so that the stage's sample has a two-stage driver.
+SAMPLE_plain := $(SAMPLE) buf_8
+SAMPLE_extracted := $(SAMPLE)
+# ARCS="A->X" narrows playback to those arcs of each cell, in both senses
+ARCS :=
+ARC_OPTIONS = $(foreach arc,$(ARCS),--arc '$(arc)')
 # --lumped narrows current-source playback to its lumped loads
 LOADS :=
 LIBRARIES := $(foreach kind,$(KINDS),build/lib/$(kind)/$(CORNER).lib)
@@ -40,7 +46,7 @@ assemble-%: venv
 # the fixed sample characterised afresh, for sign-off's [[rebuilt]]
 rebuilt: $(addprefix rebuilt-,$(KINDS))
 rebuilt-%: venv
-	$(KUWIRECALC) characterise --corner $(CORNER) --kind $* --out build/rebuilt/$*/$(CORNER) $(SAMPLE)
+	$(KUWIRECALC) characterise --corner $(CORNER) --kind $* --out build/rebuilt/$*/$(CORNER) $(SAMPLE_$*)
 
 # the cell netlists of one kind, which the extracted sign-off simulates
 netlists: venv
@@ -79,12 +85,12 @@ solver-nonlinear-report: assemble-plain
 
 # the Thevenin driver of each cell's arcs against the kit's netlist in ngspice on lumped loads, the gated part
 playback: assemble-plain
-	$(KUWIRECALC) playback --lumped --corner $(CORNER) --library build/lib/plain/$(CORNER).lib $(CELLS)
+	$(KUWIRECALC) playback --lumped $(ARC_OPTIONS) --corner $(CORNER) --library build/lib/plain/$(CORNER).lib $(CELLS)
 
 # the current source of each cell's arcs against the kit's netlist on lumped and resistive loads, from
 # the trajectories and output runs that characterisation left in build/drivers
 playback-current: assemble-plain
-	$(KUWIRECALC) playback --model current $(LOADS) --corner $(CORNER) --library build/lib/plain/$(CORNER).lib $(CELLS)
+	$(KUWIRECALC) playback --model current $(LOADS) $(ARC_OPTIONS) --corner $(CORNER) --library build/lib/plain/$(CORNER).lib $(CELLS)
 
 # both drivers of every cell on lumped and resistive loads, and reports/driver.md; the current source
 # needs the trajectories of `make lib KINDS=plain`

@@ -282,7 +282,7 @@ def _current_playback(arguments, cells):
     library = driver.read(arguments.library, cells, drivers)
     cases = current_playback.read_cases(arguments.cases)
     units = current_playback.plan(library, cells, arguments.corner, arguments.build, find_kit(),
-                                  not arguments.lumped, cases)
+                                  not arguments.lumped, cases, arguments.arc)
     results, wall = run_units(current_playback.run, units, arguments.cores)
     loads = sorted({result["loads"] for result in results})
     if loads != [1]:
@@ -370,7 +370,7 @@ def _playback(arguments):
     folder.mkdir(parents=True, exist_ok=True)
     with open(folder / "ceff.log", "w") as log:
         units = playback.plan(library, cells, arguments.corner, arguments.build, find_kit(),
-                              lambda line: print(line, file=log), not arguments.lumped)
+                              lambda line: print(line, file=log), not arguments.lumped, arguments.arc)
     results, wall = run_units(playback.run, units, arguments.cores)
     loads = sorted({result["loads"] for result in results})
     if loads != [1]:
@@ -562,6 +562,8 @@ def main(argv=None):
     step.add_argument("--report", help="write the driver report here")
     step.add_argument("--lumped", action="store_true",
                       help="only the lumped loads, which the bound gates, and not the resistive pi loads")
+    step.add_argument("--arc", action="append", default=[], metavar="PIN->OUTPUT",
+                      help="only this arc of each cell, in both senses; may be given again")
     step.add_argument("--build", default="build")
     step.add_argument("--cores", type=int)
     step.set_defaults(run=_playback)

@@ -207,3 +207,20 @@ def test_a_lumped_plan_has_no_resistive_point(kit, tmp_path):
         units = playback.plan(library, [cell], "tt_025C_1v80", tmp_path, kit, lambda line: None, resistive)
         assert {point["kind"] for arc in units[0]["arcs"] for point in arc["points"]} == kinds
         assert [arc["name"] for arc in units[0]["arcs"]] == ["A->Y negative_unate", "B->Y negative_unate"]
+
+
+def test_an_arc_name_takes_both_senses_and_only_that_pin(kit):
+    from kuwirecalc.cells.characterise import cell_facts
+
+    facts = cell_facts(kit, "sky130_fd_sc_hd__xor2_4", "tt_025C_1v80")
+    chosen = playback.chosen_arcs(facts, ["A->X"])
+    assert sorted((arc.pin, arc.sense) for arc in chosen) == [("A", "negative_unate"), ("A", "positive_unate")]
+    assert len(playback.chosen_arcs(facts, [])) == 4
+
+
+def test_an_arc_that_the_cell_lacks_fails(kit):
+    from kuwirecalc.cells.characterise import cell_facts
+
+    facts = cell_facts(kit, "sky130_fd_sc_hd__xor2_4", "tt_025C_1v80")
+    with pytest.raises(playback.PlaybackError, match="has no arc C->X"):
+        playback.chosen_arcs(facts, ["C->X"])

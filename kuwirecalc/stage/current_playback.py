@@ -8,7 +8,6 @@ from pathlib import Path
 import numpy as np
 
 from ..cells import characterise, measure
-from ..cells.logic import arcs as find_arcs
 from ..kit import corner as find_corner, full_name
 from ..ngspice import SpiceError, fill, run_session
 from ..tech import lef
@@ -80,8 +79,9 @@ class Unit:
         return f"{self.cell}.{self.corner}.current"
 
 
-def plan(library, cells, corner_name, build, kit, resistive=True, cases=()):
-    """A work unit per cell, with the points of every arc; the worker reads the current sources itself."""
+def plan(library, cells, corner_name, build, kit, resistive=True, cases=(), arcs=()):
+    """A work unit per cell, with the points of every arc, or of those that arcs names as
+    playback.chosen_arcs takes them; the worker reads the current sources itself."""
     corner = find_corner(corner_name)
     pis = playback.wire_loads(lef.read(kit.techlef(corner.rc))) if resistive else []
     units = []
@@ -91,20 +91,20 @@ def plan(library, cells, corner_name, build, kit, resistive=True, cases=()):
             raise PlaybackError(f"{facts.name}: playback takes cells of one output, not {facts.outputs}")
         meta = characterise.read_meta(Path(library.drivers) / f"{facts.name}.npz")
         states = {f"{arc['pin']}->{arc['output']} {arc['sense']}": arc["states"] for arc in meta["arcs"]}
-        arcs = []
-        for arc in find_arcs(facts.inputs, facts.functions):
+        planned = []
+        for arc in playback.chosen_arcs(facts, arcs):
             name = driver.arc_name(arc.pin, arc.output, arc.sense)
             if name not in states:
                 raise PlaybackError(f"{facts.name}: the trajectory file has no arc {name}")
             tables = driver.lookup(library, facts.name, name, "rise")
             own = [case for case in cases if case["cell"] == facts.name and case["arc"] == name]
-            arcs.append({"name": name, "pin": arc.pin, "output": arc.output, "sense": arc.sense,
+            planned.append({"name": name, "pin": arc.pin, "output": arc.output, "sense": arc.sense,
                          "states": states[name], "points": arc_points(list(tables.slews), list(tables.loads), pis, own)})
         units.append(asdict(Unit(
             cell=facts.name, corner=corner_name, folder=str(Path(build) / "playback_current" / facts.name),
             models=str(kit.models), spice=str(kit.spice), process=corner.process, vdd=corner.vdd, temp=corner.temp,
             ports=facts.ports, inputs=facts.inputs, output=facts.outputs[0], thresholds=asdict(library.thresholds),
-            library=library.path, drivers=library.drivers, arcs=arcs)))
+            library=library.path, drivers=library.drivers, arcs=planned)))
     return units
 
 

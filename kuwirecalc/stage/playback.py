@@ -131,10 +131,23 @@ class Unit:
         return f"{self.cell}.{self.corner}"
 
 
-def plan(library, cells, corner_name, build, kit, log, resistive=True):
+def chosen_arcs(facts, names):
+    """The cell's arcs, or those whose pin and output are among names ("A->X" takes both senses);
+    a name that picks no arc of the cell is an error."""
+    found = find_arcs(facts.inputs, facts.functions)
+    if not names:
+        return found
+    chosen = [arc for arc in found if f"{arc.pin}->{arc.output}" in names]
+    if not chosen:
+        raise PlaybackError(f"{facts.name} has no arc {' or '.join(sorted(names))}")
+    return chosen
+
+
+def plan(library, cells, corner_name, build, kit, log, resistive=True, arcs=()):
     """A work unit per cell, with every driver of every point solved from the library's tables.
 
     Without resistive, only the lumped loads are planned, which are the ones that the bound gates.
+    With arcs, only those arcs of each cell are planned.
     """
     corner = find_corner(corner_name)
     pis = wire_loads(lef.read(kit.techlef(corner.rc))) if resistive else []
@@ -143,12 +156,12 @@ def plan(library, cells, corner_name, build, kit, log, resistive=True):
         facts = characterise.cell_facts(kit, cell, corner_name)
         if len(facts.outputs) != 1:
             raise PlaybackError(f"{facts.name}: playback takes cells of one output, not {facts.outputs}")
-        arcs = find_arcs(facts.inputs, facts.functions)
+        chosen = chosen_arcs(facts, arcs)
         units.append(asdict(Unit(
             cell=facts.name, corner=corner_name, folder=str(Path(build) / "playback" / facts.name),
             models=str(kit.models), spice=str(kit.spice), process=corner.process, vdd=corner.vdd,
             temp=corner.temp, ports=facts.ports, inputs=facts.inputs, output=facts.outputs[0],
-            thresholds=asdict(library.thresholds), arcs=[plan_arc(library, facts.name, arc, pis, log) for arc in arcs])))
+            thresholds=asdict(library.thresholds), arcs=[plan_arc(library, facts.name, arc, pis, log) for arc in chosen])))
     return units
 
 
