@@ -93,6 +93,22 @@ def _characterise(arguments):
     return 0
 
 
+def _drift(arguments):
+    from .cells import drift
+    from .kit import full_name
+
+    cells = [full_name(cell) for cell in (arguments.cells or CELLS)]
+    report = drift.compare(arguments.committed, arguments.fresh, cells)
+    print("| cell | entries | past the tolerance | worst share | where |")
+    print("|---|---|---|---|---|")
+    for cell, found in report.items():
+        output, pin, sense, table = found["table"]
+        row, column = found["entry"]
+        print(f"| {cell.replace('sky130_fd_sc_hd__', '')} | {found['entries']} | {found['over']} | {found['worst']:.2f} | "
+              f"{pin}->{output} {sense} {table}, slew {row + 1}, load {column + 1} |")
+    return 1 if any(found["over"] for found in report.values()) else 0
+
+
 def _netlists(arguments):
     from .cells import netlists
     from .kit import full_name, kit as find_kit
@@ -470,6 +486,13 @@ def main(argv=None):
     step.add_argument("--receivers-only", action="store_true",
                       help="only the receiver runs, put into the fragments already in --out")
     step.set_defaults(run=_characterise)
+
+    step = commands.add_parser("drift", help="fresh cell fragments against the committed ones, as shares of the "
+                                             "rebuilt tolerance")
+    step.add_argument("cells", nargs="*", help="cells (default: every cell of the library)")
+    step.add_argument("--committed", required=True, help="the folder of committed fragments")
+    step.add_argument("--fresh", required=True, help="the folder of fragments characterised afresh")
+    step.set_defaults(run=_drift)
 
     step = commands.add_parser("netlists", help="write the cell netlists of a kind to BUILD/netlists/KIND")
     step.add_argument("cells", nargs="*", help="cells (default: every cell of the library)")

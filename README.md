@@ -28,12 +28,12 @@ Two commands set everything up on a fresh machine with the kit installed under `
 | `make test` | creates the virtual environment and runs the tests (pytest) |
 
 `make lib` writes the cell fragments to `lib/KIND/tt_025C_1v80/` and assembles
-`build/lib/KIND/tt_025C_1v80.lib` for the kinds `plain` and `extracted`. It prints the number of
-transients per CPU second and the number of times each work unit loaded the device models, which
-must be one. `make assemble` builds both libraries from the committed fragments alone, and
-`make rebuilt` characterises the fixed sample (nand3_1 and xor2_4 in both kinds) afresh into
-`build/rebuilt/`. `KINDS=plain` narrows these targets to one kind, and `CELLS="inv_1 nand2_1"` narrows
-`make lib` to those cells.
+`build/lib/KIND/tt_025C_1v80.lib` for the kinds `plain` and `extracted`. It prints a line as each work
+unit ends, then the number of transients per CPU second and the number of times each unit loaded the
+device models, which must be one. `make assemble` builds both libraries from the committed fragments
+alone, and `make rebuilt` characterises the fixed sample afresh into `build/rebuilt/`. The sample is
+nand3_1 and xor2_4 in both kinds and buf_8 in the plain kind. `KINDS=plain` narrows these targets to
+one kind, and `CELLS="inv_1 nand2_1"` narrows `make lib` to those cells.
 
 ## Cells and netlists
 
