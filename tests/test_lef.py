@@ -78,9 +78,9 @@ def test_layers_command_refuses_bad_requests(capsys):
 
 # physical ranges, just inside and just past each limit
 
-@pytest.mark.parametrize("rpersq, finding", [(0.01502, False), (0.01498, True), (99.9, False), (100.1, True)])
+@pytest.mark.parametrize("rpersq, finding", [(0.01502, False), (0.01498, True), (9.99, False), (10.01, True)])
 def test_resistivity_limits(rpersq, finding):
-    # THICKNESS 1 um, so RPERSQ 0.015 is 1.5e-8 ohm m and 100 is 1e-4 ohm m
+    # THICKNESS 1 um, so RPERSQ 0.015 is 1.5e-8 ohm m and 10 is 1e-5 ohm m
     tech = template(rpersq=rpersq)
     assert bool(findings_of(tech, "RESISTANCE RPERSQ")) == finding
 
@@ -119,8 +119,32 @@ def test_finding_names_the_unit_that_fits():
 
 
 def test_figure_near_its_range_is_no_unit_error():
-    resistance, = findings_of(template(rpersq="0.005"), "RESISTANCE RPERSQ")
+    # 1.0e-8 ohm m, 1.5 times under the range, as the rdl figure of the revision on file
+    resistance, = findings_of(template(rpersq="0.01"), "RESISTANCE RPERSQ")
     assert "figure rather than its unit is off" in resistance.advice
+
+
+@pytest.mark.parametrize("rc", ["min", "nom", "max"])
+def test_a_sheet_resistance_in_mohm_is_found_on_every_routing_layer(kit, rc):
+    text = open(kit.techlef(rc)).read()
+    for layer in lef.read(kit.techlef(rc)).layers.values():
+        if not layer.routing:
+            continue
+        # the layer's sheet resistance, a thousand times larger
+        statement, = [found for found in layer.statements if found.values[:1] == ("RPERSQ",)]
+        lines = text.splitlines()
+        lines[statement.line - 1] = lines[statement.line - 1].replace(
+            statement.values[-1], f"{float(statement.values[-1]) * 1000:g}")
+        tech = lef.parse("\n".join(lines) + "\n", "slip.tlef")
+        slips = [item for item in lef.plausibility(tech) if item.layer == layer.name
+                 and item.keyword == "RESISTANCE RPERSQ"]
+        assert len(slips) == 1 and "mohm/sq" in slips[0].advice, (rc, layer.name)
+
+
+def test_li1_of_the_max_file_is_no_finding(kit):
+    tech = lef.read(kit.techlef("max"))
+    assert tech.layers["li1"].rpersq / lef.OHM == pytest.approx(17.0)
+    assert not [item for item in lef.plausibility(tech) if item.layer == "li1"]
 
 
 @pytest.mark.parametrize("candidates", [[("small", 1e-3), ("smaller", 1e-6)], [("smaller", 1e-6), ("small", 1e-3)]])

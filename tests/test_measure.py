@@ -72,3 +72,24 @@ def test_charge_sign():
     time = np.linspace(0, 1e-9, 11)
     current = np.full(11, -2e-6)
     assert measure.charge(time, current, 0, 1e-9) == pytest.approx(2e-15)
+
+
+@pytest.mark.parametrize("derate", ["0.0", "-0.6"])
+def test_a_derate_of_zero_or_less_fails_and_names_it(derate):
+    text = HEADER.replace("slew_derate_from_library : 1.0", f"slew_derate_from_library : {derate}")
+    with pytest.raises(measure.MeasureError, match="slew_derate_from_library"):
+        measure.thresholds(parsed(text))
+
+
+def test_a_small_positive_derate_is_taken():
+    text = HEADER.replace("slew_derate_from_library : 1.0", "slew_derate_from_library : 0.001")
+    assert measure.thresholds(parsed(text)).derate == 0.001
+
+
+def test_a_crossing_never_lies_before_its_start():
+    # the first sample after the start is already past the level, and the waveform never comes back
+    assert measure.crossing([0, 2], [0, 1], 0.25, True, after=1.0) is None
+    # a later crossing in the same direction is the one found
+    assert measure.crossing([0, 2, 3, 4], [0, 1, 0, 1], 0.25, True, after=1.0) == pytest.approx(3.25)
+    # a crossing in the interval that holds the start, but after it, stays
+    assert measure.crossing([0, 2], [0, 1], 0.75, True, after=1.0) == pytest.approx(1.5)

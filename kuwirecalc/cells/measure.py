@@ -60,6 +60,8 @@ def thresholds(library, source="Liberty header"):
     unit = kitlib.text_of(unit).lower()
     if unit not in CAPACITANCE_UNITS:
         raise MeasureError(f"{source}: capacitive_load_unit {unit} is not one of {', '.join(CAPACITANCE_UNITS)}")
+    if not values["slew_derate_from_library"] > 0:
+        raise MeasureError(f"{source}: slew_derate_from_library {values['slew_derate_from_library']} must be positive")
     share = {name: values[name] / 100 for name in THRESHOLDS[:-1]}
     for name, value in share.items():
         if not 0 < value < 1:
@@ -80,17 +82,19 @@ def read_thresholds(path):
 
 
 def crossing(time, voltage, level, rising, after=0.0):
-    """First time after `after` at which voltage crosses level in the given direction."""
+    """First time at or after `after` at which voltage crosses level in the given direction. The
+    interval that holds `after` may cross before it, and such a crossing is passed over."""
     time, voltage = np.asarray(time), np.asarray(voltage)
     start = max(int(np.searchsorted(time, after, side="right")) - 1, 0)
     above = voltage[start:] >= level if rising else voltage[start:] <= level
     # a crossing is a step from the far side to the near side
-    steps = np.flatnonzero(~above[:-1] & above[1:])
-    if steps.size == 0:
-        return None
-    index = start + steps[0]
-    t0, t1, v0, v1 = time[index], time[index + 1], voltage[index], voltage[index + 1]
-    return float(t0 + (t1 - t0) * (level - v0) / (v1 - v0))
+    for step in np.flatnonzero(~above[:-1] & above[1:]):
+        index = start + step
+        t0, t1, v0, v1 = time[index], time[index + 1], voltage[index], voltage[index + 1]
+        found = float(t0 + (t1 - t0) * (level - v0) / (v1 - v0))
+        if found >= after:
+            return found
+    return None
 
 
 def edge(time, output, vdd, rising, start, reference, marks):

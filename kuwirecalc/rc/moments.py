@@ -7,9 +7,11 @@ C. V. Kashyap, C. J. Alpert, F. Liu and A. Devgan, "PERI: a technique for extend
 metrics to ramp inputs", TAU 2002. Pi model: P. R. O'Brien and T. L. Savarino, "Modeling the
 driving-point characteristic of resistive interconnect for accurate delay estimation", ICCAD 1989.
 
-The papers write both metrics for fixed thresholds. We take the delay and slew thresholds as
-arguments and scale each metric by the single pole's figure at those thresholds, so that one RC
-section gives its exact delay and slew.
+The papers write D2M and S2M for fixed thresholds. We take the delay and slew thresholds as
+arguments and scale those two metrics by the single pole's figure at the thresholds, so that one RC
+section gives its exact delay and slew under them. The Elmore delay is left as the first moment,
+which is RC for one section and not its 50% delay of RC ln 2, and the Elmore slew is that moment
+times the single pole's slew figure.
 """
 
 import math

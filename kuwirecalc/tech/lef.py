@@ -24,7 +24,7 @@ UNIT_NAMES = {
 DEFAULT_FACTORS = {**{kind: 1.0 for kind in UNIT_NAMES}, "DATABASE": 100.0}
 
 # plausible physical ranges, in SI
-RESISTIVITY = (1.5e-8, 1e-4)                # ohm m, copper to silicided poly and local interconnect
+RESISTIVITY = (1.5e-8, 1e-5)                # ohm m, copper to about six times li1 at its max corner
 DIELECTRIC_HEIGHT = (0.05e-6, 20e-6)        # m, permittivity of SiO2 over CPERSQDIST
 EDGE_CAPACITANCE = (1e-18, 200e-18)         # F/um
 EPSILON_SIO2 = 3.9 * 8.8541878128e-12       # F/m
@@ -45,7 +45,7 @@ CAPACITANCE_LENGTH_UNITS = [("fF/um", 1e-3), ("aF/um", 1e-6), ("zF/um", 1e-9), (
 RESISTANCE_UNITS = [("mohm/sq", 1e-3), ("uohm/sq", 1e-6), ("kohm/sq", 1e3), ("Mohm/sq", 1e6)]
 # A figure this close to its range is a wrong figure, not a wrong unit, because a unit one step of a
 # thousand away would overshoot the range.
-UNIT_FACTOR = 10.0
+UNIT_FACTOR = 2.0
 
 
 class LefError(Exception):

@@ -42,7 +42,7 @@ The technology LEF on file (from the sky130_fd_pr 0.10.1 change, section tech/sk
 | 229 | met5 | ACCURRENTDENSITY RMS | 22.34 FREQUENCY 1 | LEF's single-value form takes nothing after the value, so strict LEF readers reject the file here; the first number is kept as the value |
 | 254 | rdl | EDGECAPACITANCE | 6.20 | 6.2e+06 aF/um is above the plausible 200 aF/um; plausible if read as aF/um (a scale of 1e-06 on pF/um) |
 | 255 | rdl | CAPACITANCE CPERSQDIST | 2660000 | implied SiO2 height 1.3e-11 um is below the plausible 0.05 um; plausible if read as pF/m² (a scale of 1e-12 on pF/um²) |
-| 256 | rdl | RESISTANCE RPERSQ | 0.005 | implied resistivity (RPERSQ times THICKNESS 2 um) 1e-08 ohm m is below the plausible 1.5e-08 ohm m; it is within a factor of 10 of the range, so the figure rather than its unit is off |
+| 256 | rdl | RESISTANCE RPERSQ | 0.005 | implied resistivity (RPERSQ times THICKNESS 2 um) 1e-08 ohm m is below the plausible 1.5e-08 ohm m; it is within a factor of 2 of the range, so the figure rather than its unit is off |
 
 Its RC figures against the installed nom file:
 
