@@ -143,6 +143,48 @@ Findings of the design review
      - medium
      - The peers are dmp_ceff_elmore and arnoldi, and two-pole is reported as such.
      - The peer table of ``reports/stage.md``. Pending as ``plan:spef_sta``.
+   * - 22
+     - The narrowed resistivity range gives the wrong advice for the slip that it targets.
+     - met1 at 125 ohm/sq (4.37e-5 ohm m) is found, but a figure within 10 times its range was read as a wrong figure, so every metal's mohm/sq slip was advised as one.
+     - medium
+     - A figure within a factor of 2 of its range is a wrong figure, and one further out that a power of 1000 brings inside is a unit slip named by that unit. The range is 1.5e-8 to 1e-5 ohm m.
+     - ``tests/test_lef.py``: the slip on every routing layer of the min, nom and max files is advised as mohm/sq, li1 of the max file is no finding, and the rdl figure of the revision on file stays a wrong figure.
+   * - 23
+     - Dropping ngspice's reset keeps the first side state.
+     - ngspice applies ``alterparam`` only at a reset, so altering only the load and the switching source would leave every later side state at the first one's levels.
+     - medium-high
+     - One reset at each change of arc or side state, which a unit of one arc and side state makes once. Only the load and the switching PWL change in place between its points.
+     - ``tests/test_units.py``: a session that changes side state and arc gives the same crossings as one with a reset before every transient and as one session per arc and side state, and its side states differ.
+   * - 24
+     - The import direction contradicts where receiver and output runs belong.
+     - ``cells/liberty.py`` writes receiver capacitances and characterisation writes C(V) and I_dc(V), but the plan put those runs in ``stage/``, which ``cells/`` may not import.
+     - medium
+     - Every ngspice run of a cell is in ``cells/``, and ``stage/`` reads what they leave in ``build/``.
+     - ``tests/test_layout.py``, which fails on any import against the flow's direction.
+   * - 25
+     - The sweep's five-load grid cannot meet the plan's own load spacing.
+     - Five loads no more than 3 times apart span 81 times, while one driver's test nets span 147 to 320 times.
+     - high
+     - At least 7 loads no more than 3 times apart, denser small loads at the slowest slew, and every needed side state.
+     - Not built yet. Pending as ``plan:sweep``.
+   * - 26
+     - The sweep moves the transistors with temperature but not the wires.
+     - met1 is 16% more resistive at 80 C than at 30 C, which moves buf_8 into 2000 um of met1 by about 19 ps.
+     - high
+     - Each layer's sheet resistance is scaled with the kit's tc1 and tc2, and the reference wires give them to ngspice's resistor.
+     - Not built yet. Pending as ``plan:sweep:wire_temperature``.
+   * - 30
+     - The step rule cannot be set within one ngspice transient.
+     - ngspice takes one largest step for a whole transient, so no setting follows each edge and grows through the holds.
+     - medium
+     - The largest step is a 25th of the faster output slew at the next smaller load, and the holds follow that load's settling and output slew.
+     - ``make lib`` on every cell and both kinds against the tables that the rule replaced, with the largest differences simulated again at sixteen times finer steps (``kuwirecalc drift --reference``), in ``reports/characterisation.md``. ``tests/test_units.py`` holds the rule to an RC section's hand figures.
+   * - 31
+     - Splitting every arc by slew multiplies model loads.
+     - After the faster step a nand3_1 arc's transients cost less than one model load, so nine sessions a kind would cost about 78 CPU s where three cost 23.
+     - low
+     - A unit of one arc and side state is split by slew only where its transients are estimated at more than twenty model loads.
+     - ``tests/test_units.py`` splits a unit just past twenty loads and not at it. The per-step CPU table that ``.ci/run`` prints.
 
 Cases of the second review
 --------------------------

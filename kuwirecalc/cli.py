@@ -88,7 +88,8 @@ def _characterise(arguments):
               f"{unit_stats['cpu_seconds']:.1f} CPU s, tables in {entry['path']}")
     transients = sum(entry["transients"] for entry in stats)
     cpu = sum(entry["cpu_seconds"] for entry in stats)
-    print(f"{len(stats)} units: {transients / cpu:.2f} transients per CPU second, "
+    units = sum(entry["stats"]["units"] for entry in characterised) + len(receivers)
+    print(f"{units} arc and receiver units: {transients / cpu:.2f} transients per CPU second, "
           f"model loads per unit: {loads[0]}, {wall + receiver_wall:.0f} s wall")
     return 0
 
@@ -106,6 +107,27 @@ def _drift(arguments):
         row, column = found["entry"]
         print(f"| {cell.replace('sky130_fd_sc_hd__', '')} | {found['entries']} | {found['over']} | {found['worst']:.2f} | "
               f"{pin}->{output} {sense} {table}, slew {row + 1}, load {column + 1} |")
+    if arguments.reference:
+        from .kit import kit as find_kit
+
+        print()
+        print(f"| cell | table | entry | committed (ns) | fresh (ns) | reference (ns) | committed off | fresh off |")
+        print("|---|---|---|---|---|---|---|---|")
+        for cell in cells:
+            committed = drift.tables(Path(arguments.committed) / f"{cell}.lib")
+            fresh = drift.tables(Path(arguments.fresh) / f"{cell}.lib")
+            entries = drift.worst_entries(drift.shares(committed, fresh), arguments.reference)
+            figures = drift.reference(find_kit(), cell, arguments.corner, arguments.kind, arguments.build, entries,
+                                      arguments.cores)
+            for (_, key, entry), figure in zip(entries, figures):
+                old, new = committed[key][entry], fresh[key][entry]
+
+                def off(value):
+                    return abs(value - figure) / max(drift.TOLERANCE * abs(figure), drift.FLOOR)
+
+                print(f"| {cell.replace('sky130_fd_sc_hd__', '')} | {key[1]}->{key[0]} {key[2]} {key[3]} | "
+                      f"slew {entry[0] + 1}, load {entry[1] + 1} | {old:.6g} | {new:.6g} | {figure:.6g} | "
+                      f"{off(old):.2f} | {off(new):.2f} |")
     return 1 if any(found["over"] for found in report.values()) else 0
 
 
@@ -492,6 +514,12 @@ def main(argv=None):
     step.add_argument("cells", nargs="*", help="cells (default: every cell of the library)")
     step.add_argument("--committed", required=True, help="the folder of committed fragments")
     step.add_argument("--fresh", required=True, help="the folder of fragments characterised afresh")
+    step.add_argument("--reference", type=int, default=0, metavar="COUNT",
+                      help="simulate each cell's COUNT worst entries again with finer steps and longer holds")
+    step.add_argument("--kind", default="plain", choices=KINDS, help="netlist kind of the reference runs")
+    step.add_argument("--corner", default="tt_025C_1v80")
+    step.add_argument("--build", default="build")
+    step.add_argument("--cores", type=int)
     step.set_defaults(run=_drift)
 
     step = commands.add_parser("netlists", help="write the cell netlists of a kind to BUILD/netlists/KIND")

@@ -1,5 +1,7 @@
 """Work that needs its own process, because a process holds one ngspice session."""
 
+from pathlib import Path
+
 from kuwirecalc.ngspice import Session
 
 
@@ -61,3 +63,25 @@ def unit_with_resets(unit):
 
     Session.alter_devices = after_reset
     return characterise.run(unit)
+
+
+def point_with_hold(arguments):
+    """One point of a characterisation unit under a given hold."""
+    from kuwirecalc.cells import characterise
+
+    whole, arc_index, state_index, hold = arguments
+    unit = characterise.Unit(**{**whole, "folder": str(Path(whole["folder"]) / f"hold_{hold:g}")})
+    marks = characterise.measure.Thresholds(**unit.thresholds)
+    arc = unit.arcs[arc_index]
+    state = arc["states"][state_index]
+    slew, load = unit.points[0]
+    Path(unit.folder).mkdir(parents=True, exist_ok=True)
+    session = Session(Path(unit.folder) / "ngspice.log")
+    deck = Path(unit.folder) / "arc.sp"
+    deck.write_text(characterise.deck_text(unit))
+    session.source(str(deck))
+    session.alter(characterise.side_levels(unit.inputs, arc, state, unit.vdd))
+    step = characterise.print_step(marks.ramp(slew, True), characterise.FIRST_CEILING, characterise.STEP_SHARE)
+    point = characterise.simulate_point(session, unit, arc, state, slew, load, hold, step)
+    session.close()
+    return point

@@ -127,7 +127,8 @@ def test_units_without_resets_match_resets_and_split_units(kit, tmp_path):
         reset = pool.submit(spice_work.unit_with_resets, resets)
         split = [pool.submit(ch.run, part) for part in parts]
         found, reset, split = found.result(), reset.result(), [part.result() for part in split]
-    assert found["loads"] == 1 and found["transients"] == reset["transients"] == 6
+    # a transient for each input edge
+    assert found["loads"] == 1 and found["transients"] == reset["transients"] == 12
 
     # the same crossings with and without a reset between loads
     for ours, theirs in zip(found["points"], reset["points"]):
@@ -143,3 +144,17 @@ def test_units_without_resets_match_resets_and_split_units(kit, tmp_path):
     first, second = (next(p for p in found["points"] if (p["arc"], p["state"], p["load"]) == (0, state, 2 * FF))
                      for state in (0, 1))
     assert abs(first["rise"][0] - second["rise"][0]) > 0.1 * PS or abs(first["fall"][0] - second["fall"][0]) > 0.1 * PS
+
+
+def test_an_edge_does_not_hang_on_the_hold_before_it(kit, tmp_path):
+    # a221oi_2 A1 with B1 high, at a 1.29 ns input into its first load, where a stack node settles slowly
+    thresholds = measure.read_thresholds(kit.liberty("tt_025C_1v80"))
+    facts = ch.cell_facts(kit, "sky130_fd_sc_hd__a221oi_2", "tt_025C_1v80")
+    slews, loads = grids.grid(facts.name, thresholds)
+    whole = ch.unit_for(kit, facts, "tt_025C_1v80", "plain", tmp_path / "a", [(slews[11], loads[0])],
+                        tmp_path / "netlists", thresholds)
+    arc = next(index for index, found in enumerate(whole["arcs"]) if found["pin"] == "A1")
+    state = next(index for index, found in enumerate(whole["arcs"][arc]["states"]) if found["B1"] == 1)
+    [short, long], _ = run_units(spice_work.point_with_hold, [(whole, arc, state, 1e-9), (whole, arc, state, 16e-9)], 2)
+    for edge in ("rise", "fall"):
+        assert short[edge] == pytest.approx(long[edge], rel=1e-4)

@@ -68,6 +68,8 @@ class Unit:
     drivers: str = ""
     pairs: list = None
     label: str = ""
+    # finer steps and longer holds, for a reference run of the step rule
+    refinement: float = 1.0
 
     def __post_init__(self):
         # every arc and side state of the cell unless the unit names some
@@ -119,25 +121,29 @@ def settle_time(time_axis, voltage, start, stop, rail, vdd):
     return (time_axis[keep][outside[-1]] - start) if outside.size else 0.0
 
 
-def measure_transient(axis, driven, output, current, vdd, marks, first_rising, t1, t2, stop):
-    """Both output edges and both input charges of one transient.
+def measure_edge(axis, driven, output, vdd, marks, rising, input_rising, start):
+    """Delay and table slew of the output edge that the input edge starting at start makes."""
+    share = marks.input_rise if input_rising else marks.input_fall
+    reference = measure.crossing(axis, driven, share * vdd, input_rising, start)
+    if reference is None:
+        raise CharacteriseError(f"input never crosses {share:.0%} on its {'rising' if input_rising else 'falling'} edge")
+    delay_share = marks.output_rise if rising else marks.output_fall
+    lower, upper = (marks.slew_lower_rise, marks.slew_upper_rise) if rising else (marks.slew_lower_fall, marks.slew_upper_fall)
+    found = measure.edge(axis, output, vdd, rising, start, reference, (delay_share, lower, upper))
+    if found is None:
+        raise CharacteriseError(f"output never crosses a threshold on its {'rising' if rising else 'falling'} edge")
+    return found[0], found[1] / marks.derate
 
-    The switching input rises at t1 and falls at t2. Edges are keyed by the output's direction and
-    hold (delay, table slew); charges are what the input source delivers on its rise and draws on its fall.
+
+def measure_transient(axis, driven, output, current, vdd, marks, first_rising, t1, t2, stop):
+    """Both output edges and both input charges of a waveform whose input rises at t1 and falls at t2.
+
+    Edges are keyed by the output's direction and hold (delay, table slew); charges are what the
+    input source delivers on its rise and draws on its fall.
     """
-    edges = {}
-    for rising, start, input_rising in ((first_rising, t1, True), (not first_rising, t2, False)):
-        share = marks.input_rise if input_rising else marks.input_fall
-        reference = measure.crossing(axis, driven, share * vdd, input_rising, start)
-        if reference is None:
-            raise CharacteriseError(f"input never crosses {share:.0%} on its {'rising' if input_rising else 'falling'} edge")
-        delay_share = marks.output_rise if rising else marks.output_fall
-        lower, upper = (marks.slew_lower_rise, marks.slew_upper_rise) if rising else (marks.slew_lower_fall, marks.slew_upper_fall)
-        found = measure.edge(axis, output, vdd, rising, start, reference, (delay_share, lower, upper))
-        if found is None:
-            raise CharacteriseError(f"output never crosses a threshold on its {'rising' if rising else 'falling'} edge")
-        edges["rise" if rising else "fall"] = (found[0], found[1] / marks.derate)
-    return {"rise": edges["rise"], "fall": edges["fall"],
+    return {("rise" if first_rising else "fall"): measure_edge(axis, driven, output, vdd, marks, first_rising, True, t1),
+            ("fall" if first_rising else "rise"): measure_edge(axis, driven, output, vdd, marks, not first_rising,
+                                                                False, t2),
             "charge_rise": measure.charge(axis, current, t1, t2),
             "charge_fall": -measure.charge(axis, current, t2, stop)}
 
@@ -196,14 +202,40 @@ def trajectory(axis, output, vdd, rising, start, stop, reference, ramp):
     return times - reference, np.interp(times, axis, output)
 
 
-def ramp_pwl(t1, t2, full, vdd):
-    """The switching input's PWL vector, up at t1 and down at t2, as `alter @source[pwl]` takes it."""
-    pairs = ((0.0, 0.0), (t1, 0.0), (t1 + full, vdd), (t2, vdd), (t2 + full, 0.0))
+def ramp_pwl(t1, full, vdd, input_rising):
+    """The switching input's PWL vector, one ramp from t1, as `alter @source[pwl]` takes it."""
+    start, end = (0.0, vdd) if input_rising else (vdd, 0.0)
+    pairs = ((0.0, start), (t1, start), (t1 + full, end))
     return "[ " + " ".join(f"{time:.9g} {value:.9g}" for time, value in pairs) + " ]"
 
 
+def simulate_edge(session, unit, arc, loads, input_rising, full, hold, step):
+    """One transient of one input edge from the DC operating point before it, with the hold after
+    the edge doubled until the output settles at its final rail. Returns the waveforms and times."""
+    vdd = unit.vdd
+    t1 = 20 * step
+    output_high = input_rising == (arc["sense"] == "positive_unate")
+    for attempt in range(RETRIES + 1):
+        stop = t1 + full + hold
+        session.alter_devices({**loads, f"@v_{arc['pin'].lower()}[pwl]": ramp_pwl(t1, full, vdd, input_rising)})
+        transient(session, step, stop)
+        waves = {"time": session.vector("time"), "driven": session.vector(arc["pin"].lower()),
+                 "output": session.vector(arc["output"].lower()),
+                 "current": session.vector(f"v_{arc['pin'].lower()}#branch")}
+        session.clear()
+        if waves["time"][-1] < stop - step / 2:
+            raise SpiceError(f"waveform ends at {waves['time'][-1]:.4g} s, before the stop time {stop:.4g} s")
+        if abs(waves["output"][-1] - (vdd if output_high else 0.0)) <= SETTLED * vdd:
+            return waves, t1, stop
+        hold *= 2
+    raise CharacteriseError(f"output {arc['output']} did not settle within a hold of {hold / 2:.3g} s")
+
+
 def simulate_point(session, unit, arc, state, slew, load, hold, step, keep=False):
-    """One transient at one slew and load, with the hold after each edge doubled until the output settles.
+    """Both edges at one slew and load, each in a transient of its own from the DC operating point
+    before it. One transient with both edges would start its second edge from whatever the hold left
+    on the cell's internal nodes, and a stack node of a221oi_2 still moved its rise slew by 5% after
+    64 ns. The output's settling after each ramp is kept, for the hold of the next load.
 
     Only the load capacitors and the switching input's PWL are altered here, in place and with no
     reset, so the session must already hold the arc's side levels (run_pair sets them). With keep,
@@ -213,42 +245,23 @@ def simulate_point(session, unit, arc, state, slew, load, hold, step, keep=False
     full = marks.ramp(slew, True)
     if abs(marks.ramp(slew, False) - full) > 1e-6 * full:
         raise CharacteriseError("rise and fall slew thresholds differ; the deck has one ramp for both")
-    t1 = 20 * step
-    first_rail = vdd if arc["sense"] == "negative_unate" else 0.0
     loads = {f"c_{pin.lower()}": f"{load:.9g}" for pin in unit.outputs}
-
-    for attempt in range(RETRIES + 1):
-        t2 = t1 + full + hold
-        stop = t2 + full + hold
-        session.alter_devices({**loads, f"@v_{arc['pin'].lower()}[pwl]": ramp_pwl(t1, t2, full, vdd)})
-        transient(session, step, stop)
-        axis = session.vector("time")
-        driven = session.vector(arc["pin"].lower())
-        output = session.vector(arc["output"].lower())
-        current = session.vector(f"v_{arc['pin'].lower()}#branch")
-        session.clear()
-        if axis[-1] < stop - step / 2:
-            raise SpiceError(f"waveform ends at {axis[-1]:.4g} s, before the stop time {stop:.4g} s")
-
-        # output at its other rail before the second edge, and back by the end
-        before = np.interp(t2, axis, output)
-        if abs(before - (vdd - first_rail)) <= SETTLED * vdd and abs(output[-1] - first_rail) <= SETTLED * vdd:
-            break
-        hold *= 2
-    else:
-        raise CharacteriseError(f"output {arc['output']} did not settle within a hold of {hold / 2:.3g} s")
-
-    point = measure_transient(axis, driven, output, current, vdd, marks, first_rail == 0.0, t1, t2, stop)
-    point["settle"] = max(settle_time(axis, output, t1 + full, t2, vdd - first_rail, vdd),
-                          settle_time(axis, output, t2 + full, stop, first_rail, vdd))
+    point, waveforms, settles = {}, {}, []
+    for input_rising in (True, False):
+        waves, t1, stop = simulate_edge(session, unit, arc, loads, input_rising, full, hold, step)
+        rising = input_rising == (arc["sense"] == "positive_unate")
+        edge = "rise" if rising else "fall"
+        point[edge] = measure_edge(waves["time"], waves["driven"], waves["output"], vdd, marks, rising, input_rising, t1)
+        charge = measure.charge(waves["time"], waves["current"], t1, stop)
+        point["charge_rise" if input_rising else "charge_fall"] = charge if input_rising else -charge
+        settles.append(settle_time(waves["time"], waves["output"], t1 + full, stop, vdd if rising else 0.0, vdd))
+        if keep:
+            # time from the input's delay threshold, as the driver model takes it
+            share = marks.input_rise if input_rising else 1 - marks.input_fall
+            waveforms[edge] = trajectory(waves["time"], waves["output"], vdd, rising, t1, stop, t1 + share * full, full)
+    point["settle"] = max(settles)
     if keep:
-        # time from the input's delay threshold, as the driver model takes it
-        rising = first_rail == 0.0
-        first = t1 + marks.input_rise * full
-        second = t2 + (1 - marks.input_fall) * full
-        point["waveforms"] = {
-            "rise" if rising else "fall": trajectory(axis, output, vdd, rising, t1, t2, first, full),
-            "fall" if rising else "rise": trajectory(axis, output, vdd, not rising, t2, stop, second, full)}
+        point["waveforms"] = waveforms
     return point
 
 
@@ -278,7 +291,7 @@ def run_pair(session, unit, arc_index, state_index, waveforms):
     results, previous, first = [], {}, None
     for slew, load in sorted(unit.points):
         last = previous.get(slew)
-        hold = first_hold(last and (last[0], last[1], last[3]), load)
+        hold = first_hold(last and (last[0], last[1], last[3]), load) * unit.refinement
         grown = bool(last) and load >= last[1]
         # the output slew of a smaller load at this input slew; at the first load, the ramp or the
         # first load's output slew at a faster input, whichever is shorter
@@ -287,7 +300,8 @@ def run_pair(session, unit, arc_index, state_index, waveforms):
                  f"{state or 'none'}) at slew {slew:.4g} s, load {load:.4g} F")
         try:
             point = simulate_point(session, unit, arc, state, slew, load, hold,
-                                   print_step(transition, None if grown else FIRST_CEILING, STEP_SHARE),
+                                   print_step(transition, None if grown else FIRST_CEILING / unit.refinement,
+                                              STEP_SHARE / unit.refinement),
                                    keep=bool(unit.drivers))
         except (SpiceError, CharacteriseError) as error:
             raise CharacteriseError(f"{where}: {error}") from None

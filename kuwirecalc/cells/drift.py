@@ -7,12 +7,18 @@ from pathlib import Path
 import numpy as np
 from liberty.parser import parse_liberty
 
+from ..ngspice import run_units
+from . import characterise, grids, measure
 from .kitlib import LibertyError, text_of
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 # the rebuilt tolerance, relative and in the fragments' time unit (ns)
 TOLERANCE = 0.01
 FLOOR = 0.0005
+# step and hold of the reference run, against those of the rule
+REFINEMENT = 16.0
+TABLE_EDGES = {"cell_rise": ("rise", 0), "rise_transition": ("rise", 1), "cell_fall": ("fall", 0),
+               "fall_transition": ("fall", 1)}
 
 
 def tables(path):
@@ -69,3 +75,41 @@ def compare(committed_folder, fresh_folder, cells):
                         "over": int(sum((values > 1).sum() for values in found.values())),
                         "entries": int(sum(values.size for values in found.values()))}
     return report
+
+
+def worst_entries(found, count):
+    """The count largest shares of a cell, each with its table and entry."""
+    entries = [(float(values[row, column]), key, (row, column)) for key, values in found.items()
+               for row, column in zip(*np.unravel_index(np.argsort(values, axis=None)[::-1][:count], values.shape))]
+    return sorted(entries, key=lambda entry: entry[0], reverse=True)[:count]
+
+
+def reference(kit, cell, corner_name, kind, build, entries, cores=None):
+    """Each entry simulated again at every side state of its arc with steps and holds REFINEMENT
+    times finer and longer, in one session per arc, as the slowest state's figure in ns."""
+    thresholds = measure.read_thresholds(kit.liberty(corner_name))
+    facts = characterise.cell_facts(kit, cell, corner_name)
+    slews, loads = grids.grid(facts.name, thresholds)
+    folder = Path(build) / "drift" / f"{facts.name}.{kind}"
+    whole = characterise.unit_for(kit, facts, corner_name, kind, folder, [], Path(build) / "netlists" / kind,
+                                  thresholds)
+    units, wanted = [], []
+    for _, (output, pin, sense, table), (row, column) in entries:
+        arc_index = next(index for index, arc in enumerate(whole["arcs"])
+                         if (arc["output"], arc["pin"], arc["sense"]) == (output, pin, sense))
+        point = (slews[row], loads[column])
+        # the smaller load before it at the same slew, so that the step and hold rules see a history
+        points = [(slews[row], loads[column - 1]), point] if column else [point]
+        for state in range(len(whole["arcs"][arc_index]["states"])):
+            units.append({**whole, "folder": str(folder / f"{len(units)}"), "pairs": [(arc_index, state)],
+                          "points": points, "refinement": REFINEMENT})
+        wanted.append((arc_index, table, point, len(whole["arcs"][arc_index]["states"])))
+    results, _ = run_units(characterise.run, units, cores)
+    figures, start = [], 0
+    for arc_index, table, (slew, load), states in wanted:
+        edge, which = TABLE_EDGES[table]
+        values = [next(found[edge][which] for found in result["points"] if found["load"] == load)
+                  for result in results[start:start + states]]
+        figures.append(max(values) / thresholds.time_unit)
+        start += states
+    return figures

@@ -46,6 +46,18 @@ interpolation missed at a simulated midpoint (`kuwirecalc refine CELL`). Its loa
 the kit's last until the straight extension of the last interval holds at twice the last load, as
 Liberty readers and our driver model extend a table.
 
+Each arc and side state of a cell is a work unit of its own, in one ngspice session that loads the
+device models once. The pool runs as many units at once as the cores that the process may use, so a
+CPU mask narrows it. Between the points of a unit only the load capacitors and the switching input's
+PWL change, and they are altered in place with no `reset`, because the side levels never change
+within a unit. A unit whose transients are estimated to cost more than twenty model loads is split
+into groups of input slews, by each cell's cost of a transient in `COSTS` of
+`kuwirecalc/cells/grids.py`. The tables, the slowest side state and the kept trajectories are then
+assembled from the units, and a point that two units claim is an error. The largest step of a
+transient is a 25th of the faster output slew at the next smaller load, and the hold after each edge
+follows the settling and the output slew of that load. `reports/characterisation.md` gives the error
+of this rule against the tables that it replaced and what it saves.
+
 | kind | netlist | written by |
 |---|---|---|
 | plain | the kit's SPICE subcircuit | `kuwirecalc netlists --kind plain` |
