@@ -515,7 +515,7 @@ def main(argv=None):
     step.add_argument("--committed", required=True, help="the folder of committed fragments")
     step.add_argument("--fresh", required=True, help="the folder of fragments characterised afresh")
     step.add_argument("--reference", type=int, default=0, metavar="COUNT",
-                      help="simulate each cell's COUNT worst entries again with finer steps and longer holds")
+                      help="simulate each cell's COUNT worst entries again with finer steps")
     step.add_argument("--kind", default="plain", choices=KINDS, help="netlist kind of the reference runs")
     step.add_argument("--corner", default="tt_025C_1v80")
     step.add_argument("--build", default="build")

@@ -54,3 +54,11 @@ def test_tables_of_other_shapes_or_kinds_fail():
         drift.shares({("Y", "A", "s", "cell_rise"): np.ones((1, 2))}, {})
     with pytest.raises(LibertyError, match=r"is \(1, 2\) against \(2, 1\)"):
         drift.shares({"t": np.ones((1, 2))}, {"t": np.ones((2, 1))})
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_worst_entries_come_largest_first_in_both_orders(order):
+    found = {"a": np.array([[0.1, 0.9][::order]]), "b": np.array([[0.5, 0.2][::order]])}
+    entries = drift.worst_entries(found, 2)
+    assert [(share, key) for share, key, _ in entries] == [(0.9, "a"), (0.5, "b")]
+    assert entries[0][2] == ((0, 1) if order == 1 else (0, 0))

@@ -68,7 +68,7 @@ class Unit:
     drivers: str = ""
     pairs: list = None
     label: str = ""
-    # finer steps and longer holds, for a reference run of the step rule
+    # steps this many times finer, for a reference run of the step rule
     refinement: float = 1.0
 
     def __post_init__(self):
@@ -291,7 +291,7 @@ def run_pair(session, unit, arc_index, state_index, waveforms):
     results, previous, first = [], {}, None
     for slew, load in sorted(unit.points):
         last = previous.get(slew)
-        hold = first_hold(last and (last[0], last[1], last[3]), load) * unit.refinement
+        hold = first_hold(last and (last[0], last[1], last[3]), load)
         grown = bool(last) and load >= last[1]
         # the output slew of a smaller load at this input slew; at the first load, the ramp or the
         # first load's output slew at a faster input, whichever is shorter

@@ -15,7 +15,7 @@ TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 # the rebuilt tolerance, relative and in the fragments' time unit (ns)
 TOLERANCE = 0.01
 FLOOR = 0.0005
-# step and hold of the reference run, against those of the rule
+# how many times finer the reference run's steps are than the rule's
 REFINEMENT = 16.0
 TABLE_EDGES = {"cell_rise": ("rise", 0), "rise_transition": ("rise", 1), "cell_fall": ("fall", 0),
                "fall_transition": ("fall", 1)}
@@ -85,8 +85,8 @@ def worst_entries(found, count):
 
 
 def reference(kit, cell, corner_name, kind, build, entries, cores=None):
-    """Each entry simulated again at every side state of its arc with steps and holds REFINEMENT
-    times finer and longer, in one session per arc, as the slowest state's figure in ns."""
+    """Each entry simulated again at every side state of its arc with steps REFINEMENT times finer,
+    in one session per arc and side state, as the slowest state's figure in ns."""
     thresholds = measure.read_thresholds(kit.liberty(corner_name))
     facts = characterise.cell_facts(kit, cell, corner_name)
     slews, loads = grids.grid(facts.name, thresholds)
@@ -98,7 +98,7 @@ def reference(kit, cell, corner_name, kind, build, entries, cores=None):
         arc_index = next(index for index, arc in enumerate(whole["arcs"])
                          if (arc["output"], arc["pin"], arc["sense"]) == (output, pin, sense))
         point = (slews[row], loads[column])
-        # the smaller load before it at the same slew, so that the step and hold rules see a history
+        # the smaller load before it at the same slew, so that the step rule sees a history
         points = [(slews[row], loads[column - 1]), point] if column else [point]
         for state in range(len(whole["arcs"][arc_index]["states"])):
             units.append({**whole, "folder": str(folder / f"{len(units)}"), "pairs": [(arc_index, state)],

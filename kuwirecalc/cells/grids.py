@@ -43,18 +43,18 @@ GRIDS = {
 }
 
 # CPU seconds of one transient over those of one model load (6.8 CPU s), per cell, from the unit
-# results of `kuwirecalc characterise --kind plain` on every cell under the step rule of a 25th.
-# characterise.slew_groups splits a unit by input slew from these; a cell without a figure is never
-# split. At tt the largest unit, one of xor2_4's arcs, holds about ten loads' worth.
+# results of `kuwirecalc characterise --kind plain` on every cell, two transients a point, under the
+# step rule of a 25th. characterise.slew_groups splits a unit by input slew from these; a cell without
+# a figure is never split. At tt the largest unit, one of xor2_4's arcs, holds about twelve loads' worth.
 COSTS = {
-    'sky130_fd_sc_hd__a221oi_2': 0.029,
-    'sky130_fd_sc_hd__buf_8': 0.048,
+    'sky130_fd_sc_hd__a221oi_2': 0.015,
+    'sky130_fd_sc_hd__buf_8': 0.028,
     'sky130_fd_sc_hd__inv_1': 0.003,
-    'sky130_fd_sc_hd__mux2i_1': 0.014,
+    'sky130_fd_sc_hd__mux2i_1': 0.008,
     'sky130_fd_sc_hd__nand2_1': 0.004,
-    'sky130_fd_sc_hd__nand3_1': 0.006,
-    'sky130_fd_sc_hd__o2bb2a_1': 0.029,
-    'sky130_fd_sc_hd__xor2_4': 0.061,
+    'sky130_fd_sc_hd__nand3_1': 0.003,
+    'sky130_fd_sc_hd__o2bb2a_1': 0.018,
+    'sky130_fd_sc_hd__xor2_4': 0.035,
 }
 
 

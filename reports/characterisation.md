@@ -6,13 +6,14 @@ with it, run on this project's own ngspice sessions.
 
 ## Method
 
-Each cell at one corner with one netlist kind is one work unit, and each unit is one ngspice
-session that loads the device models once. A transient drives the switching input with a straight
-ramp up and then down, so that it gives one rising and one falling output edge. The side pins sit at
-the levels that make the arc sensitive, every such side state is simulated at every grid point, and
-each table entry is the slowest side state's. xor2_4's arcs and the select of mux2i_1 are split by
-side state into a positive and a negative unate arc each. Thresholds, the slew derate and the units
-are read from the kit's Liberty header of the same corner.
+Each arc and side state of a cell at one corner with one netlist kind is one work unit, and each
+unit is one ngspice session that loads the device models once. Every grid point takes two
+transients, one for the switching input's rise and one for its fall, and each starts from the DC
+operating point before its edge. The side pins sit at the levels that make the arc sensitive, every
+such side state is simulated at every grid point, and each table entry is the slowest side state's.
+xor2_4's arcs and the select of mux2i_1 are split by side state into a positive and a negative
+unate arc each. Thresholds, the slew derate and the units are read from the kit's Liberty header of
+the same corner.
 
 | cell | arcs | side states |
 |---|---|---|
@@ -25,15 +26,21 @@ are read from the kit's Liberty header of the same corner.
 | inv_1 | 1 | 1 |
 | nand2_1 | 2 | 2 |
 
-The print step is a hundredth of the output's transition time and at least 0.5 ps. The transition
-is the output slew of the next smaller load at the same input slew. At the first load only the input
-ramp is known, so the step there is also held to 5 ps. With 5 ps as the ceiling at every load, and
-against a 0.05 ps step at three slews by seven loads of the kit grid, the rule moved no delay or slew
-of nand3_1's A arc or of buf_8 by more than 0.32 ps, and the worst relative change was 1.9%, on a
-15 ps slew. The ceiling was lifted past the first load when the grids grew to loads of several
-picofarads, whose outputs take nanoseconds to settle. Against the tables made with it,
-`kuwirecalc characterise --kind plain nand3_1 inv_1 buf_8` moved no entry by more than 0.83 ps, which
-is 0.04 of the rebuilt tolerance of 1% or 0.5 ps.
+The side levels are deck parameters, which ngspice applies only at a `reset`, so a unit resets once
+when it sets its side state. Between its transients only the load capacitors and the switching
+input's PWL change, and they are altered in place. The largest step, which is also the print step,
+is a 25th of the faster output slew at the next smaller load of the same input slew, and at least
+0.5 ps. At the first load of each slew only the input ramp is known, so the step there is held to
+5 ps and to a 25th of the faster output slew at the first load of the next faster slew. The hold
+after each edge follows the next smaller load at the same slew: its settling after the ramp with a
+margin of a quarter, and no less than four of its slower output slews, grown in proportion to the
+load. A hold that proves short is doubled and the transient is run again.
+
+Until this rule, one transient ramped the input up and then down, and its second edge started from
+whatever the hold had left on the cell's internal nodes. On a221oi_2's A1 arc at a 1.29 ns input
+into its first load, the rise slew of that second edge moved from 158.7 ps after a hold of 1 ns to
+153.5 ps after 16 ns and 151.2 ps after 64 ns, while the same edge from its own DC operating point
+does not depend on the hold (`tests/test_units.py`).
 
 ## Netlists
 
