@@ -25,7 +25,8 @@ def _characterise(arguments):
     characterised, wall = [], 0.0
     if not arguments.receivers_only:
         characterised, thresholds, wall = characterise.characterise(cells, arguments.corner, arguments.kind,
-                                                                    arguments.build, kit, arguments.cores)
+                                                                    arguments.build, kit, arguments.cores, print,
+                                                                    arguments.refinement)
         facts = [entry["cell"] for entry in characterised]
     else:
         facts = [characterise.cell_facts(kit, cell, arguments.corner) for cell in cells]
@@ -507,6 +508,8 @@ def main(argv=None):
     step.add_argument("--cores", type=int)
     step.add_argument("--receivers-only", action="store_true",
                       help="only the receiver runs, put into the fragments already in --out")
+    step.add_argument("--refinement", type=float, default=1.0,
+                      help="steps this many times finer than the rule's, for a reference of the step rule")
     step.set_defaults(run=_characterise)
 
     step = commands.add_parser("drift", help="fresh cell fragments against the committed ones, as shares of the "

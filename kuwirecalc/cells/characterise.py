@@ -596,7 +596,8 @@ def trajectories_path(build, kind, corner_name, cell):
     return Path(build) / "drivers" / kind / corner_name / f"{cell}.npz"
 
 
-def characterise(cells, corner_name="tt_025C_1v80", kind="plain", build="build", kit=None, cores=None, out=print):
+def characterise(cells, corner_name="tt_025C_1v80", kind="plain", build="build", kit=None, cores=None, out=print,
+                 refinement=1.0):
     """Characterises cells on their committed grids; returns per cell its facts, tables and capacitances.
 
     Every cell's units go to one pool, and each cell's tables, slowest states and trajectories are
@@ -613,7 +614,7 @@ def characterise(cells, corner_name="tt_025C_1v80", kind="plain", build="build",
         written = netlists.write(facts.name, kit, kind, build / "netlists" / kind, folder / "netlist")
         whole = unit_for(kit, facts, corner_name, kind, folder, points, build / "netlists" / kind, thresholds,
                          trajectories_path(build, kind, corner_name, facts.name), written)
-        parts = split(whole, slews, loads)
+        parts = split({**whole, "refinement": refinement}, slews, loads)
         prepared.append((facts, whole, slews, loads))
         units += parts
         owners += [len(prepared) - 1] * len(parts)
