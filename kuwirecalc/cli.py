@@ -454,6 +454,111 @@ def _receivers(arguments):
     return 1 if gated else 0
 
 
+def _prepare(arguments, driver_cells, sink_cells):
+    """Characterises each driver and receiver whose tables are not yet in the build folder, on its
+    first use by a stage."""
+    from .cells import characterise, measure, receiver
+    from .cells.grids import grid
+    from .kit import kit as find_kit
+    from .stage import stage
+
+    drivers, sinks = stage.missing_tables(arguments.build, arguments.corner, driver_cells, sink_cells)
+    kit = find_kit()
+    if drivers:
+        print(f"characterising {', '.join(drivers)}, whose trajectories are not in {arguments.build}")
+        characterise.characterise(drivers, arguments.corner, "plain", arguments.build, kit, arguments.cores)
+    if sinks:
+        print(f"measuring the receivers of {', '.join(sinks)}, whose tables are not in {arguments.build}")
+        thresholds = measure.read_thresholds(kit.liberty(arguments.corner))
+        facts = [characterise.cell_facts(kit, cell, arguments.corner) for cell in sinks]
+        slews = {cell.name: grid(cell.name, thresholds)[0] for cell in facts}
+        receiver.measure_cells(facts, arguments.corner, "plain", arguments.build, kit, thresholds, slews,
+                               arguments.cores)
+
+
+def _stage(arguments):
+    from .kit import corner as find_corner, kit as find_kit
+    from .stage import stage
+    from .tech import lef
+
+    item = stage.net("net", arguments.driver, arguments.pin, arguments.slew, arguments.layer, arguments.length,
+                     arguments.fanout, arguments.trunk, arguments.branch or (), arguments.sense or "", arguments.width)
+    _prepare(arguments, [item.driver], item.cells)
+    drivers = Path(arguments.build) / "drivers" / "plain" / arguments.corner
+    found = stage.context(arguments.library, drivers, arguments.build, arguments.corner, [item.driver], item.cells)
+    tech = lef.read(find_kit().techlef(find_corner(arguments.corner).rc))
+    built = stage.build_wire(item, tech)
+    print(stage.describe(item, built))
+    results = stage.estimate(item, tech, found)
+    print()
+    for line in stage.table(results) + stage.notes(results):
+        print(line)
+    return 0
+
+
+def _stage_check(arguments):
+    from .kit import kit as find_kit
+    from .ngspice import run_units
+    from .stage import stage_check
+
+    nets = stage_check.read_nets(arguments.nets)
+    _prepare(arguments, [item.driver for item in nets], [cell for item in nets for cell in item.cells])
+    units = stage_check.plan(nets, arguments.corner, arguments.library, arguments.build, find_kit())
+    results, wall = run_units(stage_check.run, units, arguments.cores)
+    loads = sorted({result["loads"] for result in results})
+    if loads != [1]:
+        print(f"error: stage decks loaded the device models {loads} times, not once", file=sys.stderr)
+        return 1
+    errors, failures = stage_check.compare(units, results)
+    for line in stage_check.summary(units, results, errors, failures):
+        print(line)
+    ours, spice = stage_check.seconds(results)
+    print(f"our stages {ours:.1f} CPU s, the ngspice sessions {spice:.1f} CPU s, {wall:.0f} s wall")
+    if arguments.report:
+        Path(arguments.report).write_text(stage_check.report(units, results, errors, failures, wall,
+                                                             arguments.cores or len(os.sched_getaffinity(0))))
+        print(f"wrote {arguments.report}")
+    missed = stage_check.misses(errors)
+    for error in missed:
+        print(f"miss: {error.where}: {error.value * 1e12:.5g} ps against ngspice's {error.reference * 1e12:.5g} ps "
+              f"({error.relative * 100:+.2f}%)", file=sys.stderr)
+    for failure in failures:
+        print(f"miss: {failure.net}: {failure.message}", file=sys.stderr)
+    held = [error for error in errors if error.model == "published" and error.status != "published"
+            and not error.within]
+    for error in held:
+        print(f"{error.status}, on signoff/pending: {error.where}: {error.value * 1e12:.5g} ps against ngspice's "
+              f"{error.reference * 1e12:.5g} ps ({error.relative * 100:+.2f}%)")
+    gated = stage_check.gated(errors)
+    print(f"{len(missed)} of {len(gated)} sink figures of the published arcs outside {stage_check.BOUND_SHARE:.0%} "
+          f"or {stage_check.BOUND_FLOOR * 1e12:g} ps, {len(failures)} nets that our stage could not estimate, and "
+          f"{len(held)} misses on arcs that the stage does not publish")
+    return 1 if missed or failures else 0
+
+
+def _stage_zero(arguments):
+    from .kit import full_name, kit as find_kit
+    from .ngspice import run_units
+    from .stage import stage_check
+
+    cells = [full_name(cell) for cell in arguments.cells]
+    _prepare(arguments, cells, [])
+    drivers = Path(arguments.build) / "drivers" / "plain" / arguments.corner
+    units = stage_check.zero_plan(arguments.library, find_kit().liberty(arguments.corner), drivers, cells,
+                                  arguments.build)
+    results, wall = run_units(stage_check.zero_run, units, arguments.cores)
+    found, outside, withheld = stage_check.zero_errors(results)
+    for result in results:
+        print(f"{result['cell']}: {len(result['points'])} points of the kit's tables in "
+              f"{result['cpu_seconds']:.1f} CPU s")
+    delay, slew = stage_check.median(found["delay"]), stage_check.median(found["slew"])
+    print(f"{len(found['delay'])} points inside the current sources, {outside} outside them and {withheld} on "
+          f"withheld arcs, {wall:.0f} s wall")
+    print(f"zero-wire stage against the kit's tables: median delay error {delay * 100:.2f}% "
+          f"(bound {stage_check.ZERO_MEDIAN:.0%}), median slew error {slew * 100:.2f}% (not gated)")
+    return 1 if delay > stage_check.ZERO_MEDIAN else 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="kuwirecalc")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -581,6 +686,44 @@ def main(argv=None):
     step.add_argument("--build", default="build")
     step.add_argument("--cores", type=int)
     step.set_defaults(run=_receivers)
+
+    step = commands.add_parser("stage", help="the delay and slew at every sink of a driver, a wire and its fanout")
+    step.add_argument("--driver", default="nand3_1", help="the driver cell")
+    step.add_argument("--pin", default="A", help="the driver's switching input")
+    step.add_argument("--sense", choices=("positive_unate", "negative_unate"),
+                      help="the arc's sense, where the pin has two arcs (default: every arc of the pin)")
+    step.add_argument("--slew", default="50ps", help="the input slew with its unit")
+    step.add_argument("--layer", default="met1")
+    step.add_argument("--width", help="the wire width with its unit (default: the layer's minimum)")
+    step.add_argument("--length", default="500um", help="the whole wire length with its unit")
+    step.add_argument("--trunk", help="a tree's trunk length with its unit")
+    step.add_argument("--branch", action="append",
+                      help="a tree's branch, name=length or name=length@place on the trunk; repeatable")
+    step.add_argument("--fanout", nargs="+", default=["nand3_1:A*4"],
+                      help="sinks as cell:pin*count@branch, at the trunk's end unless a branch is named")
+    step.add_argument("--library", default="build/lib/plain/tt_025C_1v80.lib", help="the Liberty that we wrote")
+    step.add_argument("--corner", default="tt_025C_1v80")
+    step.add_argument("--build", default="build")
+    step.add_argument("--cores", type=int)
+    step.set_defaults(run=_stage)
+
+    step = commands.add_parser("stage-check", help="every sink of the test nets against transistor-level stages")
+    step.add_argument("--nets", default="tests/cases/nets.toml")
+    step.add_argument("--library", default="build/lib/plain/tt_025C_1v80.lib", help="the Liberty that we wrote")
+    step.add_argument("--corner", default="tt_025C_1v80")
+    step.add_argument("--report", help="write the stage report here")
+    step.add_argument("--build", default="build")
+    step.add_argument("--cores", type=int)
+    step.set_defaults(run=_stage_check)
+
+    step = commands.add_parser("stage-zero", help="the zero-wire stage against the kit's tables, by the median")
+    step.add_argument("cells", nargs="*", default=["nand3_1", "xor2_4", "buf_8"],
+                      help="driver cells (default: the cells whose trajectories CI rebuilds)")
+    step.add_argument("--library", default="build/lib/plain/tt_025C_1v80.lib", help="the Liberty that we wrote")
+    step.add_argument("--corner", default="tt_025C_1v80")
+    step.add_argument("--build", default="build")
+    step.add_argument("--cores", type=int)
+    step.set_defaults(run=_stage_zero)
 
     arguments = parser.parse_args(argv)
     try:
