@@ -12,7 +12,7 @@ LOADS :=
 LIBRARIES := $(foreach kind,$(KINDS),build/lib/$(kind)/$(CORNER).lib)
 export TMPDIR ?= /tmp
 
-.PHONY: venv lib receivers-lib assemble rebuilt netlists map reference-report wires layer-report solver-report solver-nonlinear solver-nonlinear-report playback playback-current driver-report receiver-tables receivers receivers-sample test signoff clean
+.PHONY: venv lib receivers-lib assemble rebuilt netlists map reference-report wires layer-report solver-report solver-nonlinear solver-nonlinear-report playback playback-current driver-report receiver-tables receivers receivers-sample estimate stage-check stage-report stage-zero stage-zero-report test signoff clean
 
 venv: .venv/installed
 .venv/installed: pyproject.toml
@@ -103,6 +103,27 @@ receivers-sample: assemble-plain
 # the whole set of receiver nets, and reports/receiver.md
 receivers: assemble-plain receiver-tables
 	$(KUWIRECALC) receivers --corner $(CORNER) --library build/lib/plain/$(CORNER).lib --report reports/receiver.md
+
+# the README's main command: a stage estimate on the default net of `kuwirecalc stage`, characterising its
+# driver and receivers on their first use
+estimate: assemble-plain
+	OPENBLAS_NUM_THREADS=1 $(KUWIRECALC) stage --corner $(CORNER) --library build/lib/plain/$(CORNER).lib
+
+# every sink of tests/cases/nets.toml against transistor-level stages in ngspice; fails on a miss
+stage-check: assemble-plain
+	OPENBLAS_NUM_THREADS=1 $(KUWIRECALC) stage-check --corner $(CORNER) --library build/lib/plain/$(CORNER).lib
+
+# the same, and reports/stage.md
+stage-report: assemble-plain
+	OPENBLAS_NUM_THREADS=1 $(KUWIRECALC) stage-check --corner $(CORNER) --library build/lib/plain/$(CORNER).lib --report reports/stage.md
+
+# the zero-wire stage of the stage check's drivers against the kit's tables; fails on a median over its bound
+stage-zero: assemble-plain
+	OPENBLAS_NUM_THREADS=1 $(KUWIRECALC) stage-zero --corner $(CORNER) --library build/lib/plain/$(CORNER).lib
+
+# the same, and its section of reports/stage.md
+stage-zero-report: assemble-plain
+	OPENBLAS_NUM_THREADS=1 $(KUWIRECALC) stage-zero --corner $(CORNER) --library build/lib/plain/$(CORNER).lib --report reports/stage.md
 
 test: venv
 	$(PYTHON) -m pytest -q

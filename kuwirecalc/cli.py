@@ -515,8 +515,12 @@ def _stage_check(arguments):
     ours, spice = stage_check.seconds(results)
     print(f"our stages {ours:.1f} CPU s, the ngspice sessions {spice:.1f} CPU s, {wall:.0f} s wall")
     if arguments.report:
-        Path(arguments.report).write_text(stage_check.report(units, results, errors, failures, wall,
-                                                             arguments.cores or len(os.sched_getaffinity(0))))
+        path = Path(arguments.report)
+        text = stage_check.report(units, results, errors, failures, wall, arguments.cores or len(os.sched_getaffinity(0)))
+        # the zero-wire section is kept from the last run of stage-zero
+        old = path.read_text() if path.is_file() else ""
+        at = old.find("\n" + stage_check.ZERO_HEADING + "\n")
+        path.write_text(text if at < 0 else stage_check.with_section(text, old[at + 1:]))
         print(f"wrote {arguments.report}")
     missed = stage_check.misses(errors)
     for error in missed:
@@ -556,6 +560,12 @@ def _stage_zero(arguments):
           f"withheld arcs, {wall:.0f} s wall")
     print(f"zero-wire stage against the kit's tables: median delay error {delay * 100:.2f}% "
           f"(bound {stage_check.ZERO_MEDIAN:.0%}), median slew error {slew * 100:.2f}% (not gated)")
+    if arguments.report:
+        path = Path(arguments.report)
+        section = stage_check.zero_section(results, found, outside, withheld, wall,
+                                           arguments.cores or len(os.sched_getaffinity(0)))
+        path.write_text(stage_check.with_section(path.read_text() if path.is_file() else "# Stage\n", section))
+        print(f"wrote the zero-wire section of {arguments.report}")
     return 1 if delay > stage_check.ZERO_MEDIAN else 0
 
 
@@ -721,6 +731,7 @@ def main(argv=None):
                       help="driver cells (default: the cells whose trajectories CI rebuilds)")
     step.add_argument("--library", default="build/lib/plain/tt_025C_1v80.lib", help="the Liberty that we wrote")
     step.add_argument("--corner", default="tt_025C_1v80")
+    step.add_argument("--report", help="write the zero-wire section of this stage report")
     step.add_argument("--build", default="build")
     step.add_argument("--cores", type=int)
     step.set_defaults(run=_stage_zero)

@@ -1,0 +1,136 @@
+"""Writes tests/cases/nets.toml, the stage check's first set of nets, from a fixed seed.
+
+Run from the repository's root: python tests/cases/make_nets.py
+"""
+
+import math
+import random
+from pathlib import Path
+
+SEED = 30
+OUT = Path(__file__).with_name("nets.toml")
+PER_DRIVER = 16
+# per driver: zero-length nets, receiver-dominated nets, lines and trees
+KINDS = ["zero"] * 2 + ["receivers"] * 3 + ["line"] * 6 + ["tree"] * 5
+
+# the drivers that CI characterises afresh, their arcs and their largest characterised load in fF
+DRIVERS = {
+    "nand3_1": {"arcs": [("A", "negative_unate"), ("B", "negative_unate"), ("C", "negative_unate")], "load": 293.0},
+    "xor2_4": {"arcs": [(pin, sense) for pin in "AB" for sense in ("positive_unate", "negative_unate")],
+               "load": 1758.0},
+    "buf_8": {"arcs": [("A", "positive_unate")], "load": 5000.0},
+}
+RECEIVERS = {
+    "nand3_1": ["A", "B", "C"], "a221oi_2": ["A1", "A2", "B1", "B2", "C1"], "mux2i_1": ["A0", "A1", "S"],
+    "o2bb2a_1": ["A1_N", "A2_N", "B1", "B2"], "xor2_4": ["A", "B"], "buf_8": ["A"], "inv_1": ["A"],
+    "nand2_1": ["A", "B"],
+}
+# the heaviest input pin of any receiver, in fF, which bounds a net's pin load from above
+HEAVIEST_PIN = 9.0
+LAYERS = {"li1": 200.0, "met1": 2000.0, "met2": 2000.0, "met3": 2000.0}
+CAPACITANCE = {"li1": 0.094, "met1": 0.088, "met2": 0.081, "met3": 0.12}   # fF/um at twice minimum width, above
+SLEWS = (12.0, 1200.0)      # ps, inside every driver's characterised slews
+LOAD_SHARE = 0.8            # of the driver's largest characterised load that a net may put on it
+
+
+def drawn_length(draw, layer, low=5.0):
+    return round(math.exp(draw.uniform(math.log(low), math.log(LAYERS[layer]))))
+
+
+def sinks(draw, fanout, ends):
+    """fanout pins in groups of one receiver pin each, spread over the ends."""
+    found, left = [], fanout
+    while left:
+        count = draw.randint(1, min(left, 4))
+        cell = draw.choice(sorted(RECEIVERS))
+        pin = draw.choice(RECEIVERS[cell])
+        end = draw.choice(ends)
+        found.append(f"{cell}:{pin}*{count}" + ("" if end == "trunk" else f"@{end}"))
+        left -= count
+    return found
+
+
+def tree(draw, total, zero_branch):
+    """A trunk and two or three branches of unequal lengths, leaving at the trunk's end or along it."""
+    trunk = round(total * draw.uniform(0.2, 0.6))
+    count = draw.choice((2, 3))
+    shares = sorted(draw.uniform(0.1, 1.0) for _ in range(count))
+    rest = total - trunk
+    lengths = [round(rest * share / sum(shares)) for share in shares]
+    lengths[-1] = rest - sum(lengths[:-1])
+    if zero_branch:
+        lengths = [0] + lengths[:-1] + [lengths[-1]]
+        lengths[-1] = rest - sum(lengths[:-1])
+    branches = []
+    for index, length in enumerate(lengths):
+        name = "abcd"[index]
+        if zero_branch and index == 0:
+            branches.append(f"{name}={length}um")
+        elif draw.random() < 0.5 and trunk > 2:
+            branches.append(f"{name}={length}um@{draw.randint(1, trunk - 1)}um")
+        else:
+            branches.append(f"{name}={length}um")
+    return trunk, branches
+
+
+def net(draw, name, driver, kind, zero_branch):
+    pin, sense = draw.choice(DRIVERS[driver]["arcs"])
+    slew = round(math.exp(draw.uniform(math.log(SLEWS[0]), math.log(SLEWS[1]))), 1)
+    entry = {"name": name, "driver": driver, "pin": pin, "sense": sense, "input_slew": f"{slew}ps"}
+    while True:
+        if kind == "zero":
+            layer, total, fanout = draw.choice(sorted(LAYERS)), 0, draw.randint(1, 16)
+        elif kind == "receivers":
+            layer, total, fanout = draw.choice(("li1", "met1")), draw.randint(3, 40), draw.randint(6, 16)
+        else:
+            layer = draw.choice(sorted(LAYERS))
+            total, fanout = drawn_length(draw, layer, 20.0), draw.randint(1, 16)
+        load = CAPACITANCE[layer] * total + HEAVIEST_PIN * fanout
+        if load <= LOAD_SHARE * DRIVERS[driver]["load"]:
+            break
+    entry.update({"layer": layer, "length": f"{total}um"})
+    ends = ["trunk"]
+    if kind == "tree":
+        trunk, branches = tree(draw, total, zero_branch)
+        entry.update({"trunk": f"{trunk}um", "branches": branches})
+        ends = [text.split("=")[0] for text in branches]
+        if zero_branch:
+            # the zero-length branch must carry a pin, which must sit at the trunk's end
+            fanout = max(fanout, 2)
+    entry["fanout"] = sinks(draw, fanout, ends)
+    if zero_branch and not any(text.endswith("@a") for text in entry["fanout"]):
+        entry["fanout"][0] = entry["fanout"][0].split("@")[0] + "@a"
+    return entry
+
+
+def value(item):
+    if isinstance(item, list):
+        return "[" + ", ".join(f'"{text}"' for text in item) + "]"
+    return f'"{item}"'
+
+
+def main():
+    draw = random.Random(SEED)
+    lines = ["# The stage check's first set of nets (kuwirecalc stage-check, make stage-check). Generated by",
+             f"# tests/cases/make_nets.py from seed {SEED}; edit the generator, not this file.",
+             "# Each net is a driver arc at an input slew, a wire on a layer of a length (a line with every sink at",
+             "# its end, or a trunk and named branches, each at the trunk's end or at a place along it) and its",
+             "# sinks as cell:pin*count@branch. Per driver there are two zero-length nets, three nets that the",
+             "# receivers dominate, six lines and five trees, one of them with a zero-length branch at its trunk's end."]
+    number = 0
+    for driver in DRIVERS:
+        kinds = list(KINDS)
+        draw.shuffle(kinds)
+        zero_done = False
+        for kind in kinds:
+            number += 1
+            zero_branch = kind == "tree" and not zero_done
+            zero_done |= zero_branch
+            entry = net(draw, f"n{number:02d}", driver, kind, zero_branch)
+            lines += ["", "[[net]]"] + [f"{key} = {value(item)}" for key, item in entry.items()]
+    OUT.write_text("\n".join(lines) + "\n")
+    print(f"wrote {number} nets to {OUT}")
+
+
+if __name__ == "__main__":
+    main()

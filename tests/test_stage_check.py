@@ -1,0 +1,195 @@
+import pytest
+
+from conftest import CASES
+from kuwirecalc.cells.measure import Thresholds
+from kuwirecalc.ngspice import SpiceError
+from kuwirecalc.stage import stage_check as check
+
+PS = 1e-12
+MARKS = Thresholds(0.5, 0.5, 0.5, 0.5, 0.2, 0.8, 0.2, 0.8, 1.0, 1e-9, 1e-12)
+
+
+# the nets file
+
+def test_the_committed_nets_read_back():
+    nets = check.read_nets(CASES / "nets.toml")
+    assert len(nets) == 48
+    drivers = {item.driver.split("__")[-1] for item in nets}
+    assert drivers == {"nand3_1", "xor2_4", "buf_8"}
+    assert sum(1 for item in nets if item.topology.length == 0) == 6
+    assert sum(1 for item in nets if item.topology.branches) == 15
+    # a zero-length branch at the end of a trunk, carrying a pin
+    assert any(branch.length == 0 and branch.at == item.topology.trunk and
+               any(entry.end == branch.name for entry in item.sinks)
+               for item in nets for branch in item.topology.branches)
+    assert {item.layer for item in nets} == {"li1", "met1", "met2", "met3"}
+
+
+NET = ('[[net]]\nname = "n1"\ndriver = "nand3_1"\npin = "A"\ninput_slew = "50ps"\nlayer = "met1"\n'
+       'length = "100um"\nfanout = ["nand3_1:A*2"]\n')
+
+
+@pytest.mark.parametrize("text, message", [
+    (NET.replace('layer = "met1"\n', ""), "missing keys \\['layer'\\]"),
+    (NET + 'colour = "red"\n', "unknown keys \\['colour'\\]"),
+    (NET + NET, "the name n1 is used twice"),
+    (NET.replace('"50ps"', '"50"'), "not a number with a unit of s"),
+    (NET.replace('"100um"', '"-100um"'), "not negative"),
+    (NET + "[other]\n", "holds \\[\\[net\\]\\] tables only"),
+    ("[[net\n", "nets.toml"),
+    ("", "holds"),
+])
+def test_a_missing_or_garbled_net_fails(tmp_path, text, message):
+    path = tmp_path / "nets.toml"
+    path.write_text(text)
+    with pytest.raises(check.CheckError, match=message):
+        check.read_nets(path)
+
+
+def test_a_missing_nets_file_fails(tmp_path):
+    with pytest.raises(check.CheckError, match="no such file"):
+        check.read_nets(tmp_path / "nets.toml")
+
+
+# the reference deck
+
+def _net(sense):
+    return {"index": 0, "name": "n1", "thresholds": vars(MARKS), "vdd": 1.8, "sense": sense, "slew": 60 * PS,
+            "pin": "A", "states": {"rise": {"B": 1}, "fall": {"B": 0}}, "output": "Y", "driver": "cell",
+            "ports": ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"], "nodes": ["n0", "t1_1"],
+            "resistors": [(0, 1, 100.0)], "capacitors": [(0, 1e-15), (1, 1e-15)],
+            "sinks": [{"cell": "rx", "pin": "A", "count": 2, "node": 1, "state": {}, "ports": ["A", "VGND", "Y"],
+                       "outputs": ["Y"], "load": 5e-15}]}
+
+
+def test_a_copy_of_an_inverting_driver_moves_its_input_the_other_way():
+    lines, measures = check.copy_lines(_net("negative_unate"), "rise")
+    # the output rises on a falling input: 1.8 V down to 0 over 60 ps / 0.6
+    assert lines[1] == "v_in0r in0r 0 pwl(0 1.8 5e-11 1.8 1.5e-10 0.0)"
+    assert lines[2] == "xd0r in0r high VGND VNB VPB VPWR w0r_n0 cell"
+    assert sum(line.startswith("xr0r_0_") for line in lines) == 2
+    assert measures == [".meas tran d_0r_0 TRIG v(in0r) VAL=0.9 FALL=1 TARG v(w0r_t1_1) VAL=0.9 RISE=1",
+                        ".meas tran s_0r_0 TRIG v(w0r_t1_1) VAL=0.36 RISE=1 TARG v(w0r_t1_1) VAL=1.44 RISE=1"]
+    _, falling = check.copy_lines(_net("positive_unate"), "fall")
+    assert falling[0].endswith("TRIG v(in0f) VAL=0.9 FALL=1 TARG v(w0f_t1_1) VAL=0.9 FALL=1")
+    assert falling[1].endswith("TRIG v(w0f_t1_1) VAL=1.44 FALL=1 TARG v(w0f_t1_1) VAL=0.36 FALL=1")
+
+
+class Session:
+    """Prints scripted .meas lines for each transient, or fails."""
+
+    def __init__(self, scripts):
+        self.scripts = list(scripts)
+        self.lines = []
+        self.stops = []
+        self.retried = 0
+
+    def tran(self, step, stop):
+        self.stops.append(stop)
+        script = self.scripts.pop(0)
+        if isinstance(script, Exception):
+            raise script
+        self.lines = script
+
+    def clear(self):
+        pass
+
+
+def _unit():
+    net = {**_net("positive_unate"), "sinks": [_net("positive_unate")["sinks"][0]]}
+    return {"name": "stage_01", "nets": [net], "step": 1 * PS, "stop": 3e-9}
+
+
+def _printed(failed=()):
+    lines = []
+    for edge in "rf":
+        for kind, value in (("d", 40e-12), ("s", -30e-12)):
+            name = f"{kind}_0{edge}_0"
+            lines.append(f"stderr .meas tran {name} trig ... failed!" if name in failed
+                         else f"stdout {name}                 =  {value:e} targ=  1e-10 trig=  6e-11")
+    return lines
+
+
+def test_the_measurements_are_read_and_a_fall_slew_is_taken_as_its_size():
+    found = check.reference(Session([_printed()]), _unit())
+    assert found == [{"rise": [(40e-12, 30e-12)], "fall": [(40e-12, 30e-12)]}]
+
+
+def test_a_failed_measurement_doubles_the_hold_and_then_passes():
+    session = Session([_printed({"s_0f_0"}), _printed()])
+    check.reference(session, _unit())
+    assert session.stops == [3e-9, pytest.approx(check.INPUT_START + 2 * (3e-9 - check.INPUT_START))]
+
+
+def test_a_reference_that_never_crosses_a_threshold_fails():
+    session = Session([_printed({"d_0r_0"})] * (check.RETRIES + 1))
+    with pytest.raises(check.CheckError, match="d_0r_0 never crossed"):
+        check.reference(session, _unit())
+
+
+def test_a_reference_deck_that_fails_in_ngspice_fails_the_check():
+    with pytest.raises(SpiceError, match="singular matrix"):
+        check.reference(Session([SpiceError("ngspice failed on 'tran': singular matrix")]), _unit())
+
+
+def test_a_missing_measurement_is_no_pass():
+    assert check.measured(["stdout d_0r_0 = 1e-11"], ["d_0r_0", "s_0r_0"]) == {"d_0r_0": 1e-11, "s_0r_0": None}
+
+
+# comparison
+
+def _error(value, reference=100 * PS, status="published", model="published", net="n1"):
+    return check.Error(net, "cell", "A->Y negative_unate", "rise", "rx:A*1@trunk", model, status, "delay",
+                       reference, value)
+
+
+def test_a_figure_just_past_the_bound_misses_and_the_worst_is_taken_in_both_orders():
+    # 5% of 100 ps is 5 ps; under 40 ps the 2 ps floor holds
+    assert check.misses([_error(105.01 * PS), _error(104.99 * PS)]) == [_error(105.01 * PS)]
+    assert check.misses([_error(12.01 * PS, 10 * PS)]) and not check.misses([_error(11.99 * PS, 10 * PS)])
+    small, large = _error(103 * PS, net="a"), _error(96 * PS, net="b")
+    assert check.worst([small, large]) == large and check.worst([large, small]) == large
+
+
+def test_withheld_arcs_and_the_thevenin_figures_are_not_gated():
+    errors = [_error(120 * PS, status="withheld"), _error(120 * PS, model="thevenin"), _error(101 * PS)]
+    assert check.gated(errors) == [_error(101 * PS)]
+    assert check.misses(errors) == []
+
+
+def test_a_net_that_our_stage_cannot_estimate_is_a_failure():
+    unit = _unit()
+    results = [{"points": [{"rise": [(1e-11, 1e-11)], "fall": [(1e-11, 1e-11)]}],
+                "ours": [{"error": "n1: sink rx:A*1@trunk: slew outside", "seconds": 0.1}]}]
+    errors, failures = check.compare([unit], results)
+    assert errors == [] and failures == [check.Failure("n1", "n1: sink rx:A*1@trunk: slew outside")]
+
+
+def test_no_figure_to_choose_from_fails():
+    with pytest.raises(check.CheckError, match="no figure"):
+        check.worst([])
+
+
+# the zero-wire median
+
+def _zero(ours, kit, inside=True, status="published"):
+    point = {"inside": inside, "status": status, "kit": kit}
+    if inside:
+        point["ours"] = ours
+    return point
+
+
+def test_zero_wire_errors_leave_out_points_outside_and_withheld_arcs():
+    points = [_zero((110 * PS, 50 * PS), (100 * PS, 40 * PS)), _zero((90 * PS, 40 * PS), (100 * PS, 50 * PS)),
+              _zero(None, (1 * PS, 1 * PS), inside=False), _zero((1 * PS, 1 * PS), (2 * PS, 2 * PS), status="withheld")]
+    found, outside, withheld = check.zero_errors([{"points": points}])
+    assert found["delay"] == pytest.approx([0.1, 0.1]) and found["slew"] == pytest.approx([0.25, 0.2])
+    assert (outside, withheld) == (1, 1)
+    assert check.median([0.1, 0.3, 0.2]) == pytest.approx(0.2)
+
+
+def test_zero_wire_errors_without_a_point_inside_fail():
+    with pytest.raises(check.CheckError, match="no point"):
+        check.zero_errors([{"points": [_zero(None, (1 * PS, 1 * PS), inside=False)]}])
+    with pytest.raises(check.CheckError, match="no value"):
+        check.median([])
