@@ -26,6 +26,7 @@ SPAN_ELMORES = 10.0       # Elmore delays of the loaded wire after the driver's 
 SPAN_DOUBLINGS = 3        # doublings of the span before a sink that never switches is an error
 MOMENT_SOURCE = 1e-3      # ohm, the source resistance under which the wire's own moments are taken
 SHORTEST_RAMP = 1e-16     # s, the Thevenin ramp of a step, because a source's times must rise
+NEWTON_RETRY = 0.01       # share of the solver's tolerance in the one retry after Newton's iteration failed
 
 # Arcs and output edges whose stage missed the stage check: the stage prints no published figure for
 # them until they pass, and each stands on signoff/pending with its measured error.
@@ -212,14 +213,13 @@ def loaded(network, pins, source=None, source_resistors=None):
 
 def wire_delays(network, nodes, marks):
     """Elmore and D2M delays from the driver node to each node, with the pins on the wire."""
-    found = moments.node_moments(replace(network, source_resistors=[(0, MOMENT_SOURCE)]), 2)
-    elmore = moments.elmore(found) - MOMENT_SOURCE * network.total_capacitance()
     if len(network.nodes) == 1:
         return [0.0] * len(nodes), [0.0] * len(nodes)
+    found = moments.node_moments(replace(network, source_resistors=[(0, MOMENT_SOURCE)]), 2)
     # the source resistance is taken out of the first moment, and is far below rounding in the second
-    shifted = np.array([found[0], -elmore, found[2]])
-    d2m = moments.d2m(shifted, marks.delay)
-    return [max(float(elmore[node]), 0.0) for node in nodes], [float(d2m[node]) for node in nodes]
+    elmore = np.maximum(moments.elmore(found) - MOMENT_SOURCE * network.total_capacitance(), 0.0)
+    d2m = moments.d2m(np.array([found[0], -elmore, found[2]]), marks.delay)
+    return [float(elmore[node]) for node in nodes], [float(d2m[node]) for node in nodes]
 
 
 def crossings(found, nodes, threshold, derate):
@@ -229,11 +229,18 @@ def crossings(found, nodes, threshold, derate):
 
 def solve(network, span, levels, elements, title):
     """Our solver, with the span doubled while a sink never switches within it."""
+    tolerance = mna.TOLERANCE
     for attempt in range(SPAN_DOUBLINGS + 1):
         try:
-            return mna.simulate(network, span, levels, nonlinear=elements)
+            return mna.simulate(network, span, levels, tolerance=tolerance, nonlinear=elements)
         except mna.SolverError as error:
-            if "never reaches" not in str(error) or attempt == SPAN_DOUBLINGS:
+            text = str(error)
+            # Newton's iteration can cycle on a long step onto a bend of the source's table, and a
+            # tighter tolerance keeps the steps short there; this is tried once
+            if "Newton" in text and tolerance == mna.TOLERANCE:
+                tolerance *= NEWTON_RETRY
+                continue
+            if "never reaches" not in text or attempt == SPAN_DOUBLINGS:
                 raise StageError(f"{title}: {error}") from None
             span *= 2
 
@@ -392,7 +399,7 @@ def describe(item, built):
 def table(results):
     """The sink table: published figures, Thevenin and Ceff figures, and the wire's Elmore and D2M delays."""
     header = ["arc", "edge", "sink", "delay", "slew", "thevenin delay", "thevenin slew", "elmore", "d2m",
-              "ceff delay", "ceff slew"]
+              "ceff delay (iterations)", "ceff slew (iterations)"]
     rows = []
     for result in results:
         for figures in result.sinks:
@@ -402,7 +409,8 @@ def table(results):
                 delay = slew = result.status
             rows.append([result.arc, result.edge, figures.sink, delay, slew, picoseconds(figures.thevenin_delay),
                          picoseconds(figures.thevenin_slew), picoseconds(figures.elmore), picoseconds(figures.d2m),
-                         femtofarads(result.loops.delay.ceff), femtofarads(result.loops.slew.ceff)])
+                         f"{femtofarads(result.loops.delay.ceff)} ({result.loops.delay.iterations})",
+                         f"{femtofarads(result.loops.slew.ceff)} ({result.loops.slew.iterations})"])
     sizes = [max(len(text) for text in column) for column in zip(header, *rows)]
     return ["  ".join(text.ljust(size) for text, size in zip(row, sizes)).rstrip() for row in [header] + rows]
 
