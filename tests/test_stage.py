@@ -215,3 +215,43 @@ def test_a_zero_length_net_needs_no_loop(one_sink):
     # the driver alone: 10 kohm into 6 fF
     assert found.sinks[0].delay == pytest.approx(math.log(2) * 1e4 * 6 * FF, rel=0.02)
     assert found.sinks[0].elmore == 0.0
+
+
+def test_tables_missing_from_the_build_folder_are_named_for_characterisation(tmp_path):
+    cell = "sky130_fd_sc_hd__nand3_1"
+    folder = tmp_path / "drivers" / "plain" / "tt"
+    folder.mkdir(parents=True)
+    (folder / f"{cell}.npz").write_text("")
+    assert stage.missing_tables(tmp_path, "tt", [cell], [cell]) == ([cell], [cell])
+    (folder / f"{cell}.output.json").write_text("")
+    receivers = runs.table_path(tmp_path, "plain", "tt", cell)
+    receivers.parent.mkdir(parents=True)
+    receivers.write_text("")
+    assert stage.missing_tables(tmp_path, "tt", [cell], [cell]) == ([], [])
+
+
+def test_one_rc_section_gives_its_exact_elmore_and_d2m_delays():
+    from kuwirecalc.rc import rctree
+
+    network = rctree.Network("one", ["n0", "n1"], [(0, 1, 1e3)], [(1, None, 10 * FF)], rctree.drive(1.0, 0.0),
+                             [(0, 1.0)])
+    elmore, d2m = stage.wire_delays(network, [0, 1], driver.edge_marks(MARKS, "rise"))
+    assert elmore == pytest.approx([0.0, 10 * PS], rel=1e-6)
+    assert d2m[1] == pytest.approx(math.log(2) * 10 * PS, rel=1e-6)
+
+
+@pytest.mark.parametrize("edge", driver.EDGES)
+def test_the_zero_wire_stage_on_a_lumped_load_against_the_hand_figure(edge):
+    delay, slew = stage.lumped_figures(_source(edge), 100 * PS, 10 * FF)
+    # 10 kohm into 10 fF and the driver's own 1 fF
+    assert delay == pytest.approx(math.log(2) * 1e4 * 11 * FF, rel=1e-3)
+    assert slew == pytest.approx(math.log(4) * 1e4 * 11 * FF, rel=1e-3)
+
+
+def test_the_thevenin_figure_of_a_zero_length_net_is_the_table_at_its_load(one_sink):
+    item, _, context = one_sink
+    built = wire.build("zero", 10.0, 0.1 * FF, wire.straight(0.0))
+    found = stage.edge_result(item, built, context, CELL, ARC, "fall", lambda line: None)
+    tables = driver.lookup(context.library, CELL, ARC, "fall")
+    assert found.sinks[0].thevenin_delay == pytest.approx(driver.delay_at(tables, 100 * PS, 5 * FF), rel=1e-4)
+    assert found.sinks[0].thevenin_slew == pytest.approx(driver.slew_at(tables, 100 * PS, 5 * FF), rel=1e-4)
