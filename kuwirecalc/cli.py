@@ -556,8 +556,8 @@ def _stage_zero(arguments):
         print(f"{result['cell']}: {len(result['points'])} points of the kit's tables in "
               f"{result['cpu_seconds']:.1f} CPU s")
     delay, slew = stage_check.median(found["delay"]), stage_check.median(found["slew"])
-    print(f"{len(found['delay'])} points inside the current sources, {outside} outside them and {withheld} on "
-          f"withheld arcs, {wall:.0f} s wall")
+    print(f"{len(found['delay'])} points inside the current sources, {outside} outside them and {withheld} on arcs "
+          f"that the stage does not publish, {wall:.0f} s wall")
     print(f"zero-wire stage against the kit's tables: median delay error {delay * 100:.2f}% "
           f"(bound {stage_check.ZERO_MEDIAN:.0%}), median slew error {slew * 100:.2f}% (not gated)")
     if arguments.report:

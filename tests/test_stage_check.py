@@ -193,3 +193,23 @@ def test_zero_wire_errors_without_a_point_inside_fail():
         check.zero_errors([{"points": [_zero(None, (1 * PS, 1 * PS), inside=False)]}])
     with pytest.raises(check.CheckError, match="no value"):
         check.median([])
+
+
+def test_the_report_names_each_left_out_arc_with_its_measured_error():
+    from kuwirecalc.stage import stage, wire
+
+    item = stage.Net("n1", "cell", "A", "", 50 * PS, "met1", None, wire.straight(10.0),
+                     (stage.Sink("rx", "A", 1, "trunk"),))
+    unit = {"name": "stage_01", "corner": "tt", "nets": [{"item": item, "name": "n1", "driver": "cell",
+                                                           "arc": "A->Y negative_unate"}]}
+    results = [{"ours": [{"seconds": 2.0}], "cpu_seconds": 10.0}]
+    errors = [_error(101 * PS), _error(100 * PS, model="thevenin"),
+              check.Error("n1", "cell", "A->Y negative_unate", "fall", "rx:A*1@trunk", "published", "left out",
+                          "slew", 100 * PS, 106 * PS),
+              check.Error("n1", "cell", "A->Y negative_unate", "fall", "rx:A*1@trunk", "thevenin", "left out",
+                          "slew", 100 * PS, 90 * PS)]
+    text = check.report([unit], results, errors, [], 12.0, 2)
+    assert "1 of 1 published sink figures lie within the bound" in text
+    assert ("cell A->Y negative_unate fall is left out of the published figures, because it missed on n1. Its worst "
+            "figure is the slew at rx:A*1@trunk of n1, +6.00% (+6.00 ps), 1.20 of the bound.") in text
+    assert "| stage_01 | n1 | 2.0 | 10.0 | 5.0 |" in text

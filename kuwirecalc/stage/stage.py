@@ -29,8 +29,11 @@ SHORTEST_RAMP = 1e-16     # s, the Thevenin ramp of a step, because a source's t
 NEWTON_RETRY = 0.01       # share of the solver's tolerance in the one retry after Newton's iteration failed
 
 # Arcs and output edges whose stage missed the stage check: the stage prints no published figure for
-# them until they pass, and each stands on signoff/pending with its measured error.
-LEFT_OUT = set()
+# them until they pass, and each stands on signoff/pending with its measured error. The check still
+# measures them.
+LEFT_OUT = {
+    ("sky130_fd_sc_hd__nand3_1", "B->Y negative_unate", "fall"),
+}
 
 
 class StageError(Exception):
