@@ -1,10 +1,7 @@
-"""The stage: a driver arc, a wire on a named layer and its sinks, solved for the delay and slew at
-every sink.
+"""The stage of one net: a driver arc, a wire on a named layer and the pins that it feeds.
 
-The published figures come from the arc's current source on the whole tree in our solver, first with
-the sinks as their Liberty pin capacitances, which gives each sink's slew, and then with each sink's
-receiver charge at that slew. Beside them stand the Thevenin driver's figures at the two effective
-capacitances on the same tree, and the Elmore and D2M delays of the wire alone.
+Each sink's receiver charge depends on the slew at that sink, so the published pass is preceded by a
+pass with Liberty pin capacitances, which gives the slews that the receivers are looked up at.
 """
 
 import math

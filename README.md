@@ -5,7 +5,7 @@ known length on a named layer of the technology LEF, and the pins that the wire 
 that it publishes is proved against ngspice, against OpenSTA and against the kit's own timing tables.
 The kit is sky130A with the sky130_fd_sc_hd cells.
 
-Five parts are built so far. The cell characterisation simulates each of the eight cells in ngspice,
+Six parts are built so far. The cell characterisation simulates each of the eight cells in ngspice,
 on the kit's SPICE netlist and on our Magic extraction of the kit's layout, and writes their delay and
 slew tables, pin capacitance and receiver capacitances as Liberty that OpenSTA and Yosys read. The
 layer RC reads the technology LEF and turns a layer, width and length into resistance and
@@ -15,8 +15,47 @@ estimates and the network's pi model. Each arc has two driver models, a Thevenin
 our own tables, whose effective capacitance on a pi load is iterated for delay and for slew, and a
 current source sampled from characterisation's own waveforms, and ngspice plays both back against the
 kit's netlist. The receiver model gives each input pin's charge against its voltage, and is held to
-real receiver cells on nets that they dominate. The parts that are not built yet are listed, each
-with its reason, in `signoff/pending`.
+real receiver cells on nets that they dominate. The stage puts these together for one net and is
+held to transistor-level stages in ngspice. The parts that are not built yet are listed, each with
+its reason, in `signoff/pending`.
+
+## A stage estimate
+
+`make estimate` builds the plain library from the committed fragments and runs `kuwirecalc stage` on
+its default net: nand3_1 driven on pin A by a 50 ps input, 500 um of met1 at minimum width, and four
+nand3_1 A pins at the wire's end. The first use of a driver or receiver whose tables are not yet under
+`build/` characterises it. The command prints the net, the two effective-capacitance loops of each
+output edge, and a row for every sink and edge.
+
+```
+net: nand3_1 pin A at input slew 50.00ps, 500um of met1 at 0.14um as a line (446.4 ohm, 42.371fF), fanout nand3_1:A*4@trunk
+net nand3_1 A->Y negative_unate rise: ceff for delay, matched at 50% of the swing
+1: ceff=49.5278 fF, reldiff=0.02113
+2: ceff=49.5095 fF, reldiff=0.0003687
+3: ceff=49.5092 fF, reldiff=6.406e-06
+Convergence criteria met
+net nand3_1 A->Y negative_unate rise: ceff for slew, matched at 80% of the swing
+1: ceff=50.1558 fF, reldiff=0.008718
+2: ceff=50.1558 fF, reldiff=2.927e-07
+Convergence criteria met
+net nand3_1 A->Y negative_unate fall: ceff for delay, matched at 50% of the swing
+1: ceff=49.4801 fF, reldiff=0.02203
+2: ceff=49.4608 fF, reldiff=0.000389
+3: ceff=49.4605 fF, reldiff=6.839e-06
+Convergence criteria met
+net nand3_1 A->Y negative_unate fall: ceff for slew, matched at 80% of the swing
+1: ceff=50.1663 fF, reldiff=0.008467
+2: ceff=50.1663 fF, reldiff=1.321e-07
+Convergence criteria met
+
+arc                  edge  sink               delay     slew      thevenin delay  thevenin slew  elmore   d2m     ceff delay (iterations)  ceff slew (iterations)
+A->Y negative_unate  rise  nand3_1:A*4@trunk  414.51ps  558.77ps  419.73ps        546.58ps       13.13ps  9.89ps  49.509fF (3)             50.156fF (2)
+A->Y negative_unate  fall  nand3_1:A*4@trunk  408.44ps  541.77ps  423.20ps        535.33ps       13.13ps  9.89ps  49.460fF (3)             50.166fF (2)
+```
+
+The delay and slew columns are the published figures (see [Stage](#stage)). The Thevenin columns drive
+the same tree with the Thevenin driver at the two effective capacitances, and the Elmore and D2M
+columns are the wire's own delays from the driver's output to the sink.
 
 ## Setting up and running
 
@@ -176,6 +215,82 @@ dominate the load. The driver and the wire are the same on both sides, and the m
 capacitors whose charge is an expression of their voltage. Every far-end delay and slew must lie
 within 5% or 2 ps of the real receivers. A `[[case]]` of that file is reported and not gated.
 
+## Stage
+
+`kuwirecalc stage` gives the delay and slew at every sink of one net. The wire takes the technology
+LEF's layer RC at the layer's minimum width, or at `--width`, and is either a line with every sink at
+its end or a trunk with named branches. Each piece of it is cut into pi sections of at most one
+fortieth of the whole wire and never longer than 10 um. A zero-length wire is the driver's output node
+alone. A zero-length branch ends on the node where it leaves the trunk, so that its pins still sit
+behind the trunk. An unknown layer, a negative length and branches that do not add up to the wire's
+length are errors.
+
+For every arc from the driver's pin and for each output edge, the published figures come from the
+arc's current source on the whole tree in our solver. The tree is solved first with each sink's
+Liberty pin capacitance, which gives the sink's slew, and then with each receiver's charge looked up
+at that slew. Each solve spans ten Elmore delays of the loaded wire past the source table's last real
+time column, because a span taken from its far column once made a 1 ns first step. Delay runs from the
+input's delay threshold to the sink's, and slew is the sink's own. An arc whose current source is
+withheld (`WITHHELD` in `stage/driver.py`) or whose stage missed the stage check (`LEFT_OUT` in
+`stage/stage.py`) gets no published figure, and the table names the reason.
+
+| option | meaning | default |
+|---|---|---|
+| `--driver CELL` | the driver cell | nand3_1 |
+| `--pin PIN` | its switching input | A |
+| `--sense SENSE` | the arc's sense, where the pin has two arcs | every arc of the pin |
+| `--slew TIME` | the input slew | 50ps |
+| `--layer NAME` | the routing layer | met1 |
+| `--width LENGTH` | the wire width | the layer's minimum width |
+| `--length LENGTH` | the whole wire length | 500um |
+| `--trunk LENGTH` | a tree's trunk | none, so the wire is a line |
+| `--branch NAME=LENGTH[@PLACE]` | a branch that leaves the trunk at PLACE from the driver, or at the trunk's end; repeatable | none |
+| `--fanout CELL:PIN*COUNT@BRANCH ...` | the sinks, at the trunk's end unless a branch is named | nand3_1:A*4 |
+
+Every quantity is written with its unit, as in `50ps`, `0.05ns`, `500um` or `0.5mm`, and a bare number
+is an error. A tree is given as, for example, `kuwirecalc stage --driver xor2_4 --pin B --sense
+negative_unate --slew 120ps --layer met2 --length 800um --trunk 300um --branch a=350um --branch
+b=150um@100um --fanout nand3_1:A*2@a inv_1:A@b`.
+
+### Stage check
+
+The stage is held to transistor-level stages in ngspice on the 48 nets of `tests/cases/nets.toml`,
+which `tests/cases/make_nets.py` draws from a fixed seed. Sixteen nets are driven by each of nand3_1,
+xor2_4 and buf_8, at lengths, fanouts and input slews that no grid point used, on li1, met1, met2 and
+met3, and each driver has zero-length nets, nets that its receivers dominate, lines and trees with
+unequal branches. The reference deck (`decks/stage_ref.sp`) includes the kit's SPICE file for the
+driver and the real receivers, loads each receiver's output as the receiver runs did, and builds the
+same sections from Magic's reference wires in `tests/cases/wire_rc_magic.csv`, never from `lef.py`.
+It measures with `.meas` at a print step of 1 ps or more. Every sink's delay and slew must lie within
+5% or 2 ps of it. An arc that misses is left out of the published figures and listed on
+`signoff/pending` with its measured error, and the check still measures it without gating it.
+
+The zero-wire check drives a lumped load at every input slew and load of the kit's own tables by the
+current source of every arc of the same three drivers, and the median delay error against the kit
+must be at most 25%.
+
+| command | does |
+|---|---|
+| `make estimate` | the stage on the default net of `kuwirecalc stage` |
+| `make stage-check` | runs the 48 nets and fails on a miss of a published arc |
+| `make stage-report` | runs the 48 nets and writes `reports/stage.md` |
+| `make stage-zero` | runs the zero-wire check and fails on a median over its bound |
+| `make stage-zero-report` | runs the zero-wire check and adds its section to `reports/stage.md` |
+
+`reports/stage.md` holds the check's table, the worst figure of each driver arc, the Thevenin and
+Ceff errors beside the published ones, the cost of our stages beside the ngspice run of the same nets,
+and the zero-wire medians. One arc and edge is left out so far, nand3_1 B->Y's falling edge, whose
+slew on the net n10 (15 receiver pins on 4 um of met1) missed, and it stands on `signoff/pending`.
+
+The two gates cost the following in the runs that wrote `reports/stage.md`, on three cores and with
+every driver's and receiver's tables already under `build/`. A fresh build first characterises the
+drivers and receivers that it lacks.
+
+| command | wall (s) | our stages (CPU s) | ngspice (CPU s) |
+|---|---|---|---|
+| `make stage-check` | 464 | 219 | 836 |
+| `make stage-zero` | 153 | 275 | none |
+
 ## Tools
 
 The tools that the project needs are ngspice with its shared library libngspice, Magic, OpenROAD,
@@ -201,7 +316,7 @@ it is an accuracy check.
 | `kuwirecalc/tech/` | the technology LEF reader, the layer RC report and Magic's reference wires |
 | `kuwirecalc/rc/` | RC networks, our transient solver, moments and the pi model |
 | `kuwirecalc/cells/` | cell netlists, characterisation, output and receiver runs in ngspice, Liberty, mapping and the kit comparison |
-| `kuwirecalc/stage/` | the Thevenin driver and current source, the receiver model, the effective capacitance, the wire line, both playbacks, the receiver check and the nonlinear solver check |
+| `kuwirecalc/stage/` | the Thevenin driver and current source, the receiver model, the effective capacitance, the wire trees, both playbacks, the receiver check, the nonlinear solver check, the stage and the stage check |
 | `kuwirecalc/peers/` | the formats that OpenSTA reads (none written yet) |
 | `kuwirecalc/` | the command line and the modules that every part uses (`kit`, `ngspice`, `tools`, `pending`) |
 | `decks/` | SPICE deck templates, with `{NAME}` fields that the package fills |
