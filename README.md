@@ -63,10 +63,11 @@ Two commands set everything up on a fresh machine with the kit installed under `
 
 | command | what it does |
 |---|---|
-| `make lib` | creates the virtual environment, characterises the eight cells at tt_025C_1v80 on both netlist kinds and writes their Liberty |
+| `make estimate` | creates the virtual environment, builds the plain library from the committed fragments and estimates the default stage, characterising its driver and receivers on their first use |
 | `make test` | creates the virtual environment and runs the tests (pytest) |
 
-`make lib` writes the cell fragments to `lib/KIND/tt_025C_1v80/` and assembles
+`make lib` characterises the eight cells at tt_025C_1v80 on both netlist kinds and writes
+their Liberty. It writes the cell fragments to `lib/KIND/tt_025C_1v80/` and assembles
 `build/lib/KIND/tt_025C_1v80.lib` for the kinds `plain` and `extracted`. It prints a line as each work
 unit ends, then the number of transients per CPU second and the number of times each unit loaded the
 device models, which must be one. `make assemble` builds both libraries from the committed fragments
