@@ -100,7 +100,7 @@ def _drift(arguments):
     from .kit import full_name
 
     cells = [full_name(cell) for cell in (arguments.cells or CELLS)]
-    report = drift.compare(arguments.committed, arguments.fresh, cells)
+    report = drift.compare(arguments.committed, arguments.fresh, cells, arguments.rising_input)
     print("| cell | entries | past the tolerance | worst share | where |")
     print("|---|---|---|---|---|")
     for cell, found in report.items():
@@ -117,7 +117,10 @@ def _drift(arguments):
         for cell in cells:
             committed = drift.tables(Path(arguments.committed) / f"{cell}.lib")
             fresh = drift.tables(Path(arguments.fresh) / f"{cell}.lib")
-            entries = drift.worst_entries(drift.shares(committed, fresh), arguments.reference)
+            found = drift.shares(committed, fresh)
+            if arguments.rising_input:
+                found = {key: values for key, values in found.items() if drift.rising_input(key)}
+            entries = drift.worst_entries(found, arguments.reference)
             figures = drift.reference(find_kit(), cell, arguments.corner, arguments.kind, arguments.build, entries,
                                       arguments.cores)
             for (_, key, entry), figure in zip(entries, figures):
@@ -634,6 +637,8 @@ def main(argv=None):
     step.add_argument("--fresh", required=True, help="the folder of fragments characterised afresh")
     step.add_argument("--reference", type=int, default=0, metavar="COUNT",
                       help="simulate each cell's COUNT worst entries again with finer steps")
+    step.add_argument("--rising-input", action="store_true",
+                      help="only the tables of the edge that the switching input's rise makes")
     step.add_argument("--kind", default="plain", choices=KINDS, help="netlist kind of the reference runs")
     step.add_argument("--corner", default="tt_025C_1v80")
     step.add_argument("--build", default="build")

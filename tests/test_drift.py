@@ -62,3 +62,11 @@ def test_the_worst_entries_come_largest_first_in_both_orders(order):
     entries = drift.worst_entries(found, 2)
     assert [(share, key) for share, key, _ in entries] == [(0.9, "a"), (0.5, "b")]
     assert entries[0][2] == ((0, 1) if order == 1 else (0, 0))
+
+
+@pytest.mark.parametrize("key, rising", [(("Y", "A", "negative_unate", "cell_fall"), True),
+                                         (("Y", "A", "negative_unate", "rise_transition"), False),
+                                         (("X", "A", "positive_unate", "rise_transition"), True),
+                                         (("X", "A", "positive_unate", "cell_fall"), False)])
+def test_the_edge_of_the_input_rise_by_sense(key, rising):
+    assert drift.rising_input(key) == rising

@@ -65,11 +65,21 @@ def worst(found):
     return float(found[key][row, column]), key, (int(row), int(column))
 
 
-def compare(committed_folder, fresh_folder, cells):
-    """Per cell the worst share and where, and the count of entries past the tolerance."""
+def rising_input(key):
+    """Whether a table is of the output edge that the switching input's rise makes."""
+    _, _, sense, table = key
+    return table.endswith("rise") == (sense == "positive_unate") if table.startswith("cell") else \
+        table.startswith("rise") == (sense == "positive_unate")
+
+
+def compare(committed_folder, fresh_folder, cells, rising_only=False):
+    """Per cell the worst share and where, and the count of entries past the tolerance. With
+    rising_only, only the tables of the edge that the input's rise makes are compared."""
     report = {}
     for cell in cells:
         found = shares(tables(Path(committed_folder) / f"{cell}.lib"), tables(Path(fresh_folder) / f"{cell}.lib"))
+        if rising_only:
+            found = {key: values for key, values in found.items() if rising_input(key)}
         share, key, where = worst(found)
         report[cell] = {"worst": share, "table": key, "entry": where,
                         "over": int(sum((values > 1).sum() for values in found.values())),
