@@ -1,5 +1,6 @@
 * kuwirecalc playback deck: {CELL} at {CORNER}, the kit's SPICE netlist beside its Thevenin drivers
-* The switching input rises at t1 and falls at t2, so one transient gives both output edges of the cell.
+* The switching input ramps from its lo level to its hi level at t1, and kuwirecalc sets t2 past the
+* stop, so that each transient gives one output edge of the cell from the DC operating point before it.
 * Each Thevenin source ramps once, from the rail where its output edge starts, and drives its own
 * copy of the cell's load through rd. A pi load has two drivers per edge, one solved at the effective
 * capacitance for delay and one at that for slew. A lumped load is c1 alone, with c2 at zero.

@@ -1,5 +1,6 @@
 * kuwirecalc current-source playback deck: {CELL} at {CORNER}, the kit's SPICE netlist beside its current sources
-* The switching input rises at t1 and falls at t2, so one transient gives both output edges of the cell.
+* The switching input ramps from its lo level to its hi level at t1, and kuwirecalc sets t2 past the
+* stop, so that each transient gives one output edge of the cell from the DC operating point before it.
 * Each edge's current source is an XSPICE table2d model of I(t, v) that reads its table from a file
 * at each reset, in parallel with the output's own capacitance C(v) as a charge table, and it drives
 * its own copy of the cell's load. The table's first input is a clock node whose voltage is the time

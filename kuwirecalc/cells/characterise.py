@@ -94,11 +94,12 @@ def input_lines(inputs):
     return levels, sources
 
 
-def side_levels(inputs, arc, state, vdd):
-    """Parameter values that ramp the arc's pin and hold every other input at its side state."""
+def side_levels(inputs, arc, state, vdd, input_rising=True):
+    """Parameter values that ramp the arc's pin and hold every other input at its side state. A
+    falling input starts high, so that its first ramp is the fall."""
     levels = {}
     for pin in inputs:
-        low, high = (0.0, vdd) if pin == arc["pin"] else (vdd * state[pin],) * 2
+        low, high = ((0.0, vdd) if input_rising else (vdd, 0.0)) if pin == arc["pin"] else (vdd * state[pin],) * 2
         levels[f"lo_{pin.lower()}"], levels[f"hi_{pin.lower()}"] = low, high
     return levels
 

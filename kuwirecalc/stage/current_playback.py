@@ -186,50 +186,42 @@ def simulate_point(session, unit, arc, point, sources, files, states, written):
             written[edge] = (source.name, point["slew"])
     step = characterise.print_step(point["transition"])
     t1 = first_edge(sources, point["slew"], marks.input_rise * full, step)
-    hold = _first_hold(sources, point, full)
     load_values = {"c1": point["c1"], "r": point["r"], "c2": point["c2"]}
     charge_values = {f"q_{edge}_{index}": value for edge, source in sources.items()
                      for index, value in enumerate(driver.charges(source, vdd))}
     rail = {"rise": vdd, "fall": 0.0}
 
     measured = {"cell": {}, "model": {}}
-    runs = {}
-    for edge in driver.EDGES:
-        runs.setdefault(tuple(sorted(states[edge].items())), []).append(edge)
-    for state_items, edges in runs.items():
-        levels = characterise.side_levels(unit.inputs, arc, dict(state_items), vdd)
+    # each input edge from the DC operating point before it, as characterisation runs it
+    for input_rising in (True, False):
+        edge = first if input_rising else second
+        reference = t1 + (marks.input_rise if input_rising else 1 - marks.input_fall) * full
+        levels = characterise.side_levels(unit.inputs, arc, states[edge], vdd, input_rising)
+        hold = _first_hold(sources, point, full)
         for attempt in range(RETRIES + 1):
-            t2 = t1 + full + hold
-            stop = t2 + full + hold
-            inputs = {first: t1 + marks.input_rise * full, second: t2 + (1 - marks.input_fall) * full}
-            session.alter({**levels, **load_values, **charge_values, "full": full, "t1": t1, "t2": t2,
-                           "reference_rise": inputs["rise"], "reference_fall": inputs["fall"]})
+            stop = t1 + full + hold
+            # the other edge's source is clocked past the stop
+            session.alter({**levels, **load_values, **charge_values, "full": full, "t1": t1, "t2": 2 * stop,
+                           f"reference_{edge}": reference,
+                           f"reference_{'fall' if edge == 'rise' else 'rise'}": 2 * stop})
             characterise.transient(session, step, stop)
             axis = session.vector("time")
-            names = [unit.output.lower(), "far_cell"] + [f"{side}_{edge}" for edge in driver.EDGES
-                                                           for side in ("near", "far")]
+            names = [unit.output.lower(), "far_cell", f"near_{edge}", f"far_{edge}"]
             waves = {name: session.vector(name) for name in names}
             session.clear()
             if axis[-1] < stop - step / 2:
                 raise SpiceError(f"waveform ends at {axis[-1]:.4g} s, before the stop time {stop:.4g} s")
             # Only the cell must settle. A source's node is measured as it stands, because a source
             # that never makes its edge is a miss of the model, which a longer hold would not mend.
-            cell_waves = (waves[unit.output.lower()], waves["far_cell"])
-            settled = all(playback._settled(axis, wave, t2, rail[first], vdd) for wave in cell_waves)
-            settled &= all(playback._settled(axis, wave, stop, rail[second], vdd) for wave in cell_waves)
-            if settled:
+            if all(playback._settled(axis, waves[name], stop, rail[edge], vdd) for name in (unit.output.lower(), "far_cell")):
                 break
             hold *= 2
         else:
             raise PlaybackError(f"the cell did not settle within a hold of {hold / 2:.3g} s")
-        starts = {first: t1, second: t2}
-        for edge in edges:
-            measured["cell"][edge] = {side: playback._edge(axis, waves[name], vdd, edge, starts[edge], inputs[edge], marks)
-                                      for side, name in (("near", unit.output.lower()), ("far", "far_cell"))}
-        if not measured["model"]:
-            for edge in driver.EDGES:
-                measured["model"][edge] = {side: playback._edge(axis, waves[f"{side}_{edge}"], vdd, edge, 0.0,
-                                                                inputs[edge], marks) for side in ("near", "far")}
+        measured["cell"][edge] = {side: playback._edge(axis, waves[name], vdd, edge, t1, reference, marks)
+                                  for side, name in (("near", unit.output.lower()), ("far", "far_cell"))}
+        measured["model"][edge] = {side: playback._edge(axis, waves[f"{side}_{edge}"], vdd, edge, 0.0, reference, marks)
+                                   for side in ("near", "far")}
     return measured
 
 

@@ -195,14 +195,14 @@ def _settled(axis, voltage, at, rail, vdd):
 
 
 def simulate_point(session, unit, arc, state, point):
-    """One transient: the cell's two output edges and the four drivers' edges, near and far."""
+    """The cell's two output edges and the four drivers' edges, near and far. Each input edge is a
+    transient of its own from the DC operating point before it, as characterisation runs it, and
+    the drivers of that edge's output ramp in the same transient."""
     marks = measure.Thresholds(**unit.thresholds)
     vdd = unit.vdd
     full = marks.ramp(point["slew"], True)
     if abs(marks.ramp(point["slew"], False) - full) > 1e-6 * full:
         raise PlaybackError("rise and fall slew thresholds differ; the deck has one ramp for both")
-    first = "rise" if arc["sense"] == "positive_unate" else "fall"
-    second = "fall" if first == "rise" else "rise"
     drivers = point["drivers"]
     fitted = [value for value in drivers.values() if value is not None]
 
@@ -212,56 +212,50 @@ def simulate_point(session, unit, arc, state, point):
     settle = max([full] + [abs(t0) + dt + SETTLING * (rd + point["r"]) * load for rd, t0, dt in fitted])
     step = characterise.print_step(point["transition"])
     t1 = early + 20 * step
-    hold = full + settle
-
-    levels = characterise.side_levels(unit.inputs, arc, state, vdd)
     load_values = {"c1": point["c1"], "r": point["r"], "c2": point["c2"]}
+    rail = {"rise": vdd, "fall": 0.0}
 
-    for attempt in range(RETRIES + 1):
-        t2 = t1 + full + hold
-        stop = t2 + full + hold
-        inputs = {first: t1 + marks.input_rise * full, second: t2 + (1 - marks.input_fall) * full}
-        values = {**levels, **load_values, "full": full, "t1": t1, "t2": t2}
-        for key, fit in drivers.items():
-            edge = key.split("_")[0]
-            rd, t0, dt = fit if fit is not None else (1e3, 0.0, full)
-            values.update({f"rd_{key}": rd, f"start_{key}": inputs[edge] + t0,
-                           f"ramp_{key}": max(dt, SHORTEST_RAMP)})
-        session.alter(values)
-        characterise.transient(session, step, stop)
-        axis = session.vector("time")
-        waves = {name: session.vector(name) for name in
-                 [unit.output.lower(), "far_cell"] + [f"{side}_{key}" for key in drivers for side in ("near", "far")]}
-        session.clear()
-        if axis[-1] < stop - step / 2:
-            raise SpiceError(f"waveform ends at {axis[-1]:.4g} s, before the stop time {stop:.4g} s")
-
-        # every node at its rail before the cell's second edge and at the end
-        out, far = waves[unit.output.lower()], waves["far_cell"]
-        rail = {"rise": vdd, "fall": 0.0}
-        settled = all(_settled(axis, wave, t2, rail[first], vdd) for wave in (out, far))
-        settled &= all(_settled(axis, wave, stop, rail[second], vdd) for wave in (out, far))
-        for key, fit in drivers.items():
-            if fit is not None:
-                edge = key.split("_")[0]
-                settled &= all(_settled(axis, waves[f"{side}_{key}"], stop, rail[edge], vdd) for side in ("near", "far"))
-        if settled:
-            break
-        hold *= 2
-    else:
-        raise PlaybackError(f"the nodes did not settle within a hold of {hold / 2:.3g} s")
-
-    starts = {first: t1, second: t2}
     measured = {"cell": {}, "model": {}}
-    for edge in driver.EDGES:
-        measured["cell"][edge] = {side: _edge(axis, waves[name], vdd, edge, starts[edge], inputs[edge], marks)
+    for input_rising in (True, False):
+        edge = "rise" if input_rising == (arc["sense"] == "positive_unate") else "fall"
+        reference = t1 + (marks.input_rise if input_rising else 1 - marks.input_fall) * full
+        mine = {key: fit for key, fit in drivers.items() if key.split("_")[0] == edge}
+        hold = full + settle
+        for attempt in range(RETRIES + 1):
+            stop = t1 + full + hold
+            # the input's second ramp and the other edge's drivers lie past the stop
+            values = {**characterise.side_levels(unit.inputs, arc, state, vdd, input_rising), **load_values,
+                      "full": full, "t1": t1, "t2": 2 * stop}
+            for key, fit in drivers.items():
+                rd, t0, dt = fit if key in mine and fit is not None else (1e3, 2 * stop, full)
+                values.update({f"rd_{key}": rd, f"start_{key}": reference + t0 if key in mine else t0,
+                               f"ramp_{key}": max(dt, SHORTEST_RAMP)})
+            session.alter(values)
+            characterise.transient(session, step, stop)
+            axis = session.vector("time")
+            waves = {name: session.vector(name) for name in
+                     [unit.output.lower(), "far_cell"] + [f"{side}_{key}" for key in mine for side in ("near", "far")]}
+            session.clear()
+            if axis[-1] < stop - step / 2:
+                raise SpiceError(f"waveform ends at {axis[-1]:.4g} s, before the stop time {stop:.4g} s")
+
+            # every node of the edge at its rail at the end
+            settled = all(_settled(axis, waves[name], stop, rail[edge], vdd) for name in (unit.output.lower(), "far_cell"))
+            for key, fit in mine.items():
+                if fit is not None:
+                    settled &= all(_settled(axis, waves[f"{side}_{key}"], stop, rail[edge], vdd) for side in ("near", "far"))
+            if settled:
+                break
+            hold *= 2
+        else:
+            raise PlaybackError(f"the nodes did not settle within a hold of {hold / 2:.3g} s")
+
+        measured["cell"][edge] = {side: _edge(axis, waves[name], vdd, edge, t1, reference, marks)
                                   for side, name in (("near", unit.output.lower()), ("far", "far_cell"))}
-    for key, fit in drivers.items():
-        if fit is None:
-            continue
-        edge = key.split("_")[0]
-        measured["model"][key] = {side: _edge(axis, waves[f"{side}_{key}"], vdd, edge, 0.0, inputs[edge], marks)
-                                  for side in ("near", "far")}
+        for key, fit in mine.items():
+            if fit is not None:
+                measured["model"][key] = {side: _edge(axis, waves[f"{side}_{key}"], vdd, edge, 0.0, reference, marks)
+                                          for side in ("near", "far")}
     return measured
 
 
