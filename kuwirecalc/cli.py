@@ -455,6 +455,9 @@ def _receivers(arguments):
 
 
 def main(argv=None):
+    from .rc.mna import one_thread
+
+    one_thread()
     parser = argparse.ArgumentParser(prog="kuwirecalc")
     commands = parser.add_subparsers(dest="command", required=True)
 

@@ -13,6 +13,8 @@ from pathlib import Path
 
 import numpy as np
 
+from .rc.mna import one_thread
+
 # ngspice lines that end a run; its warnings are logged and left alone
 FAILURES = re.compile(r"(^|\s)error\b|aborted|timestep too small|singular matrix|no such vector|"
                       r"could not find|unknown (subckt|model|parameter)|undefined", re.I)
@@ -158,6 +160,7 @@ def run_units(work, units, cores=None):
     cores = cores or len(os.sched_getaffinity(0))
     started = time.time()
     context = get_context("spawn")
-    with ProcessPoolExecutor(max_workers=cores, mp_context=context, max_tasks_per_child=1) as pool:
+    with ProcessPoolExecutor(max_workers=cores, mp_context=context, max_tasks_per_child=1,
+                             initializer=one_thread) as pool:
         results = list(pool.map(work, units))
     return results, time.time() - started

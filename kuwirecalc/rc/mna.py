@@ -12,8 +12,10 @@ from dataclasses import dataclass
 from typing import Callable, Optional
 
 import numpy as np
+import scipy.linalg  # noqa: F401  loads scipy's own BLAS, so that the pin below reaches it too
 from scipy.sparse import csc_matrix, diags
 from scipy.sparse.linalg import splu
+from threadpoolctl import threadpool_limits
 
 TOLERANCE = 1e-7        # local truncation error allowed per step, as a share of the swing
 FIRST_STEP = 1e-9       # first step after time zero and after each breakpoint, as a share of the span
@@ -29,6 +31,13 @@ DENSE_NODES = 200       # networks up to this size are solved densely in Newton'
 
 class SolverError(Exception):
     pass
+
+
+def one_thread():
+    """Pins every BLAS that this process has loaded to one thread. Our solves are small, and OpenBLAS
+    spreading them over every core costs ten to a thousand times more CPU than it saves, most of all
+    while other workers share the cores. The process pool gives the parallelism instead."""
+    threadpool_limits(limits=1, user_api="blas")
 
 
 @dataclass
