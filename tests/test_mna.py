@@ -5,8 +5,10 @@ import pytest
 from scipy.optimize import brentq
 
 from kuwirecalc.rc import mna, moments, rctree
+from kuwirecalc.stage import driver
 
 R, C = 1e3, 100e-15
+FF = 1e-15
 TAU = R * C
 
 
@@ -166,9 +168,218 @@ def test_a_capacitance_that_steps_in_v_against_a_hand_charge_balance():
     assert transient.crossings[:, 0] == pytest.approx(by_hand, rel=2e-4)
 
 
-def test_a_newton_loop_that_cannot_converge_fails_and_names_the_node():
-    # a current that flips at 0.3 V with no slope, so every update overshoots the flip
+def test_a_newton_loop_that_cannot_converge_at_any_step_fails_after_its_rejections_and_names_the_node():
+    # a current that is not a number, as a garbled table gives, so no step is short enough
+    network = section()
+    garbled = mna.Nonlinear(0, current=lambda time, volts: (math.nan, 0.0))
+    with pytest.raises(mna.SolverError, match=r"Newton's iteration at node y did not converge in 40 iterations at "
+                                              r".* the last of 51 rejected steps in a row \(limit 50\)"):
+        mna.simulate(network, 10 * TAU, (0.9,), nonlinear=[garbled])
+
+
+def test_a_current_that_flips_without_a_slope_ends_at_the_step_count():
+    # below 0.3 V the current charges the node and above it discharges it, so the node settles at the
+    # flip, where Newton's iteration converges only on ever shorter steps
     network = section()
     flip = mna.Nonlinear(0, current=lambda time, volts: (-1e-2 if volts > 0.3 else 1e-2, 0.0))
-    with pytest.raises(mna.SolverError, match=r"Newton's iteration at node y did not converge in 40 iterations at"):
-        mna.simulate(network, 10 * TAU, (0.9,), nonlinear=[flip])
+    with pytest.raises(mna.SolverError, match="more than 2000 steps"):
+        mna.simulate(network, 10 * TAU, (0.9,), nonlinear=[flip], max_steps=2000)
+
+
+# the Woodbury path
+
+class FullBalance(mna.Balance):
+    """The same node balance refactored in full at every Newton iteration, the path that the
+    correction replaces."""
+
+    def _full(self, matrix, slopes):
+        full = matrix.toarray()
+        full[self.nodes, self.nodes] += slopes
+        return full
+
+    def rate(self, moment, present):
+        current, _, _, charge_slope = self.evaluate(moment, present[self.nodes])
+        right = self.feed * self.source.value(moment) - self.conductance @ present
+        right[self.nodes] += current
+        return np.linalg.solve(self._full(self.capacitance, charge_slope - self.least), right)
+
+    def step(self, moment, later, present, euler):
+        step, weight = later - moment, (1.0 if euler else 0.5)
+        capacitance = self.capacitance.toarray()
+        capacitance[self.nodes, self.nodes] -= self.least
+        conductance = self.conductance.toarray()
+        current, _, charge, _ = self.evaluate(moment, present[self.nodes])
+        constant = capacitance @ present / step
+        constant[self.nodes] += charge / step
+        if euler:
+            constant += self.feed * self.source.value(later)
+        else:
+            constant += self.feed * (self.source.value(moment) + self.source.value(later)) / 2 \
+                - conductance @ present / 2
+            constant[self.nodes] += current / 2
+        guess = present.copy()
+        for _ in range(mna.NEWTON_ITERATIONS):
+            current, current_slope, charge, charge_slope = self.evaluate(later, guess[self.nodes])
+            residual = capacitance @ guess / step + weight * conductance @ guess - constant
+            residual[self.nodes] += charge / step - weight * current
+            matrix = capacitance / step + weight * conductance
+            matrix[self.nodes, self.nodes] += charge_slope / step - weight * current_slope
+            update = np.linalg.solve(matrix, -residual)
+            guess = guess + update
+            if np.max(np.abs(update[self.nodes])) <= mna.NEWTON_TOLERANCE * self.swing:
+                return guess
+        raise mna.NewtonError("the full refactorisation did not converge")
+
+
+def _receiver_charge(flat=(0.6, 0.9), low=2 * FF, high=3 * FF):
+    """A receiver's charge with a flat bin between flat[0] and flat[1]."""
+    def charge(volts):
+        if volts <= flat[0]:
+            return low * volts, low
+        if volts <= flat[1]:
+            return low * flat[0], 0.0
+        return low * flat[0] + high * (volts - flat[1]), high
+    return charge
+
+
+def _driver(conductance=2e-4, supply=1.8, own=(1 * FF, 0.5 * FF), start=0.0, corners=(), scale=None):
+    """A current g (supply - v) that starts at start, and an own capacitance that grows with v."""
+    def current(time, volts):
+        if time < start:
+            return 0.0, 0.0
+        return conductance * (supply - volts), -conductance
+
+    def charge(volts):
+        return own[0] * volts + own[1] * volts * volts / 2, own[0] + own[1] * volts
+
+    return mna.Nonlinear(0, current=current, charge=charge, corners=corners, scale=scale)
+
+
+def _with_receivers(network, nodes):
+    return [_driver(conductance=2e-3)] + [mna.Nonlinear(node, charge=_receiver_charge()) for node in nodes]
+
+
+def test_the_woodbury_path_against_the_full_refactorisation_on_a_200_node_tree(monkeypatch):
+    network = rctree.random_tree("tree", 200, 8, 100.0, 1 * FF, rctree.drive(1.8, 0.0), 1e30, 1 * FF)
+    sinks = [99, 150, 199]
+    elements = _with_receivers(network, sinks)
+    span = 5e-9
+    levels = (0.9, 0.36, 1.44)
+
+    # one step and one slope from a state part way up
+    balance, full = mna.Balance(network, elements), FullBalance(network, elements)
+    state = np.linspace(0.2, 1.1, 200)
+    for euler in (True, False):
+        assert balance.step(1e-11, 1.5e-11, state, euler) == pytest.approx(full.step(1e-11, 1.5e-11, state, euler),
+                                                                            rel=1e-11, abs=1e-12)
+    assert balance.rate(1e-11, state) == pytest.approx(full.rate(1e-11, state), rel=1e-9, abs=1e-3)
+
+    # whole runs, step for step
+    woodbury = mna.simulate(network, span, levels, nonlinear=elements)
+    monkeypatch.setattr(mna, "Balance", FullBalance)
+    refactored = mna.simulate(network, span, levels, nonlinear=elements)
+    assert woodbury.steps == refactored.steps
+    assert woodbury.crossings == pytest.approx(refactored.crossings, rel=1e-9)
+    # the correction refactors only per step size, and Newton's iterations stay far above that
+    assert woodbury.factorisations < woodbury.newton_iterations / 10
+
+
+def test_a_zero_length_net_whose_only_node_is_nonlinear_against_a_hand_charge_balance():
+    # g (V - v) into C0 + C1 v: t(v) = (-C1 v + (C0 + C1 V) ln(V / (V - v))) / g
+    conductance, supply, own = 2e-4, 1.8, (1 * FF, 0.5 * FF)
+    network = rctree.Network("zero length", ["near"], [], [], rctree.drive(supply, 0.0), [])
+    levels = (0.36, 0.9, 1.44)
+    found = mna.simulate(network, 1e-9, levels, nonlinear=[_driver(conductance, supply, own)])
+    by_hand = [(-own[1] * level + (own[0] + own[1] * supply) * math.log(supply / (supply - level))) / conductance
+               for level in levels]
+    assert found.crossings[:, 0] == pytest.approx(by_hand, rel=1e-5)
+
+
+def test_a_receiver_with_a_flat_bin_against_a_hand_charge_balance_and_the_full_refactorisation(monkeypatch):
+    # a step through R into 0.5 fF and the receiver: dt = R (c + dQ/dv) dv / (Vs - v), with dQ/dv zero
+    # from 0.6 V to 0.9 V
+    supply, linear, low, high = 1.8, 0.5 * FF, 2 * FF, 3 * FF
+    network = rctree.parse(f"* flat bin\nvin in 0 dc {supply}\nr1 in y {R}\nc1 y 0 {linear}\n")
+    element = mna.Nonlinear(0, charge=_receiver_charge((0.6, 0.9), low, high))
+    levels = (0.3, 0.75, 1.2)
+    found = mna.simulate(network, 20 * R * (linear + high), levels, nonlinear=[element])
+    at_knee = R * (linear + low) * math.log(supply / (supply - 0.6))
+    by_hand = [R * (linear + low) * math.log(supply / (supply - 0.3)),
+               at_knee + R * linear * math.log((supply - 0.6) / (supply - 0.75)),
+               at_knee + R * linear * math.log((supply - 0.6) / (supply - 0.9))
+               + R * (linear + high) * math.log((supply - 0.9) / (supply - 1.2))]
+    assert found.crossings[:, 0] == pytest.approx(by_hand, rel=1e-4)
+    monkeypatch.setattr(mna, "Balance", FullBalance)
+    assert mna.simulate(network, 20 * R * (linear + high), levels, nonlinear=[element]).crossings == \
+        pytest.approx(found.crossings, rel=1e-9)
+
+
+def test_a_node_with_only_a_flat_receiver_and_no_other_capacitance_fails():
+    network = rctree.Network("bare", ["y"], [], [], rctree.drive(1.8, 0.0), [(0, R)])
+    element = mna.Nonlinear(0, charge=_receiver_charge((0.0, 0.9)))
+    with pytest.raises(mna.SolverError, match="a node has no capacitance"):
+        mna.simulate(network, 1e-9, (0.9,), nonlinear=[element])
+
+
+def test_a_tree_without_nonlinear_nodes_takes_the_linear_path():
+    network = _tree()
+    span = mna.window(network, moments.elmore(moments.node_moments(network)))
+    alone, empty = mna.simulate(network, span, (0.9,)), mna.simulate(network, span, (0.9,), nonlinear=[])
+    assert empty.newton_iterations == 0
+    assert (empty.steps, empty.factorisations) == (alone.steps, alone.factorisations)
+    assert np.array_equal(empty.crossings, alone.crossings)
+
+
+# steps at the source's turn-on
+
+ON = 300e-12
+
+
+def _turn_on(corners, scale=None, conductance=1e-3):
+    """A current that starts at ON into 1 fF, tabulated as the driver's table is, held past its rows."""
+    times = np.array([-1.0, ON - 0.02e-12, ON, ON + 1e-12, ON + 2e-12, 1.0])
+    voltages = np.concatenate(([-10.0], np.arange(-0.5, 2.3001, 0.1), [11.8]))
+    drive = np.clip(conductance * (1.8 - voltages), -2e-3, 2e-3)
+    ramp = np.clip((times - ON) / 1e-12, 0.0, 1.0)
+    found = driver.Table(times, voltages, ramp[:, None] * drive[None, :])
+    return mna.Nonlinear(0, current=found.at, charge=lambda volts: (1 * FF * volts, 1 * FF), corners=corners,
+                         scale=scale, voltage_range=(voltages[0], voltages[-1]))
+
+
+def _bare():
+    return rctree.Network("turn-on", ["near"], [], [], rctree.drive(1.8, 0.0), [])
+
+
+def test_a_long_step_onto_the_turn_on_is_cut_and_converges():
+    # without a corner at the turn-on the steps double while the current is zero, and the first
+    # step that reaches the turn-on is far too long
+    levels = (0.9, 0.36, 1.44)
+    landed = mna.simulate(_bare(), 2e-9, levels, nonlinear=[_turn_on(())])
+    fitting = mna.simulate(_bare(), 2e-9, levels, nonlinear=[_turn_on((ON,), 1e-12)])
+    assert landed.rejections > 0
+    assert landed.crossings == pytest.approx(fitting.crossings, rel=1e-4)
+
+
+def test_a_first_step_too_long_for_what_follows_is_checked_and_cut():
+    # a time scale a thousand times too long makes the first step after the turn-on 1 ps, longer
+    # than the current's own rise
+    levels = (0.9, 0.36, 1.44)
+    long_first = mna.simulate(_bare(), 2e-9, levels, nonlinear=[_turn_on((ON,), 1e-9)])
+    fitting = mna.simulate(_bare(), 2e-9, levels, nonlinear=[_turn_on((ON,), 1e-12)])
+    assert long_first.rejections > fitting.rejections
+    assert long_first.crossings == pytest.approx(fitting.crossings, rel=1e-4)
+
+
+def test_a_span_a_thousand_times_the_edge_gives_the_same_crossings():
+    levels = (0.9, 0.36, 1.44)
+    fitting = mna.simulate(_bare(), 2e-9, levels, nonlinear=[_turn_on((ON,), 1e-12)])
+    long_span = mna.simulate(_bare(), 2e-6, levels, nonlinear=[_turn_on((ON,), 1e-12)])
+    assert long_span.crossings == pytest.approx(fitting.crossings, rel=1e-6)
+
+
+def test_newton_guesses_stay_within_the_tables():
+    element = _turn_on((ON,), 1e-12)
+    balance = mna.Balance(_bare(), [element])
+    # a 250 ps step onto the full current would throw the first update far past the rail
+    following = balance.step(ON, ON + 250e-12, np.zeros(1), True)
+    assert -10.0 <= following[0] <= 11.8

@@ -5,7 +5,12 @@ from the third divided difference of every node voltage, a step over its toleran
 halved, and h grows by at most two. Where we depart from SPICE: h only ever doubles or halves, so the
 factorisation of C/h + G/2 is reused across most steps, and each stretch between breakpoints starts
 with one short backward Euler step, because a step source leaves the discharged network
-inconsistent at time zero and trapezoidal steps would carry that as ringing.
+inconsistent at time zero and trapezoidal steps would carry that as ringing. That first step is
+checked against two half steps.
+
+Nonlinear elements keep that economy. Newton's iteration runs on their k nodes alone, through a
+k by k correction of the linear factorisation, and an iteration that reaches its count rejects the
+step and cuts it by eight, as SPICE does.
 """
 
 from dataclasses import dataclass
@@ -18,7 +23,9 @@ from scipy.sparse.linalg import splu
 from threadpoolctl import threadpool_limits
 
 TOLERANCE = 1e-7        # local truncation error allowed per step, as a share of the swing
-FIRST_STEP = 1e-9       # first step after time zero and after each breakpoint, as a share of the span
+NONLINEAR_TOLERANCE = 1e-7  # the same with nonlinear elements
+FIRST_SHARE = 1e-3      # first step after a breakpoint, as a share of the time scale that follows it
+FIRST_STEP = 1e-9       # the same as a share of the span, where nothing gives a time scale
 MAX_STEPS = 200000      # accepted steps in one run
 MAX_REJECTIONS = 50     # rejected steps in a row
 ROOT_ITERATIONS = 60    # Newton or bisection steps when a crossing is searched
@@ -26,7 +33,8 @@ ROOT_TOLERANCE = 1e-12  # of the step, where the crossing search stops
 SPAN_ELMORES = 5.0      # window after the source's last corner, in the largest Elmore delay
 NEWTON_ITERATIONS = 40  # Newton steps within one time step before the step is an error
 NEWTON_TOLERANCE = 1e-9 # largest Newton update at convergence, as a share of the swing
-DENSE_NODES = 200       # networks up to this size are solved densely in Newton's iteration
+DENSE_NODES = 200       # networks up to this size keep a dense inverse for Newton's iteration
+SWEEP_POINTS = 721      # voltages over the swing at which each node's least capacitance is sought
 
 
 class SolverError(Exception):
@@ -50,6 +58,7 @@ class Transient:
     rejections: int
     longest_rejection_run: int
     factorisations: int
+    newton_iterations: int = 0
 
 
 @dataclass
@@ -65,11 +74,15 @@ class Timing:
 class Nonlinear:
     """An element between one node and ground: a current into the node, current(t, v) giving amperes
     and their slope in v, and a stored charge, charge(v) giving coulombs and their slope, the
-    capacitance. corners are times where the current bends steeply, which the solver steps onto."""
+    capacitance. corners are times where the current bends steeply, which the solver steps onto,
+    and scale is the time scale of the current after them, which bounds the first step there.
+    voltage_range, (low, high), is where the element's tables hold, and Newton's guesses stay in it."""
     node: int
     current: Optional[Callable] = None
     charge: Optional[Callable] = None
     corners: tuple = ()
+    scale: Optional[float] = None
+    voltage_range: tuple = ()
 
 
 # matrices
@@ -147,17 +160,170 @@ def hermite_crossing(start, step, x0, x1, d0, d1, level):
     raise SolverError(f"no crossing of {level:.6g} V found in {ROOT_ITERATIONS} iterations")
 
 
+# the nonlinear nodes
+
+class NewtonError(SolverError):
+    """Newton's iteration reached its count within one step, which the run treats as a rejected step."""
+
+
+class Correction:
+    """The Woodbury correction of one factorisation of the linear network by the k nonlinear nodes.
+
+    The linear matrix A is factored once, and the elements' slopes D enter as A + U D U^T, where U
+    picks the nonlinear nodes. We keep A^-1 U and its k by k block S = U^T A^-1 U, so that a solve
+    costs one back-substitution and a k by k system, in the form x = y - A^-1 U (I + D S)^-1 D U^T y
+    with y = A^-1 r. That form inverts no element's slope, because a receiver's dQ/dv is zero over a
+    flat bin.
+    """
+
+    def __init__(self, matrix, nodes, dense):
+        self.identity = np.eye(len(nodes))
+        if dense:
+            inverse = np.linalg.inv(matrix.toarray())
+            self.solve = inverse.dot
+            self.spread = np.ascontiguousarray(inverse[:, nodes])
+        else:
+            factor = splu(matrix.tocsc())
+            self.solve = factor.solve
+            picked = np.zeros((matrix.shape[0], len(nodes)))
+            picked[nodes, np.arange(len(nodes))] = 1.0
+            self.spread = factor.solve(picked)
+        self.coupling = np.ascontiguousarray(self.spread[nodes])
+
+    def reduced(self, slope, residual):
+        """(I + D S)^-1 D r for the slopes d and a residual r at the nonlinear nodes."""
+        return np.linalg.solve(self.identity + slope[:, None] * self.coupling, slope * residual)
+
+
+class Balance:
+    """The node balance of a network with nonlinear elements, one step or one slope at a time.
+
+    Each node's least capacitance over the swing stays in the linear matrix, so that a node whose
+    elements are all nonlinear (the driver node of a zero-length net) leaves it regular, and only
+    the rest of each element's charge enters the correction.
+    """
+
+    def __init__(self, network, nonlinear):
+        self.title, self.names = network.title, list(network.nodes)
+        self.source = network.source
+        conductance, capacitance, self.feed = matrices(network)
+        count = len(network.nodes)
+        self.nodes = sorted({element.node for element in nonlinear})
+        if any(not 0 <= node < count for node in self.nodes):
+            raise SolverError(f"{network.title}: a nonlinear element sits outside the network's {count} nodes")
+        place = {node: index for index, node in enumerate(self.nodes)}
+        self.currents = [(place[element.node], element.current) for element in nonlinear if element.current]
+        self.charges = [(place[element.node], element.charge) for element in nonlinear if element.charge]
+        self.swing = abs(self.source.final)
+
+        # least capacitance of each nonlinear node over the swing
+        sweep = np.linspace(min(0.0, self.source.final), max(0.0, self.source.final), SWEEP_POINTS)
+        total = np.zeros((len(self.nodes), sweep.size))
+        for index, charge in self.charges:
+            total[index] += [charge(float(voltage))[1] for voltage in sweep]
+        self.least = np.maximum(total.min(axis=1), 0.0)
+        self.conductance = conductance
+        self.capacitance = capacitance + csc_matrix((self.least, (self.nodes, self.nodes)), shape=(count, count))
+
+        # Newton's guesses stay within each node's tables
+        self.low, self.high = np.full(len(self.nodes), -np.inf), np.full(len(self.nodes), np.inf)
+        for element in nonlinear:
+            if element.voltage_range:
+                index = place[element.node]
+                self.low[index] = max(self.low[index], min(element.voltage_range))
+                self.high[index] = min(self.high[index], max(element.voltage_range))
+        self.dense = count <= DENSE_NODES
+        self.corrections = {}
+        self.iterations = 0
+
+    def evaluate(self, moment, voltages):
+        """Current into each nonlinear node with its slope, and stored charge with its capacitance."""
+        count = len(self.nodes)
+        current, current_slope = [0.0] * count, [0.0] * count
+        charge, charge_slope = [0.0] * count, [0.0] * count
+        for index, function in self.currents:
+            value, slope = function(moment, voltages[index])
+            current[index] += value
+            current_slope[index] += slope
+        for index, function in self.charges:
+            value, slope = function(voltages[index])
+            charge[index] += value
+            charge_slope[index] += slope
+        return np.array(current), np.array(current_slope), np.array(charge), np.array(charge_slope)
+
+    def correction(self, key, matrix, problem):
+        if key not in self.corrections:
+            try:
+                self.corrections[key] = Correction(matrix(), self.nodes, self.dense)
+            except (RuntimeError, np.linalg.LinAlgError):
+                raise SolverError(f"{self.title}: {problem}") from None
+        return self.corrections[key]
+
+    def rate(self, moment, present):
+        """dv/dt from the node balance, (C + dQ/dv) dv/dt = feed s(t) - G v + I(t, v). The trapezoidal
+        recursion of the linear solver holds for voltages only where the capacitance is constant."""
+        found = self.correction(("rate",), lambda: self.capacitance,
+                                f"a node has no capacitance at {moment:.6g} s, so its slope is undefined")
+        current, _, _, charge_slope = self.evaluate(moment, present[self.nodes])
+        right = self.feed * self.source.value(moment) - self.conductance @ present
+        right[self.nodes] += current
+        base = found.solve(right)
+        return base - found.spread @ found.reduced(charge_slope - self.least, base[self.nodes])
+
+    def step(self, moment, later, present, euler):
+        """The voltages at later, by Newton's iteration on the nonlinear nodes of the step's trapezoidal
+        or backward Euler balance. The linear nodes follow from the nonlinear ones, so an iteration
+        costs one k by k solve. Each guess is held within the elements' voltage ranges."""
+        step = later - moment
+        weight = 1.0 if euler else 0.5
+        nodes, least = self.nodes, self.least
+        found = self.correction(("step", euler, step),
+                                lambda: self.capacitance / step + weight * self.conductance,
+                                f"the matrix of a step of {step:.6g} s is singular, so a node has neither "
+                                f"capacitance nor a path to the source")
+        current, _, charge, _ = self.evaluate(moment, present[nodes])
+        constant = self.capacitance @ present / step
+        constant[nodes] += (charge - least * present[nodes]) / step
+        if euler:
+            constant += self.feed * self.source.value(later)
+        else:
+            constant += self.feed * (self.source.value(moment) + self.source.value(later)) / 2 \
+                - self.conductance @ present / 2
+            constant[nodes] += current / 2
+        base = found.solve(constant)
+        start = base[nodes]
+        guess = present[nodes]
+        for _ in range(NEWTON_ITERATIONS):
+            current, current_slope, charge, charge_slope = self.evaluate(later, guess)
+            excess = (charge - least * guess) / step - weight * current
+            slope = (charge_slope - least) / step - weight * current_slope
+            residual = guess - start + found.coupling @ excess
+            update = found.coupling @ found.reduced(slope, residual) - residual
+            following = np.minimum(np.maximum(guess + update, self.low), self.high)
+            update = following - guess
+            guess = following
+            self.iterations += 1
+            if float(np.max(np.abs(update))) <= NEWTON_TOLERANCE * self.swing:
+                return base - found.spread @ (excess + slope * update)
+        node = nodes[int(np.argmax(np.abs(update)))]
+        raise NewtonError(f"Newton's iteration at node {self.names[node]} did not converge in "
+                          f"{NEWTON_ITERATIONS} iterations at {later:.6g} s")
+
+
 # the run
 
-def simulate(network, span, levels, tolerance=TOLERANCE, max_steps=MAX_STEPS, max_rejections=MAX_REJECTIONS,
+def simulate(network, span, levels, tolerance=None, max_steps=MAX_STEPS, max_rejections=MAX_REJECTIONS,
              nonlinear=()):
     """Runs from the discharged network until every node has reached every level, or to span. With
-    nonlinear elements each step is solved by Newton's iteration, from the step's starting voltages."""
+    nonlinear elements each step is solved by Newton's iteration on their nodes, from the step's
+    starting voltages. tolerance defaults to TOLERANCE, or to NONLINEAR_TOLERANCE with nonlinear elements."""
     source = network.source
     if span <= 0:
         raise SolverError(f"{network.title}: span {span:g} s is not positive")
     if source.final == 0:
         raise SolverError(f"{network.title}: source {source.name} ends at zero, so no level can be crossed")
+    if tolerance is None:
+        tolerance = NONLINEAR_TOLERANCE if nonlinear else TOLERANCE
     sense = 1.0 if source.final > 0 else -1.0
     levels = tuple(float(level) for level in levels)
     targets = np.array(levels)[:, None]
@@ -166,84 +332,20 @@ def simulate(network, span, levels, tolerance=TOLERANCE, max_steps=MAX_STEPS, ma
     limit = tolerance * abs(source.final)
     corners = set(source.corners) | {corner for element in nonlinear for corner in element.corners}
     breaks = sorted({corner for corner in corners if 0 < corner < span} | {span})
-    first = FIRST_STEP * span
-    swing = abs(source.final)
+    balance = Balance(network, nonlinear) if nonlinear else None
 
-    def evaluate(moment, present):
-        """Current into each node with its slope, and stored charge with its capacitance, of the elements."""
-        current, current_slope = np.zeros(count), np.zeros(count)
-        charge, charge_slope = np.zeros(count), np.zeros(count)
-        for element in nonlinear:
-            if element.current is not None:
-                value, slope = element.current(moment, present[element.node])
-                current[element.node] += value
-                current_slope[element.node] += slope
-            if element.charge is not None:
-                value, slope = element.charge(present[element.node])
-                charge[element.node] += value
-                charge_slope[element.node] += slope
-        return current, current_slope, charge, charge_slope
-
-    # Small networks are solved densely, because assembling a sparse matrix costs more than the solve.
-    dense = bool(nonlinear) and count <= DENSE_NODES
-    capacitance_dense = capacitance.toarray() if dense else None
-    conductance_dense = conductance.toarray() if dense else None
-
-    def solve(base_capacitance, base_conductance, diagonal, right):
-        """(C' + G' + diag) x = right, densely for a small network."""
-        if dense:
-            matrix = base_capacitance + base_conductance
-            matrix[np.diag_indices(count)] += diagonal
-            return np.linalg.solve(matrix, right)
-        return splu((base_capacitance + base_conductance + diags(diagonal)).tocsc()).solve(right)
-
-    stored_capacitance = capacitance_dense if dense else capacitance
-    stored_conductance = conductance_dense if dense else conductance
-
-    def rate(moment, present):
-        """dv/dt from the node balance, (C + dQ/dv) dv/dt = feed s(t) - G v + I(t, v). The trapezoidal
-        recursion of the linear solver holds for voltages only where the capacitance is constant."""
-        current, _, _, charge_slope = evaluate(moment, present)
-        zero = np.zeros((count, count)) if dense else capacitance * 0
-        try:
-            return solve(capacitance_dense if dense else capacitance, zero, charge_slope,
-                         feed * source.value(moment) - stored_conductance @ present + current)
-        except (RuntimeError, np.linalg.LinAlgError):
-            raise SolverError(f"{network.title}: a node has no capacitance at {moment:.6g} s, so its slope is "
-                              f"undefined") from None
-
-    def newton(moment, later, present, step, euler):
-        """The voltages at later, by Newton's iteration on the step's trapezoidal or backward Euler balance."""
-        weight = 1.0 if euler else 0.5
-        current, _, charge, _ = evaluate(moment, present)
-        constant = stored_capacitance @ present / step + charge / step
-        if euler:
-            constant = constant + feed * source.value(later)
-        else:
-            constant = constant - stored_conductance @ present / 2
-            constant = constant + feed * (source.value(moment) + source.value(later)) / 2
-            constant = constant + current / 2
-        guess = present.copy()
-        for _ in range(NEWTON_ITERATIONS):
-            current, current_slope, charge, charge_slope = evaluate(later, guess)
-            residual = stored_capacitance @ guess / step + charge / step + weight * (stored_conductance @ guess) \
-                - weight * current - constant
-            if dense:
-                update = solve(capacitance_dense / step, weight * conductance_dense,
-                               charge_slope / step - weight * current_slope, -residual)
-            else:
-                update = solve(capacitance / step, weight * conductance, charge_slope / step - weight * current_slope,
-                               -residual)
-            newton_factorisations[0] += 1
-            guess = guess + update
-            if float(np.max(np.abs(update))) <= NEWTON_TOLERANCE * swing:
-                return guess
-        node = int(np.argmax(np.abs(update)))
-        raise SolverError(f"{network.title}: Newton's iteration at node {network.nodes[node]} did not converge in "
-                          f"{NEWTON_ITERATIONS} iterations at {later:.6g} s")
+    def first_step(moment):
+        """The first step after a breakpoint, a share of the time scale of what follows it: the
+        source's next segment and the scale of each element that turns on there. With none of
+        those, a share of the span."""
+        scales = [element.scale for element in nonlinear
+                  if element.scale and (moment in element.corners or (moment == 0 and not element.corners))]
+        for (t0, v0), (t1, v1) in zip(zip(source.times, source.values), zip(source.times[1:], source.values[1:])):
+            if t0 <= moment < t1 and v0 != v1:
+                scales.append(t1 - t0)
+        return FIRST_SHARE * min(scales) if scales else FIRST_STEP * span
 
     factors = {}
-    newton_factorisations = [0]
 
     def factor(euler, step):
         key = (euler, step)
@@ -251,10 +353,32 @@ def simulate(network, span, levels, tolerance=TOLERANCE, max_steps=MAX_STEPS, ma
             factors[key] = splu((capacitance / step + (conductance if euler else conductance / 2)).tocsc())
         return factors[key]
 
+    def advance(moment, later, present, euler):
+        """One step from moment to later."""
+        if balance:
+            return balance.step(moment, later, present, euler)
+        step = later - moment
+        if euler:
+            return factor(True, step).solve(capacitance @ present / step + feed * source.value(later))
+        right = capacitance @ present / step - conductance @ present / 2
+        return factor(False, step).solve(right + feed * (source.value(moment) + source.value(later)) / 2)
+
+    def rejected(moment, cause=None):
+        nonlocal rejections, run, longest
+        rejections += 1
+        run += 1
+        longest = max(longest, run)
+        if run > max_rejections and cause:
+            raise SolverError(f"{network.title}: {cause}, the last of {run} rejected steps in a row "
+                              f"(limit {max_rejections})")
+        if run > max_rejections:
+            raise SolverError(f"{network.title}: {run} rejected steps in a row at {moment:.6g} s "
+                              f"(limit {max_rejections})")
+
     time, voltage, slope = 0.0, np.zeros(count), None
     history = [(time, voltage)]
     crossings = np.full((len(levels), count), np.nan)
-    step_size, euler = first, True
+    step_size, euler = first_step(0.0), True
     steps = rejections = run = longest = 0
     while True:
         target = next(corner for corner in breaks if corner > time)
@@ -263,29 +387,35 @@ def simulate(network, span, levels, tolerance=TOLERANCE, max_steps=MAX_STEPS, ma
         if target - (time + step) < 1e-3 * step:
             step = target - time
         later = time + step
-        if nonlinear:
-            following = newton(time, later, voltage, step, euler)
-        elif euler:
-            following = factor(True, step).solve(capacitance @ voltage / step + feed * source.value(later))
-        else:
-            right = capacitance @ voltage / step - conductance @ voltage / 2
-            following = factor(False, step).solve(right + feed * (source.value(time) + source.value(later)) / 2)
+        if not later > time:
+            raise SolverError(f"{network.title}: the step at {time:.6g} s is below the time's resolution")
 
-        # local truncation error from the third divided difference
+        # a Newton count-out is a rejected step, cut by eight
+        try:
+            following = advance(time, later, voltage, euler)
+            if euler:
+                middle = advance(time, time + step / 2, voltage, True)
+                halves = advance(time + step / 2, later, middle, True)
+        except NewtonError as error:
+            rejected(time, str(error))
+            step_size = step / 8
+            continue
+
+        # local truncation error, by step doubling on a backward Euler step and from the third
+        # divided difference on a trapezoidal one
         grow = False
-        if not euler and len(history) >= 3:
+        error = None
+        if euler:
+            error = 2 * float(np.max(np.abs(following - halves)))
+        elif len(history) >= 3:
             (t0, x0), (t1, x1), (t2, x2) = history[-3:]
             first_01, first_12, first_23 = (x1 - x0) / (t1 - t0), (x2 - x1) / (t2 - t1), (following - x2) / (later - t2)
             second_012, second_123 = (first_12 - first_01) / (t2 - t0), (first_23 - first_12) / (later - t1)
             third = (second_123 - second_012) / (later - t0)
             error = step ** 3 * float(np.max(np.abs(third))) / 2
+        if error is not None:
             if error > limit:
-                rejections += 1
-                run += 1
-                longest = max(longest, run)
-                if run > max_rejections:
-                    raise SolverError(f"{network.title}: {run} rejected steps in a row at {time:.6g} s "
-                                      f"(limit {max_rejections})")
+                rejected(time)
                 step_size = step / 2
                 continue
             grow = error <= limit / 8
@@ -293,8 +423,8 @@ def simulate(network, span, levels, tolerance=TOLERANCE, max_steps=MAX_STEPS, ma
         run = 0
         if steps > max_steps:
             raise SolverError(f"{network.title}: more than {max_steps} steps before {span:.6g} s")
-        if nonlinear:
-            derivative = rate(later, following)
+        if balance:
+            derivative = balance.rate(later, following)
         else:
             derivative = (following - voltage) / step if euler else 2 * (following - voltage) / step - slope
 
@@ -310,7 +440,7 @@ def simulate(network, span, levels, tolerance=TOLERANCE, max_steps=MAX_STEPS, ma
         if not np.isnan(crossings).any() or time >= span:
             break
         if time == target:
-            history, step_size, euler = [(time, voltage)], first, True
+            history, step_size, euler = [(time, voltage)], first_step(time), True
         else:
             step_size, euler = (2 * step if grow else step), False
 
@@ -320,7 +450,8 @@ def simulate(network, span, levels, tolerance=TOLERANCE, max_steps=MAX_STEPS, ma
         raise SolverError(f"{network.title}: node {network.nodes[node]} never reaches {levels[row]:.6g} V "
                           f"within {span:.6g} s")
     return Transient(list(network.nodes), levels, crossings, steps, rejections, longest,
-                     len(factors) + newton_factorisations[0])
+                     len(factors) + (len(balance.corrections) if balance else 0),
+                     balance.iterations if balance else 0)
 
 
 def timing(network, span, marks=(0.5, 0.2, 0.8), nonlinear=(), **limits):

@@ -634,7 +634,8 @@ def table(source, slew):
 def element(source, slew, node, threshold, found=None):
     """The source at one input slew as a nonlinear element of our solver at node, with its input's
     delay threshold at time threshold: the table's current and the output's own charge. The first
-    sample's time is a corner, where the current starts. found is the table, when it is at hand."""
+    sample's time is a corner, where the current starts, and the table's column spacing there is
+    the time scale of the first step after it. found is the table, when it is at hand."""
     found = found or table(source, slew)
     points = charge_points(source.vdd).tolist()
     stored = charges(source, source.vdd).tolist()
@@ -649,5 +650,8 @@ def element(source, slew, node, threshold, found=None):
         segment = min(max(bisect.bisect_right(points, voltage) - 1, 0), len(slopes) - 1)
         return stored[segment] + slopes[segment] * (voltage - points[segment]), slopes[segment]
 
-    start = threshold + found.times[1 + ZERO_COLUMNS]
-    return mna.Nonlinear(node, current=current, charge=charge, corners=(start,) if start > 0 else ())
+    first = 1 + ZERO_COLUMNS
+    start = threshold + found.times[first]
+    return mna.Nonlinear(node, current=current, charge=charge, corners=(start,) if start > 0 else (),
+                         scale=float(found.times[first + 1] - found.times[first]),
+                         voltage_range=(float(found.voltages[0]), float(found.voltages[-1])))

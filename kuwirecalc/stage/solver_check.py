@@ -43,7 +43,8 @@ def mirrored(element, vdd):
         def charge(voltage, inner=element.charge):
             value, slope = inner(vdd - voltage)
             return -value, slope
-    return mna.Nonlinear(element.node, current, charge, element.corners)
+    turned = tuple(sorted(vdd - limit for limit in element.voltage_range))
+    return mna.Nonlinear(element.node, current, charge, element.corners, element.scale, turned)
 
 
 def ours(source, slew, point, receivers, span, threshold, found):
