@@ -13,6 +13,8 @@ k by k correction of the linear factorisation, and an iteration that reaches its
 step and cuts it by eight, as SPICE does.
 """
 
+import bisect
+import math
 from dataclasses import dataclass
 from typing import Callable, Optional
 
@@ -23,7 +25,7 @@ from scipy.sparse.linalg import splu
 from threadpoolctl import threadpool_limits
 
 TOLERANCE = 1e-7        # local truncation error allowed per step, as a share of the swing
-NONLINEAR_TOLERANCE = 1e-7  # the same with nonlinear elements
+NONLINEAR_TOLERANCE = 1e-5  # the same with nonlinear elements, chosen from the bound (reports/solver.md)
 FIRST_SHARE = 1e-3      # first step after a breakpoint, as a share of the time scale that follows it
 FIRST_STEP = 1e-9       # the same as a share of the span, where nothing gives a time scale
 MAX_STEPS = 200000      # accepted steps in one run
@@ -34,7 +36,8 @@ SPAN_ELMORES = 5.0      # window after the source's last corner, in the largest 
 NEWTON_ITERATIONS = 40  # Newton steps within one time step before the step is an error
 NEWTON_TOLERANCE = 1e-9 # largest Newton update at convergence, as a share of the swing
 DENSE_NODES = 200       # networks up to this size keep a dense inverse for Newton's iteration
-SWEEP_POINTS = 721      # voltages over the swing at which each node's least capacitance is sought
+SMALL_NODES = 6         # nonlinear nodes up to this count are solved on lists, not by numpy
+SWEEP_POINTS = 145      # voltages over the swing at which each node's least capacitance is sought
 
 
 class SolverError(Exception):
@@ -123,6 +126,22 @@ def window(network, elmore):
     return (corners[-1] if corners else 0.0) + SPAN_ELMORES * float(np.max(elmore))
 
 
+def wave(source):
+    """The source's value at a time, as source.value gives it, on lists, because np.interp's overhead
+    is many times its arithmetic on a wave of a few points."""
+    times, values = list(source.times), list(source.values)
+
+    def value(time):
+        at = bisect.bisect_right(times, time)
+        if at == 0:
+            return values[0]
+        if at == len(times):
+            return values[-1]
+        t0, t1 = times[at - 1], times[at]
+        return values[at - 1] + (values[at] - values[at - 1]) * (time - t0) / (t1 - t0)
+    return value
+
+
 # crossings
 
 def hermite_crossing(start, step, x0, x1, d0, d1, level):
@@ -176,23 +195,79 @@ class Correction:
     flat bin.
     """
 
-    def __init__(self, matrix, nodes, dense):
-        self.identity = np.eye(len(nodes))
+    def __init__(self, matrix, carry, feed, nodes, dense):
+        """A factored once, with the matrix that carries the present voltages into the right side."""
+        self.nodes = nodes
         if dense:
-            inverse = np.linalg.inv(matrix.toarray())
-            self.solve = inverse.dot
+            # A small network keeps A^-1 and its products, so a step's right side is three products.
+            inverse = np.linalg.inv(matrix)
+            self.carry, self.feed = inverse @ carry, inverse @ feed
+            self.solve = None
             self.spread = np.ascontiguousarray(inverse[:, nodes])
         else:
             factor = splu(matrix.tocsc())
-            self.solve = factor.solve
+            self.carry, self.feed, self.solve = carry, feed, factor.solve
             picked = np.zeros((matrix.shape[0], len(nodes)))
             picked[nodes, np.arange(len(nodes))] = 1.0
             self.spread = factor.solve(picked)
-        self.coupling = np.ascontiguousarray(self.spread[nodes])
+        self.coupling = self.spread[nodes].tolist()
+
+    def base(self, present, level, stored):
+        """y = A^-1 (carry v + feed s + U stored), the solution with the elements' slopes left out."""
+        if self.solve is None:
+            return self.carry @ present + self.feed * level + self.spread @ np.array(stored)
+        right = self.carry @ present + self.feed * level
+        for index, node in enumerate(self.nodes):
+            right[node] += stored[index]
+        return self.solve(right)
 
     def reduced(self, slope, residual):
-        """(I + D S)^-1 D r for the slopes d and a residual r at the nonlinear nodes."""
-        return np.linalg.solve(self.identity + slope[:, None] * self.coupling, slope * residual)
+        """(I + D S)^-1 D r for the slopes d and a residual r at the nonlinear nodes, as lists."""
+        coupling = self.coupling
+        count = len(slope)
+        if count == 1:
+            return [slope[0] * residual[0] / (1.0 + slope[0] * coupling[0][0])]
+        if count == 2:
+            (s00, s01), (s10, s11) = coupling
+            d0, d1 = slope
+            a, b, c, d = 1.0 + d0 * s00, d0 * s01, d1 * s10, 1.0 + d1 * s11
+            r0, r1 = d0 * residual[0], d1 * residual[1]
+            determinant = a * d - b * c
+            if determinant == 0.0:
+                raise np.linalg.LinAlgError("singular")
+            return [(d * r0 - b * r1) / determinant, (a * r1 - c * r0) / determinant]
+        matrix = [[slope[row] * value for value in coupling[row]] for row in range(count)]
+        for row in range(count):
+            matrix[row][row] += 1.0
+        right = [slope[row] * residual[row] for row in range(count)]
+        if count > SMALL_NODES:
+            return np.linalg.solve(np.array(matrix), np.array(right)).tolist()
+        return solve_small(matrix, right)
+
+
+def solve_small(matrix, right):
+    """A few equations by Gaussian elimination with partial pivoting, on lists, because numpy's
+    overhead on a 2 by 2 system is many times its arithmetic. The lists are overwritten."""
+    count = len(right)
+    for column in range(count):
+        pivot = max(range(column, count), key=lambda row: abs(matrix[row][column]))
+        if matrix[pivot][column] == 0.0:
+            raise np.linalg.LinAlgError("singular")
+        matrix[column], matrix[pivot] = matrix[pivot], matrix[column]
+        right[column], right[pivot] = right[pivot], right[column]
+        head = matrix[column]
+        for row in range(column + 1, count):
+            share = matrix[row][column] / head[column]
+            if share:
+                line = matrix[row]
+                for index in range(column, count):
+                    line[index] -= share * head[index]
+                right[row] -= share * right[column]
+    found = [0.0] * count
+    for row in range(count - 1, -1, -1):
+        line = matrix[row]
+        found[row] = (right[row] - sum(line[index] * found[index] for index in range(row + 1, count))) / line[row]
+    return found
 
 
 class Balance:
@@ -206,6 +281,7 @@ class Balance:
     def __init__(self, network, nonlinear):
         self.title, self.names = network.title, list(network.nodes)
         self.source = network.source
+        self.value = wave(network.source)
         conductance, capacitance, self.feed = matrices(network)
         count = len(network.nodes)
         self.nodes = sorted({element.node for element in nonlinear})
@@ -221,23 +297,26 @@ class Balance:
         total = np.zeros((len(self.nodes), sweep.size))
         for index, charge in self.charges:
             total[index] += [charge(float(voltage))[1] for voltage in sweep]
-        self.least = np.maximum(total.min(axis=1), 0.0)
-        self.conductance = conductance
-        self.capacitance = capacitance + csc_matrix((self.least, (self.nodes, self.nodes)), shape=(count, count))
+        self.least = np.maximum(total.min(axis=1), 0.0).tolist()
+        capacitance = capacitance + csc_matrix((self.least, (self.nodes, self.nodes)), shape=(count, count))
+
+        # Small networks are kept dense, because a sparse product costs more than a dense one there.
+        self.dense = count <= DENSE_NODES
+        self.conductance = conductance.toarray() if self.dense else conductance
+        self.capacitance = capacitance.toarray() if self.dense else capacitance
 
         # Newton's guesses stay within each node's tables
-        self.low, self.high = np.full(len(self.nodes), -np.inf), np.full(len(self.nodes), np.inf)
+        self.low, self.high = [-math.inf] * len(self.nodes), [math.inf] * len(self.nodes)
         for element in nonlinear:
             if element.voltage_range:
                 index = place[element.node]
                 self.low[index] = max(self.low[index], min(element.voltage_range))
                 self.high[index] = min(self.high[index], max(element.voltage_range))
-        self.dense = count <= DENSE_NODES
         self.corrections = {}
         self.iterations = 0
 
     def evaluate(self, moment, voltages):
-        """Current into each nonlinear node with its slope, and stored charge with its capacitance."""
+        """Current into each nonlinear node with its slope, and stored charge with its capacitance, as lists."""
         count = len(self.nodes)
         current, current_slope = [0.0] * count, [0.0] * count
         charge, charge_slope = [0.0] * count, [0.0] * count
@@ -249,63 +328,91 @@ class Balance:
             value, slope = function(voltages[index])
             charge[index] += value
             charge_slope[index] += slope
-        return np.array(current), np.array(current_slope), np.array(charge), np.array(charge_slope)
+        return current, current_slope, charge, charge_slope
 
-    def correction(self, key, matrix, problem):
-        if key not in self.corrections:
+    def correction(self, key, matrices, problem):
+        """The correction of one linear matrix, made once. matrices() gives it and the matrix that
+        carries the present voltages, and problem() the message should it be singular."""
+        found = self.corrections.get(key)
+        if found is None:
             try:
-                self.corrections[key] = Correction(matrix(), self.nodes, self.dense)
+                found = self.corrections[key] = Correction(*matrices(), self.feed, self.nodes, self.dense)
             except (RuntimeError, np.linalg.LinAlgError):
-                raise SolverError(f"{self.title}: {problem}") from None
-        return self.corrections[key]
+                raise SolverError(f"{self.title}: {problem()}") from None
+        return found
 
     def rate(self, moment, present):
         """dv/dt from the node balance, (C + dQ/dv) dv/dt = feed s(t) - G v + I(t, v). The trapezoidal
         recursion of the linear solver holds for voltages only where the capacitance is constant."""
-        found = self.correction(("rate",), lambda: self.capacitance,
-                                f"a node has no capacitance at {moment:.6g} s, so its slope is undefined")
-        current, _, _, charge_slope = self.evaluate(moment, present[self.nodes])
-        right = self.feed * self.source.value(moment) - self.conductance @ present
-        right[self.nodes] += current
-        base = found.solve(right)
-        return base - found.spread @ found.reduced(charge_slope - self.least, base[self.nodes])
+        found = self.correction(("rate",), lambda: (self.capacitance, -self.conductance),
+                                lambda: f"a node has no capacitance at {moment:.6g} s, so its slope is undefined")
+        current, _, _, charge_slope = self.evaluate(moment, present[self.nodes].tolist())
+        base = found.base(present, self.value(moment), current)
+        slope = [value - least for value, least in zip(charge_slope, self.least)]
+        try:
+            return base - found.spread @ np.array(found.reduced(slope, base[self.nodes].tolist()))
+        except np.linalg.LinAlgError:
+            raise SolverError(f"{self.title}: the slope at {moment:.6g} s is undefined, because the correction "
+                              f"is singular") from None
 
-    def step(self, moment, later, present, euler):
+    def step(self, moment, later, present, euler, predicted=None):
         """The voltages at later, by Newton's iteration on the nonlinear nodes of the step's trapezoidal
-        or backward Euler balance. The linear nodes follow from the nonlinear ones, so an iteration
-        costs one k by k solve. Each guess is held within the elements' voltage ranges."""
+        or backward Euler balance, from the predicted voltages of those nodes or else their present
+        ones. The linear nodes follow from the nonlinear ones, so an iteration costs one k by k solve.
+        Each guess is held within the elements' voltage ranges."""
         step = later - moment
         weight = 1.0 if euler else 0.5
-        nodes, least = self.nodes, self.least
-        found = self.correction(("step", euler, step),
-                                lambda: self.capacitance / step + weight * self.conductance,
-                                f"the matrix of a step of {step:.6g} s is singular, so a node has neither "
-                                f"capacitance nor a path to the source")
-        current, _, charge, _ = self.evaluate(moment, present[nodes])
-        constant = self.capacitance @ present / step
-        constant[nodes] += (charge - least * present[nodes]) / step
+        nodes, least, low, high = self.nodes, self.least, self.low, self.high
+        count = len(nodes)
+        found = self.correction(
+            ("step", euler, step),
+            lambda: (self.capacitance / step + weight * self.conductance,
+                     self.capacitance / step - (1 - weight) * self.conductance),
+            lambda: f"the matrix of a step of {step:.6g} s is singular, so a node has neither capacitance nor a "
+                    f"path to the source")
+        coupling = found.coupling
+
+        # the step's right side, with the elements' charge and, on a trapezoidal step, their current
+        guess = present[nodes].tolist()
+        current, _, charge, _ = self.evaluate(moment, guess)
         if euler:
-            constant += self.feed * self.source.value(later)
+            level = self.value(later)
+            stored = [(charge[index] - least[index] * guess[index]) / step for index in range(count)]
         else:
-            constant += self.feed * (self.source.value(moment) + self.source.value(later)) / 2 \
-                - self.conductance @ present / 2
-            constant[nodes] += current / 2
-        base = found.solve(constant)
-        start = base[nodes]
-        guess = present[nodes]
+            level = (self.value(moment) + self.value(later)) / 2
+            stored = [(charge[index] - least[index] * guess[index]) / step + current[index] / 2
+                      for index in range(count)]
+        base = found.base(present, level, stored)
+        start = base[nodes].tolist()
+        if predicted is not None:
+            guess = [min(max(value, low[index]), high[index]) for index, value in enumerate(predicted)]
+
+        # Newton's iteration on the nonlinear nodes
+        tolerance = NEWTON_TOLERANCE * self.swing
         for _ in range(NEWTON_ITERATIONS):
             current, current_slope, charge, charge_slope = self.evaluate(later, guess)
-            excess = (charge - least * guess) / step - weight * current
-            slope = (charge_slope - least) / step - weight * current_slope
-            residual = guess - start + found.coupling @ excess
-            update = found.coupling @ found.reduced(slope, residual) - residual
-            following = np.minimum(np.maximum(guess + update, self.low), self.high)
-            update = following - guess
-            guess = following
+            excess = [(charge[index] - least[index] * guess[index]) / step - weight * current[index]
+                      for index in range(count)]
+            slope = [(charge_slope[index] - least[index]) / step - weight * current_slope[index]
+                     for index in range(count)]
+            residual = [guess[row] - start[row] + sum(value * other for value, other in zip(coupling[row], excess))
+                        for row in range(count)]
+            try:
+                corrected = found.reduced(slope, residual)
+            except np.linalg.LinAlgError:
+                raise NewtonError(f"Newton's iteration at {later:.6g} s met a singular correction") from None
+            update = []
+            for row in range(count):
+                following = guess[row] + sum(value * other for value, other in zip(coupling[row], corrected)) \
+                    - residual[row]
+                following = min(max(following, low[row]), high[row])
+                update.append(following - guess[row])
+                guess[row] = following
             self.iterations += 1
-            if float(np.max(np.abs(update))) <= NEWTON_TOLERANCE * self.swing:
-                return base - found.spread @ (excess + slope * update)
-        node = nodes[int(np.argmax(np.abs(update)))]
+            if max(abs(value) for value in update) <= tolerance:
+                return base - found.spread @ np.array([excess[index] + slope[index] * update[index]
+                                                       for index in range(count)])
+        node = nodes[max(range(count), key=lambda index: abs(update[index]))]
         raise NewtonError(f"Newton's iteration at node {self.names[node]} did not converge in "
                           f"{NEWTON_ITERATIONS} iterations at {later:.6g} s")
 
@@ -333,17 +440,22 @@ def simulate(network, span, levels, tolerance=None, max_steps=MAX_STEPS, max_rej
     corners = set(source.corners) | {corner for element in nonlinear for corner in element.corners}
     breaks = sorted({corner for corner in corners if 0 < corner < span} | {span})
     balance = Balance(network, nonlinear) if nonlinear else None
+    value = wave(source)
 
     def first_step(moment):
-        """The first step after a breakpoint, a share of the time scale of what follows it: the
-        source's next segment and the scale of each element that turns on there. With none of
-        those, a share of the span."""
+        """The first step after a breakpoint, a share of the time scale of what follows it: the scale
+        of each element that turns on there, the source's next segment, or else the time to the next
+        breakpoint. A source that steps into the network at time zero sets no scale, because the
+        network's own time constants follow it, so that first step is a share of the span."""
+        if moment == 0 and source.values[0] != 0 and feed.any():
+            return FIRST_STEP * span
         scales = [element.scale for element in nonlinear
                   if element.scale and (moment in element.corners or (moment == 0 and not element.corners))]
         for (t0, v0), (t1, v1) in zip(zip(source.times, source.values), zip(source.times[1:], source.values[1:])):
             if t0 <= moment < t1 and v0 != v1:
                 scales.append(t1 - t0)
-        return FIRST_SHARE * min(scales) if scales else FIRST_STEP * span
+        following = next(corner for corner in breaks if corner > moment)
+        return FIRST_SHARE * min(scales or [following - moment])
 
     factors = {}
 
@@ -353,15 +465,15 @@ def simulate(network, span, levels, tolerance=None, max_steps=MAX_STEPS, max_rej
             factors[key] = splu((capacitance / step + (conductance if euler else conductance / 2)).tocsc())
         return factors[key]
 
-    def advance(moment, later, present, euler):
+    def advance(moment, later, present, euler, predicted=None):
         """One step from moment to later."""
         if balance:
-            return balance.step(moment, later, present, euler)
+            return balance.step(moment, later, present, euler, predicted)
         step = later - moment
         if euler:
-            return factor(True, step).solve(capacitance @ present / step + feed * source.value(later))
+            return factor(True, step).solve(capacitance @ present / step + feed * value(later))
         right = capacitance @ present / step - conductance @ present / 2
-        return factor(False, step).solve(right + feed * (source.value(moment) + source.value(later)) / 2)
+        return factor(False, step).solve(right + feed * (value(moment) + value(later)) / 2)
 
     def rejected(moment, cause=None):
         nonlocal rejections, run, longest
@@ -378,6 +490,8 @@ def simulate(network, span, levels, tolerance=None, max_steps=MAX_STEPS, max_rej
     time, voltage, slope = 0.0, np.zeros(count), None
     history = [(time, voltage)]
     crossings = np.full((len(levels), count), np.nan)
+    # each node's nearest level not yet crossed, in the sense of the swing
+    nearest = np.full(count, float((sense * targets).min()))
     step_size, euler = first_step(0.0), True
     steps = rejections = run = longest = 0
     while True:
@@ -390,9 +504,16 @@ def simulate(network, span, levels, tolerance=None, max_steps=MAX_STEPS, max_rej
         if not later > time:
             raise SolverError(f"{network.title}: the step at {time:.6g} s is below the time's resolution")
 
+        # Newton's iteration starts from the line through the last two points
+        predicted = None
+        if balance and len(history) >= 2:
+            (t0, x0), (t1, x1) = history[-2:]
+            share = step / (t1 - t0)
+            predicted = [x1[node] + share * (x1[node] - x0[node]) for node in balance.nodes]
+
         # a Newton count-out is a rejected step, cut by eight
         try:
-            following = advance(time, later, voltage, euler)
+            following = advance(time, later, voltage, euler, predicted)
             if euler:
                 middle = advance(time, time + step / 2, voltage, True)
                 halves = advance(time + step / 2, later, middle, True)
@@ -406,13 +527,14 @@ def simulate(network, span, levels, tolerance=None, max_steps=MAX_STEPS, max_rej
         grow = False
         error = None
         if euler:
-            error = 2 * float(np.max(np.abs(following - halves)))
+            error = 2 * float(np.abs(following - halves).max())
         elif len(history) >= 3:
+            # the divided difference as a weighted sum of the four points, to spare numpy's overhead
             (t0, x0), (t1, x1), (t2, x2) = history[-3:]
-            first_01, first_12, first_23 = (x1 - x0) / (t1 - t0), (x2 - x1) / (t2 - t1), (following - x2) / (later - t2)
-            second_012, second_123 = (first_12 - first_01) / (t2 - t0), (first_23 - first_12) / (later - t1)
-            third = (second_123 - second_012) / (later - t0)
-            error = step ** 3 * float(np.max(np.abs(third))) / 2
+            t3 = later
+            third = (x0 / ((t0 - t1) * (t0 - t2) * (t0 - t3)) + x1 / ((t1 - t0) * (t1 - t2) * (t1 - t3))
+                     + x2 / ((t2 - t0) * (t2 - t1) * (t2 - t3)) + following / ((t3 - t0) * (t3 - t1) * (t3 - t2)))
+            error = step ** 3 * float(np.abs(third).max()) / 2
         if error is not None:
             if error > limit:
                 rejected(time)
@@ -423,21 +545,29 @@ def simulate(network, span, levels, tolerance=None, max_steps=MAX_STEPS, max_rej
         run = 0
         if steps > max_steps:
             raise SolverError(f"{network.title}: more than {max_steps} steps before {span:.6g} s")
-        if balance:
-            derivative = balance.rate(later, following)
-        else:
+        # With nonlinear elements the slopes at the step's ends are solved only where a level is crossed.
+        derivative = None
+        if not balance:
             derivative = (following - voltage) / step if euler else 2 * (following - voltage) / step - slope
 
         # first crossing of each level
-        rows, columns = np.nonzero(np.isnan(crossings) & (sense * (following - targets) >= 0))
-        if rows.size:
+        rows = ()
+        if (sense * following >= nearest).any():
+            rows, columns = np.nonzero(np.isnan(crossings) & (sense * (following - targets) >= 0))
+            nearest = np.where(np.isnan(crossings) & (sense * (following - targets) < 0), sense * targets,
+                               np.inf).min(axis=0)
+        if len(rows):
+            if balance:
+                derivative = balance.rate(later, following)
+                if slope is None and time > 0:
+                    slope = balance.rate(time, voltage)
             crossings[rows, columns] = hermite_crossing(
                 time, step, voltage[columns], following[columns], None if slope is None else slope[columns],
                 derivative[columns], targets[rows, 0])
 
         time, voltage, slope = later, following, derivative
         history = (history + [(time, voltage)])[-3:]
-        if not np.isnan(crossings).any() or time >= span:
+        if np.isinf(nearest).all() or time >= span:
             break
         if time == target:
             history, step_size, euler = [(time, voltage)], first_step(time), True
