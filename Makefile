@@ -12,7 +12,7 @@ LOADS :=
 LIBRARIES := $(foreach kind,$(KINDS),build/lib/$(kind)/$(CORNER).lib)
 export TMPDIR ?= /tmp
 
-.PHONY: venv lib receivers-lib assemble rebuilt netlists map reference-report wires layer-report solver-report solver-nonlinear solver-nonlinear-report playback playback-current driver-report receiver-tables receivers receivers-sample test signoff clean
+.PHONY: venv lib receivers-lib assemble rebuilt netlists map reference-report wires layer-report solver-report solver-nonlinear solver-nonlinear-report solver-speed playback playback-current driver-report receiver-tables receivers receivers-sample test signoff clean
 
 venv: .venv/installed
 .venv/installed: pyproject.toml
@@ -76,6 +76,11 @@ solver-nonlinear: assemble-plain
 # the same on every arc of the sample cells, and its section of reports/solver.md
 solver-nonlinear-report: assemble-plain
 	$(KUWIRECALC) nonlinear-check --corner $(CORNER) --library build/lib/plain/$(CORNER).lib --report reports/solver.md $(SAMPLE)
+
+# our solver's CPU time beside ngspice's on the same points and on a stage net of 100 sections with four
+# receivers, also at transistor level, all in one run; a benchmark, which gates nothing
+solver-speed: assemble-plain
+	$(PYTHON) -m kuwirecalc.stage.solver_check --corner $(CORNER) --library build/lib/plain/$(CORNER).lib $(SAMPLE)
 
 # the Thevenin driver of each cell's arcs against the kit's netlist in ngspice on lumped loads, the gated part
 playback: assemble-plain

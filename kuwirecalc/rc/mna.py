@@ -26,7 +26,7 @@ from threadpoolctl import threadpool_limits
 
 TOLERANCE = 1e-7        # local truncation error allowed per step, as a share of the swing
 NONLINEAR_TOLERANCE = 1e-5  # the same with nonlinear elements, chosen from the bound (reports/solver.md)
-FIRST_SHARE = 1e-3      # first step after a breakpoint, as a share of the time scale that follows it
+FIRST_SHARE = 0.25      # first step after a breakpoint, as a share of the time scale that follows it
 FIRST_STEP = 1e-9       # the same as a share of the span, where nothing gives a time scale
 MAX_STEPS = 200000      # accepted steps in one run
 MAX_REJECTIONS = 50     # rejected steps in a row
@@ -36,7 +36,6 @@ SPAN_ELMORES = 5.0      # window after the source's last corner, in the largest 
 NEWTON_ITERATIONS = 40  # Newton steps within one time step before the step is an error
 NEWTON_TOLERANCE = 1e-9 # largest Newton update at convergence, as a share of the swing
 DENSE_NODES = 200       # networks up to this size keep a dense inverse for Newton's iteration
-SMALL_NODES = 6         # nonlinear nodes up to this count are solved on lists, not by numpy
 SWEEP_POINTS = 145      # voltages over the swing at which each node's least capacitance is sought
 
 
@@ -171,12 +170,13 @@ def hermite_crossing(start, step, x0, x1, d0, d1, level):
         slope = (3 * cubic * share + 2 * square) * share + d0
         with np.errstate(divide="ignore", invalid="ignore"):
             newton = share - value / slope
-        following = np.where((newton > low) & (newton < high), newton, 0.5 * (low + high))
+        # A Newton step onto the bracket's end is kept, because at convergence the share is that end.
+        following = np.where((newton >= low) & (newton <= high), newton, 0.5 * (low + high))
         moved = np.max(np.abs(following - share))
         share = following
         if moved < ROOT_TOLERANCE:
             return start + step * share
-    raise SolverError(f"no crossing of {level:.6g} V found in {ROOT_ITERATIONS} iterations")
+    raise SolverError(f"no crossing of {float(np.max(level)):.6g} V found in {ROOT_ITERATIONS} iterations")
 
 
 # the nonlinear nodes
@@ -199,9 +199,8 @@ class Correction:
         """A factored once, with the matrix that carries the present voltages into the right side."""
         self.nodes = nodes
         if dense:
-            # A small network keeps A^-1 and its products, so a step's right side is three products.
             inverse = np.linalg.inv(matrix)
-            self.carry, self.feed = inverse @ carry, inverse @ feed
+            self.carry, self.feed, self.inverse = carry, inverse @ feed, inverse
             self.solve = None
             self.spread = np.ascontiguousarray(inverse[:, nodes])
         else:
@@ -210,19 +209,21 @@ class Correction:
             picked = np.zeros((matrix.shape[0], len(nodes)))
             picked[nodes, np.arange(len(nodes))] = 1.0
             self.spread = factor.solve(picked)
-        self.coupling = self.spread[nodes].tolist()
+        self.coupling_array = self.spread[nodes]
+        self.coupling = self.coupling_array.tolist()
 
     def base(self, present, level, stored):
         """y = A^-1 (carry v + feed s + U stored), the solution with the elements' slopes left out."""
         if self.solve is None:
-            return self.carry @ present + self.feed * level + self.spread @ np.array(stored)
+            return self.inverse @ (self.carry @ present) + self.feed * level + self.spread @ np.array(stored)
         right = self.carry @ present + self.feed * level
         for index, node in enumerate(self.nodes):
             right[node] += stored[index]
         return self.solve(right)
 
     def reduced(self, slope, residual):
-        """(I + D S)^-1 D r for the slopes d and a residual r at the nonlinear nodes, as lists."""
+        """(I + D S)^-1 D r for the slopes d and a residual r at the nonlinear nodes, as lists. One and
+        two nodes are solved in closed form, because numpy's overhead there is many times the arithmetic."""
         coupling = self.coupling
         count = len(slope)
         if count == 1:
@@ -236,38 +237,10 @@ class Correction:
             if determinant == 0.0:
                 raise np.linalg.LinAlgError("singular")
             return [(d * r0 - b * r1) / determinant, (a * r1 - c * r0) / determinant]
-        matrix = [[slope[row] * value for value in coupling[row]] for row in range(count)]
-        for row in range(count):
-            matrix[row][row] += 1.0
-        right = [slope[row] * residual[row] for row in range(count)]
-        if count > SMALL_NODES:
-            return np.linalg.solve(np.array(matrix), np.array(right)).tolist()
-        return solve_small(matrix, right)
-
-
-def solve_small(matrix, right):
-    """A few equations by Gaussian elimination with partial pivoting, on lists, because numpy's
-    overhead on a 2 by 2 system is many times its arithmetic. The lists are overwritten."""
-    count = len(right)
-    for column in range(count):
-        pivot = max(range(column, count), key=lambda row: abs(matrix[row][column]))
-        if matrix[pivot][column] == 0.0:
-            raise np.linalg.LinAlgError("singular")
-        matrix[column], matrix[pivot] = matrix[pivot], matrix[column]
-        right[column], right[pivot] = right[pivot], right[column]
-        head = matrix[column]
-        for row in range(column + 1, count):
-            share = matrix[row][column] / head[column]
-            if share:
-                line = matrix[row]
-                for index in range(column, count):
-                    line[index] -= share * head[index]
-                right[row] -= share * right[column]
-    found = [0.0] * count
-    for row in range(count - 1, -1, -1):
-        line = matrix[row]
-        found[row] = (right[row] - sum(line[index] * found[index] for index in range(row + 1, count))) / line[row]
-    return found
+        slope = np.array(slope)
+        matrix = slope[:, None] * self.coupling_array
+        matrix[np.diag_indices(count)] += 1.0
+        return np.linalg.solve(matrix, slope * np.array(residual)).tolist()
 
 
 class Balance:
@@ -330,6 +303,23 @@ class Balance:
             charge_slope[index] += slope
         return current, current_slope, charge, charge_slope
 
+    def excess(self, moment, voltages, step, weight):
+        """(Q(v) - least v) / step - weight I(t, v) at each nonlinear node, and its slope in v, as lists:
+        what the elements add to the step's balance beyond the linear matrix."""
+        least = self.least
+        values = [-least[index] * voltages[index] / step for index in range(len(voltages))]
+        slopes = [-value / step for value in least]
+        if weight:
+            for index, function in self.currents:
+                value, slope = function(moment, voltages[index])
+                values[index] -= weight * value
+                slopes[index] -= weight * slope
+        for index, function in self.charges:
+            value, slope = function(voltages[index])
+            values[index] += value / step
+            slopes[index] += slope / step
+        return values, slopes
+
     def correction(self, key, matrices, problem):
         """The correction of one linear matrix, made once. matrices() gives it and the matrix that
         carries the present voltages, and problem() the message should it be singular."""
@@ -374,14 +364,12 @@ class Balance:
 
         # the step's right side, with the elements' charge and, on a trapezoidal step, their current
         guess = present[nodes].tolist()
-        current, _, charge, _ = self.evaluate(moment, guess)
         if euler:
             level = self.value(later)
-            stored = [(charge[index] - least[index] * guess[index]) / step for index in range(count)]
+            stored, _ = self.excess(moment, guess, step, 0.0)
         else:
             level = (self.value(moment) + self.value(later)) / 2
-            stored = [(charge[index] - least[index] * guess[index]) / step + current[index] / 2
-                      for index in range(count)]
+            stored, _ = self.excess(moment, guess, step, -0.5)
         base = found.base(present, level, stored)
         start = base[nodes].tolist()
         if predicted is not None:
@@ -390,11 +378,7 @@ class Balance:
         # Newton's iteration on the nonlinear nodes
         tolerance = NEWTON_TOLERANCE * self.swing
         for _ in range(NEWTON_ITERATIONS):
-            current, current_slope, charge, charge_slope = self.evaluate(later, guess)
-            excess = [(charge[index] - least[index] * guess[index]) / step - weight * current[index]
-                      for index in range(count)]
-            slope = [(charge_slope[index] - least[index]) / step - weight * current_slope[index]
-                     for index in range(count)]
+            excess, slope = self.excess(later, guess, step, weight)
             residual = [guess[row] - start[row] + sum(value * other for value, other in zip(coupling[row], excess))
                         for row in range(count)]
             try:
@@ -409,7 +393,7 @@ class Balance:
                 update.append(following - guess[row])
                 guess[row] = following
             self.iterations += 1
-            if max(abs(value) for value in update) <= tolerance:
+            if max(map(abs, update)) <= tolerance:
                 return base - found.spread @ np.array([excess[index] + slope[index] * update[index]
                                                        for index in range(count)])
         node = nodes[max(range(count), key=lambda index: abs(update[index]))]
@@ -437,25 +421,28 @@ def simulate(network, span, levels, tolerance=None, max_steps=MAX_STEPS, max_rej
     conductance, capacitance, feed = matrices(network)
     count = len(network.nodes)
     limit = tolerance * abs(source.final)
-    corners = set(source.corners) | {corner for element in nonlinear for corner in element.corners}
+    element_corners = sorted({corner for element in nonlinear for corner in element.corners})
+    corners = set(source.corners) | set(element_corners)
     breaks = sorted({corner for corner in corners if 0 < corner < span} | {span})
     balance = Balance(network, nonlinear) if nonlinear else None
     value = wave(source)
 
     def first_step(moment):
         """The first step after a breakpoint, a share of the time scale of what follows it: the scale
-        of each element that turns on there, the source's next segment, or else the time to the next
-        breakpoint. A source that steps into the network at time zero sets no scale, because the
-        network's own time constants follow it, so that first step is a share of the span."""
-        if moment == 0 and source.values[0] != 0 and feed.any():
-            return FIRST_STEP * span
+        of each element that turns on there, the source's next segment and the time to the next
+        element corner. With none of those the time scale is the network's own, which we do not
+        know, so the step is a share of the span, as after a source's step at time zero."""
         scales = [element.scale for element in nonlinear
                   if element.scale and (moment in element.corners or (moment == 0 and not element.corners))]
         for (t0, v0), (t1, v1) in zip(zip(source.times, source.values), zip(source.times[1:], source.values[1:])):
             if t0 <= moment < t1 and v0 != v1:
                 scales.append(t1 - t0)
-        following = next(corner for corner in breaks if corner > moment)
-        return FIRST_SHARE * min(scales or [following - moment])
+        scales += [corner - moment for corner in element_corners if moment < corner < span][:1]
+        if moment == 0 and source.values[0] != 0 and feed.any() or not scales:
+            return FIRST_STEP * span
+        # a power of two, so that every stretch between breakpoints steps on the same sizes and
+        # reuses their factorisations
+        return 2.0 ** math.floor(math.log2(FIRST_SHARE * min(scales)))
 
     factors = {}
 

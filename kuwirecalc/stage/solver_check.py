@@ -279,3 +279,332 @@ def with_section(text, new):
     at = text.find("\n" + HEADING + "\n")
     kept = text if at < 0 else text[:at + 1]
     return kept.rstrip() + "\n\n" + new
+
+
+# the speed benchmark
+
+STAGE_LAYER = "met1"
+STAGE_LENGTH = 1000.0                           # um, in sections of at most 10 um
+STAGE_TAPS = (25, 50, 75, 100)                  # sections from the driver to each receiver
+STAGE_REPEATS = 5                               # our solves of the stage net, whose median is taken
+STAGE_STEP = 1e-12                              # s, the transistor-level run's print and largest step
+
+# The transistor-level stage: the driver cell, the segmented wire and real receiver cells, each
+# receiver's output carrying the load that its charge tables were measured with.
+STAGE_DECK = """* kuwirecalc solver speed deck: {NAME}
+.option scale=1e-6
+.lib "{MODELS}" {PROCESS}
+.include "{SPICE}"
+.temp {TEMP}
+
+vpwr VPWR 0 {VDD}
+vpb VPB 0 {VDD}
+vgnd VGND 0 0
+vnb VNB 0 0
+{INPUTS}
+xdrv {DRIVER}
+{WIRE}
+{RECEIVERS}
+
+.tran {STEP} {STOP}
+.end
+"""
+
+
+def stage_sections(corner_name):
+    """The stage net's wire: Magic's figures of the layer at its least width, in equal sections."""
+    from ..kit import corner as find_corner
+    from ..tech import wires
+    from . import wire
+
+    rows = wires.read(Path("tests/cases/wire_rc_magic.csv"))
+    width = min(row["width_um"] for row in rows if row["layer"] == STAGE_LAYER)
+    r_per_um, c_af_per_um = wires.wire(rows, STAGE_LAYER, width, find_corner(corner_name).rc)
+    count = wire.sections(STAGE_LENGTH)
+    return [(r_per_um * STAGE_LENGTH / count, c_af_per_um * 1e-18 * STAGE_LENGTH / count)] * count
+
+
+def stage_plan(library, cell, corner_name, build, kit, receivers):
+    """The stage net's unit: the first arc of cell driving the wire into the receivers at the taps,
+    at the arc's middle characterised input slew, on its rising output."""
+    from ..cells import characterise
+    from ..kit import corner as find_corner
+
+    corner = find_corner(corner_name)
+    meta = characterise.read_meta(Path(library.drivers) / f"{cell}.npz")
+    arc = meta["arcs"][0]
+    facts = characterise.cell_facts(kit, cell, corner_name)
+    tables = receiver.read(receivers)
+    receiving = characterise.cell_facts(kit, RECEIVER[0], corner_name)
+    slews = driver.lookup(library, cell, driver.arc_name(arc["pin"], arc["output"], arc["sense"]), "rise").slews
+    sections = stage_sections(corner_name)
+    if max(STAGE_TAPS) > len(sections):
+        raise CheckError(f"the stage net has {len(sections)} sections, fewer than its last tap {max(STAGE_TAPS)}")
+    return {"cell": cell, "arc": driver.arc_name(arc["pin"], arc["output"], arc["sense"]), "pin": arc["pin"],
+            "sense": arc["sense"], "state": arc["states"]["rise"],
+            "ports": facts.ports, "inputs": facts.inputs, "output": facts.outputs[0], "slew": slews[len(slews) // 2],
+            "sections": sections, "receiver_ports": receiving.ports, "receiver_outputs": receiving.outputs,
+            "receiver_state": tables.states[RECEIVER[1]], "receiver_load": tables.load,
+            "folder": str(Path(build) / "solver_speed"), "library": library.path, "drivers": library.drivers,
+            "receivers": str(receivers), "models": str(kit.models), "spice": str(kit.spice),
+            "process": corner.process, "temp": corner.temp, "vdd": corner.vdd, "corner": corner_name}
+
+
+def _stage_network(unit):
+    """The stage net in our solver: the driver node n0 and the sections' far ends, each section's
+    capacitance split between its ends."""
+    sections = unit["sections"]
+    nodes = [f"n{index}" for index in range(len(sections) + 1)]
+    resistors = [(index, index + 1, resistance) for index, (resistance, _) in enumerate(sections)]
+    capacitance = np.zeros(len(nodes))
+    for index, (_, value) in enumerate(sections):
+        capacitance[index] += value / 2
+        capacitance[index + 1] += value / 2
+    return rctree.Network("stage net", nodes, resistors, [(index, None, value) for index, value in
+                                                          enumerate(capacitance)], rctree.drive(unit["vdd"], 0.0), [])
+
+
+def _charge_pwl(receivers, vdd):
+    """The receiver's stored charge as pwl points, extended along its end segments as its element is."""
+    volts, stored = receiver.stored_charge(*receiver.lookup(receivers, RECEIVER[1], "rise",
+                                                            receiver_slew(receivers, "rise")), vdd, "rise")
+    low = (stored[1] - stored[0]) / (volts[1] - volts[0])
+    high = (stored[-1] - stored[-2]) / (volts[-1] - volts[-2])
+    far_volts = [-driver.EXTENSION] + list(volts) + [vdd + driver.EXTENSION]
+    far_stored = [stored[0] - (volts[0] + driver.EXTENSION) * low] + list(stored) + \
+                 [stored[-1] + (vdd + driver.EXTENSION - volts[-1]) * high]
+    return _pwl(far_volts, far_stored), float(stored[-1] - stored[0]) / vdd
+
+
+def _model_deck(unit, network, source, threshold, span, table_file, found, receivers):
+    """The stage net with the same table and charges in ngspice, on the nonlinear check's deck."""
+    vdd = unit["vdd"]
+    Path(table_file).write_text(current_playback.table_text(source, unit["slew"], found))
+    charge, _ = _charge_pwl(receivers, vdd)
+    name = {0: "near"}
+    lines = []
+    for a, b, value in network.resistors:
+        lines.append(f"rw{a} {name.get(a, network.nodes[a])} {name.get(b, network.nodes[b])} {value:.9g}")
+    for a, _, value in network.capacitors[1:]:
+        lines.append(f"cw{a} {network.nodes[a]} 0 {value:.9g}")
+    for tap in STAGE_TAPS:
+        lines += [f"c_receiver{tap} n{tap} 0 q='pwl(v(n{tap}), {charge})'", f"rhold{tap} n{tap} rail 1e12"]
+    return fill(DECK.read_text(), {
+        "POINT": "stage net", "START": 0.0, "CLOCK_START": f"{-threshold:.12g}", "CLOCK_END": f"{1 - threshold:.12g}",
+        "TABLE": table_file, "CHARGE": _pwl(driver.charge_points(vdd), driver.charges(source, vdd)),
+        "LOAD": f"{network.capacitors[0][2]:.9g}", "WIRE": "\n".join(lines), "FIRST": f"{span * FIRST_SHARE:.6g}",
+        "SPAN": f"{span:.9g}", "STEP": f"{span / STEPS_PER_SPAN:.6g}"})
+
+
+def _stage_deck(unit, marks, start, stop):
+    """The transistor-level stage: the arc's pin ramps so that the output rises, the other pins
+    sit at the arc's side state."""
+    from ..cells import measure as cells_measure
+
+    vdd = unit["vdd"]
+    rising = unit["sense"] == "positive_unate"
+    full = cells_measure.Thresholds(**marks).ramp(unit["slew"], rising)
+    inputs = []
+    for pin in unit["inputs"]:
+        if pin == unit["pin"]:
+            low, high = (0.0, vdd) if rising else (vdd, 0.0)
+            inputs.append(f"v_{pin.lower()} {pin} 0 pwl(0 {low} {start:.9g} {low} {start + full:.9g} {high})")
+        else:
+            inputs.append(f"v_{pin.lower()} {pin} 0 {vdd * unit['state'][pin]:.6g}")
+    connections = {port: port for port in ("VPWR", "VPB", "VGND", "VNB")}
+    connections.update({pin: pin for pin in unit["inputs"]})
+    connections[unit["output"]] = "n0"
+    wire = []
+    for index, (resistance, capacitance) in enumerate(unit["sections"]):
+        wire += [f"r{index} n{index} n{index + 1} {resistance:.9g}", f"c{index}a n{index} 0 {capacitance / 2:.9g}",
+                 f"c{index}b n{index + 1} 0 {capacitance / 2:.9g}"]
+    receivers = []
+    for tap in STAGE_TAPS:
+        pins = {port: port for port in ("VPWR", "VPB", "VGND", "VNB")}
+        for pin, level in unit["receiver_state"].items():
+            pins[pin] = f"side{tap}_{pin.lower()}"
+            receivers.append(f"v_side{tap}_{pin.lower()} side{tap}_{pin.lower()} 0 {vdd * level:.6g}")
+        pins[RECEIVER[1]] = f"n{tap}"
+        for output in unit["receiver_outputs"]:
+            pins[output] = f"out{tap}"
+        receivers += [f"xrx{tap} {' '.join(pins[port] for port in unit['receiver_ports'])} {RECEIVER[0]}",
+                      f"c_out{tap} out{tap} 0 {unit['receiver_load']:.9g}"]
+    return fill(STAGE_DECK, {
+        "NAME": f"{unit['cell']} {unit['arc']} rise into {STAGE_LAYER} {STAGE_LENGTH:g} um", "MODELS": unit["models"],
+        "PROCESS": unit["process"], "SPICE": unit["spice"], "TEMP": unit["temp"], "VDD": vdd,
+        "INPUTS": "\n".join(inputs), "DRIVER": " ".join(connections[port] for port in unit["ports"]) + f" {unit['cell']}",
+        "WIRE": "\n".join(wire), "RECEIVERS": "\n".join(receivers), "STEP": f"{STAGE_STEP:.6g}",
+        "STOP": f"{stop:.9g}"}), start + (cells_measure.Thresholds(**marks).input_rise if rising else
+                                         1 - cells_measure.Thresholds(**marks).input_fall) * full
+
+
+def stage_run(unit):
+    """The stage net by our solver, by ngspice on the same circuit and by ngspice at transistor level,
+    with each one's CPU time and far-end figures."""
+    import resource
+
+    library = driver.read(unit["library"], [unit["cell"]], unit["drivers"])
+    receivers = receiver.read(unit["receivers"])
+    source = driver.lookup(library, unit["cell"], unit["arc"], "rise", model="current", withheld=True)
+    vdd, slew = unit["vdd"], unit["slew"]
+    found = driver.table(source, slew)
+    threshold = LEAD - found.times[1]
+    network = _stage_network(unit)
+    _, pin_capacitance = _charge_pwl(receivers, vdd)
+    wire_resistance = sum(resistance for resistance, _ in unit["sections"])
+    load = {"slew": slew, "c1": 0.0, "r": wire_resistance,
+            "c2": network.total_capacitance() + len(STAGE_TAPS) * pin_capacitance}
+    span = threshold + SETTLING * current_playback._first_hold({"rise": source}, load, 0.0)
+    marks = source.marks
+    levels = (marks.delay * vdd, marks.lower * vdd, marks.upper * vdd)
+
+    # ours
+    elements = [driver.element(source, slew, 0, threshold, found)]
+    elements += [receiver.element(receivers, RECEIVER[1], "rise", receiver_slew(receivers, "rise"), tap)
+                 for tap in STAGE_TAPS]
+    spent = []
+    for _ in range(STAGE_REPEATS):
+        started = clock.process_time()
+        solved = mna.simulate(network, span, levels, nonlinear=elements)
+        spent.append(clock.process_time() - started)
+    at_middle, at_lower, at_upper = solved.crossings
+    ours_figures = {tap: (float(at_middle[tap] - threshold), float(at_upper[tap] - at_lower[tap])) for tap in STAGE_TAPS}
+
+    # ngspice on the same circuit, then at transistor level, in one session
+    folder = Path(unit["folder"])
+    folder.mkdir(parents=True, exist_ok=True)
+    session = Session(folder / "ngspice.log")
+    try:
+        deck = folder / "model.sp"
+        deck.write_text(_model_deck(unit, network, source, threshold, span, str((folder / "driver.table").resolve()),
+                                    found, receivers))
+        session.source(deck)
+        session.command("run")
+        model_seconds = _rusage(session.command("rusage trantime"), "Transient analysis time", "stage net")
+        session.command("destroy all")
+        session.command("remcirc")
+
+        start = 50e-12
+        text, reference = _stage_deck(unit, library.thresholds.__dict__, start, 0.0)
+        stop = reference + span - threshold
+        text, reference = _stage_deck(unit, library.thresholds.__dict__, start, stop)
+        deck = folder / "stage.sp"
+        deck.write_text(text)
+        before = resource.getrusage(resource.RUSAGE_SELF)
+        session.source(deck)
+        session.command("run")
+        after = resource.getrusage(resource.RUSAGE_SELF)
+        stage_seconds = _rusage(session.command("rusage trantime"), "Transient analysis time", "stage net")
+        axis = session.vector("time")
+        waves = {tap: session.vector(f"n{tap}") for tap in STAGE_TAPS}
+    finally:
+        session.close()
+    transistor_figures = {}
+    for tap, wave in waves.items():
+        at = [measure.crossing(axis, wave, level, True, start) for level in levels]
+        if any(value is None for value in at):
+            raise CheckError(f"the transistor-level stage's node n{tap} never crosses its thresholds")
+        transistor_figures[tap] = (at[0] - reference, at[2] - at[1])
+    return {"name": f"{unit['cell'].split('__')[-1]} {unit['arc']} rise, {STAGE_LAYER} {STAGE_LENGTH:g} um in "
+                    f"{len(unit['sections'])} sections, {len(STAGE_TAPS)} {RECEIVER[0].split('__')[-1]} "
+                    f"{RECEIVER[1]} pins, input slew {slew * 1e12:.4g} ps",
+            "seconds": {"solver": float(np.median(spent)), "ngspice": model_seconds, "transistor": stage_seconds,
+                        "transistor_process": after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime},
+            "steps": solved.steps, "ours": ours_figures, "transistor": transistor_figures}
+
+
+def bench_unit(unit):
+    return stage_run(unit) if unit.get("stage") else run(unit)
+
+
+def profile(library, cell, receivers_path, kit, corner_name, build, lines):
+    """Our solver's own time on the first point of cell's first arc, by function, the heaviest first."""
+    import cProfile
+    import io
+    import pstats
+
+    unit = plan(library, [cell], corner_name, build, kit, receivers_path)[0]
+    arc, point = unit["arcs"][0]["name"], unit["arcs"][0]["points"][0]
+    receivers = receiver.read(receivers_path)
+    source = driver.lookup(library, cell, arc, "rise", model="current", withheld=True)
+    found = driver.table(source, point["slew"])
+    threshold = LEAD - found.times[1]
+    span = threshold + SETTLING * current_playback._first_hold({"rise": source}, point, 0.0)
+    profiler = cProfile.Profile()
+    profiler.enable()
+    ours(source, point["slew"], point, receivers, span, threshold, found)
+    profiler.disable()
+    stream = io.StringIO()
+    pstats.Stats(profiler, stream=stream).sort_stats("tottime").print_stats(lines)
+    return f"{cell} {arc} rise, {point['label']} load, input slew {point['slew'] * 1e12:.4g} ps\n" + stream.getvalue()
+
+
+def bench(argv=None):
+    """Our solver beside ngspice on the nonlinear check's points and on a stage net of 100 sections,
+    all in one run, with each ratio."""
+    import argparse
+    import os
+
+    from ..kit import full_name, kit as find_kit
+
+    mna.one_thread()
+    parser = argparse.ArgumentParser(prog="python -m kuwirecalc.stage.solver_check",
+                                     description="our solver's speed beside ngspice's on the same circuits")
+    parser.add_argument("cells", nargs="*", help="driver cells (default: nand3_1 and xor2_4)")
+    parser.add_argument("--library", default="build/lib/plain/tt_025C_1v80.lib")
+    parser.add_argument("--corner", default="tt_025C_1v80")
+    parser.add_argument("--build", default="build")
+    parser.add_argument("--cores", type=int)
+    parser.add_argument("--sample", action="store_true", help="only the first arc of each cell")
+    parser.add_argument("--profile", type=int, default=0, metavar="LINES",
+                        help="print the heaviest functions of our solver on one point, and nothing else")
+    arguments = parser.parse_args(argv)
+    cells = [full_name(cell) for cell in (arguments.cells or ("nand3_1", "xor2_4"))]
+    folder = Path(arguments.build) / "drivers" / "plain" / arguments.corner
+    library = driver.read(arguments.library, cells, folder)
+    receivers = Path(arguments.build) / "receivers" / "plain" / arguments.corner / f"{RECEIVER[0]}.json"
+    kit = find_kit()
+    if arguments.profile:
+        print(profile(library, cells[0], receivers, kit, arguments.corner, arguments.build, arguments.profile))
+        return 0
+
+    units = plan(library, cells, arguments.corner, arguments.build, kit, receivers)
+    if arguments.sample:
+        units = [{**unit, "arcs": unit["arcs"][:1]} for unit in units]
+    stage = {**stage_plan(library, cells[0], arguments.corner, arguments.build, kit, receivers), "stage": True}
+    results, wall = run_units(bench_unit, [stage] + units, arguments.cores)
+    stage_result, results = results[0], results[1:]
+    cores = arguments.cores or len(os.sched_getaffinity(0))
+    print(f"solver speed, {cores} cores, {wall:.0f} s")
+    print("| circuit | points | our solver (CPU s) | ngspice transient (s) | ngspice over ours |")
+    print("|---|---|---|---|---|")
+    for result in results:
+        spent = seconds([result])
+        print(f"| {result['cell'].split('__')[-1]} check points | {len(result['points'])} | {spent['solver']:.2f} | "
+              f"{spent['ngspice']:.2f} | {spent['ngspice'] / spent['solver']:.1f} |")
+    spent = seconds(results)
+    print(f"| all check points | {sum(len(result['points']) for result in results)} | {spent['solver']:.2f} | "
+          f"{spent['ngspice']:.2f} | {spent['ngspice'] / spent['solver']:.1f} |")
+    figures = stage_result["seconds"]
+    print(f"| stage net, same circuit | 1 | {figures['solver']:.4f} | {figures['ngspice']:.3f} | "
+          f"{figures['ngspice'] / figures['solver']:.1f} |")
+    print(f"| stage net, transistor level | 1 | {figures['solver']:.4f} | {figures['transistor']:.3f} | "
+          f"{figures['transistor'] / figures['solver']:.1f} |")
+    print(f"stage net: {stage_result['name']}; our solver took {stage_result['steps']} steps, and the "
+          f"transistor-level session {figures['transistor_process']:.2f} CPU s with its models")
+    for tap in STAGE_TAPS:
+        ours_delay, ours_slew = stage_result["ours"][tap]
+        their_delay, their_slew = stage_result["transistor"][tap]
+        print(f"  section {tap}: delay {ours_delay * 1e12:.2f} ps (transistor level {their_delay * 1e12:.2f} ps), "
+              f"slew {ours_slew * 1e12:.2f} ps ({their_slew * 1e12:.2f} ps)")
+    errors = compare(results)
+    missed = misses(errors)
+    print(f"check points: {len(missed)} of {len(errors)} figures outside {BOUND_SHARE:.0%} or "
+          f"{BOUND_FLOOR * 1e12:g} ps, worst {worst(errors).share():.2f} of the bound")
+    return 1 if missed else 0
+
+
+if __name__ == "__main__":
+    import sys
+
+    sys.exit(bench())
