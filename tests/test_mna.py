@@ -1,3 +1,4 @@
+import dataclasses
 import math
 
 import numpy as np
@@ -196,6 +197,7 @@ class FullBalance(mna.Balance):
         return matrix.toarray() if hasattr(matrix, "toarray") else np.array(matrix)
 
     def rate(self, moment, present):
+        present = np.asarray(present, float)
         current, _, _, charge_slope = map(np.array, self.evaluate(moment, present[self.nodes]))
         right = self.feed * self.source.value(moment) - self.conductance @ present
         right[self.nodes] += current
@@ -204,6 +206,7 @@ class FullBalance(mna.Balance):
         return np.linalg.solve(matrix, right)
 
     def step(self, moment, later, present, euler, predicted=None):
+        present = np.asarray(present, float)
         step, weight = later - moment, (1.0 if euler else 0.5)
         capacitance = self._dense(self.capacitance)
         capacitance[self.nodes, self.nodes] -= self.least
@@ -385,3 +388,46 @@ def test_newton_guesses_stay_within_the_tables():
     # a 250 ps step onto the full current would throw the first update far past the rail
     following = balance.step(ON, ON + 250e-12, np.zeros(1), True)
     assert -10.0 <= following[0] <= 11.8
+
+
+# the smallest networks and piecewise linear elements
+
+def _pi_with_receiver(knots):
+    network = rctree.Network("pi", ["near", "far"], [(0, 1, 2 * R)], [(0, None, 2 * FF), (1, None, 5 * FF)],
+                             rctree.drive(1.8, 0.0), [])
+    source = _turn_on((ON,), 1e-12)
+    # the table is linear in v between its rows
+    source = dataclasses.replace(source, knots=tuple(np.arange(-0.5, 2.3001, 0.1)) if knots else None)
+    receiver = mna.Nonlinear(1, charge=_receiver_charge(), knots=(0.6, 0.9) if knots else None)
+    return network, [source, receiver]
+
+
+def test_the_smallest_networks_on_lists_against_arrays(monkeypatch):
+    network, elements = _pi_with_receiver(knots=True)
+    levels = (0.9, 0.36, 1.44)
+    on_lists = mna.simulate(network, 2e-9, levels, nonlinear=elements)
+    monkeypatch.setattr(mna, "SMALL_NODES", 0)
+    on_arrays = mna.simulate(network, 2e-9, levels, nonlinear=elements)
+    assert (on_lists.steps, on_lists.rejections) == (on_arrays.steps, on_arrays.rejections)
+    assert on_lists.crossings == pytest.approx(on_arrays.crossings, rel=1e-12)
+
+
+def test_an_update_between_the_same_knots_is_taken_as_exact():
+    levels = (0.9, 0.36, 1.44)
+    network, elements = _pi_with_receiver(knots=True)
+    with_knots = mna.simulate(network, 2e-9, levels, nonlinear=elements)
+    network, elements = _pi_with_receiver(knots=False)
+    without = mna.simulate(network, 2e-9, levels, nonlinear=elements)
+    assert with_knots.newton_iterations < without.newton_iterations
+    assert with_knots.crossings == pytest.approx(without.crossings, rel=1e-7)
+
+
+def test_the_least_capacitance_is_the_smallest_slope_over_the_swing_in_both_orders():
+    network = rctree.Network("one", ["y"], [], [(0, None, 1 * FF)], rctree.drive(1.8, 0.0), [(0, R)])
+    flat_first = mna.Nonlinear(0, charge=_receiver_charge((0.6, 0.9), 2 * FF, 3 * FF), knots=(0.6, 0.9))
+    steep = mna.Nonlinear(0, charge=lambda volts: (4 * FF * volts, 4 * FF), knots=())
+    for elements in ([flat_first, steep], [steep, flat_first]):
+        # the flat bin leaves 4 fF, below the 6 fF under 0.6 V and the 7 fF above 0.9 V
+        assert mna.Balance(network, elements).least == pytest.approx([4 * FF])
+    # a curved charge is swept: 1 fF + 0.5 fF v is least at 0 V
+    assert mna.Balance(network, [_driver()]).least == pytest.approx([1 * FF])

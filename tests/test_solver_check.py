@@ -74,3 +74,62 @@ def test_a_figure_just_past_the_bound_misses_and_the_worst_is_taken_in_both_orde
 def test_no_point_to_compare_fails():
     with pytest.raises(check.CheckError, match="no point was compared"):
         check.compare([{"cell": "cell", "points": []}])
+
+
+# the tabulated source
+
+def test_the_table_is_bilinear_off_its_grid_in_both_axes_and_in_its_last_intervals():
+    # f(t, v) = 1 + 2 t + 3 v + 5 t v on unequal intervals: every corner of every cell differs
+    times = np.array([0.0, 1.0, 2.5, 4.0]) * PS
+    voltages = np.array([-0.2, 0.4, 0.9, 1.8])
+
+    def direct(time, volts):
+        share = time / PS
+        return 1e-4 * (1 + 2 * share + 3 * volts + 5 * share * volts), 1e-4 * (3 + 5 * share)
+
+    values = np.array([[direct(time, volts)[0] for volts in voltages] for time in times])
+    found = driver.Table(times, voltages, values)
+    for time, volts in ((0.4 * PS, 0.1), (1.7 * PS, 0.65), (3.9 * PS, 1.5), (3.2 * PS, 0.5), (0.2 * PS, 1.75)):
+        assert found.at(time, volts) == pytest.approx(direct(time, volts), rel=1e-12)
+
+
+def _varying_source():
+    # the ratio grows over time, at a different rate for each load, so the surface bends in both axes
+    times = np.linspace(0.0, 400 * PS, 801)
+
+    def trajectory(load, rate):
+        tau = (load + 1 * FF) / 1e-4
+        return driver.Trajectory(load, times, 1.8 * np.exp(-times / tau), 0.2 + rate * times / (400 * PS))
+
+    tables = (driver.SlewTable(100 * PS, 0.0, tuple(trajectory(load, rate) for load, rate in
+                                                    ((1 * FF, 0.3), (3 * FF, 0.6), (9 * FF, 0.9)))),)
+    return driver.CurrentSource("cell", "A->Y negative_unate", "fall", 1.8, driver.edge_marks(MARKS, "fall"),
+                                tables, np.array([-0.1, 1.9]), np.array([1 * FF, 1 * FF]), np.array([-0.1, 1.9]),
+                                np.array([1e-5, -1.9e-4]))
+
+
+def test_the_tabulated_source_against_the_surface_off_its_grid():
+    source = _varying_source()
+    found = driver.table(source, 100 * PS)
+    inner = found.times[1 + driver.ZERO_COLUMNS:-1]
+    largest = float(np.max(np.abs(found.values)))
+    # between kept columns and between rows, and in the last interval of each, as the solver reads it
+    checks = [((inner[3] + inner[4]) / 2, 0.7 + driver.VOLTAGE_STEP / 3), ((inner[-2] + inner[-1]) / 2, 1.2),
+              ((inner[10] + inner[11]) / 2, driver.voltage_rows(1.8)[-2] - driver.VOLTAGE_STEP / 2)]
+    for time, volts in checks:
+        surface = driver.current_surface(source, 100 * PS, [time], [volts])[0, 0]
+        assert found.at(time, volts)[0] == pytest.approx(surface, rel=0, abs=2 * driver.TABLE_TOLERANCE * largest)
+
+
+def test_the_source_element_carries_its_table_s_range_knots_and_time_scale():
+    source = _falling_source()
+    found = driver.table(source, 100 * PS)
+    element = driver.element(source, 100 * PS, 0, 5 * PS, found)
+    first = 1 + driver.ZERO_COLUMNS
+    assert element.corners == (5 * PS + found.times[first],)
+    assert element.scale == pytest.approx(found.times[first + 1] - found.times[first])
+    assert element.voltage_range == (found.voltages[0], found.voltages[-1])
+    assert set(found.voltages[1:-1]) <= set(element.knots)
+    turned = check.mirrored(element, 1.8)
+    assert turned.voltage_range == pytest.approx((1.8 - found.voltages[-1], 1.8 - found.voltages[0]))
+    assert turned.knots == tuple(sorted(1.8 - knot for knot in element.knots))

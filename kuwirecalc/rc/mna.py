@@ -36,6 +36,7 @@ SPAN_ELMORES = 5.0      # window after the source's last corner, in the largest 
 NEWTON_ITERATIONS = 40  # Newton steps within one time step before the step is an error
 NEWTON_TOLERANCE = 1e-9 # largest Newton update at convergence, as a share of the swing
 DENSE_NODES = 200       # networks up to this size keep a dense inverse for Newton's iteration
+SMALL_NODES = 4         # networks up to this size with nonlinear elements are stepped on lists
 SWEEP_POINTS = 145      # voltages over the swing at which each node's least capacitance is sought
 
 
@@ -78,13 +79,16 @@ class Nonlinear:
     and their slope in v, and a stored charge, charge(v) giving coulombs and their slope, the
     capacitance. corners are times where the current bends steeply, which the solver steps onto,
     and scale is the time scale of the current after them, which bounds the first step there.
-    voltage_range, (low, high), is where the element's tables hold, and Newton's guesses stay in it."""
+    voltage_range, (low, high), is where the element's tables hold, and Newton's guesses stay in it.
+    knots, where given, are the voltages at which the element's slope in v changes, and it is linear
+    in v between them; None says that it may be curved anywhere."""
     node: int
     current: Optional[Callable] = None
     charge: Optional[Callable] = None
     corners: tuple = ()
     scale: Optional[float] = None
     voltage_range: tuple = ()
+    knots: Optional[tuple] = None
 
 
 # matrices
@@ -195,10 +199,17 @@ class Correction:
     flat bin.
     """
 
-    def __init__(self, matrix, carry, feed, nodes, dense):
-        """A factored once, with the matrix that carries the present voltages into the right side."""
+    def __init__(self, matrix, carry, feed, nodes, dense, small=False):
+        """A factored once, with the matrix that carries the present voltages into the right side. A
+        small network keeps A^-1 times that matrix, and the rest, as lists."""
         self.nodes = nodes
-        if dense:
+        self.small = small
+        if small:
+            inverse = np.linalg.inv(matrix)
+            self.moved, self.fed = (inverse @ carry).tolist(), (inverse @ feed).tolist()
+            self.spread = np.ascontiguousarray(inverse[:, nodes])
+            self.rows = self.spread.tolist()
+        elif dense:
             inverse = np.linalg.inv(matrix)
             self.carry, self.feed, self.inverse = carry, inverse @ feed, inverse
             self.solve = None
@@ -214,12 +225,35 @@ class Correction:
 
     def base(self, present, level, stored):
         """y = A^-1 (carry v + feed s + U stored), the solution with the elements' slopes left out."""
+        if self.small:
+            return [sum(value * voltage for value, voltage in zip(moved, present)) + fed * level
+                    + sum(value * other for value, other in zip(row, stored))
+                    for moved, fed, row in zip(self.moved, self.fed, self.rows)]
         if self.solve is None:
             return self.inverse @ (self.carry @ present) + self.feed * level + self.spread @ np.array(stored)
         right = self.carry @ present + self.feed * level
         for index, node in enumerate(self.nodes):
             right[node] += stored[index]
         return self.solve(right)
+
+    def corrected(self, base, extra):
+        """y - A^-1 U e: the voltages from the base solution and the elements' part e beyond it."""
+        if self.small:
+            return [value - sum(entry * other for entry, other in zip(row, extra)) for value, row in zip(base, self.rows)]
+        return base - self.spread @ np.array(extra)
+
+    def newton(self, guess, start, excess, slope):
+        """Newton's next guess at the nonlinear nodes, g - (I + S D)^-1 (g - start + S e), which is the
+        identity's x = y - A^-1 U (I + D S)^-1 D U^T y seen at those nodes, with y = A^-1 r."""
+        coupling = self.coupling
+        if len(guess) == 1:
+            residual = guess[0] - start[0] + coupling[0][0] * excess[0]
+            return [guess[0] - residual / (1.0 + coupling[0][0] * slope[0])]
+        residual = [guess[row] - start[row] + sum(value * other for value, other in zip(coupling[row], excess))
+                    for row in range(len(guess))]
+        corrected = self.reduced(slope, residual)
+        return [guess[row] - residual[row] + sum(value * other for value, other in zip(coupling[row], corrected))
+                for row in range(len(guess))]
 
     def reduced(self, slope, residual):
         """(I + D S)^-1 D r for the slopes d and a residual r at the nonlinear nodes, as lists. One and
@@ -265,16 +299,29 @@ class Balance:
         self.charges = [(place[element.node], element.charge) for element in nonlinear if element.charge]
         self.swing = abs(self.source.final)
 
-        # least capacitance of each nonlinear node over the swing
-        sweep = np.linspace(min(0.0, self.source.final), max(0.0, self.source.final), SWEEP_POINTS)
-        total = np.zeros((len(self.nodes), sweep.size))
-        for index, charge in self.charges:
-            total[index] += [charge(float(voltage))[1] for voltage in sweep]
-        self.least = np.maximum(total.min(axis=1), 0.0).tolist()
+        # least capacitance of each nonlinear node over the swing, taken between every two knots of
+        # its elements where they give them, and on an even sweep where they do not
+        low, high = min(0.0, self.source.final), max(0.0, self.source.final)
+        self.least = []
+        for index in range(len(self.nodes)):
+            elements = [element for element in nonlinear if element.charge and place[element.node] == index]
+            if not elements:
+                self.least.append(0.0)
+                continue
+            if all(element.knots is not None for element in elements):
+                inner = sorted({low, high} | {knot for element in elements for knot in element.knots
+                                              if low < knot < high})
+                sweep = [(first + second) / 2 for first, second in zip(inner, inner[1:])]
+            else:
+                sweep = np.linspace(low, high, SWEEP_POINTS).tolist()
+            total = [sum(element.charge(voltage)[1] for element in elements) for voltage in sweep]
+            self.least.append(max(min(total), 0.0))
         capacitance = capacitance + csc_matrix((self.least, (self.nodes, self.nodes)), shape=(count, count))
 
-        # Small networks are kept dense, because a sparse product costs more than a dense one there.
+        # Small networks are kept dense, because a sparse product costs more than a dense one there,
+        # and the smallest as lists, because numpy's overhead there is many times the arithmetic.
         self.dense = count <= DENSE_NODES
+        self.small = count <= SMALL_NODES
         self.conductance = conductance.toarray() if self.dense else conductance
         self.capacitance = capacitance.toarray() if self.dense else capacitance
 
@@ -285,7 +332,17 @@ class Balance:
                 index = place[element.node]
                 self.low[index] = max(self.low[index], min(element.voltage_range))
                 self.high[index] = min(self.high[index], max(element.voltage_range))
+        # Where every element of every nonlinear node is piecewise linear in v, a Newton update that
+        # stays between the same knots and inside the tables is the exact solution.
+        knots = [set() for _ in self.nodes]
+        for element in nonlinear:
+            if element.knots is None:
+                knots = None
+                break
+            knots[place[element.node]].update(element.knots)
+        self.knots = [sorted(found) for found in knots] if knots is not None else None
         self.corrections = {}
+        self.ends = []
         self.iterations = 0
 
     def evaluate(self, moment, voltages):
@@ -305,19 +362,14 @@ class Balance:
 
     def excess(self, moment, voltages, step, weight):
         """(Q(v) - least v) / step - weight I(t, v) at each nonlinear node, and its slope in v, as lists:
-        what the elements add to the step's balance beyond the linear matrix."""
+        what the elements add to the step's balance beyond the linear matrix. The currents and charges
+        themselves, with their slopes, are kept in self.raw."""
+        current, current_slope, charge, charge_slope = self.raw = self.evaluate(moment, voltages)
         least = self.least
-        values = [-least[index] * voltages[index] / step for index in range(len(voltages))]
-        slopes = [-value / step for value in least]
-        if weight:
-            for index, function in self.currents:
-                value, slope = function(moment, voltages[index])
-                values[index] -= weight * value
-                slopes[index] -= weight * slope
-        for index, function in self.charges:
-            value, slope = function(voltages[index])
-            values[index] += value / step
-            slopes[index] += slope / step
+        values = [(charge[index] - least[index] * voltages[index]) / step - weight * current[index]
+                  for index in range(len(voltages))]
+        slopes = [(charge_slope[index] - least[index]) / step - weight * current_slope[index]
+                  for index in range(len(voltages))]
         return values, slopes
 
     def correction(self, key, matrices, problem):
@@ -326,7 +378,8 @@ class Balance:
         found = self.corrections.get(key)
         if found is None:
             try:
-                found = self.corrections[key] = Correction(*matrices(), self.feed, self.nodes, self.dense)
+                found = self.corrections[key] = Correction(*matrices(), self.feed, self.nodes, self.dense,
+                                                           self.small and key[0] == "step")
             except (RuntimeError, np.linalg.LinAlgError):
                 raise SolverError(f"{self.title}: {problem()}") from None
         return found
@@ -336,6 +389,7 @@ class Balance:
         recursion of the linear solver holds for voltages only where the capacitance is constant."""
         found = self.correction(("rate",), lambda: (self.capacitance, -self.conductance),
                                 lambda: f"a node has no capacitance at {moment:.6g} s, so its slope is undefined")
+        present = np.asarray(present, float)
         current, _, _, charge_slope = self.evaluate(moment, present[self.nodes].tolist())
         base = found.base(present, self.value(moment), current)
         slope = [value - least for value, least in zip(charge_slope, self.least)]
@@ -352,7 +406,7 @@ class Balance:
         Each guess is held within the elements' voltage ranges."""
         step = later - moment
         weight = 1.0 if euler else 0.5
-        nodes, least, low, high = self.nodes, self.least, self.low, self.high
+        nodes, least, low, high, knots = self.nodes, self.least, self.low, self.high, self.knots
         count = len(nodes)
         found = self.correction(
             ("step", euler, step),
@@ -360,18 +414,18 @@ class Balance:
                      self.capacitance / step - (1 - weight) * self.conductance),
             lambda: f"the matrix of a step of {step:.6g} s is singular, so a node has neither capacitance nor a "
                     f"path to the source")
-        coupling = found.coupling
 
-        # the step's right side, with the elements' charge and, on a trapezoidal step, their current
-        guess = present[nodes].tolist()
-        if euler:
-            level = self.value(later)
-            stored, _ = self.excess(moment, guess, step, 0.0)
-        else:
-            level = (self.value(moment) + self.value(later)) / 2
-            stored, _ = self.excess(moment, guess, step, -0.5)
+        # the step's right side, with the elements' charge and, on a trapezoidal step, their current,
+        # which the step that ended at present left behind
+        guess = [present[node] for node in nodes] if self.small else present[nodes].tolist()
+        ending = next((values for kept, values in self.ends if kept is present), None)
+        current, _, charge, _ = ending or self.evaluate(moment, guess)
+        shares = 0.0 if euler else 0.5
+        stored = [(charge[index] - least[index] * guess[index]) / step + shares * current[index]
+                  for index in range(count)]
+        level = self.value(later) if euler else (self.value(moment) + self.value(later)) / 2
         base = found.base(present, level, stored)
-        start = base[nodes].tolist()
+        start = [base[node] for node in nodes] if self.small else base[nodes].tolist()
         if predicted is not None:
             guess = [min(max(value, low[index]), high[index]) for index, value in enumerate(predicted)]
 
@@ -379,26 +433,66 @@ class Balance:
         tolerance = NEWTON_TOLERANCE * self.swing
         for _ in range(NEWTON_ITERATIONS):
             excess, slope = self.excess(later, guess, step, weight)
-            residual = [guess[row] - start[row] + sum(value * other for value, other in zip(coupling[row], excess))
-                        for row in range(count)]
             try:
-                corrected = found.reduced(slope, residual)
+                proposed = found.newton(guess, start, excess, slope)
             except np.linalg.LinAlgError:
                 raise NewtonError(f"Newton's iteration at {later:.6g} s met a singular correction") from None
             update = []
+            exact = knots is not None
             for row in range(count):
-                following = guess[row] + sum(value * other for value, other in zip(coupling[row], corrected)) \
-                    - residual[row]
-                following = min(max(following, low[row]), high[row])
-                update.append(following - guess[row])
-                guess[row] = following
+                following = proposed[row]
+                held = min(max(following, low[row]), high[row])
+                if exact and (held != following or bisect.bisect_right(knots[row], held) !=
+                              bisect.bisect_right(knots[row], guess[row])):
+                    exact = False
+                update.append(held - guess[row])
+                guess[row] = held
             self.iterations += 1
-            if max(map(abs, update)) <= tolerance:
-                return base - found.spread @ np.array([excess[index] + slope[index] * update[index]
-                                                       for index in range(count)])
+            if exact or max(map(abs, update)) <= tolerance:
+                result = found.corrected(base, [excess[index] + slope[index] * update[index]
+                                                for index in range(count)])
+                current, current_slope, charge, charge_slope = self.raw
+                values = ([current[index] + current_slope[index] * update[index] for index in range(count)], None,
+                          [charge[index] + charge_slope[index] * update[index] for index in range(count)], None)
+                self.ends = [(result, values)] + self.ends[:2]
+                return result
         node = nodes[max(range(count), key=lambda index: abs(update[index]))]
         raise NewtonError(f"Newton's iteration at node {self.names[node]} did not converge in "
                           f"{NEWTON_ITERATIONS} iterations at {later:.6g} s")
+
+
+# the run's vector operations, on arrays and, for the smallest networks, on lists
+
+def _third(points, weights):
+    """The largest |sum of weight times voltage| over the nodes: a divided difference's size."""
+    (x0, x1, x2, x3), (w0, w1, w2, w3) = points, weights
+    return float(np.abs(w0 * x0 + w1 * x1 + w2 * x2 + w3 * x3).max())
+
+
+def _third_list(points, weights):
+    (w0, w1, w2, w3) = weights
+    return max(abs(w0 * a + w1 * b + w2 * c + w3 * d) for a, b, c, d in zip(*points))
+
+
+def _gap(first, second):
+    return float(np.abs(first - second).max())
+
+
+def _gap_list(first, second):
+    return max(abs(a - b) for a, b in zip(first, second))
+
+
+def _reached(voltages, nearest, sense):
+    """True where some node has reached its nearest level not yet crossed."""
+    return bool((sense * voltages >= nearest).any())
+
+
+def _reached_list(voltages, nearest, sense):
+    return any(sense * value >= level for value, level in zip(voltages, nearest))
+
+
+ARRAY = (np.zeros, _third, _gap, _reached)
+LIST = (lambda count: [0.0] * count, _third_list, _gap_list, _reached_list)
 
 
 # the run
@@ -474,15 +568,18 @@ def simulate(network, span, levels, tolerance=None, max_steps=MAX_STEPS, max_rej
             raise SolverError(f"{network.title}: {run} rejected steps in a row at {moment:.6g} s "
                               f"(limit {max_rejections})")
 
-    time, voltage, slope = 0.0, np.zeros(count), None
+    zeros, third_of, gap_of, reached = LIST if balance and balance.small else ARRAY
+    time, voltage, slope = 0.0, zeros(count), None
     history = [(time, voltage)]
     crossings = np.full((len(levels), count), np.nan)
     # each node's nearest level not yet crossed, in the sense of the swing
     nearest = np.full(count, float((sense * targets).min()))
     step_size, euler = first_step(0.0), True
-    steps = rejections = run = longest = 0
+    steps = rejections = run = longest = upcoming = 0
     while True:
-        target = next(corner for corner in breaks if corner > time)
+        while breaks[upcoming] <= time:
+            upcoming += 1
+        target = breaks[upcoming]
         step = min(step_size, target - time)
         # land on a breakpoint instead of leaving a sliver before it
         if target - (time + step) < 1e-3 * step:
@@ -514,20 +611,21 @@ def simulate(network, span, levels, tolerance=None, max_steps=MAX_STEPS, max_rej
         grow = False
         error = None
         if euler:
-            error = 2 * float(np.abs(following - halves).max())
+            error = 2 * gap_of(following, halves)
         elif len(history) >= 3:
-            # the divided difference as a weighted sum of the four points, to spare numpy's overhead
+            # the divided difference as a weighted sum of the four points
             (t0, x0), (t1, x1), (t2, x2) = history[-3:]
             t3 = later
-            third = (x0 / ((t0 - t1) * (t0 - t2) * (t0 - t3)) + x1 / ((t1 - t0) * (t1 - t2) * (t1 - t3))
-                     + x2 / ((t2 - t0) * (t2 - t1) * (t2 - t3)) + following / ((t3 - t0) * (t3 - t1) * (t3 - t2)))
-            error = step ** 3 * float(np.abs(third).max()) / 2
+            weights = (1 / ((t0 - t1) * (t0 - t2) * (t0 - t3)), 1 / ((t1 - t0) * (t1 - t2) * (t1 - t3)),
+                       1 / ((t2 - t0) * (t2 - t1) * (t2 - t3)), 1 / ((t3 - t0) * (t3 - t1) * (t3 - t2)))
+            error = step ** 3 * third_of((x0, x1, x2, following), weights) / 2
         if error is not None:
             if error > limit:
                 rejected(time)
                 step_size = step / 2
                 continue
-            grow = error <= limit / 8
+            # no growth on the step after a rejection, which would mostly be rejected again
+            grow = error <= limit / 8 and not run
         steps += 1
         run = 0
         if steps > max_steps:
@@ -539,9 +637,10 @@ def simulate(network, span, levels, tolerance=None, max_steps=MAX_STEPS, max_rej
 
         # first crossing of each level
         rows = ()
-        if (sense * following >= nearest).any():
-            rows, columns = np.nonzero(np.isnan(crossings) & (sense * (following - targets) >= 0))
-            nearest = np.where(np.isnan(crossings) & (sense * (following - targets) < 0), sense * targets,
+        if reached(following, nearest, sense):
+            ending = np.asarray(following, float)
+            rows, columns = np.nonzero(np.isnan(crossings) & (sense * (ending - targets) >= 0))
+            nearest = np.where(np.isnan(crossings) & (sense * (ending - targets) < 0), sense * targets,
                                np.inf).min(axis=0)
         if len(rows):
             if balance:
@@ -549,12 +648,12 @@ def simulate(network, span, levels, tolerance=None, max_steps=MAX_STEPS, max_rej
                 if slope is None and time > 0:
                     slope = balance.rate(time, voltage)
             crossings[rows, columns] = hermite_crossing(
-                time, step, voltage[columns], following[columns], None if slope is None else slope[columns],
-                derivative[columns], targets[rows, 0])
+                time, step, np.asarray(voltage, float)[columns], ending[columns],
+                None if slope is None else slope[columns], derivative[columns], targets[rows, 0])
 
         time, voltage, slope = later, following, derivative
         history = (history + [(time, voltage)])[-3:]
-        if np.isinf(nearest).all() or time >= span:
+        if time >= span or (len(rows) and np.isinf(nearest).all()):
             break
         if time == target:
             history, step_size, euler = [(time, voltage)], first_step(time), True

@@ -602,16 +602,19 @@ class Table:
     def at(self, time, voltage):
         """The current at one time and voltage and its slope in voltage, held past the grid's edges.
         The solver calls this at every Newton iteration, so it works on Python lists, not arrays."""
-        if not hasattr(self, "_lists"):
+        try:
+            times, voltages, values = self._lists
+        except AttributeError:
             object.__setattr__(self, "_lists", (self.times.tolist(), self.voltages.tolist(), self.values.tolist()))
-        times, voltages, values = self._lists
+            times, voltages, values = self._lists
         column = min(max(bisect.bisect_right(times, time) - 1, 0), len(times) - 2)
         row = min(max(bisect.bisect_right(voltages, voltage) - 1, 0), len(voltages) - 2)
         t0, t1 = times[column], times[column + 1]
         v0, v1 = voltages[row], voltages[row + 1]
         share = min(max((time - t0) / (t1 - t0), 0.0), 1.0)
-        low = (1 - share) * values[column][row] + share * values[column + 1][row]
-        high = (1 - share) * values[column][row + 1] + share * values[column + 1][row + 1]
+        before, after = values[column], values[column + 1]
+        low = before[row] + share * (after[row] - before[row])
+        high = before[row + 1] + share * (after[row + 1] - before[row + 1])
         place = min(max((voltage - v0) / (v1 - v0), 0.0), 1.0)
         return low + place * (high - low), (high - low) / (v1 - v0)
 
@@ -652,6 +655,8 @@ def element(source, slew, node, threshold, found=None):
 
     first = 1 + ZERO_COLUMNS
     start = threshold + found.times[first]
+    # at one time the table is linear in v between its rows, and the charge between its points
+    knots = sorted(set(found.voltages[1:-1].tolist()) | set(points[1:-1]))
     return mna.Nonlinear(node, current=current, charge=charge, corners=(start,) if start > 0 else (),
                          scale=float(found.times[first + 1] - found.times[first]),
-                         voltage_range=(float(found.voltages[0]), float(found.voltages[-1])))
+                         voltage_range=(float(found.voltages[0]), float(found.voltages[-1])), knots=tuple(knots))

@@ -111,4 +111,4 @@ def element(tables, pin, edge, slew, node, fanout=1):
         segment = min(max(bisect.bisect_right(volts, voltage) - 1, 0), len(slopes) - 1)
         return fanout * (stored[segment] + slopes[segment] * (voltage - volts[segment])), fanout * slopes[segment]
 
-    return mna.Nonlinear(node, charge=charge)
+    return mna.Nonlinear(node, charge=charge, knots=tuple(volts[1:-1]))

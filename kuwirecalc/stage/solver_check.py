@@ -44,7 +44,8 @@ def mirrored(element, vdd):
             value, slope = inner(vdd - voltage)
             return -value, slope
     turned = tuple(sorted(vdd - limit for limit in element.voltage_range))
-    return mna.Nonlinear(element.node, current, charge, element.corners, element.scale, turned)
+    knots = None if element.knots is None else tuple(sorted(vdd - knot for knot in element.knots))
+    return mna.Nonlinear(element.node, current, charge, element.corners, element.scale, turned, knots)
 
 
 def ours(source, slew, point, receivers, span, threshold, found):
