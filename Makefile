@@ -78,9 +78,10 @@ solver-nonlinear-report: assemble-plain
 	$(KUWIRECALC) nonlinear-check --corner $(CORNER) --library build/lib/plain/$(CORNER).lib --report reports/solver.md $(SAMPLE)
 
 # our solver's CPU time beside ngspice's on the same points and on a stage net of 100 sections with four
-# receivers, also at transistor level, all in one run; a benchmark, which gates nothing
+# receivers, also at transistor level, all in one run, and the speed section of reports/solver.md; a
+# benchmark, which gates nothing
 solver-speed: assemble-plain
-	$(PYTHON) -m kuwirecalc.stage.solver_check --corner $(CORNER) --library build/lib/plain/$(CORNER).lib $(SAMPLE)
+	$(PYTHON) -m kuwirecalc.stage.solver_check --corner $(CORNER) --library build/lib/plain/$(CORNER).lib --report reports/solver.md $(SAMPLE)
 
 # the Thevenin driver of each cell's arcs against the kit's netlist in ngspice on lumped loads, the gated part
 playback: assemble-plain

@@ -133,3 +133,39 @@ def test_the_source_element_carries_its_table_s_range_knots_and_time_scale():
     turned = check.mirrored(element, 1.8)
     assert turned.voltage_range == pytest.approx((1.8 - found.voltages[-1], 1.8 - found.voltages[0]))
     assert turned.knots == tuple(sorted(1.8 - knot for knot in element.knots))
+
+
+# the report
+
+def test_a_section_is_replaced_in_place_keeping_the_sections_after_it_or_added_at_the_end():
+    text = "# Report\n\nintro\n\n## Nonlinear nodes\n\nold table\n\n## Speed\n\nold speed\n"
+    replaced = check.with_section(text, "## Nonlinear nodes\n\nnew table\n")
+    assert replaced == "# Report\n\nintro\n\n## Nonlinear nodes\n\nnew table\n\n## Speed\n\nold speed\n"
+    last = check.with_section(replaced, "## Speed\n\nnew speed\n", check.SPEED_HEADING)
+    assert last.endswith("## Speed\n\nnew speed\n") and "new table" in last and "old speed" not in last
+    assert check.with_section("# Report\n", "## Speed\n\nfirst\n", check.SPEED_HEADING) == \
+        "# Report\n\n## Speed\n\nfirst\n"
+
+
+def _entry(ours, tighter, ngspice):
+    return {"arc": "A->Y negative_unate", "edge": "rise", "label": "lumped", "slew": 100 * PS, "load": 2 * FF,
+            "kind": "lumped", "ours": {"near": ours}, "tighter": {"near": tighter}, "ngspice": {"near": ngspice},
+            "seconds": {"solver": 0.01, "ngspice": 0.03}, "steps": {"solver": 100, "ngspice": 4000}}
+
+
+def test_the_gap_to_the_tighter_run_and_to_ngspice_are_taken_apart():
+    # ours 100.3 ps against a tighter 100.0 ps and ngspice's 99.6 ps: 0.3 of a 1 ps bound and 0.7 of 0.996 ps
+    results = [{"cell": "sky130_fd_sc_hd__nand3_1",
+                "points": [_entry((100.3 * PS, 50 * PS), (100.0 * PS, 50 * PS), (99.6 * PS, 50 * PS))]}]
+    assert check.worst(check.compare(results, "tighter")).share() == pytest.approx(0.3)
+    assert check.worst(check.compare(results)).share() == pytest.approx(0.7 / 0.996)
+    text = check.section(results, check.compare(results), 10.0, 3)
+    assert "0.300 of the bound" in text and "0.703 of the bound" in text
+
+
+def test_the_stage_net_is_the_wire_s_sections_with_their_capacitance_split_between_their_ends():
+    unit = {"sections": [(10.0, 2 * FF)] * 100, "vdd": 1.8}
+    network = check._stage_network(unit)
+    assert len(network.nodes) == 101 and len(network.resistors) == 100
+    assert network.total_capacitance() == pytest.approx(200 * FF)
+    assert network.capacitors[0][2] == pytest.approx(1 * FF) and network.capacitors[50][2] == pytest.approx(2 * FF)

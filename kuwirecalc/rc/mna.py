@@ -285,11 +285,12 @@ class Balance:
     the rest of each element's charge enters the correction.
     """
 
-    def __init__(self, network, nonlinear):
+    def __init__(self, network, nonlinear, built=None):
+        """built, where given, is what matrices(network) returns."""
         self.title, self.names = network.title, list(network.nodes)
         self.source = network.source
         self.value = wave(network.source)
-        conductance, capacitance, self.feed = matrices(network)
+        conductance, capacitance, self.feed = built or matrices(network)
         count = len(network.nodes)
         self.nodes = sorted({element.node for element in nonlinear})
         if any(not 0 <= node < count for node in self.nodes):
@@ -316,14 +317,17 @@ class Balance:
                 sweep = np.linspace(low, high, SWEEP_POINTS).tolist()
             total = [sum(element.charge(voltage)[1] for element in elements) for voltage in sweep]
             self.least.append(max(min(total), 0.0))
-        capacitance = capacitance + csc_matrix((self.least, (self.nodes, self.nodes)), shape=(count, count))
 
         # Small networks are kept dense, because a sparse product costs more than a dense one there,
         # and the smallest as lists, because numpy's overhead there is many times the arithmetic.
         self.dense = count <= DENSE_NODES
         self.small = count <= SMALL_NODES
-        self.conductance = conductance.toarray() if self.dense else conductance
-        self.capacitance = capacitance.toarray() if self.dense else capacitance
+        if self.dense:
+            self.conductance, self.capacitance = conductance.toarray(), capacitance.toarray()
+            self.capacitance[self.nodes, self.nodes] += self.least
+        else:
+            self.conductance = conductance
+            self.capacitance = capacitance + csc_matrix((self.least, (self.nodes, self.nodes)), shape=(count, count))
 
         # Newton's guesses stay within each node's tables
         self.low, self.high = [-math.inf] * len(self.nodes), [math.inf] * len(self.nodes)
@@ -518,7 +522,7 @@ def simulate(network, span, levels, tolerance=None, max_steps=MAX_STEPS, max_rej
     element_corners = sorted({corner for element in nonlinear for corner in element.corners})
     corners = set(source.corners) | set(element_corners)
     breaks = sorted({corner for corner in corners if 0 < corner < span} | {span})
-    balance = Balance(network, nonlinear) if nonlinear else None
+    balance = Balance(network, nonlinear, (conductance, capacitance, feed)) if nonlinear else None
     value = wave(source)
 
     def first_step(moment):

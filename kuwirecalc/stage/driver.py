@@ -603,16 +603,22 @@ class Table:
         """The current at one time and voltage and its slope in voltage, held past the grid's edges.
         The solver calls this at every Newton iteration, so it works on Python lists, not arrays."""
         try:
-            times, voltages, values = self._lists
+            times, voltages, columns = self._lists
         except AttributeError:
-            object.__setattr__(self, "_lists", (self.times.tolist(), self.voltages.tolist(), self.values.tolist()))
-            times, voltages, values = self._lists
+            # columns are turned into lists as a run first reaches them, because most are never read
+            object.__setattr__(self, "_lists", (self.times.tolist(), self.voltages.tolist(), {}))
+            times, voltages, columns = self._lists
         column = min(max(bisect.bisect_right(times, time) - 1, 0), len(times) - 2)
         row = min(max(bisect.bisect_right(voltages, voltage) - 1, 0), len(voltages) - 2)
         t0, t1 = times[column], times[column + 1]
         v0, v1 = voltages[row], voltages[row + 1]
         share = min(max((time - t0) / (t1 - t0), 0.0), 1.0)
-        before, after = values[column], values[column + 1]
+        before = columns.get(column)
+        if before is None:
+            before = columns[column] = self.values[column].tolist()
+        after = columns.get(column + 1)
+        if after is None:
+            after = columns[column + 1] = self.values[column + 1].tolist()
         low = before[row] + share * (after[row] - before[row])
         high = before[row + 1] + share * (after[row + 1] - before[row + 1])
         place = min(max((voltage - v0) / (v1 - v0), 0.0), 1.0)

@@ -21,6 +21,7 @@ STEPS_PER_SPAN = 4000                           # ngspice's largest step is the 
 FIRST_SHARE = 1e-6                              # ngspice's print step, from which it takes its first step
 LEAD = 1e-12                                    # s, from the start of the run to the table's zero columns
 SETTLING = 1.5                                  # the playback's first hold, as a multiple, in the span
+TIGHTER = 100                                   # the tighter run's tolerance is the solver's over this
 COMMAND = "make solver-nonlinear-report (kuwirecalc nonlinear-check --report reports/solver.md)"
 HEADING = "## Nonlinear nodes"
 
@@ -48,8 +49,9 @@ def mirrored(element, vdd):
     return mna.Nonlinear(element.node, current, charge, element.corners, element.scale, turned, knots)
 
 
-def ours(source, slew, point, receivers, span, threshold, found):
-    """Near and far (delay, slew) of one point by our solver, with the source's table found."""
+def ours(source, slew, point, receivers, span, threshold, found, tolerance=None):
+    """Near and far (delay, slew) of one point by our solver, with the source's table found, at the
+    solver's own truncation tolerance unless another is given."""
     vdd = source.vdd
     pi = point["kind"] == "pi"
     nodes = ["near", "far"] if pi else ["near"]
@@ -63,7 +65,8 @@ def ours(source, slew, point, receivers, span, threshold, found):
     if source.edge == "fall":
         elements = [mirrored(element, vdd) for element in elements]
     marks = source.marks
-    found = mna.simulate(network, span, (marks.delay * vdd, marks.lower * vdd, marks.upper * vdd), nonlinear=elements)
+    found = mna.simulate(network, span, (marks.delay * vdd, marks.lower * vdd, marks.upper * vdd), nonlinear=elements,
+                         tolerance=tolerance)
     at_middle, at_lower, at_upper = found.crossings
     return {node: (float(at_middle[index] - threshold), float(abs(at_upper[index] - at_lower[index])))
             for index, node in enumerate(nodes)}, found.steps
@@ -162,6 +165,8 @@ def run(unit):
                         started = clock.process_time()
                         solved, steps = ours(source, slew, point, receivers, span, threshold, found)
                         solver_seconds = clock.process_time() - started
+                        tighter, _ = ours(source, slew, point, receivers, span, threshold, found,
+                                          mna.NONLINEAR_TOLERANCE / TIGHTER)
 
                         deck = folder / "point.sp"
                         deck.write_text(deck_text(source, slew, point, receivers, span, threshold, table_file, name,
@@ -180,7 +185,7 @@ def run(unit):
                         raise CheckError(f"{name}: {error}") from None
                     results.append({"arc": arc["name"], "edge": edge, "point": index, "kind": point["kind"],
                                     "label": point["label"], "slew": slew, "load": point["c1"] + point["c2"],
-                                    "ours": solved, "ngspice": reference,
+                                    "ours": solved, "tighter": tighter, "ngspice": reference,
                                     "seconds": {"solver": solver_seconds, "ngspice": spice_seconds},
                                     "steps": {"solver": steps, "ngspice": spice_points}})
     finally:
@@ -220,11 +225,12 @@ class Error:
                 f"{self.slew * 1e12:.4g} ps, {self.quantity} at the {self.node} end")
 
 
-def compare(results):
+def compare(results, reference="ngspice"):
+    """Our figures against ngspice's, or against our own run a hundred times tighter ("tighter")."""
     errors = []
     for result in results:
         for entry in result["points"]:
-            for node, figures in entry["ngspice"].items():
+            for node, figures in entry[reference].items():
                 for index, quantity in enumerate(("delay", "slew")):
                     errors.append(Error(result["cell"], entry["arc"], entry["edge"], entry["label"], entry["slew"],
                                         entry["load"], node, quantity, float(figures[index]),
@@ -273,13 +279,25 @@ def section(results, errors, wall, cores):
                      f"{(slew.value - slew.reference) * 1e12:+.3f} ps | {worst(chosen).share():.2f} |")
     lines += ["", f"Our solver took {spent['solver']:.1f} CPU s and ngspice's transient analyses "
               f"{spent['ngspice']:.1f} s over the same points, measured side by side in this run."]
+    gaps = compare(results, "tighter")
+    closest = worst(gaps)
+    lines += ["", f"Our solver's local truncation tolerance is {mna.NONLINEAR_TOLERANCE:g} of the swing per step. "
+              f"Every point was also solved with a tolerance {TIGHTER} times tighter, and the largest gap between "
+              f"the two runs is {closest.share():.3f} of the bound ({closest.where}: "
+              f"{(closest.value - closest.reference) * 1e12:+.3f} ps). The largest gap to ngspice is "
+              f"{worst(errors).share():.3f} of the bound."]
     return "\n".join(lines) + "\n"
 
 
-def with_section(text, new):
-    at = text.find("\n" + HEADING + "\n")
-    kept = text if at < 0 else text[:at + 1]
-    return kept.rstrip() + "\n\n" + new
+def with_section(text, new, heading=HEADING):
+    """The report with the section under heading replaced by new, up to the next section, or with new
+    added at its end."""
+    at = text.find("\n" + heading + "\n")
+    if at < 0:
+        return text.rstrip() + "\n\n" + new
+    following = text.find("\n## ", at + len(heading) + 2)
+    rest = "" if following < 0 else "\n" + text[following + 1:]
+    return text[:at + 1].rstrip() + "\n\n" + new.rstrip() + "\n" + rest
 
 
 # the speed benchmark
@@ -518,10 +536,10 @@ def bench_unit(unit):
     return stage_run(unit) if unit.get("stage") else run(unit)
 
 
-def profile(library, cell, receivers_path, kit, corner_name, build, lines):
-    """Our solver's own time on the first point of cell's first arc, by function, the heaviest first."""
+def profile(library, cell, receivers_path, kit, corner_name, build, count):
+    """Our solver's time on the first point of cell's first arc, by function, the heaviest first:
+    the point's name, its CPU seconds unprofiled, and rows of (function, calls, own s, with callees s)."""
     import cProfile
-    import io
     import pstats
 
     unit = plan(library, [cell], corner_name, build, kit, receivers_path)[0]
@@ -531,13 +549,75 @@ def profile(library, cell, receivers_path, kit, corner_name, build, lines):
     found = driver.table(source, point["slew"])
     threshold = LEAD - found.times[1]
     span = threshold + SETTLING * current_playback._first_hold({"rise": source}, point, 0.0)
+    started = clock.process_time()
+    ours(source, point["slew"], point, receivers, span, threshold, found)
+    seconds_alone = clock.process_time() - started
     profiler = cProfile.Profile()
     profiler.enable()
     ours(source, point["slew"], point, receivers, span, threshold, found)
     profiler.disable()
-    stream = io.StringIO()
-    pstats.Stats(profiler, stream=stream).sort_stats("tottime").print_stats(lines)
-    return f"{cell} {arc} rise, {point['label']} load, input slew {point['slew'] * 1e12:.4g} ps\n" + stream.getvalue()
+    rows = []
+    for (path, _, function), (_, calls, own, total, _) in pstats.Stats(profiler).stats.items():
+        name = function if path == "~" else f"{Path(path).stem}.{function}"
+        rows.append((name, calls, own, total))
+    rows.sort(key=lambda row: -row[2])
+    name = (f"{cell.split('__')[-1]} {arc} rise, {point['label']} load {point['c1'] * 1e15:.4g} fF, input slew "
+            f"{point['slew'] * 1e12:.4g} ps")
+    return name, seconds_alone, rows[:count]
+
+
+SPEED_HEADING = "## Speed"
+SPEED_COMMAND = "make solver-speed (python -m kuwirecalc.stage.solver_check --report reports/solver.md)"
+PROFILE_ROWS = 8
+
+
+def speed_table(results, stage_result):
+    """Rows of the benchmark: each cell's check points, all of them, and the stage net twice."""
+    lines = ["| circuit | points | our solver (CPU s) | ngspice transient (s) | ngspice over ours |",
+             "|---|---|---|---|---|"]
+    for result in results:
+        spent = seconds([result])
+        lines.append(f"| {result['cell'].split('__')[-1]} check points | {len(result['points'])} | "
+                     f"{spent['solver']:.2f} | {spent['ngspice']:.2f} | {spent['ngspice'] / spent['solver']:.1f} |")
+    spent = seconds(results)
+    lines.append(f"| all check points | {sum(len(result['points']) for result in results)} | {spent['solver']:.2f} | "
+                 f"{spent['ngspice']:.2f} | {spent['ngspice'] / spent['solver']:.1f} |")
+    figures = stage_result["seconds"]
+    lines.append(f"| stage net, same circuit | 1 | {figures['solver']:.4f} | {figures['ngspice']:.3f} | "
+                 f"{figures['ngspice'] / figures['solver']:.1f} |")
+    lines.append(f"| stage net, transistor level | 1 | {figures['solver']:.4f} | {figures['transistor']:.3f} | "
+                 f"{figures['transistor'] / figures['solver']:.1f} |")
+    return lines
+
+
+def speed_section(results, stage_result, wall, cores, profiled):
+    """The speed section of reports/solver.md."""
+    figures = stage_result["seconds"]
+    name, alone, rows = profiled
+    lines = [SPEED_HEADING, "",
+             f"This section was generated by `{SPEED_COMMAND}` on {cores} cores in {wall:.0f} s. Every point of the "
+             "nonlinear check above and one stage net are solved by our solver and by ngspice in one run, with "
+             "numpy's BLAS on one thread in every worker. Our time is the CPU time of the solve, the elements' set-up "
+             "included and the source's table excluded, and ngspice's is its transient analysis time. The stage "
+             f"net is {stage_result['name']}. It is solved {STAGE_REPEATS} times, and the median is taken.", ""]
+    lines += speed_table(results, stage_result)
+    lines += ["", f"The transistor-level stage is the kit's netlists of the driver and the four receivers, whose "
+              f"outputs carry the receiver tables' load, on the same wire. Its whole ngspice session, the model "
+              f"load included, took {figures['transistor_process']:.2f} CPU s, "
+              f"{figures['transistor_process'] / figures['solver']:.0f} times our solve. Its far-end figures beside "
+              f"ours, which are no gate here:", "",
+              "| section | our delay (ps) | transistor-level delay (ps) | our slew (ps) | transistor-level slew (ps) |",
+              "|---|---|---|---|---|"]
+    for tap in STAGE_TAPS:
+        ours_delay, ours_slew = stage_result["ours"][tap]
+        their_delay, their_slew = stage_result["transistor"][tap]
+        lines.append(f"| {tap} | {ours_delay * 1e12:.2f} | {their_delay * 1e12:.2f} | {ours_slew * 1e12:.2f} | "
+                     f"{their_slew * 1e12:.2f} |")
+    lines += ["", f"Where our solver spends one point ({name}, {alone * 1e3:.1f} ms unprofiled), from Python's "
+              "profiler, by the function's own time:", "",
+              "| function | calls | own (ms) | with callees (ms) |", "|---|---|---|---|"]
+    lines += [f"| `{function}` | {calls} | {own * 1e3:.2f} | {total * 1e3:.2f} |" for function, calls, own, total in rows]
+    return "\n".join(lines) + "\n"
 
 
 def bench(argv=None):
@@ -557,18 +637,13 @@ def bench(argv=None):
     parser.add_argument("--build", default="build")
     parser.add_argument("--cores", type=int)
     parser.add_argument("--sample", action="store_true", help="only the first arc of each cell")
-    parser.add_argument("--profile", type=int, default=0, metavar="LINES",
-                        help="print the heaviest functions of our solver on one point, and nothing else")
+    parser.add_argument("--report", help="write the speed section of this solver report")
     arguments = parser.parse_args(argv)
     cells = [full_name(cell) for cell in (arguments.cells or ("nand3_1", "xor2_4"))]
     folder = Path(arguments.build) / "drivers" / "plain" / arguments.corner
     library = driver.read(arguments.library, cells, folder)
     receivers = Path(arguments.build) / "receivers" / "plain" / arguments.corner / f"{RECEIVER[0]}.json"
     kit = find_kit()
-    if arguments.profile:
-        print(profile(library, cells[0], receivers, kit, arguments.corner, arguments.build, arguments.profile))
-        return 0
-
     units = plan(library, cells, arguments.corner, arguments.build, kit, receivers)
     if arguments.sample:
         units = [{**unit, "arcs": unit["arcs"][:1]} for unit in units]
@@ -577,20 +652,8 @@ def bench(argv=None):
     stage_result, results = results[0], results[1:]
     cores = arguments.cores or len(os.sched_getaffinity(0))
     print(f"solver speed, {cores} cores, {wall:.0f} s")
-    print("| circuit | points | our solver (CPU s) | ngspice transient (s) | ngspice over ours |")
-    print("|---|---|---|---|---|")
-    for result in results:
-        spent = seconds([result])
-        print(f"| {result['cell'].split('__')[-1]} check points | {len(result['points'])} | {spent['solver']:.2f} | "
-              f"{spent['ngspice']:.2f} | {spent['ngspice'] / spent['solver']:.1f} |")
-    spent = seconds(results)
-    print(f"| all check points | {sum(len(result['points']) for result in results)} | {spent['solver']:.2f} | "
-          f"{spent['ngspice']:.2f} | {spent['ngspice'] / spent['solver']:.1f} |")
+    print("\n".join(speed_table(results, stage_result)))
     figures = stage_result["seconds"]
-    print(f"| stage net, same circuit | 1 | {figures['solver']:.4f} | {figures['ngspice']:.3f} | "
-          f"{figures['ngspice'] / figures['solver']:.1f} |")
-    print(f"| stage net, transistor level | 1 | {figures['solver']:.4f} | {figures['transistor']:.3f} | "
-          f"{figures['transistor'] / figures['solver']:.1f} |")
     print(f"stage net: {stage_result['name']}; our solver took {stage_result['steps']} steps, and the "
           f"transistor-level session {figures['transistor_process']:.2f} CPU s with its models")
     for tap in STAGE_TAPS:
@@ -601,7 +664,14 @@ def bench(argv=None):
     errors = compare(results)
     missed = misses(errors)
     print(f"check points: {len(missed)} of {len(errors)} figures outside {BOUND_SHARE:.0%} or "
-          f"{BOUND_FLOOR * 1e12:g} ps, worst {worst(errors).share():.2f} of the bound")
+          f"{BOUND_FLOOR * 1e12:g} ps, worst {worst(errors).share():.2f} of the bound, and "
+          f"{worst(compare(results, 'tighter')).share():.3f} of it from our run {TIGHTER} times tighter")
+    if arguments.report:
+        profiled = profile(library, cells[0], receivers, kit, arguments.corner, arguments.build, PROFILE_ROWS)
+        path = Path(arguments.report)
+        path.write_text(with_section(path.read_text(), speed_section(results, stage_result, wall, cores, profiled),
+                                     SPEED_HEADING))
+        print(f"wrote the speed section of {arguments.report}")
     return 1 if missed else 0
 
 

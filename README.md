@@ -98,11 +98,31 @@ of ngspice's, whichever is larger, and a test holds the set to that bound in `ma
 methods and the run times of our solver and of ngspice.
 
 The solver also takes nonlinear elements between a node and ground: a current into the node with
-its slope in voltage, and a stored charge with its capacitance. Each step is then solved by Newton's
-iteration, which must settle within 40 iterations or the run fails and names the node and time. The
-current source of an arc gives such an element at the driver node, from the same table that ngspice
-reads in playback, and a receiver's charge table gives one at each sink. A falling edge is solved from
-the other rail, with each element turned over, because the solver starts every network discharged.
+its slope in voltage, and a stored charge with its capacitance. The current source of an arc gives
+such an element at the driver node, from the same table that ngspice reads in playback, and a
+receiver's charge table gives one at each sink. A falling edge is solved from the other rail, with
+each element turned over, because the solver starts every network discharged.
+
+With nonlinear elements the linear network is still factored once per step size. Newton's iteration
+runs on the nonlinear nodes alone, through a correction of that factorisation by the Woodbury
+identity, so an iteration costs a solve as large as the number of those nodes. Each nonlinear node
+keeps its least capacitance over the swing in the linear matrix, so a zero-length net, whose only
+node is nonlinear, still solves. An element may give the voltages where its slope changes, and an
+update that stays between the same ones is taken as exact. A step whose iteration has not settled
+after 40 iterations is rejected and cut by eight, like a step over its error, and each guess is held
+within the element's table. A run fails only after 50 rejections in a row, and then names the node
+and time. The first step after a breakpoint is a quarter of the time scale that follows it (an
+element's table spacing, the source's next segment or the time to the next element corner), and it
+is checked against two half steps. Only where none of those is known, as after a source's step into
+the network at time zero, is it a small share of the span. The local truncation tolerance of a
+nonlinear run is 1e-5 of the swing per step. That value was chosen from the bound, and
+`reports/solver.md` gives its gap to a run a hundred times tighter and to ngspice.
+
+Every process that solves pins numpy's BLAS to one thread, because the process pool gives the
+parallelism and OpenBLAS threads only cost CPU on these small solves. `make solver-speed` is a
+benchmark and no gate. It solves the nonlinear check's points and a stage net of 100 sections with
+four receivers by our solver and by ngspice in one run, the stage net also at transistor level. It
+prints each ratio and writes the speed section of `reports/solver.md`.
 
 `make solver-nonlinear-report` solves every point of the current-source playback of nand3_1 and
 xor2_4 twice, by our solver and by ngspice on the same table, charges and wire, with four nand3_1 A
