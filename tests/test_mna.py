@@ -163,7 +163,8 @@ def test_a_capacitance_that_steps_in_v_against_a_hand_charge_balance():
 
     network = rctree.parse(f"* step\nvin in 0 dc {supply}\nr1 in y {R}\nc1 y 0 1e-21\n")
     element = mna.Nonlinear(network.index("y"), charge=charge)
-    transient = mna.simulate(network, 20 * R * high, (0.3, 1.2), nonlinear=[element])
+    # at the linear solver's tolerance, which this check was written for
+    transient = mna.simulate(network, 20 * R * high, (0.3, 1.2), nonlinear=[element], tolerance=mna.TOLERANCE)
     by_hand = [R * low * math.log(supply / (supply - 0.3)),
                R * low * math.log(supply / (supply - knee)) + R * high * math.log((supply - knee) / (supply - 1.2))]
     assert transient.crossings[:, 0] == pytest.approx(by_hand, rel=2e-4)

@@ -20,12 +20,12 @@ from typing import Callable, Optional
 
 import numpy as np
 import scipy.linalg  # noqa: F401  loads scipy's own BLAS, so that the pin below reaches it too
-from scipy.sparse import csc_matrix, diags
+from scipy.sparse import csc_matrix
 from scipy.sparse.linalg import splu
 from threadpoolctl import threadpool_limits
 
 TOLERANCE = 1e-7        # local truncation error allowed per step, as a share of the swing
-NONLINEAR_TOLERANCE = 1e-5  # the same with nonlinear elements, chosen from the bound (reports/solver.md)
+NONLINEAR_TOLERANCE = 1e-5  # the same with nonlinear elements, chosen from the bound (solver report)
 FIRST_SHARE = 0.25      # first step after a breakpoint, as a share of the time scale that follows it
 FIRST_STEP = 1e-9       # the same as a share of the span, where nothing gives a time scale
 MAX_STEPS = 200000      # accepted steps in one run
@@ -33,7 +33,7 @@ MAX_REJECTIONS = 50     # rejected steps in a row
 ROOT_ITERATIONS = 60    # Newton or bisection steps when a crossing is searched
 ROOT_TOLERANCE = 1e-12  # of the step, where the crossing search stops
 SPAN_ELMORES = 5.0      # window after the source's last corner, in the largest Elmore delay
-NEWTON_ITERATIONS = 40  # Newton steps within one time step before the step is an error
+NEWTON_ITERATIONS = 40  # Newton steps within one time step before the step is rejected
 NEWTON_TOLERANCE = 1e-9 # largest Newton update at convergence, as a share of the swing
 DENSE_NODES = 200       # networks up to this size keep a dense inverse for Newton's iteration
 SMALL_NODES = 4         # networks up to this size with nonlinear elements are stepped on lists
@@ -46,8 +46,8 @@ class SolverError(Exception):
 
 def one_thread():
     """Pins every BLAS that this process has loaded to one thread. Our solves are small, and OpenBLAS
-    spreading them over every core costs ten to a thousand times more CPU than it saves, most of all
-    while other workers share the cores. The process pool gives the parallelism instead."""
+    spreading them over the cores costs far more CPU than it saves, most of all while other workers
+    share the cores. The process pool gives the parallelism instead."""
     threadpool_limits(limits=1, user_api="blas")
 
 
