@@ -455,7 +455,7 @@ def _receivers(arguments):
 
 
 def main(argv=None):
-    from .rc.mna import one_thread
+    from .ngspice import one_thread
 
     one_thread()
     parser = argparse.ArgumentParser(prog="kuwirecalc")

@@ -12,8 +12,7 @@ from multiprocessing import get_context
 from pathlib import Path
 
 import numpy as np
-
-from .rc.mna import one_thread
+from threadpoolctl import threadpool_limits
 
 # ngspice lines that end a run; its warnings are logged and left alone
 FAILURES = re.compile(r"(^|\s)error\b|aborted|timestep too small|singular matrix|no such vector|"
@@ -153,6 +152,15 @@ def run_session(folder, name, deck, text, work):
                "wall_seconds": time.time() - wall}
     (folder / "result.json").write_text(json.dumps(summary))
     return summary
+
+
+def one_thread():
+    """Pins numpy's and scipy's BLAS to one thread in this process, the pool's workers included. The
+    solves are small, and OpenBLAS spreading them over the cores costs far more CPU than it saves, most
+    of all while other workers share them, so the pool gives the parallelism instead. Both libraries
+    are loaded first, because the pin reaches only those already loaded."""
+    import scipy.linalg  # noqa: F401
+    threadpool_limits(limits=1, user_api="blas")
 
 
 def run_units(work, units, cores=None):

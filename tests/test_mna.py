@@ -432,3 +432,43 @@ def test_the_least_capacitance_is_the_smallest_slope_over_the_swing_in_both_orde
         assert mna.Balance(network, elements).least == pytest.approx([4 * FF])
     # a curved charge is swept: 1 fF + 0.5 fF v is least at 0 V
     assert mna.Balance(network, [_driver()]).least == pytest.approx([1 * FF])
+
+
+def _cube_root(time, volts):
+    """A current that pulls the node to 0.9 V as the cube root of the distance, from ON: Newton's
+    iteration on it doubles its distance from the root at every update once the step is long."""
+    if time < ON:
+        return 0.0, 0.0
+    distance = max(abs(volts - 0.9), 1e-12)
+    return -2e-3 * math.copysign(distance ** (1 / 3), volts - 0.9), -2e-3 / 3 * distance ** (-2 / 3)
+
+
+def test_a_newton_count_out_on_a_long_step_is_cut_by_eight_and_converges(monkeypatch):
+    counted = []
+    step = mna.Balance.step
+
+    def counting(self, *arguments):
+        try:
+            return step(self, *arguments)
+        except mna.NewtonError:
+            counted.append(arguments[1] - arguments[0])
+            raise
+
+    monkeypatch.setattr(mna.Balance, "step", counting)
+    network = rctree.Network("cube root", ["near"], [], [(0, None, 1 * FF)], rctree.drive(1.8, 0.0), [])
+    # a first step of a quarter of 1 ns after the turn-on
+    element = mna.Nonlinear(0, current=_cube_root, corners=(ON,), scale=1e-9, voltage_range=(-10.0, 11.8))
+    found = mna.simulate(network, 2e-9, (0.3, 0.6), nonlinear=[element])
+    assert counted and found.rejections >= len(counted)
+    # C dv/dt = 2 mA (0.9 - v)^(1/3): t(v) = 1.5 C / 2 mA ((0.9)^(2/3) - (0.9 - v)^(2/3))
+    by_hand = [ON + 1.5 * FF / 2e-3 * (0.9 ** (2 / 3) - (0.9 - level) ** (2 / 3)) for level in (0.3, 0.6)]
+    assert found.crossings[:, 0] == pytest.approx(by_hand, rel=1e-6)
+
+
+def test_a_zero_length_net_against_the_full_refactorisation(monkeypatch):
+    network = rctree.Network("zero length", ["near"], [], [], rctree.drive(1.8, 0.0), [])
+    elements = [_driver(), mna.Nonlinear(0, charge=_receiver_charge())]
+    woodbury = mna.simulate(network, 1e-9, (0.36, 0.9, 1.44), nonlinear=elements)
+    monkeypatch.setattr(mna, "Balance", FullBalance)
+    refactored = mna.simulate(network, 1e-9, (0.36, 0.9, 1.44), nonlinear=elements)
+    assert woodbury.crossings == pytest.approx(refactored.crossings, rel=1e-9)

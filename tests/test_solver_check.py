@@ -169,3 +169,22 @@ def test_the_stage_net_is_the_wire_s_sections_with_their_capacitance_split_betwe
     assert len(network.nodes) == 101 and len(network.resistors) == 100
     assert network.total_capacitance() == pytest.approx(200 * FF)
     assert network.capacitors[0][2] == pytest.approx(1 * FF) and network.capacitors[50][2] == pytest.approx(2 * FF)
+
+
+# one BLAS thread
+
+def _threads(unit):
+    import threadpoolctl
+    return [found["num_threads"] for found in threadpoolctl.threadpool_info() if found["user_api"] == "blas"]
+
+
+def test_the_pool_s_workers_and_the_command_solve_on_one_blas_thread():
+    import threadpoolctl
+
+    from kuwirecalc.ngspice import one_thread, run_units
+
+    results, _ = run_units(_threads, [0, 1], 2)
+    assert all(found and set(found) == {1} for found in results)
+    with threadpoolctl.threadpool_limits(limits=2, user_api="blas"):
+        one_thread()
+        assert set(_threads(None)) == {1}

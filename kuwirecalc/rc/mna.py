@@ -19,10 +19,8 @@ from dataclasses import dataclass
 from typing import Callable, Optional
 
 import numpy as np
-import scipy.linalg  # noqa: F401  loads scipy's own BLAS, so that the pin below reaches it too
 from scipy.sparse import csc_matrix
 from scipy.sparse.linalg import splu
-from threadpoolctl import threadpool_limits
 
 TOLERANCE = 1e-7        # local truncation error allowed per step, as a share of the swing
 NONLINEAR_TOLERANCE = 1e-5  # the same with nonlinear elements, chosen from the bound (solver report)
@@ -42,13 +40,6 @@ SWEEP_POINTS = 145      # voltages over the swing at which each node's least cap
 
 class SolverError(Exception):
     pass
-
-
-def one_thread():
-    """Pins every BLAS that this process has loaded to one thread. Our solves are small, and OpenBLAS
-    spreading them over the cores costs far more CPU than it saves, most of all while other workers
-    share the cores. The process pool gives the parallelism instead."""
-    threadpool_limits(limits=1, user_api="blas")
 
 
 @dataclass

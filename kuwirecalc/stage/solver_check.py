@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from ..cells import measure
-from ..ngspice import Session, fill, run_units
+from ..ngspice import Session, fill, one_thread, run_units
 from ..rc import mna, rctree
 from ..rc.rcnet import BOUND_FLOOR, BOUND_SHARE
 from ..tools import DECKS
@@ -628,7 +628,7 @@ def bench(argv=None):
 
     from ..kit import full_name, kit as find_kit
 
-    mna.one_thread()
+    one_thread()
     parser = argparse.ArgumentParser(prog="python -m kuwirecalc.stage.solver_check",
                                      description="our solver's speed beside ngspice's on the same circuits")
     parser.add_argument("cells", nargs="*", help="driver cells (default: nand3_1 and xor2_4)")
