@@ -503,12 +503,24 @@ def ratio_surface(source, slew, times, voltages):
         # no current before the input moves, and the last ratio held after the output settles
         ratio = np.array([np.interp(shifted, trajectory.time, trajectory.ratio, left=0.0)
                           for trajectory in table.trajectories])
-        for index in range(times.size):
-            order = np.argsort(at[:, index], kind="stable")
-            levels = at[order, index]
-            # trajectories that meet at one voltage are separated by rounding's worth, so the order holds
-            levels = levels + np.arange(levels.size) * 1e-12
-            surface[index] += weight * np.interp(voltages, levels, ratio[order, index])
+        # every time at once: the trajectories in voltage order, and the voltages read between them as
+        # np.interp reads them, held past the outermost
+        order = np.argsort(at, axis=0, kind="stable")
+        # trajectories that meet at one voltage are separated by rounding's worth, so the order holds
+        levels = np.take_along_axis(at, order, axis=0) + np.arange(at.shape[0])[:, None] * 1e-12
+        values = np.take_along_axis(ratio, order, axis=0)
+        # above[v, t], how many trajectories lie at or below voltage v at time t
+        first = np.searchsorted(voltages, levels.ravel(), side="left").reshape(levels.shape)
+        counts = np.zeros((voltages.size + 1, times.size), int)
+        np.add.at(counts, (first, np.broadcast_to(np.arange(times.size), first.shape)), 1)
+        above = np.cumsum(counts, axis=0)[:voltages.size]
+        upper = np.clip(above, 1, at.shape[0] - 1)
+        columns = np.arange(times.size)[None, :]
+        low_level, high_level = levels[upper - 1, columns], levels[upper, columns]
+        low_value, high_value = values[upper - 1, columns], values[upper, columns]
+        inside = low_value + (voltages[:, None] - low_level) * (high_value - low_value) / (high_level - low_level)
+        read = np.where(above == 0, values[0][None, :], np.where(above == at.shape[0], values[-1][None, :], inside))
+        surface += weight * read.T
     return surface
 
 
