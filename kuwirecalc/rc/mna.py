@@ -180,6 +180,21 @@ class NewtonError(SolverError):
     """Newton's iteration reached its count within one step, which the run treats as a rejected step."""
 
 
+def _inverse(rows):
+    """The inverse of a small matrix given as lists: one or two rows in closed form, more by numpy."""
+    if len(rows) == 1:
+        if rows[0][0] == 0.0:
+            raise np.linalg.LinAlgError("singular")
+        return [[1.0 / rows[0][0]]]
+    if len(rows) == 2:
+        (a, b), (c, d) = rows
+        determinant = a * d - b * c
+        if determinant == 0.0:
+            raise np.linalg.LinAlgError("singular")
+        return [[d / determinant, -b / determinant], [-c / determinant, a / determinant]]
+    return np.linalg.inv(np.array(rows)).tolist()
+
+
 class Correction:
     """The Woodbury correction of one factorisation of the linear network by the k nonlinear nodes.
 
@@ -196,10 +211,13 @@ class Correction:
         self.nodes = nodes
         self.small = small
         if small:
-            inverse = np.linalg.inv(matrix)
-            self.moved, self.fed = (inverse @ carry).tolist(), (inverse @ feed).tolist()
-            self.spread = np.ascontiguousarray(inverse[:, nodes])
-            self.rows = self.spread.tolist()
+            inverse = _inverse(matrix.tolist())
+            carry, feed = carry.tolist(), feed.tolist()
+            self.moved = [[sum(row[index] * carry[index][column] for index in range(len(row)))
+                           for column in range(len(row))] for row in inverse]
+            self.fed = [sum(value * other for value, other in zip(row, feed)) for row in inverse]
+            self.rows = [[row[node] for node in nodes] for row in inverse]
+            self.spread = np.array(self.rows)
         elif dense:
             inverse = np.linalg.inv(matrix)
             self.carry, self.feed, self.inverse = carry, inverse @ feed, inverse
@@ -337,7 +355,7 @@ class Balance:
             knots[place[element.node]].update(element.knots)
         self.knots = [sorted(found) for found in knots] if knots is not None else None
         self.corrections = {}
-        self.ends = []
+        self.ending = (None, None)
         self.iterations = 0
 
     def evaluate(self, moment, voltages):
@@ -403,7 +421,7 @@ class Balance:
         weight = 1.0 if euler else 0.5
         nodes, least, low, high, knots = self.nodes, self.least, self.low, self.high, self.knots
         count = len(nodes)
-        found = self.correction(
+        found = self.corrections.get(("step", euler, step)) or self.correction(
             ("step", euler, step),
             lambda: (self.capacitance / step + weight * self.conductance,
                      self.capacitance / step - (1 - weight) * self.conductance),
@@ -413,8 +431,8 @@ class Balance:
         # the step's right side, with the elements' charge and, on a trapezoidal step, their current,
         # which the step that ended at present left behind
         guess = [present[node] for node in nodes] if self.small else present[nodes].tolist()
-        ending = next((values for kept, values in self.ends if kept is present), None)
-        current, _, charge, _ = ending or self.evaluate(moment, guess)
+        kept, ending = self.ending
+        current, _, charge, _ = ending if kept is present else self.evaluate(moment, guess)
         shares = 0.0 if euler else 0.5
         stored = [(charge[index] - least[index] * guess[index]) / step + shares * current[index]
                   for index in range(count)]
@@ -449,7 +467,7 @@ class Balance:
                 current, current_slope, charge, charge_slope = self.raw
                 values = ([current[index] + current_slope[index] * update[index] for index in range(count)], None,
                           [charge[index] + charge_slope[index] * update[index] for index in range(count)], None)
-                self.ends = [(result, values)] + self.ends[:2]
+                self.ending = (result, values)
                 return result
         node = nodes[max(range(count), key=lambda index: abs(update[index]))]
         raise NewtonError(f"Newton's iteration at node {self.names[node]} did not converge in "

@@ -466,7 +466,9 @@ def stage_run(unit):
     receivers = receiver.read(unit["receivers"])
     source = driver.lookup(library, unit["cell"], unit["arc"], "rise", model="current", withheld=True)
     vdd, slew = unit["vdd"], unit["slew"]
+    started = clock.process_time()
     found = driver.table(source, slew)
+    table_seconds = clock.process_time() - started
     threshold = LEAD - found.times[1]
     network = _stage_network(unit)
     _, pin_capacitance = _charge_pwl(receivers, vdd)
@@ -527,7 +529,8 @@ def stage_run(unit):
     return {"name": f"{unit['cell'].split('__')[-1]} {unit['arc']} rise, {STAGE_LAYER} {STAGE_LENGTH:g} um in "
                     f"{len(unit['sections'])} sections, {len(STAGE_TAPS)} {RECEIVER[0].split('__')[-1]} "
                     f"{RECEIVER[1]} pins, input slew {slew * 1e12:.4g} ps",
-            "seconds": {"solver": float(np.median(spent)), "ngspice": model_seconds, "transistor": stage_seconds,
+            "seconds": {"solver": float(np.median(spent)), "table": table_seconds, "ngspice": model_seconds,
+                        "transistor": stage_seconds,
                         "transistor_process": after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime},
             "steps": solved.steps, "ours": ours_figures, "transistor": transistor_figures}
 
@@ -604,8 +607,11 @@ def speed_section(results, stage_result, wall, cores, profiled):
     lines += ["", f"The transistor-level stage is the kit's netlists of the driver and the four receivers, whose "
               f"outputs carry the receiver tables' load, on the same wire. Its whole ngspice session, the model "
               f"load included, took {figures['transistor_process']:.2f} CPU s, "
-              f"{figures['transistor_process'] / figures['solver']:.0f} times our solve. Its far-end figures beside "
-              f"ours, which are no gate here:", "",
+              f"{figures['transistor_process'] / figures['solver']:.0f} times our solve. Building the source's table "
+              f"for this query, which a stage pays once for each driver and input slew and which our times above "
+              f"leave out, took {figures['table']:.3f} CPU s, so with it the whole run costs "
+              f"{figures['transistor_process'] / (figures['solver'] + figures['table']):.0f} times our stage. Its "
+              f"far-end figures beside ours, which are no gate here:", "",
               "| section | our delay (ps) | transistor-level delay (ps) | our slew (ps) | transistor-level slew (ps) |",
               "|---|---|---|---|---|"]
     for tap in STAGE_TAPS:
@@ -654,8 +660,9 @@ def bench(argv=None):
     print(f"solver speed, {cores} cores, {wall:.0f} s")
     print("\n".join(speed_table(results, stage_result)))
     figures = stage_result["seconds"]
-    print(f"stage net: {stage_result['name']}; our solver took {stage_result['steps']} steps, and the "
-          f"transistor-level session {figures['transistor_process']:.2f} CPU s with its models")
+    print(f"stage net: {stage_result['name']}; our solver took {stage_result['steps']} steps, the source's table "
+          f"{figures['table']:.3f} CPU s to build, and the transistor-level session {figures['transistor_process']:.2f} "
+          f"CPU s with its models")
     for tap in STAGE_TAPS:
         ours_delay, ours_slew = stage_result["ours"][tap]
         their_delay, their_slew = stage_result["transistor"][tap]
