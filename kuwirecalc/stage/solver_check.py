@@ -610,8 +610,8 @@ def speed_section(results, stage_result, wall, cores, profiled):
               f"{figures['transistor_process'] / figures['solver']:.0f} times our solve. Building the source's table "
               f"for this query, which a stage pays once for each driver and input slew and which our times above "
               f"leave out, took {figures['table']:.3f} CPU s, so with it the whole run costs "
-              f"{figures['transistor_process'] / (figures['solver'] + figures['table']):.0f} times our stage. Its "
-              f"far-end figures beside ours, which are no gate here:", "",
+              f"{figures['transistor_process'] / (figures['solver'] + figures['table']):.0f} times our stage. The "
+              f"transistor-level far-end figures beside ours, which are no gate here:", "",
               "| section | our delay (ps) | transistor-level delay (ps) | our slew (ps) | transistor-level slew (ps) |",
               "|---|---|---|---|---|"]
     for tap in STAGE_TAPS:
