@@ -555,7 +555,8 @@ def profile(library, cell, receivers_path, kit, corner_name, build, count):
     started = clock.process_time()
     ours(source, point["slew"], point, receivers, span, threshold, found)
     seconds_alone = clock.process_time() - started
-    profiler = cProfile.Profile()
+    # CPU time, because other work on the machine would otherwise land on whichever call it interrupts
+    profiler = cProfile.Profile(clock.process_time)
     profiler.enable()
     ours(source, point["slew"], point, receivers, span, threshold, found)
     profiler.disable()
@@ -620,7 +621,7 @@ def speed_section(results, stage_result, wall, cores, profiled):
         lines.append(f"| {tap} | {ours_delay * 1e12:.2f} | {their_delay * 1e12:.2f} | {ours_slew * 1e12:.2f} | "
                      f"{their_slew * 1e12:.2f} |")
     lines += ["", f"Where our solver spends one point ({name}, {alone * 1e3:.1f} ms unprofiled), from Python's "
-              "profiler, by the function's own time:", "",
+              "profiler on CPU time, by the function's own time:", "",
               "| function | calls | own (ms) | with callees (ms) |", "|---|---|---|---|"]
     lines += [f"| `{function}` | {calls} | {own * 1e3:.2f} | {total * 1e3:.2f} |" for function, calls, own, total in rows]
     return "\n".join(lines) + "\n"
