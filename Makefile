@@ -18,7 +18,7 @@ LOADS :=
 LIBRARIES := $(foreach kind,$(KINDS),build/lib/$(kind)/$(CORNER).lib)
 export TMPDIR ?= /tmp
 
-.PHONY: venv lib receivers-lib assemble rebuilt netlists map reference-report wires layer-report solver-report solver-nonlinear solver-nonlinear-report playback playback-current driver-report receiver-tables receivers receivers-sample estimate stage-check stage-report stage-zero stage-zero-report test signoff clean
+.PHONY: venv lib receivers-lib assemble rebuilt netlists map reference-report wires layer-report solver-report solver-nonlinear solver-nonlinear-report solver-speed playback playback-current driver-report receiver-tables receivers receivers-sample estimate stage-check stage-report stage-zero stage-zero-report test signoff clean
 
 venv: .venv/installed
 .venv/installed: pyproject.toml
@@ -83,6 +83,12 @@ solver-nonlinear: assemble-plain
 solver-nonlinear-report: assemble-plain
 	$(KUWIRECALC) nonlinear-check --corner $(CORNER) --library build/lib/plain/$(CORNER).lib --report reports/solver.md $(SAMPLE)
 
+# our solver's CPU time beside ngspice's on the same points and on a stage net of 100 sections with four
+# receivers, also at transistor level, all in one run, and the speed section of reports/solver.md; a
+# benchmark, which gates nothing
+solver-speed: assemble-plain
+	$(PYTHON) -m kuwirecalc.stage.solver_check --corner $(CORNER) --library build/lib/plain/$(CORNER).lib --report reports/solver.md $(SAMPLE)
+
 # the Thevenin driver of each cell's arcs against the kit's netlist in ngspice on lumped loads, the gated part
 playback: assemble-plain
 	$(KUWIRECALC) playback --lumped $(ARC_OPTIONS) --corner $(CORNER) --library build/lib/plain/$(CORNER).lib $(CELLS)
@@ -113,23 +119,23 @@ receivers: assemble-plain receiver-tables
 # the README's main command: a stage estimate on the default net of `kuwirecalc stage`, characterising its
 # driver and receivers on their first use
 estimate: assemble-plain
-	OPENBLAS_NUM_THREADS=1 $(KUWIRECALC) stage --corner $(CORNER) --library build/lib/plain/$(CORNER).lib
+	$(KUWIRECALC) stage --corner $(CORNER) --library build/lib/plain/$(CORNER).lib
 
 # every sink of tests/cases/nets.toml against transistor-level stages in ngspice; fails on a miss
 stage-check: assemble-plain
-	OPENBLAS_NUM_THREADS=1 $(KUWIRECALC) stage-check --corner $(CORNER) --library build/lib/plain/$(CORNER).lib
+	$(KUWIRECALC) stage-check --corner $(CORNER) --library build/lib/plain/$(CORNER).lib
 
 # the same, and reports/stage.md
 stage-report: assemble-plain
-	OPENBLAS_NUM_THREADS=1 $(KUWIRECALC) stage-check --corner $(CORNER) --library build/lib/plain/$(CORNER).lib --report reports/stage.md
+	$(KUWIRECALC) stage-check --corner $(CORNER) --library build/lib/plain/$(CORNER).lib --report reports/stage.md
 
 # the zero-wire stage of the stage check's drivers against the kit's tables; fails on a median over its bound
 stage-zero: assemble-plain
-	OPENBLAS_NUM_THREADS=1 $(KUWIRECALC) stage-zero --corner $(CORNER) --library build/lib/plain/$(CORNER).lib
+	$(KUWIRECALC) stage-zero --corner $(CORNER) --library build/lib/plain/$(CORNER).lib
 
 # the same, and its section of reports/stage.md
 stage-zero-report: assemble-plain
-	OPENBLAS_NUM_THREADS=1 $(KUWIRECALC) stage-zero --corner $(CORNER) --library build/lib/plain/$(CORNER).lib --report reports/stage.md
+	$(KUWIRECALC) stage-zero --corner $(CORNER) --library build/lib/plain/$(CORNER).lib --report reports/stage.md
 
 test: venv
 	$(PYTHON) -m pytest -q

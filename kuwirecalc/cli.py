@@ -614,6 +614,9 @@ def _stage_zero(arguments):
 
 
 def main(argv=None):
+    from .ngspice import one_thread
+
+    one_thread()
     parser = argparse.ArgumentParser(prog="kuwirecalc")
     commands = parser.add_subparsers(dest="command", required=True)
 

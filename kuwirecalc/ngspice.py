@@ -12,6 +12,7 @@ from multiprocessing import get_context
 from pathlib import Path
 
 import numpy as np
+from threadpoolctl import threadpool_limits
 
 # ngspice lines that end a run; its warnings are logged and left alone
 FAILURES = re.compile(r"(^|\s)error\b|aborted|timestep too small|singular matrix|no such vector|"
@@ -160,6 +161,15 @@ def run_session(folder, name, deck, text, work):
     return summary
 
 
+def one_thread():
+    """Pins numpy's and scipy's BLAS to one thread in this process, the pool's workers included. The
+    solves are small, and OpenBLAS spreading them over the cores costs far more CPU than it saves, most
+    of all while other workers share them, so the pool gives the parallelism instead. Both libraries
+    are loaded first, because the pin reaches only those already loaded."""
+    import scipy.linalg  # noqa: F401
+    threadpool_limits(limits=1, user_api="blas")
+
+
 def cores_allowed():
     """Cores that this process may run on, which a CPU mask can make fewer than the machine's."""
     return len(os.sched_getaffinity(0))
@@ -173,7 +183,8 @@ def run_units(work, units, cores=None, out=None):
     started = time.time()
     context = get_context("spawn")
     results = [None] * len(units)
-    with ProcessPoolExecutor(max_workers=cores, mp_context=context, max_tasks_per_child=1) as pool:
+    with ProcessPoolExecutor(max_workers=cores, mp_context=context, max_tasks_per_child=1,
+                             initializer=one_thread) as pool:
         futures = {pool.submit(work, unit): index for index, unit in enumerate(units)}
         try:
             for done, future in enumerate(as_completed(futures), start=1):

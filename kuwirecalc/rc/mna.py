@@ -5,26 +5,37 @@ from the third divided difference of every node voltage, a step over its toleran
 halved, and h grows by at most two. Where we depart from SPICE: h only ever doubles or halves, so the
 factorisation of C/h + G/2 is reused across most steps, and each stretch between breakpoints starts
 with one short backward Euler step, because a step source leaves the discharged network
-inconsistent at time zero and trapezoidal steps would carry that as ringing.
+inconsistent at time zero and trapezoidal steps would carry that as ringing. That first step is
+checked against two half steps.
+
+Nonlinear elements keep that economy. Newton's iteration runs on their k nodes alone, through a
+k by k correction of the linear factorisation, and an iteration that reaches its count rejects the
+step and cuts it by eight, as SPICE does.
 """
 
+import bisect
+import math
 from dataclasses import dataclass
 from typing import Callable, Optional
 
 import numpy as np
-from scipy.sparse import csc_matrix, diags
+from scipy.sparse import csc_matrix
 from scipy.sparse.linalg import splu
 
 TOLERANCE = 1e-7        # local truncation error allowed per step, as a share of the swing
-FIRST_STEP = 1e-9       # first step after time zero and after each breakpoint, as a share of the span
+NONLINEAR_TOLERANCE = 1e-5  # the same with nonlinear elements, chosen from the bound (solver report)
+FIRST_SHARE = 0.25      # first step after a breakpoint, as a share of the time scale that follows it
+FIRST_STEP = 1e-9       # the same as a share of the span, where nothing gives a time scale
 MAX_STEPS = 200000      # accepted steps in one run
 MAX_REJECTIONS = 50     # rejected steps in a row
 ROOT_ITERATIONS = 60    # Newton or bisection steps when a crossing is searched
 ROOT_TOLERANCE = 1e-12  # of the step, where the crossing search stops
 SPAN_ELMORES = 5.0      # window after the source's last corner, in the largest Elmore delay
-NEWTON_ITERATIONS = 40  # Newton steps within one time step before the step is an error
+NEWTON_ITERATIONS = 40  # Newton steps within one time step before the step is rejected
 NEWTON_TOLERANCE = 1e-9 # largest Newton update at convergence, as a share of the swing
-DENSE_NODES = 200       # networks up to this size are solved densely in Newton's iteration
+DENSE_NODES = 200       # networks up to this size keep a dense inverse for Newton's iteration
+SMALL_NODES = 4         # networks up to this size with nonlinear elements are stepped on lists
+SWEEP_POINTS = 145      # voltages over the swing at which each node's least capacitance is sought
 
 
 class SolverError(Exception):
@@ -41,6 +52,7 @@ class Transient:
     rejections: int
     longest_rejection_run: int
     factorisations: int
+    newton_iterations: int = 0
 
 
 @dataclass
@@ -56,11 +68,18 @@ class Timing:
 class Nonlinear:
     """An element between one node and ground: a current into the node, current(t, v) giving amperes
     and their slope in v, and a stored charge, charge(v) giving coulombs and their slope, the
-    capacitance. corners are times where the current bends steeply, which the solver steps onto."""
+    capacitance. corners are times where the current bends steeply, which the solver steps onto,
+    and scale is the time scale of the current after them, which bounds the first step there.
+    voltage_range, (low, high), is where the element's tables hold, and Newton's guesses stay in it.
+    knots, where given, are the voltages at which the element's slope in v changes, and it is linear
+    in v between them; None says that it may be curved anywhere."""
     node: int
     current: Optional[Callable] = None
     charge: Optional[Callable] = None
     corners: tuple = ()
+    scale: Optional[float] = None
+    voltage_range: tuple = ()
+    knots: Optional[tuple] = None
 
 
 # matrices
@@ -101,6 +120,22 @@ def window(network, elmore):
     return (corners[-1] if corners else 0.0) + SPAN_ELMORES * float(np.max(elmore))
 
 
+def wave(source):
+    """The source's value at a time, as source.value gives it, on lists, because np.interp's overhead
+    is many times its arithmetic on a wave of a few points."""
+    times, values = list(source.times), list(source.values)
+
+    def value(time):
+        at = bisect.bisect_right(times, time)
+        if at == 0:
+            return values[0]
+        if at == len(times):
+            return values[-1]
+        t0, t1 = times[at - 1], times[at]
+        return values[at - 1] + (values[at] - values[at - 1]) * (time - t0) / (t1 - t0)
+    return value
+
+
 # crossings
 
 def hermite_crossing(start, step, x0, x1, d0, d1, level):
@@ -130,111 +165,393 @@ def hermite_crossing(start, step, x0, x1, d0, d1, level):
         slope = (3 * cubic * share + 2 * square) * share + d0
         with np.errstate(divide="ignore", invalid="ignore"):
             newton = share - value / slope
-        following = np.where((newton > low) & (newton < high), newton, 0.5 * (low + high))
+        # A Newton step onto the bracket's end is kept, because at convergence the share is that end.
+        following = np.where((newton >= low) & (newton <= high), newton, 0.5 * (low + high))
         moved = np.max(np.abs(following - share))
         share = following
         if moved < ROOT_TOLERANCE:
             return start + step * share
-    raise SolverError(f"no crossing of {level:.6g} V found in {ROOT_ITERATIONS} iterations")
+    raise SolverError(f"no crossing of {float(np.max(level)):.6g} V found in {ROOT_ITERATIONS} iterations")
+
+
+# the nonlinear nodes
+
+class NewtonError(SolverError):
+    """Newton's iteration reached its count within one step, which the run treats as a rejected step."""
+
+
+def _inverse(rows):
+    """The inverse of a small matrix given as lists: one or two rows in closed form, more by numpy."""
+    if len(rows) == 1:
+        if rows[0][0] == 0.0:
+            raise np.linalg.LinAlgError("singular")
+        return [[1.0 / rows[0][0]]]
+    if len(rows) == 2:
+        (a, b), (c, d) = rows
+        determinant = a * d - b * c
+        if determinant == 0.0:
+            raise np.linalg.LinAlgError("singular")
+        return [[d / determinant, -b / determinant], [-c / determinant, a / determinant]]
+    return np.linalg.inv(np.array(rows)).tolist()
+
+
+class Correction:
+    """The Woodbury correction of one factorisation of the linear network by the k nonlinear nodes.
+
+    The linear matrix A is factored once, and the elements' slopes D enter as A + U D U^T, where U
+    picks the nonlinear nodes. We keep A^-1 U and its k by k block S = U^T A^-1 U, so that a solve
+    costs one back-substitution and a k by k system, in the form x = y - A^-1 U (I + D S)^-1 D U^T y
+    with y = A^-1 r. That form inverts no element's slope, because a receiver's dQ/dv is zero over a
+    flat bin.
+    """
+
+    def __init__(self, matrix, carry, feed, nodes, dense, small=False):
+        """A factored once, with the matrix that carries the present voltages into the right side. A
+        small network keeps A^-1 times that matrix, and the rest, as lists."""
+        self.nodes = nodes
+        self.small = small
+        if small:
+            inverse = _inverse(matrix.tolist())
+            carry, feed = carry.tolist(), feed.tolist()
+            self.moved = [[sum(row[index] * carry[index][column] for index in range(len(row)))
+                           for column in range(len(row))] for row in inverse]
+            self.fed = [sum(value * other for value, other in zip(row, feed)) for row in inverse]
+            self.rows = [[row[node] for node in nodes] for row in inverse]
+            self.spread = np.array(self.rows)
+        elif dense:
+            inverse = np.linalg.inv(matrix)
+            self.carry, self.feed, self.inverse = carry, inverse @ feed, inverse
+            self.solve = None
+            self.spread = np.ascontiguousarray(inverse[:, nodes])
+        else:
+            factor = splu(matrix.tocsc())
+            self.carry, self.feed, self.solve = carry, feed, factor.solve
+            picked = np.zeros((matrix.shape[0], len(nodes)))
+            picked[nodes, np.arange(len(nodes))] = 1.0
+            self.spread = factor.solve(picked)
+        self.coupling_array = self.spread[nodes]
+        self.coupling = self.coupling_array.tolist()
+
+    def base(self, present, level, stored):
+        """y = A^-1 (carry v + feed s + U stored), the solution with the elements' slopes left out."""
+        if self.small:
+            return [sum(value * voltage for value, voltage in zip(moved, present)) + fed * level
+                    + sum(value * other for value, other in zip(row, stored))
+                    for moved, fed, row in zip(self.moved, self.fed, self.rows)]
+        if self.solve is None:
+            return self.inverse @ (self.carry @ present) + self.feed * level + self.spread @ np.array(stored)
+        right = self.carry @ present + self.feed * level
+        for index, node in enumerate(self.nodes):
+            right[node] += stored[index]
+        return self.solve(right)
+
+    def corrected(self, base, extra):
+        """y - A^-1 U e: the voltages from the base solution and the elements' part e beyond it."""
+        if self.small:
+            return [value - sum(entry * other for entry, other in zip(row, extra)) for value, row in zip(base, self.rows)]
+        return base - self.spread @ np.array(extra)
+
+    def newton(self, guess, start, excess, slope):
+        """Newton's next guess at the nonlinear nodes, g - (I + S D)^-1 (g - start + S e), which is the
+        identity's x = y - A^-1 U (I + D S)^-1 D U^T y seen at those nodes, with y = A^-1 r."""
+        coupling = self.coupling
+        if len(guess) == 1:
+            residual = guess[0] - start[0] + coupling[0][0] * excess[0]
+            return [guess[0] - residual / (1.0 + coupling[0][0] * slope[0])]
+        residual = [guess[row] - start[row] + sum(value * other for value, other in zip(coupling[row], excess))
+                    for row in range(len(guess))]
+        corrected = self.reduced(slope, residual)
+        return [guess[row] - residual[row] + sum(value * other for value, other in zip(coupling[row], corrected))
+                for row in range(len(guess))]
+
+    def reduced(self, slope, residual):
+        """(I + D S)^-1 D r for the slopes d and a residual r at the nonlinear nodes, as lists. One and
+        two nodes are solved in closed form, because numpy's overhead there is many times the arithmetic."""
+        coupling = self.coupling
+        count = len(slope)
+        if count == 1:
+            return [slope[0] * residual[0] / (1.0 + slope[0] * coupling[0][0])]
+        if count == 2:
+            (s00, s01), (s10, s11) = coupling
+            d0, d1 = slope
+            a, b, c, d = 1.0 + d0 * s00, d0 * s01, d1 * s10, 1.0 + d1 * s11
+            r0, r1 = d0 * residual[0], d1 * residual[1]
+            determinant = a * d - b * c
+            if determinant == 0.0:
+                raise np.linalg.LinAlgError("singular")
+            return [(d * r0 - b * r1) / determinant, (a * r1 - c * r0) / determinant]
+        slope = np.array(slope)
+        matrix = slope[:, None] * self.coupling_array
+        matrix[np.diag_indices(count)] += 1.0
+        return np.linalg.solve(matrix, slope * np.array(residual)).tolist()
+
+
+class Balance:
+    """The node balance of a network with nonlinear elements, one step or one slope at a time.
+
+    Each node's least capacitance over the swing stays in the linear matrix, so that a node whose
+    elements are all nonlinear (the driver node of a zero-length net) leaves it regular, and only
+    the rest of each element's charge enters the correction.
+    """
+
+    def __init__(self, network, nonlinear, built=None):
+        """built, where given, is what matrices(network) returns."""
+        self.title, self.names = network.title, list(network.nodes)
+        self.source = network.source
+        self.value = wave(network.source)
+        conductance, capacitance, self.feed = built or matrices(network)
+        count = len(network.nodes)
+        self.nodes = sorted({element.node for element in nonlinear})
+        if any(not 0 <= node < count for node in self.nodes):
+            raise SolverError(f"{network.title}: a nonlinear element sits outside the network's {count} nodes")
+        place = {node: index for index, node in enumerate(self.nodes)}
+        self.currents = [(place[element.node], element.current) for element in nonlinear if element.current]
+        self.charges = [(place[element.node], element.charge) for element in nonlinear if element.charge]
+        self.swing = abs(self.source.final)
+
+        # least capacitance of each nonlinear node over the swing, taken between every two knots of
+        # its elements where they give them, and on an even sweep where they do not
+        low, high = min(0.0, self.source.final), max(0.0, self.source.final)
+        self.least = []
+        for index in range(len(self.nodes)):
+            elements = [element for element in nonlinear if element.charge and place[element.node] == index]
+            if not elements:
+                self.least.append(0.0)
+                continue
+            if all(element.knots is not None for element in elements):
+                inner = sorted({low, high} | {knot for element in elements for knot in element.knots
+                                              if low < knot < high})
+                sweep = [(first + second) / 2 for first, second in zip(inner, inner[1:])]
+            else:
+                sweep = np.linspace(low, high, SWEEP_POINTS).tolist()
+            total = [sum(element.charge(voltage)[1] for element in elements) for voltage in sweep]
+            self.least.append(max(min(total), 0.0))
+
+        # Small networks are kept dense, because a sparse product costs more than a dense one there,
+        # and the smallest as lists, because numpy's overhead there is many times the arithmetic.
+        self.dense = count <= DENSE_NODES
+        self.small = count <= SMALL_NODES
+        if self.dense:
+            self.conductance, self.capacitance = conductance.toarray(), capacitance.toarray()
+            self.capacitance[self.nodes, self.nodes] += self.least
+        else:
+            self.conductance = conductance
+            self.capacitance = capacitance + csc_matrix((self.least, (self.nodes, self.nodes)), shape=(count, count))
+
+        # Newton's guesses stay within each node's tables
+        self.low, self.high = [-math.inf] * len(self.nodes), [math.inf] * len(self.nodes)
+        for element in nonlinear:
+            if element.voltage_range:
+                index = place[element.node]
+                self.low[index] = max(self.low[index], min(element.voltage_range))
+                self.high[index] = min(self.high[index], max(element.voltage_range))
+        # Where every element of every nonlinear node is piecewise linear in v, a Newton update that
+        # stays between the same knots and inside the tables is the exact solution.
+        knots = [set() for _ in self.nodes]
+        for element in nonlinear:
+            if element.knots is None:
+                knots = None
+                break
+            knots[place[element.node]].update(element.knots)
+        self.knots = [sorted(found) for found in knots] if knots is not None else None
+        self.corrections = {}
+        self.ending = (None, None)
+        self.iterations = 0
+
+    def evaluate(self, moment, voltages):
+        """Current into each nonlinear node with its slope, and stored charge with its capacitance, as lists."""
+        count = len(self.nodes)
+        current, current_slope = [0.0] * count, [0.0] * count
+        charge, charge_slope = [0.0] * count, [0.0] * count
+        for index, function in self.currents:
+            value, slope = function(moment, voltages[index])
+            current[index] += value
+            current_slope[index] += slope
+        for index, function in self.charges:
+            value, slope = function(voltages[index])
+            charge[index] += value
+            charge_slope[index] += slope
+        return current, current_slope, charge, charge_slope
+
+    def excess(self, moment, voltages, step, weight):
+        """(Q(v) - least v) / step - weight I(t, v) at each nonlinear node, and its slope in v, as lists:
+        what the elements add to the step's balance beyond the linear matrix. The currents and charges
+        themselves, with their slopes, are kept in self.raw."""
+        current, current_slope, charge, charge_slope = self.raw = self.evaluate(moment, voltages)
+        least = self.least
+        values = [(charge[index] - least[index] * voltages[index]) / step - weight * current[index]
+                  for index in range(len(voltages))]
+        slopes = [(charge_slope[index] - least[index]) / step - weight * current_slope[index]
+                  for index in range(len(voltages))]
+        return values, slopes
+
+    def correction(self, key, matrices, problem):
+        """The correction of one linear matrix, made once. matrices() gives it and the matrix that
+        carries the present voltages, and problem() the message should it be singular."""
+        found = self.corrections.get(key)
+        if found is None:
+            try:
+                found = self.corrections[key] = Correction(*matrices(), self.feed, self.nodes, self.dense,
+                                                           self.small and key[0] == "step")
+            except (RuntimeError, np.linalg.LinAlgError):
+                raise SolverError(f"{self.title}: {problem()}") from None
+        return found
+
+    def rate(self, moment, present):
+        """dv/dt from the node balance, (C + dQ/dv) dv/dt = feed s(t) - G v + I(t, v). The trapezoidal
+        recursion of the linear solver holds for voltages only where the capacitance is constant."""
+        found = self.correction(("rate",), lambda: (self.capacitance, -self.conductance),
+                                lambda: f"a node has no capacitance at {moment:.6g} s, so its slope is undefined")
+        present = np.asarray(present, float)
+        current, _, _, charge_slope = self.evaluate(moment, present[self.nodes].tolist())
+        base = found.base(present, self.value(moment), current)
+        slope = [value - least for value, least in zip(charge_slope, self.least)]
+        try:
+            return base - found.spread @ np.array(found.reduced(slope, base[self.nodes].tolist()))
+        except np.linalg.LinAlgError:
+            raise SolverError(f"{self.title}: the slope at {moment:.6g} s is undefined, because the correction "
+                              f"is singular") from None
+
+    def step(self, moment, later, present, euler, predicted=None):
+        """The voltages at later, by Newton's iteration on the nonlinear nodes of the step's trapezoidal
+        or backward Euler balance, from the predicted voltages of those nodes or else their present
+        ones. The linear nodes follow from the nonlinear ones, so an iteration costs one k by k solve.
+        Each guess is held within the elements' voltage ranges."""
+        step = later - moment
+        weight = 1.0 if euler else 0.5
+        nodes, least, low, high, knots = self.nodes, self.least, self.low, self.high, self.knots
+        count = len(nodes)
+        found = self.corrections.get(("step", euler, step)) or self.correction(
+            ("step", euler, step),
+            lambda: (self.capacitance / step + weight * self.conductance,
+                     self.capacitance / step - (1 - weight) * self.conductance),
+            lambda: f"the matrix of a step of {step:.6g} s is singular, so a node has neither capacitance nor a "
+                    f"path to the source")
+
+        # the step's right side, with the elements' charge and, on a trapezoidal step, their current,
+        # which the step that ended at present left behind
+        guess = [present[node] for node in nodes] if self.small else present[nodes].tolist()
+        kept, ending = self.ending
+        current, _, charge, _ = ending if kept is present else self.evaluate(moment, guess)
+        shares = 0.0 if euler else 0.5
+        stored = [(charge[index] - least[index] * guess[index]) / step + shares * current[index]
+                  for index in range(count)]
+        level = self.value(later) if euler else (self.value(moment) + self.value(later)) / 2
+        base = found.base(present, level, stored)
+        start = [base[node] for node in nodes] if self.small else base[nodes].tolist()
+        if predicted is not None:
+            guess = [min(max(value, low[index]), high[index]) for index, value in enumerate(predicted)]
+
+        # Newton's iteration on the nonlinear nodes
+        tolerance = NEWTON_TOLERANCE * self.swing
+        for _ in range(NEWTON_ITERATIONS):
+            excess, slope = self.excess(later, guess, step, weight)
+            try:
+                proposed = found.newton(guess, start, excess, slope)
+            except np.linalg.LinAlgError:
+                raise NewtonError(f"Newton's iteration at {later:.6g} s met a singular correction") from None
+            update = []
+            exact = knots is not None
+            for row in range(count):
+                following = proposed[row]
+                held = min(max(following, low[row]), high[row])
+                if exact and (held != following or bisect.bisect_right(knots[row], held) !=
+                              bisect.bisect_right(knots[row], guess[row])):
+                    exact = False
+                update.append(held - guess[row])
+                guess[row] = held
+            self.iterations += 1
+            if exact or max(map(abs, update)) <= tolerance:
+                result = found.corrected(base, [excess[index] + slope[index] * update[index]
+                                                for index in range(count)])
+                current, current_slope, charge, charge_slope = self.raw
+                values = ([current[index] + current_slope[index] * update[index] for index in range(count)], None,
+                          [charge[index] + charge_slope[index] * update[index] for index in range(count)], None)
+                self.ending = (result, values)
+                return result
+        node = nodes[max(range(count), key=lambda index: abs(update[index]))]
+        raise NewtonError(f"Newton's iteration at node {self.names[node]} did not converge in "
+                          f"{NEWTON_ITERATIONS} iterations at {later:.6g} s")
+
+
+# the run's vector operations, on arrays and, for the smallest networks, on lists
+
+def _third(points, weights):
+    """The largest |sum of weight times voltage| over the nodes: a divided difference's size."""
+    (x0, x1, x2, x3), (w0, w1, w2, w3) = points, weights
+    return float(np.abs(w0 * x0 + w1 * x1 + w2 * x2 + w3 * x3).max())
+
+
+def _third_list(points, weights):
+    (w0, w1, w2, w3) = weights
+    return max(abs(w0 * a + w1 * b + w2 * c + w3 * d) for a, b, c, d in zip(*points))
+
+
+def _gap(first, second):
+    return float(np.abs(first - second).max())
+
+
+def _gap_list(first, second):
+    return max(abs(a - b) for a, b in zip(first, second))
+
+
+def _reached(voltages, nearest, sense):
+    """True where some node has reached its nearest level not yet crossed."""
+    return bool((sense * voltages >= nearest).any())
+
+
+def _reached_list(voltages, nearest, sense):
+    return any(sense * value >= level for value, level in zip(voltages, nearest))
+
+
+ARRAY = (np.zeros, _third, _gap, _reached)
+LIST = (lambda count: [0.0] * count, _third_list, _gap_list, _reached_list)
 
 
 # the run
 
-def simulate(network, span, levels, tolerance=TOLERANCE, max_steps=MAX_STEPS, max_rejections=MAX_REJECTIONS,
+def simulate(network, span, levels, tolerance=None, max_steps=MAX_STEPS, max_rejections=MAX_REJECTIONS,
              nonlinear=()):
     """Runs from the discharged network until every node has reached every level, or to span. With
-    nonlinear elements each step is solved by Newton's iteration, from the step's starting voltages."""
+    nonlinear elements each step is solved by Newton's iteration on their nodes, from the step's
+    starting voltages. tolerance defaults to TOLERANCE, or to NONLINEAR_TOLERANCE with nonlinear elements."""
     source = network.source
     if span <= 0:
         raise SolverError(f"{network.title}: span {span:g} s is not positive")
     if source.final == 0:
         raise SolverError(f"{network.title}: source {source.name} ends at zero, so no level can be crossed")
+    if tolerance is None:
+        tolerance = NONLINEAR_TOLERANCE if nonlinear else TOLERANCE
     sense = 1.0 if source.final > 0 else -1.0
     levels = tuple(float(level) for level in levels)
     targets = np.array(levels)[:, None]
     conductance, capacitance, feed = matrices(network)
     count = len(network.nodes)
     limit = tolerance * abs(source.final)
-    corners = set(source.corners) | {corner for element in nonlinear for corner in element.corners}
+    element_corners = sorted({corner for element in nonlinear for corner in element.corners})
+    corners = set(source.corners) | set(element_corners)
     breaks = sorted({corner for corner in corners if 0 < corner < span} | {span})
-    first = FIRST_STEP * span
-    swing = abs(source.final)
+    balance = Balance(network, nonlinear, (conductance, capacitance, feed)) if nonlinear else None
+    value = wave(source)
 
-    def evaluate(moment, present):
-        """Current into each node with its slope, and stored charge with its capacitance, of the elements."""
-        current, current_slope = np.zeros(count), np.zeros(count)
-        charge, charge_slope = np.zeros(count), np.zeros(count)
-        for element in nonlinear:
-            if element.current is not None:
-                value, slope = element.current(moment, present[element.node])
-                current[element.node] += value
-                current_slope[element.node] += slope
-            if element.charge is not None:
-                value, slope = element.charge(present[element.node])
-                charge[element.node] += value
-                charge_slope[element.node] += slope
-        return current, current_slope, charge, charge_slope
-
-    # Small networks are solved densely, because assembling a sparse matrix costs more than the solve.
-    dense = bool(nonlinear) and count <= DENSE_NODES
-    capacitance_dense = capacitance.toarray() if dense else None
-    conductance_dense = conductance.toarray() if dense else None
-
-    def solve(base_capacitance, base_conductance, diagonal, right):
-        """(C' + G' + diag) x = right, densely for a small network."""
-        if dense:
-            matrix = base_capacitance + base_conductance
-            matrix[np.diag_indices(count)] += diagonal
-            return np.linalg.solve(matrix, right)
-        return splu((base_capacitance + base_conductance + diags(diagonal)).tocsc()).solve(right)
-
-    stored_capacitance = capacitance_dense if dense else capacitance
-    stored_conductance = conductance_dense if dense else conductance
-
-    def rate(moment, present):
-        """dv/dt from the node balance, (C + dQ/dv) dv/dt = feed s(t) - G v + I(t, v). The trapezoidal
-        recursion of the linear solver holds for voltages only where the capacitance is constant."""
-        current, _, _, charge_slope = evaluate(moment, present)
-        zero = np.zeros((count, count)) if dense else capacitance * 0
-        try:
-            return solve(capacitance_dense if dense else capacitance, zero, charge_slope,
-                         feed * source.value(moment) - stored_conductance @ present + current)
-        except (RuntimeError, np.linalg.LinAlgError):
-            raise SolverError(f"{network.title}: a node has no capacitance at {moment:.6g} s, so its slope is "
-                              f"undefined") from None
-
-    def newton(moment, later, present, step, euler):
-        """The voltages at later, by Newton's iteration on the step's trapezoidal or backward Euler balance."""
-        weight = 1.0 if euler else 0.5
-        current, _, charge, _ = evaluate(moment, present)
-        constant = stored_capacitance @ present / step + charge / step
-        if euler:
-            constant = constant + feed * source.value(later)
-        else:
-            constant = constant - stored_conductance @ present / 2
-            constant = constant + feed * (source.value(moment) + source.value(later)) / 2
-            constant = constant + current / 2
-        guess = present.copy()
-        for _ in range(NEWTON_ITERATIONS):
-            current, current_slope, charge, charge_slope = evaluate(later, guess)
-            residual = stored_capacitance @ guess / step + charge / step + weight * (stored_conductance @ guess) \
-                - weight * current - constant
-            if dense:
-                update = solve(capacitance_dense / step, weight * conductance_dense,
-                               charge_slope / step - weight * current_slope, -residual)
-            else:
-                update = solve(capacitance / step, weight * conductance, charge_slope / step - weight * current_slope,
-                               -residual)
-            newton_factorisations[0] += 1
-            guess = guess + update
-            if float(np.max(np.abs(update))) <= NEWTON_TOLERANCE * swing:
-                return guess
-        node = int(np.argmax(np.abs(update)))
-        raise SolverError(f"{network.title}: Newton's iteration at node {network.nodes[node]} did not converge in "
-                          f"{NEWTON_ITERATIONS} iterations at {later:.6g} s")
+    def first_step(moment):
+        """The first step after a breakpoint, a share of the time scale of what follows it: the scale
+        of each element that turns on there, the source's next segment and the time to the next
+        element corner. With none of those the time scale is the network's own, which we do not
+        know, so the step is a share of the span, as after a source's step at time zero."""
+        scales = [element.scale for element in nonlinear
+                  if element.scale and (moment in element.corners or (moment == 0 and not element.corners))]
+        for (t0, v0), (t1, v1) in zip(zip(source.times, source.values), zip(source.times[1:], source.values[1:])):
+            if t0 <= moment < t1 and v0 != v1:
+                scales.append(t1 - t0)
+        scales += [corner - moment for corner in element_corners if moment < corner < span][:1]
+        if moment == 0 and source.values[0] != 0 and feed.any() or not scales:
+            return FIRST_STEP * span
+        # a power of two, so that every stretch between breakpoints steps on the same sizes and
+        # reuses their factorisations
+        return 2.0 ** math.floor(math.log2(FIRST_SHARE * min(scales)))
 
     factors = {}
-    newton_factorisations = [0]
 
     def factor(euler, step):
         key = (euler, step)
@@ -242,66 +559,117 @@ def simulate(network, span, levels, tolerance=TOLERANCE, max_steps=MAX_STEPS, ma
             factors[key] = splu((capacitance / step + (conductance if euler else conductance / 2)).tocsc())
         return factors[key]
 
-    time, voltage, slope = 0.0, np.zeros(count), None
+    def advance(moment, later, present, euler, predicted=None):
+        """One step from moment to later."""
+        if balance:
+            return balance.step(moment, later, present, euler, predicted)
+        step = later - moment
+        if euler:
+            return factor(True, step).solve(capacitance @ present / step + feed * value(later))
+        right = capacitance @ present / step - conductance @ present / 2
+        return factor(False, step).solve(right + feed * (value(moment) + value(later)) / 2)
+
+    def rejected(moment, cause=None):
+        nonlocal rejections, run, longest
+        rejections += 1
+        run += 1
+        longest = max(longest, run)
+        if run > max_rejections and cause:
+            raise SolverError(f"{network.title}: {cause}, the last of {run} rejected steps in a row "
+                              f"(limit {max_rejections})")
+        if run > max_rejections:
+            raise SolverError(f"{network.title}: {run} rejected steps in a row at {moment:.6g} s "
+                              f"(limit {max_rejections})")
+
+    zeros, third_of, gap_of, reached = LIST if balance and balance.small else ARRAY
+    time, voltage, slope = 0.0, zeros(count), None
     history = [(time, voltage)]
     crossings = np.full((len(levels), count), np.nan)
-    step_size, euler = first, True
-    steps = rejections = run = longest = 0
+    # each node's nearest level not yet crossed, in the sense of the swing
+    nearest = np.full(count, float((sense * targets).min()))
+    step_size, euler = first_step(0.0), True
+    steps = rejections = run = longest = upcoming = 0
     while True:
-        target = next(corner for corner in breaks if corner > time)
+        while breaks[upcoming] <= time:
+            upcoming += 1
+        target = breaks[upcoming]
         step = min(step_size, target - time)
         # land on a breakpoint instead of leaving a sliver before it
         if target - (time + step) < 1e-3 * step:
             step = target - time
         later = time + step
-        if nonlinear:
-            following = newton(time, later, voltage, step, euler)
-        elif euler:
-            following = factor(True, step).solve(capacitance @ voltage / step + feed * source.value(later))
-        else:
-            right = capacitance @ voltage / step - conductance @ voltage / 2
-            following = factor(False, step).solve(right + feed * (source.value(time) + source.value(later)) / 2)
+        if not later > time:
+            raise SolverError(f"{network.title}: the step at {time:.6g} s is below the time's resolution")
 
-        # local truncation error from the third divided difference
+        # Newton's iteration starts from the line through the last two points
+        predicted = None
+        if balance and len(history) >= 2:
+            (t0, x0), (t1, x1) = history[-2:]
+            share = step / (t1 - t0)
+            predicted = [x1[node] + share * (x1[node] - x0[node]) for node in balance.nodes]
+
+        # a Newton count-out is a rejected step, cut by eight
+        try:
+            following = advance(time, later, voltage, euler, predicted)
+            if euler:
+                middle = advance(time, time + step / 2, voltage, True)
+                halves = advance(time + step / 2, later, middle, True)
+        except NewtonError as error:
+            rejected(time, str(error))
+            step_size = step / 8
+            continue
+
+        # local truncation error, by step doubling on a backward Euler step and from the third
+        # divided difference on a trapezoidal one
         grow = False
-        if not euler and len(history) >= 3:
+        error = None
+        if euler:
+            error = 2 * gap_of(following, halves)
+        elif len(history) >= 3:
+            # the divided difference as a weighted sum of the four points
             (t0, x0), (t1, x1), (t2, x2) = history[-3:]
-            first_01, first_12, first_23 = (x1 - x0) / (t1 - t0), (x2 - x1) / (t2 - t1), (following - x2) / (later - t2)
-            second_012, second_123 = (first_12 - first_01) / (t2 - t0), (first_23 - first_12) / (later - t1)
-            third = (second_123 - second_012) / (later - t0)
-            error = step ** 3 * float(np.max(np.abs(third))) / 2
+            t3 = later
+            weights = (1 / ((t0 - t1) * (t0 - t2) * (t0 - t3)), 1 / ((t1 - t0) * (t1 - t2) * (t1 - t3)),
+                       1 / ((t2 - t0) * (t2 - t1) * (t2 - t3)), 1 / ((t3 - t0) * (t3 - t1) * (t3 - t2)))
+            error = step ** 3 * third_of((x0, x1, x2, following), weights) / 2
+        if error is not None:
             if error > limit:
-                rejections += 1
-                run += 1
-                longest = max(longest, run)
-                if run > max_rejections:
-                    raise SolverError(f"{network.title}: {run} rejected steps in a row at {time:.6g} s "
-                                      f"(limit {max_rejections})")
+                rejected(time)
                 step_size = step / 2
                 continue
-            grow = error <= limit / 8
+            # no growth on the step after a rejection, which would mostly be rejected again
+            grow = error <= limit / 8 and not run
         steps += 1
         run = 0
         if steps > max_steps:
             raise SolverError(f"{network.title}: more than {max_steps} steps before {span:.6g} s")
-        if nonlinear:
-            derivative = rate(later, following)
-        else:
+        # With nonlinear elements the slopes at the step's ends are solved only where a level is crossed.
+        derivative = None
+        if not balance:
             derivative = (following - voltage) / step if euler else 2 * (following - voltage) / step - slope
 
         # first crossing of each level
-        rows, columns = np.nonzero(np.isnan(crossings) & (sense * (following - targets) >= 0))
-        if rows.size:
+        rows = ()
+        if reached(following, nearest, sense):
+            ending = np.asarray(following, float)
+            rows, columns = np.nonzero(np.isnan(crossings) & (sense * (ending - targets) >= 0))
+            nearest = np.where(np.isnan(crossings) & (sense * (ending - targets) < 0), sense * targets,
+                               np.inf).min(axis=0)
+        if len(rows):
+            if balance:
+                derivative = balance.rate(later, following)
+                if slope is None and time > 0:
+                    slope = balance.rate(time, voltage)
             crossings[rows, columns] = hermite_crossing(
-                time, step, voltage[columns], following[columns], None if slope is None else slope[columns],
-                derivative[columns], targets[rows, 0])
+                time, step, np.asarray(voltage, float)[columns], ending[columns],
+                None if slope is None else slope[columns], derivative[columns], targets[rows, 0])
 
         time, voltage, slope = later, following, derivative
         history = (history + [(time, voltage)])[-3:]
-        if not np.isnan(crossings).any() or time >= span:
+        if time >= span or (len(rows) and np.isinf(nearest).all()):
             break
         if time == target:
-            history, step_size, euler = [(time, voltage)], first, True
+            history, step_size, euler = [(time, voltage)], first_step(time), True
         else:
             step_size, euler = (2 * step if grow else step), False
 
@@ -311,7 +679,8 @@ def simulate(network, span, levels, tolerance=TOLERANCE, max_steps=MAX_STEPS, ma
         raise SolverError(f"{network.title}: node {network.nodes[node]} never reaches {levels[row]:.6g} V "
                           f"within {span:.6g} s")
     return Transient(list(network.nodes), levels, crossings, steps, rejections, longest,
-                     len(factors) + newton_factorisations[0])
+                     len(factors) + (len(balance.corrections) if balance else 0),
+                     balance.iterations if balance else 0)
 
 
 def timing(network, span, marks=(0.5, 0.2, 0.8), nonlinear=(), **limits):

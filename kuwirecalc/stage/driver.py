@@ -503,12 +503,24 @@ def ratio_surface(source, slew, times, voltages):
         # no current before the input moves, and the last ratio held after the output settles
         ratio = np.array([np.interp(shifted, trajectory.time, trajectory.ratio, left=0.0)
                           for trajectory in table.trajectories])
-        for index in range(times.size):
-            order = np.argsort(at[:, index], kind="stable")
-            levels = at[order, index]
-            # trajectories that meet at one voltage are separated by rounding's worth, so the order holds
-            levels = levels + np.arange(levels.size) * 1e-12
-            surface[index] += weight * np.interp(voltages, levels, ratio[order, index])
+        # every time at once: the trajectories in voltage order, and the voltages read between them as
+        # np.interp reads them, held past the outermost
+        order = np.argsort(at, axis=0, kind="stable")
+        # trajectories that meet at one voltage are separated by rounding's worth, so the order holds
+        levels = np.take_along_axis(at, order, axis=0) + np.arange(at.shape[0])[:, None] * 1e-12
+        values = np.take_along_axis(ratio, order, axis=0)
+        # above[v, t], how many trajectories lie at or below voltage v at time t
+        first = np.searchsorted(voltages, levels.ravel(), side="left").reshape(levels.shape)
+        counts = np.zeros((voltages.size + 1, times.size), int)
+        np.add.at(counts, (first, np.broadcast_to(np.arange(times.size), first.shape)), 1)
+        above = np.cumsum(counts, axis=0)[:voltages.size]
+        upper = np.clip(above, 1, at.shape[0] - 1)
+        columns = np.arange(times.size)[None, :]
+        low_level, high_level = levels[upper - 1, columns], levels[upper, columns]
+        low_value, high_value = values[upper - 1, columns], values[upper, columns]
+        inside = low_value + (voltages[:, None] - low_level) * (high_value - low_value) / (high_level - low_level)
+        read = np.where(above == 0, values[0][None, :], np.where(above == at.shape[0], values[-1][None, :], inside))
+        surface += weight * read.T
     return surface
 
 
@@ -602,16 +614,25 @@ class Table:
     def at(self, time, voltage):
         """The current at one time and voltage and its slope in voltage, held past the grid's edges.
         The solver calls this at every Newton iteration, so it works on Python lists, not arrays."""
-        if not hasattr(self, "_lists"):
-            object.__setattr__(self, "_lists", (self.times.tolist(), self.voltages.tolist(), self.values.tolist()))
-        times, voltages, values = self._lists
+        try:
+            times, voltages, columns = self._lists
+        except AttributeError:
+            # columns are turned into lists as a run first reaches them, because most are never read
+            object.__setattr__(self, "_lists", (self.times.tolist(), self.voltages.tolist(), {}))
+            times, voltages, columns = self._lists
         column = min(max(bisect.bisect_right(times, time) - 1, 0), len(times) - 2)
         row = min(max(bisect.bisect_right(voltages, voltage) - 1, 0), len(voltages) - 2)
         t0, t1 = times[column], times[column + 1]
         v0, v1 = voltages[row], voltages[row + 1]
         share = min(max((time - t0) / (t1 - t0), 0.0), 1.0)
-        low = (1 - share) * values[column][row] + share * values[column + 1][row]
-        high = (1 - share) * values[column][row + 1] + share * values[column + 1][row + 1]
+        before = columns.get(column)
+        if before is None:
+            before = columns[column] = self.values[column].tolist()
+        after = columns.get(column + 1)
+        if after is None:
+            after = columns[column + 1] = self.values[column + 1].tolist()
+        low = before[row] + share * (after[row] - before[row])
+        high = before[row + 1] + share * (after[row + 1] - before[row + 1])
         place = min(max((voltage - v0) / (v1 - v0), 0.0), 1.0)
         return low + place * (high - low), (high - low) / (v1 - v0)
 
@@ -634,7 +655,8 @@ def table(source, slew):
 def element(source, slew, node, threshold, found=None):
     """The source at one input slew as a nonlinear element of our solver at node, with its input's
     delay threshold at time threshold: the table's current and the output's own charge. The first
-    sample's time is a corner, where the current starts. found is the table, when it is at hand."""
+    sample's time is a corner, where the current starts, and the table's column spacing there is
+    the time scale of the first step after it. found is the table, when it is at hand."""
     found = found or table(source, slew)
     points = charge_points(source.vdd).tolist()
     stored = charges(source, source.vdd).tolist()
@@ -649,5 +671,10 @@ def element(source, slew, node, threshold, found=None):
         segment = min(max(bisect.bisect_right(points, voltage) - 1, 0), len(slopes) - 1)
         return stored[segment] + slopes[segment] * (voltage - points[segment]), slopes[segment]
 
-    start = threshold + found.times[1 + ZERO_COLUMNS]
-    return mna.Nonlinear(node, current=current, charge=charge, corners=(start,) if start > 0 else ())
+    first = 1 + ZERO_COLUMNS
+    start = threshold + found.times[first]
+    # at one time the table is linear in v between its rows, and the charge between its points
+    knots = sorted(set(found.voltages[1:-1].tolist()) | set(points[1:-1]))
+    return mna.Nonlinear(node, current=current, charge=charge, corners=(start,) if start > 0 else (),
+                         scale=float(found.times[first + 1] - found.times[first]),
+                         voltage_range=(float(found.voltages[0]), float(found.voltages[-1])), knots=tuple(knots))
