@@ -1,7 +1,7 @@
 Design review record
 ====================
 
-This record keeps each finding of the design review of the architecture with its fix and the test or run that covers it, and each case of the second review of the plan with its outcome. The characterisation of the eight cells at tt_025C_1v80 on the kit's plain netlists and on our Magic extraction of the kit's layout, the comparison of the extracted devices with the plain netlist, the Liberty writer, Yosys's mapping onto each library, sign-off of both libraries with ``signoff run``, the planted buf_8 netlist and xor2_4 driver faults, the layer RC reader ``lef.py``, Magic's reference wires, the transient solver with the Elmore, D2M and pi model figures, the Thevenin driver and the current-source driver with their playback in ngspice, the two effective-capacitance loops, and the receiver model of every input pin with its check against real receiver cells are built. A finding or case whose part is not built names the row of ``signoff/pending`` that stands for it until the part and its test exist.
+This record keeps each finding of the design review of the architecture with its fix and the test or run that covers it, and each case of the second review of the plan with its outcome. The characterisation of the eight cells at tt_025C_1v80 on the kit's plain netlists and on our Magic extraction of the kit's layout, the comparison of the extracted devices with the plain netlist, the Liberty writer, Yosys's mapping onto each library, sign-off of both libraries with ``signoff run``, the planted buf_8 netlist and xor2_4 driver faults, the layer RC reader ``lef.py``, Magic's reference wires, the transient solver with the Elmore, D2M and pi model figures, the Thevenin driver and the current-source driver with their playback in ngspice, the two effective-capacitance loops, the receiver model of every input pin with its check against real receiver cells, and the stage calculator with its check against transistor-level stages are built. A finding or case whose part is not built names the row of ``signoff/pending`` that stands for it until the part and its test exist.
 
 Findings of the design review
 -----------------------------
@@ -45,19 +45,19 @@ Findings of the design review
      - Matching at 80% of VDD on a falling buf_8 output gives a Ceff of 14.9 to 26.8 fF instead of about 42 fF, and two of three fits take more than 30 iterations.
      - medium
      - The match point is the end of the slew window taken as a share of the swing, for both edges.
-     - ``tests/test_ceff.py`` runs both loops on a falling edge whose tables are the rising edge's and gets the same Ceff, and holds each loop's result to the fixed point of a second integration. The stage accuracy check on fall arcs is pending as ``plan:stage``.
+     - ``tests/test_ceff.py`` runs both loops on a falling edge whose tables are the rising edge's and gets the same Ceff, and holds each loop's result to the fixed point of a second integration. The stage check (``make stage-check``) holds fall arcs of the 48 nets of ``tests/cases/nets.toml`` to transistor-level stages.
    * - 6
      - Full-swing pin capacitance puts the stage 13.6% off with a perfect driver.
      - nand3_1 driving 0.85 fF of wire and four nand3_1 inputs takes 103.3 ps in ngspice, 117.4 ps with a lumped 9.07 fF of Liberty pin capacitance and 104.1 ps with the effective capacitance up to 50%.
      - high
      - A receiver model gives the effective capacitance up to the delay threshold and over the slew window, per pin, edge and input slew. Liberty keeps the full-swing figures.
-     - ``tests/test_receiver.py`` holds one receiver's charge up to 50% to a hand integration of its input current. ``kuwirecalc receivers`` holds the receiver model to real receiver cells on the nets of ``tests/cases/receiver_nets.toml`` (CI runs its sample, ``make receivers`` the whole set, ``reports/receiver.md``). Eight far slews of the whole set miss and are pending as ``plan:receiver:far_slew``. The stage accuracy check on the receiver-dominated nets of ``tests/cases/nets.toml`` is pending as ``plan:stage``.
+     - ``tests/test_receiver.py`` holds one receiver's charge up to 50% to a hand integration of its input current. ``kuwirecalc receivers`` holds the receiver model to real receiver cells on the nets of ``tests/cases/receiver_nets.toml`` (CI runs its sample, ``make receivers`` the whole set, ``reports/receiver.md``). Eight far slews of the whole set miss and are pending as ``plan:receiver:far_slew``. The stage check holds the receiver-dominated nets of ``tests/cases/nets.toml`` to transistor-level stages (``make stage-check``).
    * - 7
      - A zero-length wire divides zero by zero.
      - At zero length y2 and y3 are 0, so the pi model and D2M are 0/0 and the Ceff loop runs 30 iterations on NaN.
      - medium
      - A wire or branch of zero length is a lumped load with Ceff equal to the pin sum and 0 iterations. Zero-wire stage delays are compared with the kit's tables by the median.
-     - Zero-length cases in the unit tests and in ``tests/cases/nets.toml``, and the zero-wire median check. The moments part is built: a network whose whole capacitance sits on the driver node gives a lumped pi model with R and C2 of zero, and a unit test of ``moments.py`` checks it. A zero-length wire with its pins is a lumped load with 0 iterations in ``tests/test_ceff.py``. The stage and the zero-wire median check are pending as ``plan:stage``.
+     - Zero-length cases in the unit tests and in ``tests/cases/nets.toml``, and the zero-wire median check. The moments part is built: a network whose whole capacitance sits on the driver node gives a lumped pi model with R and C2 of zero, and a unit test of ``moments.py`` checks it. A zero-length wire with its pins is a lumped load with 0 iterations in ``tests/test_ceff.py``. The stage check runs the zero-length nets of ``tests/cases/nets.toml``, and ``make stage-zero`` holds the zero-wire stage to the kit's tables by the median.
    * - 8
      - The wire-load check fails past the last fanout.
      - In the 200 um block the half-perimeters at fanouts 19 and 20 give a slope of 1.9 um, so OpenSTA's linear extension is 5.7% long at fanout 40 and 14% long at 60. The two-point slope varies by a factor of 3 over seeds.
@@ -100,13 +100,13 @@ Findings of the design review
      - With the whole wire solved exactly the Thevenin driver kept 88 of 88 far delays but 69 of 88 far slews, up to 12.4% off on buf_8 met1 2000 um falls.
      - high
      - The published figures come from a current-source driver, and the Thevenin and Ceff figures are reported beside them.
-     - ``reports/driver.md`` sets the Thevenin driver's far-end errors on three resistive pi loads beside the current source's on the same loads and slews (``make driver-report``). The stage accuracy on the nets of ``tests/cases/nets.toml`` is pending as ``plan:stage``.
+     - ``reports/driver.md`` sets the Thevenin driver's far-end errors on three resistive pi loads beside the current source's on the same loads and slews (``make driver-report``). The stage check on the nets of ``tests/cases/nets.toml`` (``make stage-check``, ``reports/stage.md``) gives the Thevenin and Ceff errors beside the published ones.
    * - 15
      - One Ceff cannot serve delay and slew.
      - On resistive wires the Ceff matched at the end of the slew window is 1.05 to 1.85 times the one matched at 50%.
      - medium
      - Two Ceff loops, matched at the delay threshold and at the end of the slew window.
-     - ``tests/test_ceff.py`` runs both loops on a pi load, rising and falling, and finds the slew loop's Ceff above the delay loop's. The stage that prints both is pending as ``plan:stage``.
+     - ``tests/test_ceff.py`` runs both loops on a pi load, rising and falling, and finds the slew loop's Ceff above the delay loop's. ``kuwirecalc stage`` prints both loops with their iteration counts.
    * - 16
      - A current source from clamped-output runs misses slow edges of two-stage cells.
      - buf_8 A to X falling into 10.8 fF at a 1.775 ns input slew gives 43.9 ps against 56.6 ps, because the clamp hides the output's coupling back into the internal node.
@@ -124,7 +124,7 @@ Findings of the design review
      - nand3_1 into 20 um of li1 and four nand3_1 inputs at 30 ps, falling, gives a far slew 14.3 ps short.
      - high
      - A receiver is a charge Q(v) per edge from edges shaped like a wire's far end, looked up by slew.
-     - The receiver check of ``kuwirecalc receivers`` on ``tests/cases/receiver_nets.toml``, whose receivers are each pin's charge looked up at the slew of a first run with Liberty pin capacitances, and the hand check of one receiver's charge in ``tests/test_receiver.py``. The receiver check's eight misses are pending as ``plan:receiver:far_slew``, and the stage accuracy check as ``plan:stage``.
+     - The receiver check of ``kuwirecalc receivers`` on ``tests/cases/receiver_nets.toml``, whose receivers are each pin's charge looked up at the slew of a first run with Liberty pin capacitances, and the hand check of one receiver's charge in ``tests/test_receiver.py``. The receiver check's eight misses are pending as ``plan:receiver:far_slew``, and the stage check on the nets of ``tests/cases/nets.toml`` runs in CI.
    * - 19
      - Clamped current tables do not fit CI or the corners.
      - They cost 24 to 132 CPU s per slew and arc, 80 CPU minutes for one CI sample arc per cell.
@@ -173,6 +173,24 @@ Findings of the design review
      - high
      - Each layer's sheet resistance is scaled with the kit's tc1 and tc2, and the reference wires give them to ngspice's resistor.
      - Not built yet. Pending as ``plan:sweep:wire_temperature``.
+   * - 27
+     - A Newton count-out ends the stage instead of shortening the step.
+     - buf_8 at a 1.5 ns input into 20 um of li1: a 250 ps step lands on the turn-on, the first update is 12.8 V off, and the iteration cycles between two points until its count.
+     - high
+     - A count-out is a rejected step cut by eight and counted toward the rejections in a row, updates are limited to the table's voltage range, and the source's first moving time is a breakpoint.
+     - ``tests/test_mna.py``: a long step onto the turn-on is cut and converges, a count-out on a long step converges to the hand value, and a loop that never converges fails after its rejections and names the node.
+   * - 28
+     - The Woodbury correction breaks where a node has no linear capacitance.
+     - A zero-length net lumps every pin on the driver node, whose elements are all nonlinear, and the usual form of the identity inverts a dQ/dv that is zero in a flat bin.
+     - medium
+     - Each nonlinear capacitance keeps its least value in the linear matrix, and the form that inverts no element conductance is used.
+     - ``tests/test_mna.py``: a zero-length net and a receiver with a flat bin, each against a hand charge balance and the full refactorisation, and the Woodbury path against the full refactorisation on a 200-node tree.
+   * - 29
+     - A zero-length branch lumps its pins at the driver.
+     - A 500 um met1 trunk with one pin on a zero-length branch at its end loses about 10 ps at that sink.
+     - medium
+     - A zero-length branch lumps its pins at the node where it leaves the trunk.
+     - ``tests/test_stage.py``: a zero-length branch at the trunk's end, whose pins sit at the trunk's end with the hand Elmore delay.
    * - 30
      - The step rule cannot be set within one ngspice transient.
      - ngspice takes one largest step for a whole transient, so no setting follows each edge and grows through the holds.
@@ -208,8 +226,8 @@ The second review of the plan raised five cases. Each was settled by the shortes
    * - 2
      - Reference wires are nominal only, while the ss and ff estimates use the max and min RC.
      - The three technology LEF files differ in ``RPERSQ`` only, so the RC of a 2000 um met1 line at 0.14 um lies 16% either side of the nominal reference, and that of li1 28% below and 33% above it (table under Layer RC at the corners). Magic's nominal style matches the nom file. Its corner styles do not match the LEF corners, because their li1 low resistance differs from the min file and they change the capacitance as well. The case holds, and a corner reference wire cannot simply take one of Magic's corner styles. ``tests/cases/wire_rc_magic.csv`` now holds a row per layer, width and RC corner, with Magic's nominal capacitance and the corner's resistance as OpenROAD reads it, and a test holds those resistances to ``lef.py``'s within rounding.
-     - fixed for the reference wires; the decks that must use them are not built yet
-     - ``plan:stage``
+     - fixed for the reference wires; the stage's reference deck takes the nominal rows, and decks at the other corners are not built yet
+     - ``decks/stage_ref.sp`` and ``make stage-check``; the corners as ``plan:sweep``
    * - 3
      - Wire-load lengths use the half-perimeter, less than half of the real wire at high fanout.
      - In the 200 um block the mean half-perimeter falls from 0.94 of an iterated 1-Steiner tree over the same 200 draws at fanout 3 to 0.57 at fanout 16 and 0.43 at fanout 32 (table under Wire-load lengths), so "less than half" holds only at the top of the table. From fanout 8 up even the lower Steiner bound exceeds the half-perimeter. Pins on the four corners of a square of side a give a half-perimeter of 2a and a Steiner tree of 3a.

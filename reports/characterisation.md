@@ -42,6 +42,45 @@ into its first load, the rise slew of that second edge moved from 158.7 ps after
 153.5 ps after 16 ns and 151.2 ps after 64 ns, while the same edge from its own DC operating point
 does not depend on the hold (`tests/test_units.py`).
 
+## Step rule
+
+The step rule was chosen by its error on the whole grid of every cell in both kinds, against the tables
+that the rule replaced, which were made with a largest step of a hundredth of the output slew. Those
+tables made their second edge after a hold, so only the edge that the input's rise makes was run the
+same way before and after, from the DC operating point, and the comparison takes that edge's delay and
+slew tables alone. `kuwirecalc drift --rising-input --committed OLD --fresh lib/KIND/tt_025C_1v80`
+gave the worst entry of each cell as a share of the rebuilt tolerance of 1% or 0.5 ps, where OLD holds
+the fragments of the commit before the regeneration.
+
+| cell | entries a kind | plain, worst share | extracted, worst share | where, plain |
+|---|---|---|---|---|
+| nand3_1 | 1092 | 0.33 | 0.23 | C->Y fall_transition, slew 7, load 1 |
+| a221oi_2 | 2380 | 0.87 | 0.83 | C1->Y cell_fall, slew 14, load 2 |
+| mux2i_1 | 1352 | 0.35 | 0.32 | S->Y fall_transition, slew 7, load 1 |
+| o2bb2a_1 | 504 | 1.15 | 0.64 | B1->X rise_transition, slew 6, load 1 |
+| xor2_4 | 1344 | 0.75 | 0.42 | B->X rise_transition, slew 7, load 1 |
+| buf_8 | 392 | 1.11 | 0.75 | A->X rise_transition, slew 6, load 1 |
+| inv_1 | 432 | 0.26 | 0.18 | A->Y fall_transition, slew 7, load 1 |
+| nand2_1 | 720 | 0.27 | 0.20 | A->Y fall_transition, slew 7, load 1 |
+
+Three entries of the 8216 of the plain kind and none of the extracted kind lie past the tolerance,
+all at a cell's first load, where the old rule held the step to 5 ps against output slews of 20 ps and less.
+To tell which side was off, `kuwirecalc drift --reference 3` simulated each cell's three worst entries
+of each kind again with steps sixteen times finer. Against that reference the old figure was off by up
+to 1.17 of the tolerance (o2bb2a_1 B1->X rise_transition, slew 6, load 1) and the new one by up to 0.91
+(a221oi_2 C1->Y cell_fall at the 1.5 ns slew, where the delay is near zero and the 0.5 ps floor
+applies). Every one of the 48 entries that were simulated again lies within the tolerance of the new
+rule. A share of a 25th is four times the old step, and the worst entry of the new rule is already at
+0.91 of the tolerance, so no coarser share was tried.
+
+The edge that the input's fall makes moved further, by up to 7.9% (a221oi_2 A1->Y cell_rise at the
+first slew and load), because it now starts from the DC operating point rather than from what the hold
+left. Sign-off simulates each edge from its own start. On a221oi_2, xor2_4 and mux2i_1,
+`signoff run --only arcs` on a library of the old tables and on one of the new gave errors whose
+median fell from 0.058 to 0.032 of the bound of 5% or 2 ps and whose largest fell from 1.29 to 0.30 of
+it, over the same 114 items. The old tables had put a221oi_2's A2->Y rise delay at a 558.6 ps input
+into 0.85 fF at 317.6 ps, against 332.2 ps in sign-off's ngspice and 331.5 ps in the new table.
+
 ## Netlists
 
 The plain netlist is the kit's subcircuit as its SPICE file gives it. The extracted netlist is
@@ -116,29 +155,45 @@ side states on them took about an hour and a half of one session per netlist kin
 
 ## Cost
 
-Each unit below was run by `make -j2 lib CELLS="..."`, which runs `kuwirecalc characterise` for both
-kinds side by side, while the load extensions of other cells shared the eight cores. The CPU seconds
-carry the noise of that load. buf_8, whose grid did not change, ran the same 210 transients in
-220.5 CPU s in an earlier and quieter run and in 577.5 CPU s here, so these figures are about 2.6
-times what a quiet machine gives. Each unit loaded the device models once, and no transient had to
-be run again with a shorter step. a221oi_2's row is from a later `make -j2 lib CELLS=a221oi_2` on its
-extended grid, while the receiver runs and checks shared the same cores.
+The committed fragments of both kinds were written by `kuwirecalc characterise --kind plain` and
+`--kind extracted` on all eight cells, run side by side on eight cores that other work shared (a load
+average of about 19). Each unit loaded the device models once, and no transient had to be run again
+with a shorter step.
 
-| cell | transients | plain, CPU seconds | extracted, CPU seconds |
-|---|---|---|---|
-| nand3_1 | 546 | 164.9 | 168.2 |
-| a221oi_2 | 4998 | 5574.3 | 6335.0 |
-| mux2i_1 | 1014 | 578.2 | 669.8 |
-| o2bb2a_1 | 756 | 661.8 | 750.7 |
-| xor2_4 | 672 | 1957.1 | 2032.4 |
-| buf_8 | 210 | 577.5 | 537.0 |
-| inv_1 | 216 | 51.9 | 50.2 |
-| nand2_1 | 360 | 86.7 | 90.4 |
+| cell | units | transients | plain, CPU s | extracted, CPU s | longest unit, plain, CPU s |
+|---|---|---|---|---|---|
+| nand3_1 | 3 | 1092 | 41.3 | 40.8 | 14.3 |
+| a221oi_2 | 21 | 9996 | 1128.3 | 1259.1 | 67.3 |
+| mux2i_1 | 6 | 2028 | 150.2 | 164.3 | 30.9 |
+| o2bb2a_1 | 12 | 1512 | 270.9 | 258.9 | 25.2 |
+| xor2_4 | 4 | 1344 | 347.1 | 323.0 | 111.8 |
+| buf_8 | 1 | 392 | 82.3 | 74.6 | 82.3 |
+| inv_1 | 1 | 432 | 15.0 | 14.1 | 15.0 |
+| nand2_1 | 2 | 720 | 31.2 | 29.5 | 15.8 |
 
-The cost of a transient grows with the number of devices and with the settling time of the largest
-load. xor2_4 has 40 transistors and loads up to 1.76 pF, and buf_8's loads reach 5 pF, so their
-outputs take tens of nanoseconds to settle. a221oi_2 costs most, because each of its 21 side states
-covers every point of its grid.
+A unit is split by input slew only where its transients are estimated at more than twenty model loads
+(`COSTS` in `kuwirecalc/cells/grids.py`, from these runs at 6.8 CPU s a load). No unit of these cells
+reaches that at tt. The largest are xor2_4's arcs at about twelve loads and buf_8's one arc at about
+eleven.
+
+The speed of the change was measured on nand3_1, xor2_4 and buf_8 in the plain kind, by
+`kuwirecalc characterise --kind plain nand3_1 xor2_4 buf_8` run twice side by side on the code before
+this change and twice side by side on the code after it. The two pairs ran at different times of a
+shared machine, both under heavy load, so the ratios are indicative to about a quarter. Before the
+change a grid point was one transient of two edges, and after it a point is two transients of one
+edge each, so the table gives both the points and the transients per CPU second.
+
+| cell | grid points | before, CPU s (two runs) | after, CPU s (two runs) | points per CPU s, before and after | transients per CPU s, before and after |
+|---|---|---|---|---|---|
+| nand3_1 | 546 | 94.3, 93.0 | 57.4, 57.3 | 5.8, 9.5 | 5.8, 19.0 |
+| xor2_4 | 672 | 968.2, 960.2 | 399.1, 397.3 | 0.70, 1.69 | 0.70, 3.37 |
+| buf_8 | 196 | 307.0, 307.1 | 93.0, 93.2 | 0.64, 2.11 | 0.68, 4.21 |
+
+Before the change buf_8 ran 210 transients for its 196 points, because 14 holds proved short and were
+run again. Three model loads make up about a third of nand3_1's cost after the change, where one did
+before, because each of its arcs is a unit of its own. A unit of xor2_4 before the change was the whole
+cell on one core for about 16 minutes, and after it the longest unit of the cell takes about 2
+minutes of one core.
 
 ## Sign-off
 
