@@ -21,8 +21,10 @@ SUPPLIES = {"VPWR", "VPB", "VGND", "VNB"}
 SETTLED = 0.005
 # The hold after each edge doubles up to this many times before the point is an error.
 RETRIES = 6
-# largest step as a share of the output's transition, characterisation and playback
+# largest step as a share of the output's transition: tables, tables whose output edges are kept for
+# the current source, and playback
 STEP_SHARE = 1 / 25
+KEPT_STEP_SHARE = 1 / 100
 PLAYBACK_STEP_SHARE = 1 / 100
 # s, the largest print step at the first load of each input slew
 FIRST_CEILING = 5e-12
@@ -157,9 +159,9 @@ def print_step(transition, ceiling=None, share=PLAYBACK_STEP_SHARE):
     the output may switch much faster than a slow input, so there the step is held to
     FIRST_CEILING as well.
 
-    Characterisation takes STEP_SHARE and playback the finer PLAYBACK_STEP_SHARE. The share of
-    characterisation was chosen by its error on the whole grid of every cell in both netlist kinds,
-    which reports/characterisation.md gives."""
+    Characterisation takes STEP_SHARE, or KEPT_STEP_SHARE where it keeps the output edges for the
+    current source, and playback the finer PLAYBACK_STEP_SHARE. STEP_SHARE was chosen by its error on
+    the whole grid of every cell in both netlist kinds, which reports/characterisation.md gives."""
     step = max(transition * share, 0.5e-12)
     return step if ceiling is None else min(step, ceiling)
 
@@ -299,10 +301,13 @@ def run_pair(session, unit, arc_index, state_index, waveforms):
         transition = last[2] if grown else min(marks.ramp(slew, True), first or math.inf)
         where = (f"{unit.cell} arc {arc['pin']}->{arc['output']} ({arc['sense']}, side "
                  f"{state or 'none'}) at slew {slew:.4g} s, load {load:.4g} F")
+        # The current source differentiates the kept edges, which a 25th of the slew left too coarse
+        # for it: xor2_4's stage on n25 of the stage check came out 5 ps early.
+        share = KEPT_STEP_SHARE if unit.drivers else STEP_SHARE
         try:
             point = simulate_point(session, unit, arc, state, slew, load, hold,
                                    print_step(transition, None if grown else FIRST_CEILING / unit.refinement,
-                                              STEP_SHARE / unit.refinement),
+                                              share / unit.refinement),
                                    keep=bool(unit.drivers))
         except (SpiceError, CharacteriseError) as error:
             raise CharacteriseError(f"{where}: {error}") from None
