@@ -220,3 +220,10 @@ def test_a_falling_kept_edge_crosses_its_levels_downwards():
     time, voltage = ch.trajectory(axis, output, 1.8, False, 0.1e-9, 1e-9, 0.1e-9, 0.05e-9)
     assert np.min(np.abs(voltage - 0.99 * 1.8)) < 1e-9 and np.min(np.abs(voltage - 0.01 * 1.8)) < 1e-9
     assert voltage[-1] == pytest.approx(0.0, abs=1e-12)
+
+
+def test_a_unit_that_keeps_its_edges_takes_the_finer_step():
+    kept, plain = ch.Unit(**{**ch.asdict(_unit()), "drivers": "cell.npz"}), _unit()
+    assert ch.step_share(kept) == ch.KEPT_STEP_SHARE and ch.step_share(plain) == ch.STEP_SHARE
+    assert ch.KEPT_STEP_SHARE < ch.STEP_SHARE
+    assert ch.step_share(ch.Unit(**{**ch.asdict(_unit()), "refinement": 4.0})) == ch.STEP_SHARE / 4

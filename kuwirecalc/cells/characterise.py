@@ -284,6 +284,13 @@ def first_hold(previous, load):
     return max(LEAST_HOLD, max(load / last_load, 1.0) * max(HOLD_MARGIN * settle, HOLD_TRANSITIONS * transition))
 
 
+def step_share(unit):
+    """The unit's largest step as a share of the output slew. The current source differentiates the
+    kept edges, which a 25th of the slew left too coarse for it (xor2_4's stage on n25 of the stage
+    check came out 5 ps early), so a unit that keeps them takes the finer share."""
+    return (KEPT_STEP_SHARE if unit.drivers else STEP_SHARE) / unit.refinement
+
+
 def run_pair(session, unit, arc_index, state_index, waveforms):
     """Every point of the unit at one arc and side state. The side levels are parameters, so they
     take effect at the one reset here; between points only the load and the switching PWL change."""
@@ -301,13 +308,10 @@ def run_pair(session, unit, arc_index, state_index, waveforms):
         transition = last[2] if grown else min(marks.ramp(slew, True), first or math.inf)
         where = (f"{unit.cell} arc {arc['pin']}->{arc['output']} ({arc['sense']}, side "
                  f"{state or 'none'}) at slew {slew:.4g} s, load {load:.4g} F")
-        # The current source differentiates the kept edges, which a 25th of the slew left too coarse
-        # for it: xor2_4's stage on n25 of the stage check came out 5 ps early.
-        share = KEPT_STEP_SHARE if unit.drivers else STEP_SHARE
         try:
             point = simulate_point(session, unit, arc, state, slew, load, hold,
                                    print_step(transition, None if grown else FIRST_CEILING / unit.refinement,
-                                              share / unit.refinement),
+                                              step_share(unit)),
                                    keep=bool(unit.drivers))
         except (SpiceError, CharacteriseError) as error:
             raise CharacteriseError(f"{where}: {error}") from None
