@@ -16,7 +16,7 @@ PS, FF = 1e-12, 1e-15
 def _whole(arcs=None):
     arcs = arcs or [{"pin": "A", "output": "Y", "sense": "negative_unate", "states": [{"B": 1}, {"B": 0}]},
                     {"pin": "B", "output": "Y", "sense": "negative_unate", "states": [{"A": 1}]}]
-    return {"cell": "cell", "folder": "runs/cell", "arcs": arcs, "pairs": None, "label": "",
+    return {"cell": "cell", "kind": "plain", "folder": "runs/cell", "arcs": arcs, "pairs": None, "label": "",
             "points": [(10 * PS, 1 * FF)]}
 
 
@@ -25,18 +25,19 @@ def _whole(arcs=None):
 def test_a_unit_past_its_model_loads_is_split_by_interleaved_slews(monkeypatch):
     slews, loads = [1, 2, 3, 4, 5], [1, 2, 3, 4]
     # 20 transients at exactly UNIT_LOADS model loads stay one group
-    monkeypatch.setattr(grids, "COSTS", {"cell": ch.UNIT_LOADS / 20})
-    assert ch.slew_groups("cell", slews, loads) == [slews]
+    monkeypatch.setattr(grids, "COSTS", {"plain": {"cell": ch.UNIT_LOADS / 20}})
+    assert ch.slew_groups("cell", "plain", slews, loads) == [slews]
     # just past it, two groups that share slow and fast slews
-    monkeypatch.setattr(grids, "COSTS", {"cell": ch.UNIT_LOADS / 20 * 1.001})
-    assert ch.slew_groups("cell", slews, loads) == [[1, 3, 5], [2, 4]]
-    # a cell with no measured cost is never split
+    monkeypatch.setattr(grids, "COSTS", {"plain": {"cell": ch.UNIT_LOADS / 20 * 1.001}})
+    assert ch.slew_groups("cell", "plain", slews, loads) == [[1, 3, 5], [2, 4]]
+    # a kind or a cell with no measured cost is never split
+    assert ch.slew_groups("cell", "extracted", slews, loads) == [slews]
     monkeypatch.setattr(grids, "COSTS", {})
-    assert ch.slew_groups("cell", slews, loads) == [slews]
+    assert ch.slew_groups("cell", "plain", slews, loads) == [slews]
 
 
 def test_units_cover_every_arc_and_side_state_once(monkeypatch):
-    monkeypatch.setattr(grids, "COSTS", {"cell": ch.UNIT_LOADS})
+    monkeypatch.setattr(grids, "COSTS", {"plain": {"cell": ch.UNIT_LOADS}})
     units = ch.split(_whole(), [10 * PS, 20 * PS], [1 * FF])
     assert [unit["pairs"] for unit in units] == [[(0, 0)]] * 2 + [[(0, 1)]] * 2 + [[(1, 0)]] * 2
     assert len({unit["folder"] for unit in units}) == len({unit["label"] for unit in units}) == 6

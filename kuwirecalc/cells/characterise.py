@@ -471,11 +471,11 @@ def unit_for(kit, cell, corner_name, kind, folder, points, netlist_folder, thres
         arcs=[asdict(arc) for arc in found], thresholds=asdict(thresholds), points=points, drivers=str(drivers)))
 
 
-def slew_groups(cell, slews, loads):
+def slew_groups(cell, kind, slews, loads):
     """The input slews of one arc and side state, in one group unless its transients are estimated
     to cost more than UNIT_LOADS model loads. Groups take every n-th slew, so that slow and fast
     slews share each group."""
-    cost = grids.COSTS.get(cell)
+    cost = grids.COSTS.get(kind, {}).get(cell)
     if cost is None:
         return [list(slews)]
     count = max(1, min(len(slews), math.ceil(len(slews) * len(loads) * cost / UNIT_LOADS)))
@@ -484,7 +484,7 @@ def slew_groups(cell, slews, loads):
 
 def split(whole, slews, loads):
     """Units of one arc and side state each, and of a group of input slews where slew_groups splits."""
-    groups = slew_groups(whole["cell"], slews, loads)
+    groups = slew_groups(whole["cell"], whole["kind"], slews, loads)
     units = []
     for arc_index, arc in enumerate(whole["arcs"]):
         for state_index in range(len(arc["states"])):

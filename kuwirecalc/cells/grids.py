@@ -42,19 +42,32 @@ GRIDS = {
     },
 }
 
-# CPU seconds of one transient over those of one model load (6.8 CPU s), per cell, from the unit
-# results of `kuwirecalc characterise --kind plain` on every cell, two transients a point, under the
-# step rule of a 25th. characterise.slew_groups splits a unit by input slew from these; a cell without
-# a figure is never split. At tt the largest unit, one of xor2_4's arcs, holds about twelve loads' worth.
+# CPU seconds of one transient over those of one model load (6.8 CPU s), per netlist kind and cell,
+# from the unit results of `kuwirecalc characterise` on every cell at tt, two transients a point. The
+# plain kind keeps its output edges for the current source and steps at a hundredth of the output
+# slew, and the extracted kind at a 25th. characterise.slew_groups splits a unit by input slew from
+# these; a cell without a figure is never split.
 COSTS = {
-    'sky130_fd_sc_hd__a221oi_2': 0.015,
-    'sky130_fd_sc_hd__buf_8': 0.028,
-    'sky130_fd_sc_hd__inv_1': 0.003,
-    'sky130_fd_sc_hd__mux2i_1': 0.008,
-    'sky130_fd_sc_hd__nand2_1': 0.004,
-    'sky130_fd_sc_hd__nand3_1': 0.003,
-    'sky130_fd_sc_hd__o2bb2a_1': 0.018,
-    'sky130_fd_sc_hd__xor2_4': 0.035,
+    'plain': {
+        'sky130_fd_sc_hd__a221oi_2': 0.045,
+        'sky130_fd_sc_hd__buf_8': 0.085,
+        'sky130_fd_sc_hd__inv_1': 0.005,
+        'sky130_fd_sc_hd__mux2i_1': 0.020,
+        'sky130_fd_sc_hd__nand2_1': 0.007,
+        'sky130_fd_sc_hd__nand3_1': 0.009,
+        'sky130_fd_sc_hd__o2bb2a_1': 0.033,
+        'sky130_fd_sc_hd__xor2_4': 0.090,
+    },
+    'extracted': {
+        'sky130_fd_sc_hd__a221oi_2': 0.016,
+        'sky130_fd_sc_hd__buf_8': 0.025,
+        'sky130_fd_sc_hd__inv_1': 0.003,
+        'sky130_fd_sc_hd__mux2i_1': 0.009,
+        'sky130_fd_sc_hd__nand2_1': 0.003,
+        'sky130_fd_sc_hd__nand3_1': 0.003,
+        'sky130_fd_sc_hd__o2bb2a_1': 0.017,
+        'sky130_fd_sc_hd__xor2_4': 0.032,
+    },
 }
 
 

@@ -30,7 +30,8 @@ The side levels are deck parameters, which ngspice applies only at a `reset`, so
 when it sets its side state. Between its transients only the load capacitors and the switching
 input's PWL change, and they are altered in place. The largest step, which is also the print step,
 is a 25th of the faster output slew at the next smaller load of the same input slew, and at least
-0.5 ps. At the first load of each slew only the input ramp is known, so the step there is held to
+0.5 ps. Where characterisation keeps the output edges for the current-source driver, which is the
+plain kind, the step is a hundredth of that slew, because the driver differentiates the edges. At the first load of each slew only the input ramp is known, so the step there is held to
 5 ps and to a 25th of the faster output slew at the first load of the next faster slew. The hold
 after each edge follows the next smaller load at the same slew: its settling after the ramp with a
 margin of a quarter, and no less than four of its slower output slews, grown in proportion to the
@@ -72,6 +73,15 @@ to 1.17 of the tolerance (o2bb2a_1 B1->X rise_transition, slew 6, load 1) and th
 applies). Every one of the 48 entries that were simulated again lies within the tolerance of the new
 rule. A share of a 25th is four times the old step, and the worst entry of the new rule is already at
 0.91 of the tolerance, so no coarser share was tried.
+
+The tables hold at a 25th, but the current-source driver does not, because it takes the cell's current
+from the slope of the kept edges. With the plain kind at a 25th, current-source playback of all eight
+cells (`kuwirecalc playback --model current`) missed 19 of 3060 gated figures, up to -11.9% in delay
+on a221oi_2's A1->Y fall at a 154 ps input into 200 um of li1 and +33% in slew on mux2i_1's S->Y
+fall, and the stage check put xor2_4's A->X fall on net n25 5.4% early. With xor2_4's edges kept at a
+hundredth, the same stage came out at 107.3 ps against ngspice's 107.9 ps, as it did with the edges
+of the old rule. So the plain kind, which keeps the edges, stays at a hundredth, and the extracted
+kind, which keeps none, takes a 25th. The comparison above was made with both kinds at a 25th.
 
 The edge that the input's fall makes moved further, by up to 7.9% (a221oi_2 A1->Y cell_rise at the
 first slew and load), because it now starts from the DC operating point rather than from what the hold
