@@ -24,11 +24,11 @@ def _whole(arcs=None):
 
 def test_a_unit_past_its_model_loads_is_split_by_interleaved_slews(monkeypatch):
     slews, loads = [1, 2, 3, 4, 5], [1, 2, 3, 4]
-    # 20 transients at exactly UNIT_LOADS model loads stay one group
-    monkeypatch.setattr(grids, "COSTS", {"plain": {"cell": ch.UNIT_LOADS / 20}})
+    # 20 points, 40 transients, at exactly UNIT_LOADS model loads stay one group
+    monkeypatch.setattr(grids, "COSTS", {"plain": {"cell": ch.UNIT_LOADS / 40}})
     assert ch.slew_groups("cell", "plain", slews, loads) == [slews]
     # just past it, two groups that share slow and fast slews
-    monkeypatch.setattr(grids, "COSTS", {"plain": {"cell": ch.UNIT_LOADS / 20 * 1.001}})
+    monkeypatch.setattr(grids, "COSTS", {"plain": {"cell": ch.UNIT_LOADS / 40 * 1.001}})
     assert ch.slew_groups("cell", "plain", slews, loads) == [[1, 3, 5], [2, 4]]
     # a kind or a cell with no measured cost is never split
     assert ch.slew_groups("cell", "extracted", slews, loads) == [slews]

@@ -478,7 +478,8 @@ def slew_groups(cell, kind, slews, loads):
     cost = grids.COSTS.get(kind, {}).get(cell)
     if cost is None:
         return [list(slews)]
-    count = max(1, min(len(slews), math.ceil(len(slews) * len(loads) * cost / UNIT_LOADS)))
+    # two transients a point
+    count = max(1, min(len(slews), math.ceil(2 * len(slews) * len(loads) * cost / UNIT_LOADS)))
     return [list(slews[number::count]) for number in range(count)]
 
 

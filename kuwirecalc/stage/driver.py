@@ -150,6 +150,7 @@ def read(path, cells=(), drivers=""):
 WITHHELD = {
     ("sky130_fd_sc_hd__a221oi_2", "A2->Y negative_unate", "fall"),
     ("sky130_fd_sc_hd__inv_1", "A->Y negative_unate", "fall"),
+    ("sky130_fd_sc_hd__xor2_4", "B->X negative_unate", "fall"),
     ("sky130_fd_sc_hd__xor2_4", "B->X positive_unate", "rise"),
 }
 
