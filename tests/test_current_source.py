@@ -325,3 +325,24 @@ def test_our_solver_with_a_source_element_against_a_hand_exponential():
     tau = 3 * FF / conductance
     assert found.crossings[:, 0] == pytest.approx([tau * math.log(2), tau * math.log(1 / 0.8), tau * math.log(5)],
                                                   rel=1e-3)
+
+
+def test_the_cost_of_each_arc_comes_from_the_units_that_ran_it(tmp_path):
+    runs = tmp_path / "runs" / "cell.tt_025C_1v80.plain"
+    for label, arc, transients, seconds in (("A", 0, 4, 3.0), ("B", 1, 6, 5.0)):
+        (runs / label).mkdir(parents=True)
+        (runs / label / "result.json").write_text(json.dumps({
+            "points": [{"arc": arc}] * (transients // 2), "transients": transients, "cpu_seconds": seconds}))
+    for name in ("capacitance", "current"):
+        (tmp_path / "runs" / f"cell.tt_025C_1v80.plain.output_{name}").mkdir()
+        (tmp_path / "runs" / f"cell.tt_025C_1v80.plain.output_{name}" / "result.json").write_text(
+            json.dumps({"cpu_seconds": 2.0}))
+    unit = {"cell": "cell", "corner": "tt_025C_1v80", "arcs": [{"name": "A->Y"}, {"name": "B->Y"}]}
+    lines = cp._costs([unit], tmp_path)
+    assert lines[2:] == ["| cell | A->Y | 4 | 3.0 | 2.0 |", "| cell | B->Y | 6 | 5.0 | 2.0 |"]
+
+
+def test_the_cost_without_unit_results_fails(tmp_path):
+    unit = {"cell": "cell", "corner": "tt_025C_1v80", "arcs": [{"name": "A->Y"}]}
+    with pytest.raises(cp.PlaybackError, match="no characterisation unit results"):
+        cp._costs([unit], tmp_path)

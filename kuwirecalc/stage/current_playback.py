@@ -337,22 +337,27 @@ HEADING = "## Current source"
 
 
 def _costs(units, build):
-    """Per arc: its transients and its share of the unit's CPU seconds by transient count, and the output runs."""
+    """Per arc: the transients and CPU seconds of the characterisation units that ran it, each unit's
+    shared by its points where it ran several arcs, and an even share of the output runs."""
     lines = ["| cell | arc | transients | characterisation, CPU s | output runs, CPU s |", "|---|---|---|---|---|"]
     for unit in units:
         folder = Path(build) / "runs"
-        arc_unit = _result(folder / f"{unit['cell']}.{unit['corner']}.plain" / "result.json")
+        cell_runs = folder / f"{unit['cell']}.{unit['corner']}.plain"
+        parts = [_result(path) for path in sorted(cell_runs.glob("*/result.json"))]
+        if not parts:
+            raise PlaybackError(f"{cell_runs}: no characterisation unit results")
         outputs = [_result(folder / f"{unit['cell']}.{unit['corner']}.plain.output_{name}" / "result.json")
                    for name in ("capacitance", "current")]
-        counts = {}
-        for point in arc_unit["points"]:
-            counts[point["arc"]] = counts.get(point["arc"], 0) + 1
-        total = sum(counts.values())
+        transients, seconds = {}, {}
+        for part in parts:
+            for index in {point["arc"] for point in part["points"]}:
+                share = sum(point["arc"] == index for point in part["points"]) / len(part["points"])
+                transients[index] = transients.get(index, 0.0) + part["transients"] * share
+                seconds[index] = seconds.get(index, 0.0) + part["cpu_seconds"] * share
         output_cpu = sum(result["cpu_seconds"] for result in outputs)
         for index, arc in enumerate(unit["arcs"]):
-            share = counts.get(index, 0) / total
-            lines.append(f"| {playback._short(unit['cell'])} | {arc['name']} | {counts.get(index, 0)} | "
-                         f"{arc_unit['cpu_seconds'] * share:.1f} | {output_cpu / len(unit['arcs']):.1f} |")
+            lines.append(f"| {playback._short(unit['cell'])} | {arc['name']} | {transients.get(index, 0):.0f} | "
+                         f"{seconds.get(index, 0):.1f} | {output_cpu / len(unit['arcs']):.1f} |")
     return lines
 
 
