@@ -82,7 +82,8 @@ def _characterise(arguments):
               f"over {unit_stats['units']} units, the longest {unit_stats['wall_seconds']:.0f} s wall, "
               f"{unit_stats['retried']} run again with a shorter step")
     for entry in characterised:
-        print(f"{entry['cell'].name}: output C(V) and I_dc(V) in {entry['output_stats']['cpu_seconds']:.1f} CPU s")
+        if entry["output_stats"]["loads"]:
+            print(f"{entry['cell'].name}: output C(V) and I_dc(V) in {entry['output_stats']['cpu_seconds']:.1f} CPU s")
     for name, entry in receivers.items():
         unit_stats = entry["stats"]
         print(f"{name} receivers: {len(entry['pins'])} pins, {unit_stats['transients']} transients in "

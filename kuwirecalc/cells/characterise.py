@@ -36,6 +36,8 @@ HOLD_MARGIN = 1.25
 HOLD_TRANSITIONS = 4.0
 # A unit of one arc and side state is split by input slew past this many model loads' worth of transients.
 UNIT_LOADS = 20
+# netlist kinds whose output edges and output runs are kept for the current-source driver
+KEPT_KINDS = {"plain"}
 # samples of a kept output edge: evenly spaced in time and over the input ramp, at each percent of
 # the swing, and at times from the ramp's start that grow by a fixed ratio
 UNIFORM_SAMPLES = 160
@@ -624,7 +626,8 @@ def characterise(cells, corner_name="tt_025C_1v80", kind="plain", build="build",
         folder = build / "runs" / f"{facts.name}.{corner_name}.{kind}"
         written = netlists.write(facts.name, kit, kind, build / "netlists" / kind, folder / "netlist")
         whole = unit_for(kit, facts, corner_name, kind, folder, points, build / "netlists" / kind, thresholds,
-                         trajectories_path(build, kind, corner_name, facts.name), written)
+                         trajectories_path(build, kind, corner_name, facts.name) if kind in KEPT_KINDS else "",
+                         written)
         parts = split({**whole, "refinement": refinement}, slews, loads)
         prepared.append((facts, whole, slews, loads))
         units += parts
@@ -636,13 +639,17 @@ def characterise(cells, corner_name="tt_025C_1v80", kind="plain", build="build",
     for number, (facts, whole, _, _) in enumerate(prepared):
         mine = [(unit, result) for unit, result, owner in zip(units, unit_results, owners) if owner == number]
         points = assemble(whole, [result for _, result in mine])
-        waveforms = kept_waveforms(whole, points, [result for _, result in mine], [unit["folder"] for unit, _ in mine])
-        write_trajectories(Unit(**whole), points, waveforms)
+        if whole["drivers"]:
+            waveforms = kept_waveforms(whole, points, [result for _, result in mine],
+                                       [unit["folder"] for unit, _ in mine])
+            write_trajectories(Unit(**whole), points, waveforms)
         results.append({"points": points, "units": [result for _, result in mine]})
 
     # the output's C(V) and I_dc(V) in each arc's chosen side states
     outputs = []
     for facts, unit, _, _ in prepared:
+        if not unit["drivers"]:
+            continue
         meta = read_meta(unit["drivers"])
         outputs.append((facts, output.units_for(kit, facts, corner_name, kind, build, unit["netlist"], unit["ports"],
                                                 meta["arcs"]),
@@ -660,6 +667,6 @@ def characterise(cells, corner_name="tt_025C_1v80", kind="plain", build="build",
                       **{key: sum(part[key] for part in result["units"])
                          for key in ("transients", "retried", "cpu_seconds")},
                       "wall_seconds": max(part["wall_seconds"] for part in result["units"])},
-            "output_stats": output_stats[facts.name],
+            "output_stats": output_stats.get(facts.name, {"loads": [], "cpu_seconds": 0.0}),
         })
     return characterised, thresholds, wall + output_wall

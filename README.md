@@ -203,9 +203,9 @@ state, or the command fails and names the arc. `make driver-report` runs every c
 `--lumped`, so that the same driver also drives three resistive pi loads per arc, which are measured
 and reported but not gated, and writes `reports/driver.md`.
 
-The stage's published figures will come from a current source, because one Rd cannot follow a CMOS
-output into a resistive wire. Characterisation keeps the output waveform of each transient of an
-arc's slowest side state under `build/drivers/`, which is never committed, and measures the output's
+The stage's published figures come from a current source, because one Rd cannot follow a CMOS
+output into a resistive wire. Characterisation of the plain kind keeps the output waveform of each
+transient of an arc's slowest side state under `build/drivers/`, which is never committed, and measures the output's
 own capacitance C(V) by AC runs (`decks/output_cap.sp`) and its static current I_dc(V) by a DC sweep
 (`decks/output_dc.sp`), both with the inputs at their final levels. Along each load trajectory the
 cell's current is (C_load + C(V)) dV/dt. Between trajectories it is interpolated as its ratio to
@@ -339,10 +339,18 @@ fixed sample, writes the extracted netlists and runs `signoff run signoff/hd_pla
 `signoff run signoff/hd_extracted.toml`. The extracted configuration names our extracted netlists,
 so sign-off simulates what we characterised. Only a run whose last line is SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed stands on `signoff/pending`, and no release is
-cut while that list holds a row. `.ci/run` runs the tests, the mapping, the Thevenin driver's
-playback of nand3_1 and xor2_4, the fixed sample afresh, the current source's playback of the same two
-cells, the receiver check's sample and both sign-offs, prints the pending list, and fails if a row of
-it is an accuracy check.
+cut while that list holds a row. Sign-off's faults check plants each patch of `tests/faults/` in a
+copy and runs only what must catch it: buf_8 alone is characterised again, and xor2_4's A->X arcs
+alone are played back (`ARCS="A->X"`).
+
+## CI
+
+`.ci/run` installs the Debian packages that it uses where they are missing, runs the steps below in
+order, prints the pending list and fails if a row of it is an accuracy check. At its end it prints
+each step's wall time and the CPU time of the step's processes. The figures below are from a run on a
+clean clone pinned to two cores (`taskset -c 0,1`) while other work ran on the machine's other six.
+
+CI_TABLE
 
 ## Layout
 
