@@ -165,45 +165,49 @@ side states on them took about an hour and a half of one session per netlist kin
 
 ## Cost
 
-The committed fragments of both kinds were written by `kuwirecalc characterise --kind plain` and
-`--kind extracted` on all eight cells, run side by side on eight cores that other work shared (a load
-average of about 19). Each unit loaded the device models once, and no transient had to be run again
-with a shorter step.
+The committed fragments were written by `kuwirecalc characterise --kind plain` and `--kind extracted`
+on all eight cells, each on six or eight cores that other work shared (load averages of 12 to 19).
+The plain kind keeps its output edges and steps at a hundredth of the output slew, and the extracted
+kind at a 25th. Each unit loaded the device models once, and no transient had to be run again with a
+shorter step.
 
-| cell | units | transients | plain, CPU s | extracted, CPU s | longest unit, plain, CPU s |
+| cell | units a kind | transients | plain, CPU s | extracted, CPU s | longest unit, plain, CPU s |
 |---|---|---|---|---|---|
-| nand3_1 | 3 | 1092 | 41.3 | 40.8 | 14.3 |
-| a221oi_2 | 21 | 9996 | 1128.3 | 1259.1 | 67.3 |
-| mux2i_1 | 6 | 2028 | 150.2 | 164.3 | 30.9 |
-| o2bb2a_1 | 12 | 1512 | 270.9 | 258.9 | 25.2 |
-| xor2_4 | 4 | 1344 | 347.1 | 323.0 | 111.8 |
-| buf_8 | 1 | 392 | 82.3 | 74.6 | 82.3 |
-| inv_1 | 1 | 432 | 15.0 | 14.1 | 15.0 |
-| nand2_1 | 2 | 720 | 31.2 | 29.5 | 15.8 |
+| nand3_1 | 3 | 1092 | 84.4 | 40.8 | 29.5 |
+| a221oi_2 | 21 | 9996 | 3194.3 | 1259.1 | 181.3 |
+| mux2i_1 | 6 | 2028 | 314.9 | 164.3 | 63.6 |
+| o2bb2a_1 | 12 | 1512 | 416.7 | 258.9 | 36.2 |
+| xor2_4 | 4 | 1344 | 853.3 | 323.0 | 257.7 |
+| buf_8 | 1 | 392 | 233.6 | 74.6 | 233.6 |
+| inv_1 | 1 | 432 | 21.2 | 14.1 | 21.2 |
+| nand2_1 | 2 | 720 | 46.2 | 29.5 | 23.4 |
 
-A unit is split by input slew only where its transients are estimated at more than twenty model loads
-(`COSTS` in `kuwirecalc/cells/grids.py`, from these runs at 6.8 CPU s a load). No unit of these cells
-reaches that at tt. The largest are xor2_4's arcs at about twelve loads and buf_8's one arc at about
-eleven.
+A unit is split by input slew where its transients are estimated at more than twenty model loads
+(`COSTS` in `kuwirecalc/cells/grids.py`, from these runs at 6.8 CPU s a load). In the plain kind that
+splits each arc of xor2_4 and a221oi_2 and buf_8's one arc into two groups, and the extracted kind
+splits none. Split and whole units gave the same tables: xor2_4 and buf_8 characterised again with the
+split lay within 0.07 of the rebuilt tolerance of the committed fragments (`kuwirecalc drift`).
 
-The speed of the change was measured on nand3_1, xor2_4 and buf_8 in the plain kind, by
+The speed was measured on nand3_1, xor2_4 and buf_8 in the plain kind, which CI rebuilds, by
 `kuwirecalc characterise --kind plain nand3_1 xor2_4 buf_8` run twice side by side on the code before
-this change and twice side by side on the code after it. The two pairs ran at different times of a
-shared machine, both under heavy load, so the ratios are indicative to about a quarter. Before the
-change a grid point was one transient of two edges, and after it a point is two transients of one
-edge each, so the table gives both the points and the transients per CPU second.
+this change and twice side by side on the code after it, before the split. Both pairs ran on a shared
+machine under heavy load at different times, so the ratios are indicative to about a quarter. Before
+the change a grid point was one transient of two edges, and after it a point is two transients of one
+edge each.
 
 | cell | grid points | before, CPU s (two runs) | after, CPU s (two runs) | points per CPU s, before and after | transients per CPU s, before and after |
 |---|---|---|---|---|---|
-| nand3_1 | 546 | 94.3, 93.0 | 57.4, 57.3 | 5.8, 9.5 | 5.8, 19.0 |
-| xor2_4 | 672 | 968.2, 960.2 | 399.1, 397.3 | 0.70, 1.69 | 0.70, 3.37 |
-| buf_8 | 196 | 307.0, 307.1 | 93.0, 93.2 | 0.64, 2.11 | 0.68, 4.21 |
+| nand3_1 | 546 | 94.3, 93.0 | 91.7, 91.1 | 5.8, 6.0 | 5.8, 11.9 |
+| xor2_4 | 672 | 968.2, 960.2 | 928.3, 927.5 | 0.70, 0.72 | 0.70, 1.45 |
+| buf_8 | 196 | 307.0, 307.1 | 246.5, 249.8 | 0.64, 0.79 | 0.68, 1.58 |
 
-Before the change buf_8 ran 210 transients for its 196 points, because 14 holds proved short and were
-run again. Three model loads make up about a third of nand3_1's cost after the change, where one did
-before, because each of its arcs is a unit of its own. A unit of xor2_4 before the change was the whole
-cell on one core for about 16 minutes, and after it the longest unit of the cell takes about 2
-minutes of one core.
+The plain kind costs about what it did, because the savings of the shorter holds and of no reset pay
+for the second transient of each point, and the current source keeps the step at a hundredth. Before
+the change buf_8 ran 210 transients for its 196 points, because 14 holds proved short. The extracted
+kind at a 25th costs about a third of the plain kind, xor2_4 323 CPU s against 853. The change of
+wall time is larger than that of CPU time, because a cell is no longer one core's work: before it,
+xor2_4's grid was one unit of about 16 minutes of one core in each kind, and after it the longest
+unit of the cell is about 4 minutes in the plain kind and under 2 in the extracted kind.
 
 ## Sign-off
 
