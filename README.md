@@ -30,27 +30,27 @@ output edge, and a row for every sink and edge.
 ```
 net: nand3_1 pin A at input slew 50.00ps, 500um of met1 at 0.14um as a line (446.4 ohm, 42.371fF), fanout nand3_1:A*4@trunk
 net nand3_1 A->Y negative_unate rise: ceff for delay, matched at 50% of the swing
-1: ceff=49.5278 fF, reldiff=0.02113
-2: ceff=49.5095 fF, reldiff=0.0003687
-3: ceff=49.5092 fF, reldiff=6.406e-06
+1: ceff=49.5277 fF, reldiff=0.02113
+2: ceff=49.5094 fF, reldiff=0.0003686
+3: ceff=49.5091 fF, reldiff=6.404e-06
 Convergence criteria met
 net nand3_1 A->Y negative_unate rise: ceff for slew, matched at 80% of the swing
-1: ceff=50.1558 fF, reldiff=0.008718
-2: ceff=50.1558 fF, reldiff=2.927e-07
+1: ceff=50.1559 fF, reldiff=0.008717
+2: ceff=50.1559 fF, reldiff=2.585e-07
 Convergence criteria met
 net nand3_1 A->Y negative_unate fall: ceff for delay, matched at 50% of the swing
-1: ceff=49.4801 fF, reldiff=0.02203
-2: ceff=49.4608 fF, reldiff=0.000389
-3: ceff=49.4605 fF, reldiff=6.839e-06
+1: ceff=49.4824 fF, reldiff=0.02203
+2: ceff=49.4631 fF, reldiff=0.0003891
+3: ceff=49.4628 fF, reldiff=6.84e-06
 Convergence criteria met
 net nand3_1 A->Y negative_unate fall: ceff for slew, matched at 80% of the swing
-1: ceff=50.1663 fF, reldiff=0.008467
-2: ceff=50.1663 fF, reldiff=1.321e-07
+1: ceff=50.1687 fF, reldiff=0.008468
+2: ceff=50.1687 fF, reldiff=1.33e-07
 Convergence criteria met
 
 arc                  edge  sink               delay     slew      thevenin delay  thevenin slew  elmore   d2m     ceff delay (iterations)  ceff slew (iterations)
-A->Y negative_unate  rise  nand3_1:A*4@trunk  414.51ps  558.77ps  419.73ps        546.58ps       13.13ps  9.89ps  49.509fF (3)             50.156fF (2)
-A->Y negative_unate  fall  nand3_1:A*4@trunk  408.44ps  541.77ps  423.20ps        535.33ps       13.13ps  9.89ps  49.460fF (3)             50.166fF (2)
+A->Y negative_unate  rise  nand3_1:A*4@trunk  414.47ps  558.81ps  419.76ps        546.58ps       13.13ps  9.89ps  49.509fF (3)             50.156fF (2)
+A->Y negative_unate  fall  nand3_1:A*4@trunk  408.44ps  541.83ps  423.22ps        535.36ps       13.13ps  9.89ps  49.463fF (3)             50.169fF (2)
 ```
 
 The delay and slew columns are the published figures (see [Stage](#stage)). The Thevenin columns drive
@@ -317,14 +317,15 @@ Ceff errors beside the published ones, the cost of our stages beside the ngspice
 and the zero-wire medians. One arc and edge is left out so far, nand3_1 B->Y's falling edge, whose
 slew on the net n10 (15 receiver pins on 4 um of met1) missed, and it stands on `signoff/pending`.
 
-The two gates cost the following in the runs that wrote `reports/stage.md`, on three cores and with
-every driver's and receiver's tables already under `build/`. A fresh build first characterises the
-drivers and receivers that it lacks.
+The two gates cost the following in the runs that wrote `reports/stage.md`, on six cores that other
+work shared and with every driver's and receiver's tables already under `build/`. A fresh build first
+characterises the drivers and receivers that it lacks. Their cost in CI, on two cores, is in the CI
+table below.
 
 | command | wall (s) | our stages (CPU s) | ngspice (CPU s) |
 |---|---|---|---|
-| `make stage-check` | 464 | 219 | 836 |
-| `make stage-zero` | 153 | 275 | none |
+| `make stage-check` | 274 | 88.7 | 907.6 |
+| `make stage-zero` | 62 | 115.7 | none |
 
 ## Tools
 
