@@ -351,7 +351,27 @@ order, prints the pending list and fails if a row of it is an accuracy check. At
 each step's wall time and the CPU time of the step's processes. The figures below are from a run on a
 clean clone pinned to two cores (`taskset -c 0,1`) while other work ran on the machine's other six.
 
-CI_TABLE
+The run was of commit 249289f, and it passed in 47.6 minutes.
+
+| step | command | wall (min) | CPU (s) |
+|---|---|---|---|
+| venv and tests | `make test` | 3.2 | 260.3 |
+| assemble and mapping | `make assemble map` | 0.1 | 4.0 |
+| Thevenin playback of the sample | `make playback CELLS="nand3_1 xor2_4"` | 1.6 | 112.5 |
+| fixed sample afresh | `make -j2 rebuilt` | 18.0 | 2077.5 |
+| current-source playback of the sample | `make playback-current CELLS="nand3_1 xor2_4"` | 4.3 | 307.9 |
+| nonlinear solver check | `make solver-nonlinear` | 0.4 | 43.5 |
+| receiver sample | `make receivers-sample` | 1.6 | 176.3 |
+| stage check | `make stage-check` | 11.1 | 1196.5 |
+| zero-wire stage | `make stage-zero` | 1.1 | 125.1 |
+| extracted netlists | `make netlists KIND=extracted` | 0.1 | 4.4 |
+| sign-off of the plain library, with its four faults | `signoff run signoff/hd_plain.toml` | 6.2 | 610.1 |
+| sign-off of the extracted library | `signoff run signoff/hd_extracted.toml` | 0.2 | 18.6 |
+| whole run | `.ci/run` | 47.6 | 4936.8 |
+
+The stage check's time includes the receiver runs of the five cells that the rebuilt sample lacks.
+Without the two stage steps the run would have taken 35.4 minutes, which is about the 35 that the
+plan leaves for them, so the run stands over that on `signoff/pending`.
 
 ## Layout
 
