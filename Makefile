@@ -18,7 +18,7 @@ LOADS :=
 LIBRARIES := $(foreach kind,$(KINDS),build/lib/$(kind)/$(CORNER).lib)
 export TMPDIR ?= /tmp
 
-.PHONY: venv lib receivers-lib assemble rebuilt netlists map reference-report wires layer-report solver-report solver-nonlinear solver-nonlinear-report solver-speed playback playback-current driver-report receiver-tables receivers receivers-sample estimate stage-check stage-report stage-zero stage-zero-report test signoff clean
+.PHONY: venv lib receivers-lib assemble rebuilt netlists map reference-report wires layer-report solver-report solver-nonlinear solver-nonlinear-report solver-speed playback playback-current driver-report receiver-tables receivers receivers-sample estimate stage-check stage-report stage-zero stage-zero-report test test-spice test-other signoff clean
 
 venv: .venv/installed
 .venv/installed: pyproject.toml
@@ -137,8 +137,11 @@ stage-zero: assemble-plain
 stage-zero-report: assemble-plain
 	$(KUWIRECALC) stage-zero --corner $(CORNER) --library build/lib/plain/$(CORNER).lib --report reports/stage.md
 
+# the tests that run ngspice beside the rest, because they take about half of the time
 test: venv
-	$(PYTHON) -m pytest -q
+	$(MAKE) --no-print-directory -j2 --output-sync=target test-spice test-other
+test-spice test-other: venv
+	$(PYTHON) -m pytest -q -p no:cacheprovider -m "$(if $(filter test-spice,$@),,not )spice"
 
 signoff: assemble rebuilt
 	$(MAKE) netlists KIND=extracted

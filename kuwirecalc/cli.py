@@ -324,12 +324,12 @@ def _current_playback(arguments, cells):
     drivers = arguments.drivers or str(Path(arguments.build) / "drivers" / "plain" / arguments.corner)
     library = driver.read(arguments.library, cells, drivers)
     cases = current_playback.read_cases(arguments.cases)
-    units = current_playback.plan(library, cells, arguments.corner, arguments.build, find_kit(),
-                                  not arguments.lumped, cases, arguments.arc)
+    units = playback.by_pin(current_playback.plan(library, cells, arguments.corner, arguments.build, find_kit(),
+                                                  not arguments.lumped, cases, arguments.arc))
     results, wall = run_units(current_playback.run, units, arguments.cores)
     loads = sorted({result["loads"] for result in results})
     if loads != [1]:
-        print(f"error: cells loaded the device models {loads} times, not once", file=sys.stderr)
+        print(f"error: units loaded the device models {loads} times, not once", file=sys.stderr)
         return 1
     errors, failures = current_playback.compare(units, results)
     for line in current_playback.summary(errors, failures, results):
@@ -412,12 +412,12 @@ def _playback(arguments):
     folder = Path(arguments.build) / "playback"
     folder.mkdir(parents=True, exist_ok=True)
     with open(folder / "ceff.log", "w") as log:
-        units = playback.plan(library, cells, arguments.corner, arguments.build, find_kit(),
-                              lambda line: print(line, file=log), not arguments.lumped, arguments.arc)
+        units = playback.by_pin(playback.plan(library, cells, arguments.corner, arguments.build, find_kit(),
+                                              lambda line: print(line, file=log), not arguments.lumped, arguments.arc))
     results, wall = run_units(playback.run, units, arguments.cores)
     loads = sorted({result["loads"] for result in results})
     if loads != [1]:
-        print(f"error: cells loaded the device models {loads} times, not once", file=sys.stderr)
+        print(f"error: units loaded the device models {loads} times, not once", file=sys.stderr)
         return 1
     errors, failures, loops = playback.compare(units, results)
     playback.write_errors(Path(arguments.build) / "playback" / "errors.json", errors)

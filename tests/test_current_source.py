@@ -8,7 +8,7 @@ from kuwirecalc.cells import characterise as ch
 from kuwirecalc.cells.measure import Thresholds
 from kuwirecalc.stage import current_playback as cp
 from kuwirecalc.rc import mna, rctree
-from kuwirecalc.stage import driver
+from kuwirecalc.stage import driver, playback
 
 PS, FF = 1e-12, 1e-15
 MARKS = Thresholds(0.5, 0.5, 0.5, 0.5, 0.2, 0.8, 0.2, 0.8, 1.0, 1e-9, 1e-12)
@@ -346,3 +346,19 @@ def test_the_cost_without_unit_results_fails(tmp_path):
     unit = {"cell": "cell", "corner": "tt_025C_1v80", "arcs": [{"name": "A->Y"}]}
     with pytest.raises(cp.PlaybackError, match="no characterisation unit results"):
         cp._costs([unit], tmp_path)
+
+
+def test_the_cost_joins_the_units_of_one_cells_pins(tmp_path):
+    runs = tmp_path / "runs" / "cell.tt_025C_1v80.plain"
+    for label, arc, transients, seconds in (("A", 0, 4, 3.0), ("B", 1, 6, 5.0)):
+        (runs / label).mkdir(parents=True)
+        (runs / label / "result.json").write_text(json.dumps({
+            "points": [{"arc": arc}] * (transients // 2), "transients": transients, "cpu_seconds": seconds}))
+    for name in ("capacitance", "current"):
+        (tmp_path / "runs" / f"cell.tt_025C_1v80.plain.output_{name}").mkdir()
+        (tmp_path / "runs" / f"cell.tt_025C_1v80.plain.output_{name}" / "result.json").write_text(
+            json.dumps({"cpu_seconds": 2.0}))
+    cell = {"cell": "cell", "corner": "tt_025C_1v80", "folder": "f",
+            "arcs": [{"name": "A->Y", "pin": "A"}, {"name": "B->Y", "pin": "B"}]}
+    lines = cp._costs(playback.by_pin([cell]), tmp_path)
+    assert lines[2:] == ["| cell | A->Y | 4 | 3.0 | 2.0 |", "| cell | B->Y | 6 | 5.0 | 2.0 |"]

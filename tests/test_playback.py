@@ -224,3 +224,15 @@ def test_an_arc_that_the_cell_lacks_fails(kit):
     facts = cell_facts(kit, "sky130_fd_sc_hd__xor2_4", "tt_025C_1v80")
     with pytest.raises(playback.PlaybackError, match="has no arc C->X"):
         playback.chosen_arcs(facts, ["C->X"])
+
+
+def test_by_pin_gives_each_input_pin_its_own_unit():
+    arcs = [{"name": name, "pin": name[0]} for name in ("A->X negative_unate", "B->X negative_unate",
+                                                          "A->X positive_unate", "B->X positive_unate")]
+    units = [{"cell": "xor", "corner": "tt", "folder": "build/playback/xor", "arcs": arcs},
+             {"cell": "inv", "corner": "tt", "folder": "build/playback/inv", "arcs": [{"name": "A->Y", "pin": "A"}]}]
+    split = playback.by_pin(units)
+    assert [(unit["cell"], unit["pin"]) for unit in split] == [("xor", "A"), ("xor", "B"), ("inv", "A")]
+    assert [arc["name"] for arc in split[1]["arcs"]] == ["B->X negative_unate", "B->X positive_unate"]
+    assert len({unit["folder"] for unit in split}) == 3
+    assert units[0]["arcs"] == arcs

@@ -73,10 +73,11 @@ class Unit:
     library: str
     drivers: str
     arcs: list
+    pin: str = ""
 
     @property
     def name(self):
-        return f"{self.cell}.{self.corner}.current"
+        return f"{self.cell}.{self.corner}.current" + (f".{self.pin}" if self.pin else "")
 
 
 def plan(library, cells, corner_name, build, kit, resistive=True, cases=(), arcs=()):
@@ -326,8 +327,8 @@ def summary(errors, failures, results):
         lines.append(text)
     transients = sum(result["transients"] for result in results)
     cpu = sum(result["cpu_seconds"] for result in results)
-    lines.append(f"{len(results)} cells: {transients} transients in {cpu:.0f} CPU s, "
-                 f"model loads per cell: {sorted({result['loads'] for result in results})}")
+    lines.append(f"{len(results)} units: {transients} transients in {cpu:.0f} CPU s, "
+                 f"model loads per unit: {sorted({result['loads'] for result in results})}")
     return lines
 
 
@@ -338,15 +339,20 @@ HEADING = "## Current source"
 
 def _costs(units, build):
     """Per arc: the transients and CPU seconds of the characterisation units that ran it, each unit's
-    shared by its points where it ran several arcs, and an even share of the output runs."""
+    shared by its points where it ran several arcs, and an even share of the output runs. Units of one
+    cell's pins are joined again in their order, which is the cell's arc order, because the arcs of a
+    cell are listed pin by pin."""
     lines = ["| cell | arc | transients | characterisation, CPU s | output runs, CPU s |", "|---|---|---|---|---|"]
+    cells = {}
     for unit in units:
+        cells.setdefault((unit["cell"], unit["corner"]), []).extend(unit["arcs"])
+    for (cell, corner), arcs in cells.items():
         folder = Path(build) / "runs"
-        cell_runs = folder / f"{unit['cell']}.{unit['corner']}.plain"
+        cell_runs = folder / f"{cell}.{corner}.plain"
         parts = [_result(path) for path in sorted(cell_runs.glob("*/result.json"))]
         if not parts:
             raise PlaybackError(f"{cell_runs}: no characterisation unit results")
-        outputs = [_result(folder / f"{unit['cell']}.{unit['corner']}.plain.output_{name}" / "result.json")
+        outputs = [_result(folder / f"{cell}.{corner}.plain.output_{name}" / "result.json")
                    for name in ("capacitance", "current")]
         transients, seconds = {}, {}
         for part in parts:
@@ -355,9 +361,9 @@ def _costs(units, build):
                 transients[index] = transients.get(index, 0.0) + part["transients"] * share
                 seconds[index] = seconds.get(index, 0.0) + part["cpu_seconds"] * share
         output_cpu = sum(result["cpu_seconds"] for result in outputs)
-        for index, arc in enumerate(unit["arcs"]):
-            lines.append(f"| {playback._short(unit['cell'])} | {arc['name']} | {transients.get(index, 0):.0f} | "
-                         f"{seconds.get(index, 0):.1f} | {output_cpu / len(unit['arcs']):.1f} |")
+        for index, arc in enumerate(arcs):
+            lines.append(f"| {playback._short(cell)} | {arc['name']} | {transients.get(index, 0):.0f} | "
+                         f"{seconds.get(index, 0):.1f} | {output_cpu / len(arcs):.1f} |")
     return lines
 
 

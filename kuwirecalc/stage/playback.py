@@ -125,10 +125,11 @@ class Unit:
     output: str
     thresholds: dict
     arcs: list
+    pin: str = ""
 
     @property
     def name(self):
-        return f"{self.cell}.{self.corner}"
+        return f"{self.cell}.{self.corner}" + (f".{self.pin}" if self.pin else "")
 
 
 def chosen_arcs(facts, names):
@@ -163,6 +164,17 @@ def plan(library, cells, corner_name, build, kit, log, resistive=True, arcs=()):
             temp=corner.temp, ports=facts.ports, inputs=facts.inputs, output=facts.outputs[0],
             thresholds=asdict(library.thresholds), arcs=[plan_arc(library, facts.name, arc, pis, log) for arc in chosen])))
     return units
+
+
+def by_pin(units):
+    """A unit per input pin of each cell's unit, so that one cell's pins run on several cores. xor2_4's
+    two pins took three quarters of the sample's playback, one core's work while the other idled."""
+    split = []
+    for unit in units:
+        for pin in dict.fromkeys(arc["pin"] for arc in unit["arcs"]):
+            split.append({**unit, "pin": pin, "folder": str(Path(unit["folder"]) / pin),
+                          "arcs": [arc for arc in unit["arcs"] if arc["pin"] == pin]})
+    return split
 
 
 # the work unit
@@ -431,8 +443,8 @@ def summary(errors, failures, results):
         lines.append(text)
     transients = sum(result["transients"] for result in results)
     cpu = sum(result["cpu_seconds"] for result in results)
-    lines.append(f"{len(results)} cells: {transients} transients in {cpu:.0f} CPU s, "
-                 f"model loads per cell: {sorted({result['loads'] for result in results})}")
+    lines.append(f"{len(results)} units: {transients} transients in {cpu:.0f} CPU s, "
+                 f"model loads per unit: {sorted({result['loads'] for result in results})}")
     return lines
 
 
@@ -486,18 +498,21 @@ def _pi_rows(errors, failures, pis):
 def _drive_rows(units, library, marks):
     """Rd at the last grid load and the zero-load delay at each grid slew, per arc and edge."""
     lines = []
+    cells = {}
     for unit in units:
+        cells.setdefault(unit["cell"], []).extend(unit["arcs"])
+    for cell, arcs in cells.items():
         columns, values = [], []
-        for arc in unit["arcs"]:
+        for arc in arcs:
             for edge in driver.EDGES:
-                tables = driver.lookup(library, unit["cell"], arc["name"], edge)
+                tables = driver.lookup(library, cell, arc["name"], edge)
                 columns.append(f"{arc['name'].split()[0]} {arc['name'].split()[1].replace('_unate', '')} {edge}")
                 figures = []
                 for slew in tables.slews:
                     rd = driver.RD_SCALE * driver.delay_slope(tables, slew, tables.loads[-1])
                     figures.append(f"{rd / 1e3:.3g} / {driver.intrinsic_delay(tables, slew) * 1e12:.3g}")
                 values.append(figures)
-        lines += [f"### {_short(unit['cell'])}", "",
+        lines += [f"### {_short(cell)}", "",
                   "| slew (ps) | " + " | ".join(columns) + " |", "|---" * (len(columns) + 1) + "|"]
         for index, slew in enumerate(tables.slews):
             lines.append(f"| {slew * 1e12:.4g} | " + " | ".join(figures[index] for figures in values) + " |")
