@@ -207,9 +207,11 @@ def test_a_kept_edge_holds_every_percent_of_its_swing_and_ends_at_the_stop():
     time, voltage = ch.trajectory(axis, output, 1.8, True, 0.4e-9, 1.9e-9, 0.45e-9, 0.1e-9)
     assert time[0] == pytest.approx(-0.05e-9) and time[-1] == pytest.approx(1.45e-9)
     assert np.all(np.diff(time) > 0)
+    # crossings come from straight lines between points, and the samples from the spline through them
     for share in (0.01, 0.5, 0.99):
-        assert np.min(np.abs(voltage - share * 1.8)) < 1e-9
-    assert voltage == pytest.approx(np.interp(time + 0.45e-9, axis, output), abs=1e-12)
+        assert np.min(np.abs(voltage - share * 1.8)) < 1e-6
+    exact = 1.8 * np.clip((time + 0.45e-9 - 0.5e-9) / 0.2e-9, 0, 1) ** 2
+    assert voltage == pytest.approx(exact, abs=1e-6)
     # the first picoseconds after the ramp's start
     assert np.sum(time < -0.05e-9 + 1e-12) >= 20
 
@@ -227,3 +229,15 @@ def test_a_unit_that_keeps_its_edges_takes_the_finer_step():
     assert ch.step_share(kept) == ch.KEPT_STEP_SHARE and ch.step_share(plain) == ch.STEP_SHARE
     assert ch.KEPT_STEP_SHARE < ch.STEP_SHARE
     assert ch.step_share(ch.Unit(**{**ch.asdict(_unit()), "refinement": 4.0})) == ch.STEP_SHARE / 4
+
+
+def test_a_kept_edge_keeps_its_slope_between_coarse_points():
+    # a logistic edge printed at a 25th of its 20% to 80% time, against its exact slope
+    vdd, constant, middle = 1.8, 20e-12, 200e-12
+    axis = np.arange(0.0, 800e-12, constant * math.log(16) / 25)
+    output = vdd / (1 + np.exp(-(axis - middle) / constant))
+    time, voltage = ch.trajectory(axis, output, vdd, True, 100e-12, 790e-12, 100e-12, 50e-12)
+    time = time + 100e-12
+    exact = vdd / constant * np.exp(-(time - middle) / constant) / (1 + np.exp(-(time - middle) / constant)) ** 2
+    # a straight line between the points is off by about 1.9% of the peak slope
+    assert np.max(np.abs(np.gradient(voltage, time) - exact)) < 0.002 * exact.max()

@@ -7,6 +7,7 @@ from dataclasses import asdict, dataclass
 from pathlib import Path
 
 import numpy as np
+from scipy.interpolate import CubicSpline
 
 from ..kit import corner as find_corner, full_name, kit as find_kit
 from ..ngspice import SpiceError, fill, run_session, run_units
@@ -204,7 +205,11 @@ def trajectory(axis, output, vdd, rising, start, stop, reference, ramp):
         if found is not None:
             samples.append([found])
     times = np.unique(np.concatenate(samples))
-    return times - reference, np.interp(times, axis, output)
+
+    # The current source differentiates these samples, and a straight line between ngspice's points
+    # has a slope that jumps at every point, so the edge is resampled on a cubic spline through them.
+    distinct = np.concatenate(([True], np.diff(axis) > 0))
+    return times - reference, CubicSpline(axis[distinct], output[distinct])(times)
 
 
 def ramp_pwl(t1, full, vdd, input_rising):
