@@ -60,6 +60,29 @@ def test_a_node_without_capacitance_follows_its_neighbours():
     assert timing.slew[0] == pytest.approx(TAU * math.log(1 / 0.4), rel=0, abs=0.2e-12)
 
 
+# the integration rule
+
+def _error_after_one_time_constant(step, euler):
+    """One section charged by the step at zero, stepped at a fixed step to one time constant."""
+    linear = mna.Linear(section())
+    voltage = np.zeros(1)
+    count = round(TAU / step)
+    for index in range(count):
+        voltage = linear.step(index * step, (index + 1) * step, voltage, euler)
+    return abs(voltage[0] - 1.8 * (1 - math.exp(-1)))
+
+
+def test_trapezoidal_steps_are_second_order():
+    # halving the step quarters a second-order rule's error and halves a first-order rule's
+    ratio = _error_after_one_time_constant(TAU / 8, False) / _error_after_one_time_constant(TAU / 16, False)
+    assert 3.8 < ratio < 4.2
+
+
+def test_backward_euler_steps_are_first_order():
+    ratio = _error_after_one_time_constant(TAU / 8, True) / _error_after_one_time_constant(TAU / 16, True)
+    assert 1.8 < ratio < 2.2
+
+
 # crossings
 
 def test_hermite_crossing_is_exact_on_a_cubic():

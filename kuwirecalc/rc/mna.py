@@ -474,6 +474,34 @@ class Balance:
                           f"{NEWTON_ITERATIONS} iterations at {later:.6g} s")
 
 
+# the linear network
+
+class Linear:
+    """Steps of a network without nonlinear elements, trapezoidal or backward Euler, with the
+    factorisation of each step size made once."""
+
+    def __init__(self, network, built=None):
+        """built, where given, is what matrices(network) returns."""
+        self.conductance, self.capacitance, self.feed = built or matrices(network)
+        self.value = wave(network.source)
+        self.factors = {}
+
+    def factor(self, euler, step):
+        key = (euler, step)
+        if key not in self.factors:
+            self.factors[key] = splu((self.capacitance / step
+                                      + (self.conductance if euler else self.conductance / 2)).tocsc())
+        return self.factors[key]
+
+    def step(self, moment, later, present, euler):
+        """The voltages at later from those at moment."""
+        step = later - moment
+        if euler:
+            return self.factor(True, step).solve(self.capacitance @ present / step + self.feed * self.value(later))
+        right = self.capacitance @ present / step - self.conductance @ present / 2
+        return self.factor(False, step).solve(right + self.feed * (self.value(moment) + self.value(later)) / 2)
+
+
 # the run's vector operations, on arrays and, for the smallest networks, on lists
 
 def _third(points, weights):
@@ -532,7 +560,7 @@ def simulate(network, span, levels, tolerance=None, max_steps=MAX_STEPS, max_rej
     corners = set(source.corners) | set(element_corners)
     breaks = sorted({corner for corner in corners if 0 < corner < span} | {span})
     balance = Balance(network, nonlinear, (conductance, capacitance, feed)) if nonlinear else None
-    value = wave(source)
+    linear = None if balance else Linear(network, (conductance, capacitance, feed))
 
     def first_step(moment):
         """The first step after a breakpoint, a share of the time scale of what follows it: the scale
@@ -551,23 +579,11 @@ def simulate(network, span, levels, tolerance=None, max_steps=MAX_STEPS, max_rej
         # reuses their factorisations
         return 2.0 ** math.floor(math.log2(FIRST_SHARE * min(scales)))
 
-    factors = {}
-
-    def factor(euler, step):
-        key = (euler, step)
-        if key not in factors:
-            factors[key] = splu((capacitance / step + (conductance if euler else conductance / 2)).tocsc())
-        return factors[key]
-
     def advance(moment, later, present, euler, predicted=None):
         """One step from moment to later."""
         if balance:
             return balance.step(moment, later, present, euler, predicted)
-        step = later - moment
-        if euler:
-            return factor(True, step).solve(capacitance @ present / step + feed * value(later))
-        right = capacitance @ present / step - conductance @ present / 2
-        return factor(False, step).solve(right + feed * (value(moment) + value(later)) / 2)
+        return linear.step(moment, later, present, euler)
 
     def rejected(moment, cause=None):
         nonlocal rejections, run, longest
@@ -679,7 +695,7 @@ def simulate(network, span, levels, tolerance=None, max_steps=MAX_STEPS, max_rej
         raise SolverError(f"{network.title}: node {network.nodes[node]} never reaches {levels[row]:.6g} V "
                           f"within {span:.6g} s")
     return Transient(list(network.nodes), levels, crossings, steps, rejections, longest,
-                     len(factors) + (len(balance.corrections) if balance else 0),
+                     len(balance.corrections) if balance else len(linear.factors),
                      balance.iterations if balance else 0)
 
 
