@@ -18,7 +18,7 @@ LOADS :=
 LIBRARIES := $(foreach kind,$(KINDS),build/lib/$(kind)/$(CORNER).lib)
 export TMPDIR ?= /tmp
 
-.PHONY: venv lib receivers-lib assemble rebuilt netlists map reference-report wires layer-report solver-report solver-nonlinear solver-nonlinear-report solver-speed playback playback-current driver-report receiver-tables receivers receivers-sample estimate stage-check stage-report stage-zero stage-zero-report test signoff clean
+.PHONY: venv lib receivers-lib assemble rebuilt netlists map reference-report wires layer-report solver-report solver-equal-accuracy solver-nonlinear solver-nonlinear-report solver-speed playback playback-current driver-report receiver-tables receivers receivers-sample estimate stage-check stage-report stage-zero stage-zero-report test signoff clean
 
 venv: .venv/installed
 .venv/installed: pyproject.toml
@@ -73,6 +73,11 @@ layer-report: venv
 # our transient solver, Elmore and D2M against ngspice on the fixed set of RC networks
 solver-report: venv
 	$(KUWIRECALC) rc-check --report reports/solver.md
+
+# our solver's CPU time beside ngspice's at the largest step that matches its accuracy, on tree_2000 and
+# a tree of 20000 nodes, and that section of reports/solver.md; a benchmark, which gates nothing
+solver-equal-accuracy: venv
+	$(PYTHON) -m kuwirecalc.rc.rcnet --report reports/solver.md
 
 # our solver against ngspice with the current source and receivers on the playback loads of the first
 # arc of CI's sample cells, from the trajectories and receiver tables that `make rebuilt` leaves in build/

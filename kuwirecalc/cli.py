@@ -306,7 +306,9 @@ def _rc_check(arguments):
             print(f"{method} {quantity}: worst {bad.relative * 100:+.3f}% ({bad.network}, {bad.drive}, {bad.node}), "
                   f"median {rcnet.median(chosen) * 100:.4f}%")
     if arguments.report:
-        Path(arguments.report).write_text(rcnet.report(results, wall, cores))
+        path = Path(arguments.report)
+        kept = path.read_text() if path.is_file() else ""
+        path.write_text(rcnet.with_report(kept, rcnet.report(results, wall, cores)))
         print(f"wrote {arguments.report}")
     missed = rcnet.misses(results)
     for error in missed:

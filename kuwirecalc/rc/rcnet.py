@@ -23,6 +23,7 @@ BOUND_FLOOR = 0.2e-12                            # s, the bound where the share 
 METHODS = ("solver", "elmore", "d2m")
 QUANTITIES = ("delay", "slew")
 COMMAND = "make solver-report (kuwirecalc rc-check --report reports/solver.md)"
+OWN_HEADINGS = ("## Errors against ngspice", "## Steps after a breakpoint", "## Run time")
 TIMED = "tree_2000"                              # the network whose run times are compared
 
 # sections of the sky130 layers at their minimum width, from reports/layer_rc.md: ohms and farads
@@ -73,6 +74,11 @@ FIXED_SET = [
     ("tree_2000", "tree", 2000, MET1_10UM, 2000.0, {"seed": 2000}),
     ("loops_30", "loops", 30, LI1_2UM, 2000.0, {"seed": 30, "loops": 4}),
     ("loops_300", "loops", 300, MET1_10UM, 300.0, {"seed": 301, "loops": 20}),
+    # A stiff pair: time constants of 1e-18 s and 1e-7 s side by side on one source. It runs under the
+    # ramps alone, because under a step the 1 ohm branch is at the swing at ngspice's first time point,
+    # so .meas finds no rising crossing there.
+    ("stiff_2", "branches", 2, None, None, {"sections": ((1.0, 1e-18), (100e3, 1e-12)),
+                                            "drives": ("ramp 20 ps", "ramp 200 ps")}),
 ]
 
 
@@ -80,10 +86,22 @@ class CheckError(Exception):
     pass
 
 
+def drives(spec):
+    """The drives that a fixed-set entry runs under: its own, where it names them, or all."""
+    names = spec[5].get("drives", tuple(DRIVES))
+    unknown = [name for name in names if name not in DRIVES]
+    if unknown:
+        raise CheckError(f"{spec[0]}: no drive {', '.join(unknown)}; drives are {', '.join(DRIVES)}")
+    return {name: DRIVES[name] for name in names}
+
+
 def network(spec, ramp):
     """The network of a fixed-set entry, driven from zero to the swing by a step or a ramp."""
-    name, kind, nodes, (resistance, capacitance), source_resistance, extra = spec
+    name, kind, nodes, section, source_resistance, extra = spec
     source = rctree.drive(SWING, ramp)
+    if kind == "branches":
+        return rctree.branches(name, extra["sections"], source)
+    resistance, capacitance = section
     if kind == "uniform":
         return rctree.uniform_ladder(name, nodes, resistance, capacitance, source, source_resistance, PIN)
     if kind == "tapered":
@@ -107,13 +125,14 @@ def measures(network, span):
     return lines
 
 
-def deck(network, drive, span):
+def deck(network, drive, span, steps=STEPS_PER_SPAN):
+    """The ngspice deck of a network, whose largest step is the span over steps."""
     return fill(DECK.read_text(), {
         "NETWORK": network.title,
         "DRIVE": drive,
         "ELEMENTS": "\n".join(rctree.elements(network)),
         "FIRST": f"{span * FIRST_SHARE:.6g}",
-        "STEP": f"{span / STEPS_PER_SPAN:.6g}",
+        "STEP": f"{span / steps:.6g}",
         "SPAN": f"{span:.9g}",
         "MEASURES": "\n".join(measures(network, span)),
     })
@@ -145,6 +164,19 @@ def _rusage(lines, key, where):
     raise CheckError(f"{where}: ngspice printed no '{key}'")
 
 
+def run_deck(session, path, nodes, where):
+    """ngspice's delay and slew at each node of one deck, its transient analysis time and its time points."""
+    session.source(path)
+    lines = session.command("run")
+    reference = parse_measures(lines, nodes, where)
+    usage = session.command("rusage trantime tranpoints")
+    seconds = _rusage(usage, "Transient analysis time", where)
+    points = _rusage(usage, "Transient timepoints", where)
+    session.command("destroy all")
+    session.command("remcirc")
+    return reference, seconds, points
+
+
 def run_network(arguments):
     """One network under every drive, in one ngspice session, beside our solver and the moments."""
     spec, folder = arguments
@@ -153,7 +185,7 @@ def run_network(arguments):
     session = Session(folder / "ngspice.log")
     results = []
     try:
-        for drive, ramp in DRIVES.items():
+        for drive, ramp in drives(spec).items():
             generated = network(spec, ramp)
             span = mna.window(generated, moments.elmore(moments.node_moments(generated, 1)))
             path = folder / f"{drive.replace(' ', '_')}.sp"
@@ -161,15 +193,7 @@ def run_network(arguments):
 
             # both sides read the one deck
             read = rctree.read(path)
-            where = f"{spec[0]}, {drive}"
-            session.source(path)
-            lines = session.command("run")
-            reference = parse_measures(lines, read.nodes, where)
-            usage = session.command("rusage trantime tranpoints")
-            spice_seconds = _rusage(usage, "Transient analysis time", where)
-            spice_points = _rusage(usage, "Transient timepoints", where)
-            session.command("destroy all")
-            session.command("remcirc")
+            reference, spice_seconds, spice_points = run_deck(session, path, read.nodes, f"{spec[0]}, {drive}")
 
             started = time.process_time()
             ours = mna.timing(read, span, MARKS)
@@ -276,20 +300,34 @@ def _whose(error, tight):
     return "so part of that gap is our solver's own integration error."
 
 
+def _stiff_figures(found, name="stiff_2"):
+    """A sentence with the stiff pair's delay at its fast node under each drive, ours beside ngspice's."""
+    chosen = [error for error in found if error.network == name and error.quantity == "delay" and error.node == "n0"]
+    if not chosen:
+        raise CheckError(f"the run holds no {name} network")
+    figures = " and ".join(f"{error.value * 1e12:.3g} ps against ngspice's {error.reference * 1e12:.3g} ps "
+                           f"under the {error.drive.replace('ramp ', 'ramp of ')}" for error in chosen)
+    share = max(abs(error.value - error.reference) / error.allowed for error in found if error.network == name)
+    return (f"Its delay at the fast node n0 is {figures}. Its worst figure uses {share:.4f} of the bound.")
+
+
 def report(results, wall, cores):
     solver_errors = errors(results, "solver")
     within = sum(error.within for error in solver_errors)
     nearest = max(solver_errors, key=lambda error: abs(error.value - error.reference) / error.allowed)
     tight = settled(results, nearest)
     networks = sorted({result["network"] for result in results}, key=[spec[0] for spec in FIXED_SET].index)
+    stiff = _stiff_figures(solver_errors)
     sizes = [len(result["nodes"]) for result in results]
     lines = [
         "# Transient solver against ngspice",
         "",
         f"This report was generated by `{COMMAND}` on {cores} cores in {wall:.0f} s. It compares the delay "
         f"and slew at every node of the fixed set of {len(networks)} generated RC networks "
-        f"({min(sizes)} to {max(sizes)} nodes: uniform and tapered ladders, trees with unequal branches, and "
-        "trees closed into loops) under a step and ramps of 20 ps and 200 ps through a source resistance. "
+        f"({min(sizes)} to {max(sizes)} nodes: uniform and tapered ladders, trees with unequal branches, "
+        "trees closed into loops, and a stiff pair of branches) under a step and ramps of 20 ps and 200 ps "
+        "through a source resistance. The stiff pair is 1 ohm into 1 aF beside 100 kohm into 1 pF on one source, "
+        "under the ramps alone. "
         "Delay runs from the source's 50% time to the node's 50% crossing, and slew from 20% to 80% of the swing. "
         "ngspice runs each deck with reltol=1e-6, trtol=1 and a largest step of 1/2000 of the span, and measures "
         "with .meas. Our solver and the moments read the same deck.",
@@ -319,10 +357,21 @@ def report(results, wall, cores):
         "ln 4 times it, combined with the input slew as in PERI. D2M is ln 2 m1^2 / sqrt(m2), and its slew is "
         "the two-moment S2M figure combined in the same way.",
         "",
+        "## Steps after a breakpoint",
+        "",
+        "The solver steps onto each corner of the source, and each stretch between corners starts with one "
+        "backward Euler step, which is checked against two half steps. The trapezoidal step after it has only "
+        "two time points behind it, too few for the third divided difference, so it is taken without a truncation "
+        "check, and it may be twice as long as the first step. Every later step is checked. The stiff pair guards "
+        "that step, because its 1 ohm branch settles in attoseconds and a trapezoidal step of picoseconds there "
+        f"carries any error left at the corner as ringing. {stiff}",
+        "",
         "## Run time",
         "",
         f"The times below were measured in the same run on the {TIMED} network, in one process. ngspice's time "
-        "is its transient analysis time as `rusage trantime` prints it, and ours is the CPU time of the solve.",
+        "is its transient analysis time as `rusage trantime` prints it, and ours is the CPU time of the solve. "
+        "Note that ngspice runs here at the check's largest step, which is finer than our accuracy needs, and "
+        "the next section compares the two at equal accuracy.",
         "",
         "| drive | ngspice (s) | ngspice time points | solver (s) | solver steps | ngspice over solver |",
         "|---|---|---|---|---|---|",
@@ -335,3 +384,179 @@ def report(results, wall, cores):
         lines.append(f"| {result['drive']} | {seconds['ngspice']:.3f} | {steps['ngspice']:.0f} | "
                      f"{seconds['solver']:.3f} | {steps['solver']} | {seconds['ngspice'] / seconds['solver']:.1f} |")
     return "\n".join(lines) + "\n"
+
+
+# speed at equal accuracy
+
+SPEED_HEADING = "## Speed at equal accuracy"
+SPEED_COMMAND = "make solver-equal-accuracy (python -m kuwirecalc.rc.rcnet --report reports/solver.md)"
+SPEED_SET = [
+    next(spec for spec in FIXED_SET if spec[0] == TIMED),
+    ("tree_20000", "tree", 20000, MET1_10UM, 2000.0, {"seed": 20000}),
+]
+SPEED_STEPS = (250, 500, 1000, 2000)            # ngspice's largest steps, as the span over these
+SETTLED_SHARE = 1e-3                            # the reference run's tolerance, as a share of ours
+
+
+def gap(network_name, drive, nodes, reference, figures):
+    """The worst gap of a run's delay and slew to the reference's, as a share of the bound there."""
+    found = [Error(network_name, drive, node, quantity, float(settled), float(value))
+             for quantity in QUANTITIES
+             for node, settled, value in zip(nodes, reference[quantity], figures[quantity])]
+    if not all(np.isfinite(error.value) for error in found):
+        raise CheckError(f"{network_name}, {drive}: a figure is not finite")
+    return max(abs(error.value - error.reference) / error.allowed for error in found)
+
+
+def run_speed(arguments):
+    """One network under every drive in one process: our solver timed, ngspice timed at each largest step,
+    and each run's gap to our solver with a tolerance a thousand times tighter."""
+    spec, folder = arguments
+    folder = Path(folder) / spec[0]
+    folder.mkdir(parents=True, exist_ok=True)
+    session = Session(folder / "ngspice.log")
+    results = []
+    try:
+        for drive, ramp in drives(spec).items():
+            generated = network(spec, ramp)
+            span = mna.window(generated, moments.elmore(moments.node_moments(generated, 1)))
+            where = f"{spec[0]}, {drive}"
+            started = time.process_time()
+            ours = mna.timing(generated, span, MARKS)
+            seconds = time.process_time() - started
+            settled = mna.timing(generated, span, MARKS, tolerance=mna.TOLERANCE * SETTLED_SHARE)
+            reference = {"delay": settled.delay, "slew": settled.slew}
+            runs = [{"run": "our solver", "seconds": seconds, "points": ours.transient.steps,
+                     "gap": gap(spec[0], drive, generated.nodes, reference, {"delay": ours.delay, "slew": ours.slew})}]
+            for steps in SPEED_STEPS:
+                path = folder / f"{drive.replace(' ', '_')}_{steps}.sp"
+                path.write_text(deck(generated, drive, span, steps))
+                (delay, slew), spice_seconds, points = run_deck(session, path, generated.nodes, where)
+                runs.append({"run": f"ngspice, span/{steps}", "steps": steps, "seconds": spice_seconds,
+                             "points": points,
+                             "gap": gap(spec[0], drive, generated.nodes, reference, {"delay": delay, "slew": slew})})
+            results.append({"network": spec[0], "nodes": len(generated.nodes), "drive": drive, "runs": runs})
+    finally:
+        session.close()
+    return results
+
+
+def matched(result):
+    """The ngspice run with the coarsest largest step whose gap is no larger than our solver's, or None."""
+    ours = result["runs"][0]
+    reached = [run for run in result["runs"][1:] if run["gap"] <= ours["gap"]]
+    return min(reached, key=lambda run: run["steps"]) if reached else None
+
+
+def speed_section(results, wall, cores):
+    lines = [SPEED_HEADING, "",
+             f"This section was generated by `{SPEED_COMMAND}` on {cores} cores in {wall:.0f} s. Each network is "
+             "solved in one process under each drive, by our solver and by ngspice with its largest step at "
+             f"{', '.join(f'1/{steps}' for steps in SPEED_STEPS)} of the span. Every run is compared with our solver "
+             f"at a tolerance {1 / SETTLED_SHARE:.0f} times tighter, and its gap is the worst over the nodes' delay "
+             "and slew, as a share of the bound. ngspice's time is its transient analysis time, and ours is the CPU "
+             "time of the solve.", "",
+             "| network | drive | run | time (s) | time points | gap (share of the bound) |",
+             "|---|---|---|---|---|---|"]
+    for result in results:
+        for run in result["runs"]:
+            lines.append(f"| {result['network']} ({result['nodes']} nodes) | {result['drive']} | {run['run']} | "
+                         f"{run['seconds']:.3f} | {run['points']:.0f} | {run['gap']:.4f} |")
+    lines += ["", "At equal accuracy, ngspice is taken at the coarsest of those steps whose gap is no larger than "
+              "our solver's:", "",
+              "| network | drive | ngspice's step | ngspice (s) | our solver (s) | ngspice over ours |",
+              "|---|---|---|---|---|---|"]
+    for result in results:
+        ours, found = result["runs"][0], matched(result)
+        if found is None:
+            lines.append(f"| {result['network']} | {result['drive']} | none reaches our gap | | "
+                         f"{ours['seconds']:.3f} | |")
+            continue
+        lines.append(f"| {result['network']} | {result['drive']} | 1/{found['steps']} of the span | "
+                     f"{found['seconds']:.3f} | {ours['seconds']:.3f} | {found['seconds'] / ours['seconds']:.1f} |")
+    lines += ["", " ".join([*coarser(results), _finest(results)])]
+    return "\n".join(lines) + "\n"
+
+
+def coarser(results):
+    """A sentence on the step just coarser than each matched one: how far its gap is past ours, at what time."""
+    found = []
+    for result in results:
+        chosen = matched(result)
+        runs = result["runs"][1:]
+        if chosen is None or runs.index(chosen) == 0:
+            continue
+        before = runs[runs.index(chosen) - 1]
+        ours = result["runs"][0]
+        found.append((before["gap"] / ours["gap"], before["seconds"] / ours["seconds"]))
+    if not found:
+        return []
+    return [f"The next coarser step leaves a gap of up to {max(gap for gap, _ in found):.1f} times ours, and there "
+            f"ngspice takes {min(time for _, time in found):.1f} to {max(time for _, time in found):.1f} times our "
+            "time."]
+
+
+def _finest(results):
+    """A sentence on how close ngspice at its finest step comes to the reference."""
+    finest = max(run["gap"] for result in results for run in result["runs"][1:]
+                 if run["steps"] == max(SPEED_STEPS))
+    return (f"ngspice at 1/{max(SPEED_STEPS)} of the span lies within {finest:.4f} of the bound of the reference "
+            "everywhere, so the reference is not our solver's figure alone.")
+
+
+def with_section(text, new, heading):
+    """The report with the section under heading replaced by new, up to the next section. A section
+    not yet in it goes in after rc-check's own sections."""
+    at = text.find("\n" + heading + "\n")
+    if at >= 0:
+        following = text.find("\n## ", at + len(heading) + 2)
+        rest = "" if following < 0 else "\n" + text[following + 1:]
+        return text[:at + 1].rstrip() + "\n\n" + new.rstrip() + "\n" + rest
+    head, rest = split_report(text)
+    return head.rstrip() + "\n\n" + new.rstrip() + "\n" + ("\n" + rest if rest else "")
+
+
+def split_report(text):
+    """rc-check's part of the report, the title and its own sections, and the rest, which other commands write."""
+    for match in re.finditer(r"^## .*$", text, re.M):
+        if match[0] not in OWN_HEADINGS:
+            return text[:match.start()], text[match.start():]
+    return text, ""
+
+
+def with_report(text, new):
+    """The report with rc-check's part replaced by new, and every other command's section kept."""
+    _, rest = split_report(text)
+    return new.rstrip() + "\n" + ("\n" + rest if rest else "")
+
+
+def bench(argv=None):
+    import argparse
+    import os
+
+    from ..ngspice import one_thread
+
+    one_thread()
+    parser = argparse.ArgumentParser(prog="python -m kuwirecalc.rc.rcnet",
+                                     description="our solver's speed beside ngspice's at equal accuracy")
+    parser.add_argument("--build", default="build")
+    parser.add_argument("--cores", type=int)
+    parser.add_argument("--report", help="write the equal-accuracy section of this solver report")
+    arguments = parser.parse_args(argv)
+    folder = Path(arguments.build) / "runs" / "rcnet_speed"
+    found, wall = run_units(run_speed, [(spec, str(folder)) for spec in SPEED_SET], arguments.cores)
+    results = [entry for result in found for entry in result]
+    cores = arguments.cores or len(os.sched_getaffinity(0))
+    section = speed_section(results, wall, cores)
+    print(section)
+    if arguments.report:
+        path = Path(arguments.report)
+        path.write_text(with_section(path.read_text(), section, SPEED_HEADING))
+        print(f"wrote the equal-accuracy section of {arguments.report}")
+    return 0
+
+
+if __name__ == "__main__":
+    import sys
+
+    sys.exit(bench())

@@ -361,6 +361,19 @@ def random_tree(title, nodes, seed, resistance, capacitance, source, source_resi
                     source_resistance)
 
 
+def branches(title, sections, source):
+    """One node for each (resistance, capacitance) in sections, fed from the source through the
+    resistance and grounded through the capacitance, so that the branches share nothing but the source."""
+    if not sections:
+        raise NetworkError(f"{title}: a network of branches needs a branch")
+    if min(value for section in sections for value in section) <= 0:
+        raise NetworkError(f"{title}: elements must be positive")
+    nodes = [f"n{number}" for number in range(len(sections))]
+    capacitors = [(number, None, capacitance) for number, (_, capacitance) in enumerate(sections)]
+    return Network(title, nodes, [], capacitors, source,
+                   [(number, resistance) for number, (resistance, _) in enumerate(sections)])
+
+
 def add_loops(network, loops, seed, resistance):
     """The network with loops more resistors between distinct nodes drawn with seed, which makes it a
     general network rather than a tree. Each is drawn log-uniform over a factor of ten around resistance."""

@@ -145,11 +145,15 @@ resistors, and capacitors to ground or between nodes. The network starts dischar
 transient with `uic` does, so a `.tran` line in the deck must carry `uic`.
 `tests/cases/rc_tree.sp` is a small example.
 
-The solver is proved against ngspice on a fixed set of 40 generated networks of 2 to 2000 nodes,
-each under a step and ramps of 20 ps and 200 ps. Every delay and slew must lie within 1% or 0.2 ps
-of ngspice's, whichever is larger, and a test holds the set to that bound in `make test`.
+The solver is proved against ngspice on a fixed set of 41 generated networks of 2 to 2000 nodes,
+each under a step and ramps of 20 ps and 200 ps. One of them is a stiff pair, 1 ohm into 1 aF beside
+100 kohm into 1 pF, which runs under the ramps alone. Every delay and slew must lie within 1% or
+0.2 ps of ngspice's, whichever is larger, and a test holds the set to that bound in `make test`.
 `make solver-report` runs the same set and writes `reports/solver.md` with the errors of all three
-methods and the run times of our solver and of ngspice.
+methods and the run times of our solver and of ngspice. `make solver-equal-accuracy` is a benchmark
+and no gate. It times our solver beside ngspice at several largest steps on tree_2000 and on a tree
+of 20000 nodes, finds the coarsest step at which ngspice is as accurate as we are, and writes that
+section of `reports/solver.md`.
 
 The solver also takes nonlinear elements between a node and ground: a current into the node with
 its slope in voltage, and a stored charge with its capacitance. The current source of an arc gives
