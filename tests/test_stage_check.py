@@ -81,10 +81,12 @@ class Session:
     def __init__(self, scripts):
         self.scripts = list(scripts)
         self.lines = []
+        self.steps = []
         self.stops = []
         self.retried = 0
 
     def tran(self, step, stop):
+        self.steps.append(step)
         self.stops.append(stop)
         script = self.scripts.pop(0)
         if isinstance(script, Exception):
@@ -100,10 +102,10 @@ def _unit():
     return {"name": "stage_01", "nets": [net], "step": 1 * PS, "stop": 3e-9}
 
 
-def _printed(failed=()):
+def _printed(failed=(), slews=(-30e-12, -30e-12)):
     lines = []
-    for edge in "rf":
-        for kind, value in (("d", 40e-12), ("s", -30e-12)):
+    for edge, slew in zip("rf", slews):
+        for kind, value in (("d", 40e-12), ("s", slew)):
             name = f"{kind}_0{edge}_0"
             lines.append(f"stderr .meas tran {name} trig ... failed!" if name in failed
                          else f"stdout {name}                 =  {value:e} targ=  1e-10 trig=  6e-11")
@@ -125,6 +127,64 @@ def test_a_reference_that_never_crosses_a_threshold_fails():
     session = Session([_printed({"d_0r_0"})] * (check.RETRIES + 1))
     with pytest.raises(check.CheckError, match="d_0r_0 never crossed"):
         check.reference(session, _unit())
+
+
+def test_a_step_just_past_its_share_of_the_fastest_slew_is_refined_once():
+    # 1/25 of the 30 ps slew is 1.2 ps, and the step is planned at 0.8 of that
+    assert check.fine_enough(1.2 * PS, [30 * PS, 40 * PS]) and check.fine_enough(1.2 * PS, [40 * PS, 30 * PS])
+    assert not check.fine_enough(1.21 * PS, [40 * PS, 30 * PS]) and not check.fine_enough(1.21 * PS, [30 * PS, 40 * PS])
+    session = Session([_printed(slews=(-30e-12, -60e-12)), _printed()])
+    check.reference(session, {**_unit(), "step": 1.21 * PS})
+    assert session.steps == [1.21 * PS, pytest.approx(0.96 * PS)]
+    assert session.stops == [3e-9, 3e-9]
+
+
+def test_the_finest_step_is_fine_enough_for_any_slew():
+    assert check.planned_step(10 * PS) == check.FINEST_STEP
+    assert check.planned_step(30 * PS) == pytest.approx(0.96 * PS)
+    assert check.fine_enough(check.FINEST_STEP, [1 * PS])
+    assert not check.fine_enough(check.FINEST_STEP * 1.01, [1 * PS])
+
+
+def test_a_failed_and_coarse_transient_doubles_the_hold_and_refines_the_step():
+    session = Session([_printed({"d_0r_0"}), _printed()])
+    check.reference(session, {**_unit(), "step": 2 * PS})
+    assert session.steps == [2 * PS, pytest.approx(0.96 * PS)]
+    assert session.stops == [3e-9, pytest.approx(check.INPUT_START + 2 * (3e-9 - check.INPUT_START))]
+
+
+def test_a_step_that_stays_coarse_fails():
+    # each transient measures a slew 0.7 of the last, under the 0.8 that the refined step allows for
+    scripts = [_printed(slews=(-3e-9 * 0.7 ** attempt, -3e-9)) for attempt in range(check.RETRIES + 1)]
+    with pytest.raises(check.CheckError, match="stayed coarser"):
+        check.reference(Session(scripts), {**_unit(), "step": 200 * PS})
+
+
+def _tables(delay, slew):
+    from kuwirecalc.stage import driver
+    return driver.EdgeTables("cell", "A->Y negative_unate", "rise", (10 * PS, 100 * PS), (1e-15, 10e-15), delay, slew,
+                             driver.edge_marks(MARKS, "rise"))
+
+
+def test_the_expected_time_scale_comes_from_the_tables_at_the_whole_load():
+    # corners that all differ; the query lies off the grid in both axes
+    tables = _tables(((20 * PS, 50 * PS), (30 * PS, 70 * PS)), ((10 * PS, 40 * PS), (16 * PS, 60 * PS)))
+    slew, settling = check.expected(tables, 55 * PS, 5.5e-15, 2 * PS)
+    assert slew == pytest.approx((10 + 40 + 16 + 60) / 4 * PS)
+    assert settling == pytest.approx((20 + 50 + 30 + 70) / 4 * PS + slew + check.WIRE_SETTLING * 2 * PS)
+
+
+def test_a_negative_extrapolation_is_taken_as_no_time():
+    tables = _tables(((20 * PS, 50 * PS), (30 * PS, 70 * PS)), ((10 * PS, 40 * PS), (16 * PS, 60 * PS)))
+    slew, settling = check.expected(tables, 1 * PS, -10e-15, 0.0)
+    assert slew == 0.0 and settling == 0.0
+    assert check.planned_step(slew) == check.FINEST_STEP
+
+
+def test_a_garbled_table_fails():
+    from kuwirecalc.cells.table import TableError
+    with pytest.raises(TableError):
+        check.expected(_tables(((20 * PS,),), ((10 * PS,),)), 55 * PS, 5.5e-15, 0.0)
 
 
 def test_a_reference_deck_that_fails_in_ngspice_fails_the_check():
@@ -213,3 +273,11 @@ def test_the_report_names_each_left_out_arc_with_its_measured_error():
     assert ("cell A->Y negative_unate fall is left out of the published figures, because it missed on n1. Its worst "
             "figure is the slew at rx:A*1@trunk of n1, +6.00% (+6.00 ps), 1.20 of the bound.") in text
     assert "| stage_01 | n1 | 2.0 | 10.0 | 5.0 |" in text
+
+
+def test_a_new_zero_wire_section_keeps_the_sections_after_it():
+    text = "# Stage\n\n## Cost\n\nold cost\n\n" + check.ZERO_HEADING + "\n\nold zero\n\n## Reference step\n\nkept\n"
+    replaced = check.with_section(text, check.ZERO_HEADING + "\n\nnew zero\n")
+    assert replaced == "# Stage\n\n## Cost\n\nold cost\n\n" + check.ZERO_HEADING + "\n\nnew zero\n\n## Reference step\n\nkept\n"
+    assert check.with_section("# Stage\n", check.ZERO_HEADING + "\n\nfirst\n") == \
+        "# Stage\n\n" + check.ZERO_HEADING + "\n\nfirst\n"

@@ -9,11 +9,12 @@ from dataclasses import asdict, dataclass
 from pathlib import Path
 
 from ..cells import characterise, measure, receiver as runs
+from ..cells.table import TableError
 from ..kit import corner as find_corner
 from ..ngspice import SpiceError, fill, run_session
 from ..tech import lef, wires
 from ..tools import DECKS
-from . import driver, receiver, stage, wire
+from . import driver, receiver, solver_check, stage, wire
 from .playback import BOUND_FLOOR, BOUND_SHARE
 
 DECK = DECKS / "stage_ref.sp"
@@ -23,12 +24,15 @@ CHECK_COMMAND = "make stage-check (kuwirecalc stage-check)"
 REPORT_COMMAND = "make stage-report (kuwirecalc stage-check --report reports/stage.md)"
 ZERO_COMMAND = "make stage-zero-report (kuwirecalc stage-zero --report reports/stage.md)"
 GROUP = 4                   # nets in one ngspice session, which loads the models once
-SHORTEST_STEP = 1e-12       # s, the finest print step, which ngspice takes as its largest step
-STEP_SHARE = 0.01           # print step over the least Elmore delay to a sink, where that is longer
+SLEW_SHARE = 1 / 25         # print step over the fastest sink slew of the session
+# The first step is planned on this share of the driver tables' slew at the whole load, because the
+# sink slews of the test nets measure as low as 0.9 of it.
+GUESS_SHARE = 0.8
+FINEST_STEP = 0.5e-12       # s, the least print step
 INPUT_START = 50e-12        # s, before the input moves
-FIRST_HOLD = 2e-9           # s, after the input ramp, before the wire's own settling
-SETTLING = 8.0              # Elmore delays of the loaded wire in the first hold
-RETRIES = 4                 # doublings of the hold before a measurement that fails is an error
+HOLD = 2.0                  # expected settlings of the slowest edge after the input ramp
+WIRE_SETTLING = 3.0         # Elmore delays of the loaded wire in an edge's expected settling
+RETRIES = 4                 # transients after the first, each with the hold doubled or the step refined
 ZERO_MEDIAN = 0.25          # the zero-wire median's bound
 NET_KEYS = {"name", "driver", "pin", "input_slew", "layer", "length", "fanout"}
 OPTIONAL_KEYS = {"sense", "trunk", "branches", "width"}
@@ -171,23 +175,43 @@ def measured(lines, names):
     return {name: (None if name in failed else found.get(name)) for name in names}
 
 
+def planned_step(slew):
+    """The print step planned on a sink slew, which ngspice also takes as its largest step."""
+    return max(FINEST_STEP, SLEW_SHARE * GUESS_SHARE * slew)
+
+
+def fine_enough(step, slews):
+    """Whether a transient's step lay within SLEW_SHARE of the fastest sink slew that it measured."""
+    return step <= FINEST_STEP or step <= SLEW_SHARE * min(slews)
+
+
 def reference(session, unit):
-    """Each net's sink figures from one transient, with the hold doubled while a measurement fails."""
+    """Each net's sink figures from one transient. The hold is doubled while a measurement fails, and
+    the step is refined while it is coarser than the fastest measured slew allows."""
     names = [f"{kind}_{net['index']}{edge[0]}_{index}" for net in unit["nets"] for edge in driver.EDGES
              for index in range(len(net["sinks"])) for kind in "ds"]
-    stop = unit["stop"]
+    marks = measure.Thresholds(**unit["nets"][0]["thresholds"])
+    step, stop = unit["step"], unit["stop"]
     for attempt in range(RETRIES + 1):
-        characterise.transient(session, unit["step"], stop)
+        characterise.transient(session, step, stop)
         found = measured(session.lines, names)
         session.clear()
-        if all(value is not None for value in found.values()):
-            break
-        stop = INPUT_START + 2 * (stop - INPUT_START)
-    else:
         failed = sorted(name for name, value in found.items() if value is None)
-        raise CheckError(f"{unit['name']}: measurements {', '.join(failed)} never crossed their thresholds within "
-                         f"{stop / 2:.4g} s")
-    marks = measure.Thresholds(**unit["nets"][0]["thresholds"])
+        slews = [abs(value) / marks.derate for name, value in found.items() if name[0] == "s" and value is not None]
+        coarse = bool(slews) and not fine_enough(step, slews)
+        if not failed and not coarse:
+            break
+        tried = (step, stop)
+        if failed:
+            stop = INPUT_START + 2 * (stop - INPUT_START)
+        if coarse:
+            step = planned_step(min(slews))
+    else:
+        if failed:
+            raise CheckError(f"{unit['name']}: measurements {', '.join(failed)} never crossed their thresholds "
+                             f"within {tried[1]:.4g} s")
+        raise CheckError(f"{unit['name']}: the print step {tried[0]:.4g} s stayed coarser than {SLEW_SHARE:.3g} of "
+                         f"the fastest sink slew, {min(slews):.4g} s")
     figures = []
     for net in unit["nets"]:
         figures.append({edge: [(found[f"d_{net['index']}{edge[0]}_{index}"],
@@ -232,6 +256,14 @@ def run(unit):
 
 # planning
 
+def expected(tables, slew, load, elmore):
+    """The output slew and the settling that one edge's tables expect of the driver at a net's whole
+    load, the settling being the delay and the slew with WIRE_SETTLING Elmore delays of the wire on top.
+    Neither is ever taken as less than zero, which a table's straight extrapolation can give."""
+    output = max(driver.slew_at(tables, slew, load), 0.0)
+    return output, max(driver.delay_at(tables, slew, load), 0.0) + output + WIRE_SETTLING * elmore
+
+
 def plan(nets, corner_name, library_path, build, kit, group=GROUP):
     """Units of up to group nets of like time scale, each net with its driver's arc and side states,
     its wire from Magic's figures and its receivers."""
@@ -275,8 +307,15 @@ def plan(nets, corner_name, library_path, build, kit, group=GROUP):
                           "outputs": facts[entry.cell].outputs, "load": found.load})
         loads = [(built.ends[entry.end], max(pins[(entry.cell, entry.pin)].values()) * entry.count)
                  for entry in item.sinks]
-        elmore, _ = stage.wire_delays(stage.loaded(built.network, loads), [sink["node"] for sink in sinks],
-                                      driver.edge_marks(thresholds, "rise"))
+        network = stage.loaded(built.network, loads)
+        elmore, _ = stage.wire_delays(network, [sink["node"] for sink in sinks], driver.edge_marks(thresholds, "rise"))
+
+        # the time scale that the driver's tables expect of each edge
+        try:
+            edges = [expected(driver.lookup(library, item.driver, arc, edge), item.slew, network.total_capacitance(),
+                              max(elmore)) for edge in driver.EDGES]
+        except (driver.DriverError, TableError) as error:
+            raise CheckError(f"{item.name}: {error}") from None
         planned.append({
             "item": item, "name": item.name, "driver": item.driver, "pin": item.pin, "sense": arc.split()[-1],
             "arc": arc, "states": states[arc], "ports": facts[item.driver].ports,
@@ -284,10 +323,11 @@ def plan(nets, corner_name, library_path, build, kit, group=GROUP):
             "thresholds": asdict(thresholds), "nodes": list(built.network.nodes),
             "resistors": [list(entry) for entry in built.network.resistors],
             "capacitors": [(node, value) for node, _, value in built.network.capacitors], "sinks": sinks,
-            "least": min(elmore), "most": max(elmore), "full": thresholds.ramp(item.slew, True)})
+            "fastest": min(slew for slew, _ in edges), "settling": max(settling for _, settling in edges),
+            "full": thresholds.ramp(item.slew, True)})
 
-    # nets of like time scale share a deck, because one transient takes the finest step and longest hold
-    planned.sort(key=lambda net: (net["most"] + net["full"], net["name"]))
+    # nets of like slew share a deck, because one transient takes the finest step of its nets
+    planned.sort(key=lambda net: (net["fastest"], net["name"]))
     units = []
     for start in range(0, len(planned), group):
         members = planned[start:start + group]
@@ -299,9 +339,8 @@ def plan(nets, corner_name, library_path, build, kit, group=GROUP):
             "models": str(kit.models), "spice": str(kit.spice), "process": corner.process, "vdd": corner.vdd,
             "temp": corner.temp, "library": str(library_path), "drivers": str(drivers), "build": str(build),
             "techlef": str(kit.techlef(corner.rc)), "nets": members,
-            "step": max(SHORTEST_STEP, STEP_SHARE * min(net["least"] for net in members)),
-            "stop": INPUT_START + max(net["full"] for net in members) + FIRST_HOLD
-            + SETTLING * max(net["most"] for net in members)})
+            "step": planned_step(min(net["fastest"] for net in members)),
+            "stop": INPUT_START + max(net["full"] for net in members) + HOLD * max(net["settling"] for net in members)})
     return units
 
 
@@ -616,6 +655,6 @@ def zero_section(results, found, outside, withheld, wall, cores):
 
 
 def with_section(text, new, heading=ZERO_HEADING):
-    at = text.find("\n" + heading + "\n")
-    kept = text if at < 0 else text[:at + 1]
-    return kept.rstrip() + "\n\n" + new
+    """The report with the section under heading replaced by new, up to the next section, so that the
+    sections after it are kept, or with new added at its end."""
+    return solver_check.with_section(text, new, heading)

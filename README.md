@@ -296,7 +296,8 @@ met3, and each driver has zero-length nets, nets that its receivers dominate, li
 unequal branches. The reference deck (`decks/stage_ref.sp`) includes the kit's SPICE file for the
 driver and the real receivers, loads each receiver's output as the receiver runs did, and builds the
 same sections from Magic's reference wires in `tests/cases/wire_rc_magic.csv`, never from `lef.py`.
-It measures with `.meas` at a print step of 1 ps or more. Every sink's delay and slew must lie within
+It measures with `.meas` at a print step of a 25th of the deck's fastest sink slew and no less than
+0.5 ps. Every sink's delay and slew must lie within
 5% or 2 ps of it. An arc that misses is left out of the published figures and listed on
 `signoff/pending` with its measured error, and the check still measures it without gating it.
 
