@@ -131,9 +131,9 @@ The rule before this one stepped every deck at 1 ps, a hundredth of the least El
 | before | 1 ps | 2.09 ns to 9.71 ns | 722.3 | 74.0 | 464 |
 | after | 0.52 ps to 28.4 ps | 1.37 ns to 7.64 ns | 358.1 | 48.6 | 237 |
 
-Our stages did not change between the two runs, so the difference in their CPU time shows how much the load of the other cores moves such figures.
+Our stages did not change between the two runs, so the difference in their CPU time shows how much the load of the other cores moves such figures. A second pair of runs of the same reference sessions alone, one after the other on the same two cores, took 810.5 CPU s before and 423.9 CPU s after, with the same figures as the first pair. In runs of the reference sessions alone, a step of a 12th of the slew took 337.4 CPU s and two nets to a deck 427.3 CPU s, so neither was taken.
 
-Each of the 788 sink figures of the new run, both edges, delay and slew at every sink, lies within 1% or 0.5 ps, whichever is larger, of the same figure of the old run. The largest differences are 0.22 of that tolerance or less. Each of the four worst was run once more with its net alone in a deck at 0.25 ps, a quarter of the old step, and in each the old figure lies within 0.01 ps of the finer one, so the new rule is the side that is off.
+Each of the 788 sink figures of the new run, both edges, delay and slew at every sink, lies within 1% or 0.5 ps, whichever is larger, of the same figure of the old run. The largest difference is 0.22 of that tolerance. Each of the four worst, by net, edge and figure, was run once more with its net alone in a deck at 0.25 ps, a quarter of the old step, and in each the old figure lies within 0.01 ps of the finer one, so the new rule is the side that is off.
 
 | net | sink | edge | figure | before (ps) | after (ps) | at 0.25 ps (ps) | after, share of tolerance |
 |---|---|---|---|---|---|---|---|
