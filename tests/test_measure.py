@@ -2,10 +2,11 @@ import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
-from kuwirecalc.cells import measure
+from kuwirecalc.cells import characterise, measure
 from conftest import CASES
 
 HEADER = (CASES / "header.lib").read_text()
+UNEQUAL = CASES / "header_unequal.lib"
 
 
 def parsed(text):
@@ -17,6 +18,41 @@ def test_header_thresholds():
     assert marks.output_rise == 0.5 and marks.slew_upper_fall == 0.8
     assert marks.time_unit == 1e-9 and marks.capacitance_unit == 1e-12
     assert marks.ramp(0.6e-9, True) == pytest.approx(1e-9)
+
+
+def test_a_header_with_eight_unequal_thresholds_is_read_field_by_field():
+    marks = measure.read_thresholds(UNEQUAL)
+    expected = {
+        "input_rise": 0.45, "input_fall": 0.55, "output_rise": 0.40, "output_fall": 0.60,
+        "slew_lower_rise": 0.10, "slew_upper_rise": 0.90, "slew_lower_fall": 0.30, "slew_upper_fall": 0.70,
+        "derate": 0.8, "time_unit": 1e-12, "capacitance_unit": 1e-15,
+    }
+    assert set(expected) == set(measure.Thresholds.__dataclass_fields__)
+    for name, value in expected.items():
+        assert getattr(marks, name) == pytest.approx(value, rel=1e-12), name
+
+
+def test_rise_and_fall_slews_under_unequal_thresholds_by_hand():
+    # Straight edges on a 1 ps grid, so that each crossing falls on a straight segment. The output
+    # rises over 2 ns and falls over 1 ns, so the 10% to 90% and the 30% to 70% pairs give
+    # different slews on either edge.
+    marks = measure.read_thresholds(UNEQUAL)
+    vdd, ns = 1.8, 1e-9
+    axis = np.linspace(0.0, 5 * ns, 5001)
+    rising_input = vdd * np.clip((axis - 1 * ns) / ns, 0.0, 1.0)
+    rising_output = vdd * np.clip((axis - 1.5 * ns) / (2 * ns), 0.0, 1.0)
+    falling_input = vdd - rising_input
+    falling_output = vdd - vdd * np.clip((axis - 1.6 * ns) / ns, 0.0, 1.0)
+
+    # rise: input at 45% at 1.45 ns, output at 40% at 2.3 ns, 10% to 90% over 1.6 ns
+    delay, slew = characterise.measure_edge(axis, rising_input, rising_output, vdd, marks, True, True, 0.0)
+    assert delay == pytest.approx(0.85 * ns, rel=1e-6), "rise delay differs from the 45% to 40% time by hand"
+    assert slew == pytest.approx(1.6 * ns / 0.8, rel=1e-6), "rise slew differs from the 10% to 90% time by hand"
+
+    # fall: input at 55% at 1.45 ns, output at 60% at 2.0 ns, 70% to 30% over 0.4 ns
+    delay, slew = characterise.measure_edge(axis, falling_input, falling_output, vdd, marks, False, False, 0.0)
+    assert delay == pytest.approx(0.55 * ns, rel=1e-6), "fall delay differs from the 55% to 60% time by hand"
+    assert slew == pytest.approx(0.4 * ns / 0.8, rel=1e-6), "fall slew differs from the 70% to 30% time by hand"
 
 
 def test_missing_threshold_fails():
