@@ -117,6 +117,18 @@ def test_a_derate_of_zero_or_less_fails_and_names_it(derate):
         measure.thresholds(parsed(text))
 
 
+@pytest.mark.parametrize("scale", ["0.0", "-1.0", "nan", "inf", "one"])
+def test_a_load_unit_scale_that_is_not_positive_fails_and_names_it(scale):
+    text = HEADER.replace('capacitive_load_unit (1.0, "pf")', f'capacitive_load_unit ({scale}, "pf")')
+    with pytest.raises(measure.MeasureError, match="capacitive_load_unit scale"):
+        measure.thresholds(parsed(text))
+
+
+def test_a_small_positive_load_unit_scale_is_taken():
+    text = HEADER.replace('capacitive_load_unit (1.0, "pf")', 'capacitive_load_unit (0.001, "pf")')
+    assert measure.thresholds(parsed(text)).capacitance_unit == pytest.approx(1e-15, rel=1e-12)
+
+
 def test_a_small_positive_derate_is_taken():
     text = HEADER.replace("slew_derate_from_library : 1.0", "slew_derate_from_library : 0.001")
     assert measure.thresholds(parsed(text)).derate == 0.001

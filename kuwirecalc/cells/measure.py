@@ -60,6 +60,12 @@ def thresholds(library, source="Liberty header"):
     unit = kitlib.text_of(unit).lower()
     if unit not in CAPACITANCE_UNITS:
         raise MeasureError(f"{source}: capacitive_load_unit {unit} is not one of {', '.join(CAPACITANCE_UNITS)}")
+    try:
+        scale = float(scale)
+    except (TypeError, ValueError):
+        raise MeasureError(f"{source}: capacitive_load_unit scale {scale} is not a number") from None
+    if not (np.isfinite(scale) and scale > 0):
+        raise MeasureError(f"{source}: capacitive_load_unit scale {scale} must be positive and finite")
     if not values["slew_derate_from_library"] > 0:
         raise MeasureError(f"{source}: slew_derate_from_library {values['slew_derate_from_library']} must be positive")
     share = {name: values[name] / 100 for name in THRESHOLDS[:-1]}
@@ -73,7 +79,7 @@ def thresholds(library, source="Liberty header"):
         *(share[name] for name in THRESHOLDS[:-1]),
         derate=values["slew_derate_from_library"],
         time_unit=TIME_UNITS[time],
-        capacitance_unit=float(scale) * CAPACITANCE_UNITS[unit],
+        capacitance_unit=scale * CAPACITANCE_UNITS[unit],
     )
 
 
