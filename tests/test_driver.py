@@ -1,4 +1,5 @@
 import math
+import re
 
 import pytest
 
@@ -83,6 +84,91 @@ def test_missing_cell_arc_or_edge_fails(library):
     ("slew_derate_from_library : 1.0;", "", "slew_derate_from_library"),
 ])
 def test_garbled_library_fails(tmp_path, old, new, message):
+    text = LIBRARY.read_text()
+    assert old in text
+    path = tmp_path / "garbled.lib"
+    path.write_text(text.replace(old, new, 1))
+    with pytest.raises(driver.DriverError, match=message):
+        driver.read(path)
+
+
+@pytest.mark.parametrize("value", ["nan", "inf", "-inf"])
+def test_a_table_value_that_is_not_a_finite_number_fails_and_names_its_table(tmp_path, value):
+    path = tmp_path / "garbled.lib"
+    path.write_text(LIBRARY.read_text().replace('"0.02, 0.06, 0.42"', f'"0.02, {value}, 0.42"', 1))
+    with pytest.raises(driver.DriverError, match=f"{CELL} {ARC}: cell_rise holds a value that is not a finite number"):
+        driver.read(path)
+
+
+@pytest.mark.parametrize("attribute", ["timing_sense", "related_pin"])
+def test_a_timing_group_without_its_sense_or_pin_fails_and_names_it(tmp_path, attribute):
+    text = LIBRARY.read_text()
+    line = re.search(rf"^\s*{attribute} : [^;]*;\n", text, re.M).group(0)
+    path = tmp_path / "garbled.lib"
+    path.write_text(text.replace(line, "", 1))
+    with pytest.raises(driver.DriverError, match=f"{CELL} pin Y: a timing group has no {attribute}"):
+        driver.read(path)
+
+
+@pytest.mark.parametrize("scale", ["0.0", "-1.0"])
+def test_a_load_unit_of_zero_or_less_fails_at_read(tmp_path, scale):
+    path = tmp_path / "garbled.lib"
+    path.write_text(LIBRARY.read_text().replace('capacitive_load_unit (1.0, "pf")', f'capacitive_load_unit ({scale}, "pf")'))
+    with pytest.raises(driver.DriverError, match="capacitive_load_unit scale"):
+        driver.read(path)
+
+
+# the template's order
+
+SWAPPED_TEMPLATE = ('variable_1 : "total_output_net_capacitance";\n        variable_2 : "input_net_transition";')
+
+
+def load_first(text):
+    """The case library written with the load as the template's first variable: each table's
+    indexes exchanged and its values transposed, so that it means what the original means."""
+    text = text.replace('variable_1 : "input_net_transition";\n        variable_2 : "total_output_net_capacitance";',
+                        SWAPPED_TEMPLATE)
+
+    def transposed(found):
+        rows = [[value.strip() for value in row.split(",")] for row in re.findall(r'"([^"]*)"', found.group(3))]
+        columns = ", \\\n                    ".join(f'"{", ".join(column)}"' for column in zip(*rows))
+        return f'index_1 ("{found.group(2)}");\n                index_2 ("{found.group(1)}");\n' \
+               f'                values ({columns});'
+
+    return re.sub(r'index_1 \("([^"]*)"\);\s*index_2 \("([^"]*)"\);\s*values \((.*?)\);', transposed, text,
+                  flags=re.S)
+
+
+def test_a_template_with_the_load_first_is_read_transposed(tmp_path):
+    path = tmp_path / "load_first.lib"
+    path.write_text(load_first(LIBRARY.read_text()))
+    assert 'index_2 ("0.01, 0.1, 1")' in path.read_text()
+    other = driver.read(path)
+    for edge in driver.EDGES:
+        assert driver.lookup(other, CELL, ARC, edge) == tables(driver.read(LIBRARY), edge)
+    found = driver.thevenin(driver.lookup(other, CELL, ARC, "rise"), 0.055 * NS, 0.004 * PF)
+    assert found == driver.thevenin(tables(driver.read(LIBRARY)), 0.055 * NS, 0.004 * PF)
+
+
+def test_a_swapped_template_over_unchanged_data_changes_the_tables(tmp_path):
+    path = tmp_path / "swapped.lib"
+    path.write_text(LIBRARY.read_text().replace(
+        'variable_1 : "input_net_transition";\n        variable_2 : "total_output_net_capacitance";',
+        SWAPPED_TEMPLATE))
+    rise = driver.lookup(driver.read(path), CELL, ARC, "rise")
+    assert rise.slews == pytest.approx([load * NS for load in LOADS])
+    assert rise.loads == pytest.approx([slew * PF for slew in SLEWS])
+    assert rise.delay[0][2] == pytest.approx(CELL_RISE[2][0] * NS)
+    assert rise.delay[2][0] == pytest.approx(CELL_RISE[0][2] * NS)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('variable_2 : "total_output_net_capacitance";', 'variable_2 : "output_net_length";',
+     "template delay_3x3 has variables input_net_transition, output_net_length"),
+    ('variable_2 : "total_output_net_capacitance";\n', "", "template delay_3x3 has variables input_net_transition, "),
+    ('cell_rise ("delay_3x3")', 'cell_rise ("delay_4x4")', "names template delay_4x4, which the library does not define"),
+])
+def test_a_template_we_cannot_place_fails_and_names_it(tmp_path, old, new, message):
     text = LIBRARY.read_text()
     assert old in text
     path = tmp_path / "garbled.lib"

@@ -31,6 +31,7 @@ TABLES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_
 RD_SCALE = math.log(2)    # rd over the local delay slope against load
 ROOT_TOLERANCE = 1e-15    # s, where a crossing or ramp search stops
 BRACKET_DOUBLINGS = 60    # doublings of the longest ramp tried before the slew is out of reach
+SLEW_VARIABLE, LOAD_VARIABLE = "input_net_transition", "total_output_net_capacitance"
 
 
 class DriverError(Exception):
@@ -105,6 +106,40 @@ def _array(group, name, where):
         raise DriverError(f"{where}: unreadable {name}: {error}") from None
 
 
+def _templates(library):
+    """The variables of each lu_table_template, by the template's name."""
+    found = {}
+    for template in library.get_groups("lu_table_template"):
+        name = kitlib.text_of(template.args[0])
+        found[name] = tuple(kitlib.text_of(template.get_attribute(variable, ""))
+                            for variable in ("variable_1", "variable_2"))
+    return found
+
+
+def _table(group, table, templates, where):
+    """One delay or slew table as input slews, loads and values[slew, load], in the file's units.
+    A template that puts the load first is read transposed."""
+    template = kitlib.text_of(group.args[0]) if group.args else ""
+    variables = templates.get(template)
+    if variables is None:
+        raise DriverError(f"{where}: {table} names template {template or 'none'}, which the library does not define")
+    first = _array(group, "index_1", f"{where} {table}")
+    second = _array(group, "index_2", f"{where} {table}")
+    try:
+        values = np.array([float(value) for value in group.get_array("values").ravel()])
+        values = values.reshape(len(first), len(second))
+    except Exception as error:
+        raise DriverError(f"{where}: {table} values do not fill its index: {error}") from None
+    if not (np.all(np.isfinite(first)) and np.all(np.isfinite(second)) and np.all(np.isfinite(values))):
+        raise DriverError(f"{where}: {table} holds a value that is not a finite number")
+    if variables == (SLEW_VARIABLE, LOAD_VARIABLE):
+        return first, second, values
+    if variables == (LOAD_VARIABLE, SLEW_VARIABLE):
+        return second, first, values.T
+    raise DriverError(f"{where}: {table}'s template {template} has variables {', '.join(variables)}, "
+                      f"not {SLEW_VARIABLE} and {LOAD_VARIABLE}")
+
+
 def read(path, cells=(), drivers=""):
     """The timing arcs of the named cells (every cell when none is named) from a Liberty file."""
     try:
@@ -112,27 +147,27 @@ def read(path, cells=(), drivers=""):
         thresholds = measure.thresholds(library, str(path))
     except (kitlib.LibertyError, measure.MeasureError) as error:
         raise DriverError(str(error)) from None
+    templates = _templates(library)
     found = {}
     for cell in library.get_groups("cell"):
         cell_name = kitlib.text_of(cell.args[0])
         for pin in cell.get_groups("pin"):
+            pin_name = kitlib.text_of(pin.args[0])
             for timing in pin.get_groups("timing"):
-                name = arc_name(kitlib.text_of(timing.get_attribute("related_pin")), kitlib.text_of(pin.args[0]),
-                                kitlib.text_of(timing.get_attribute("timing_sense")))
+                attributes = {}
+                for attribute in ("related_pin", "timing_sense"):
+                    value = timing.get_attribute(attribute)
+                    if value is None or not kitlib.text_of(value).strip():
+                        raise DriverError(f"{path}: {cell_name} pin {pin_name}: a timing group has no {attribute}")
+                    attributes[attribute] = kitlib.text_of(value)
+                name = arc_name(attributes["related_pin"], pin_name, attributes["timing_sense"])
                 where = f"{path}: {cell_name} {name}"
                 tables = {}
                 for table in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
                     groups = timing.get_groups(table)
                     if not groups:
                         raise DriverError(f"{where}: no {table}")
-                    group = groups[0]
-                    slews = _array(group, "index_1", where)
-                    loads = _array(group, "index_2", where)
-                    try:
-                        values = np.array([float(value) for value in group.get_array("values").ravel()])
-                        values = values.reshape(len(slews), len(loads))
-                    except Exception as error:
-                        raise DriverError(f"{where}: {table} values do not fill its index: {error}") from None
+                    slews, loads, values = _table(groups[0], table, templates, where)
                     tables[table] = (np.array(slews) * thresholds.time_unit,
                                      np.array(loads) * thresholds.capacitance_unit,
                                      values * thresholds.time_unit)
