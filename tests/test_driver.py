@@ -14,6 +14,7 @@ NS, PF = 1e-9, 1e-12
 SLEWS = [0.01, 0.1, 1.0]
 LOADS = [0.001, 0.01, 0.1]
 CELL_RISE = [[0.020, 0.060, 0.420], [0.035, 0.078, 0.450], [0.100, 0.160, 0.600]]
+RISE_TRANSITION = [[0.030, 0.090, 0.650], [0.045, 0.100, 0.660], [0.200, 0.260, 0.800]]
 CELL_FALL = [[0.015, 0.045, 0.300], [0.028, 0.060, 0.330], [0.090, 0.130, 0.470]]
 FALL_TRANSITION = [[0.020, 0.060, 0.450], [0.035, 0.072, 0.470], [0.150, 0.190, 0.600]]
 
@@ -25,6 +26,16 @@ def library():
 
 def tables(library, edge="rise"):
     return driver.lookup(library, CELL, ARC, edge)
+
+
+def by_hand_table(values, slew, load):
+    """Bilinear interpolation on the case table in ns and pF, its last intervals extended past the grid."""
+    row = 0 if slew <= SLEWS[1] else 1
+    column = 0 if load <= LOADS[1] else 1
+    u = (slew - SLEWS[row]) / (SLEWS[row + 1] - SLEWS[row])
+    v = (load - LOADS[column]) / (LOADS[column + 1] - LOADS[column])
+    return ((1 - u) * (1 - v) * values[row][column] + u * (1 - v) * values[row + 1][column]
+            + (1 - u) * v * values[row][column + 1] + u * v * values[row + 1][column + 1])
 
 
 def by_hand_slope(delay, slew, load):
@@ -226,8 +237,27 @@ def test_fit_gives_back_the_table_delay_and_slew(library, edge, slew, load):
         pytest.approx(found.delay, rel=0, abs=driver.ROOT_TOLERANCE)
     assert driver.ramp_slew(marks, found.dt, found.tau) == \
         pytest.approx(found.slew * marks.derate, rel=0, abs=driver.ROOT_TOLERANCE)
-    expected = driver.delay_at(tables(library, edge), slew * NS, load * PF)
-    assert found.delay == pytest.approx(expected)
+
+    # the ramp behind rd into the load, crossed by bisection on its closed form
+    def output(time):
+        if time <= 0:
+            return 0.0
+        if time <= found.dt:
+            return (time + found.tau * math.expm1(-time / found.tau)) / found.dt
+        return 1 - found.tau / found.dt * math.expm1(found.dt / found.tau) * math.exp(-time / found.tau)
+
+    def reaches(share):
+        low, high = 0.0, found.dt + 50 * found.tau
+        for _ in range(200):
+            middle = (low + high) / 2
+            low, high = (middle, high) if output(middle) < share else (low, middle)
+        return (low + high) / 2
+
+    delay_table, slew_table = (CELL_RISE, RISE_TRANSITION) if edge == "rise" else (CELL_FALL, FALL_TRANSITION)
+    assert found.t0 + reaches(marks.delay) == \
+        pytest.approx(by_hand_table(delay_table, slew, load) * NS, rel=0, abs=driver.ROOT_TOLERANCE)
+    assert reaches(marks.upper) - reaches(marks.lower) == \
+        pytest.approx(by_hand_table(slew_table, slew, load) * NS * marks.derate, rel=0, abs=driver.ROOT_TOLERANCE)
 
 
 def crafted(slew_over_step):
