@@ -93,6 +93,28 @@ def test_the_table_is_bilinear_off_its_grid_in_both_axes_and_in_its_last_interva
         assert found.at(time, volts) == pytest.approx(direct(time, volts), rel=1e-12)
 
 
+def test_the_table_holds_its_edge_values_past_each_end_and_has_no_slope_past_its_voltages():
+    times = np.array([0.0, 1.0, 2.5, 4.0]) * PS
+    voltages = np.array([-0.2, 0.4, 0.9, 1.8])
+
+    def direct(time, volts):
+        share = time / PS
+        return 1e-4 * (1 + 2 * share + 3 * volts + 5 * share * volts), 1e-4 * (3 + 5 * share)
+
+    found = driver.Table(times, voltages, np.array([[direct(time, volts)[0] for volts in voltages] for time in times]))
+    # past the voltage rows, below and above, at an inner time
+    assert found.at(1.7 * PS, -0.5) == pytest.approx((direct(1.7 * PS, -0.2)[0], 0.0), rel=1e-12)
+    assert found.at(1.7 * PS, 5.0) == pytest.approx((direct(1.7 * PS, 1.8)[0], 0.0), rel=1e-12)
+    # past the time columns, before and after, at an inner voltage: the edge column and its slope
+    assert found.at(-1.0 * PS, 0.65) == pytest.approx(direct(0.0, 0.65), rel=1e-12)
+    assert found.at(6.0 * PS, 0.65) == pytest.approx(direct(4.0 * PS, 0.65), rel=1e-12)
+    # past both, at each corner
+    assert found.at(-1.0 * PS, -0.5) == pytest.approx((direct(0.0, -0.2)[0], 0.0), rel=1e-12)
+    assert found.at(6.0 * PS, 5.0) == pytest.approx((direct(4.0 * PS, 1.8)[0], 0.0), rel=1e-12)
+    # on the last voltage row the end segment's slope still stands
+    assert found.at(1.7 * PS, 1.8) == pytest.approx(direct(1.7 * PS, 1.8), rel=1e-12)
+
+
 def _varying_source():
     # the ratio grows over time, at a different rate for each load, so the surface bends in both axes
     times = np.linspace(0.0, 400 * PS, 801)

@@ -648,7 +648,8 @@ class Table:
     values: np.ndarray
 
     def at(self, time, voltage):
-        """The current at one time and voltage and its slope in voltage, held past the grid's edges.
+        """The current at one time and voltage and its slope in voltage. Past the grid's edges the
+        current is held at its edge value, so that past the first or last voltage row it has no slope.
         The solver calls this at every Newton iteration, so it works on Python lists, not arrays."""
         try:
             times, voltages, columns = self._lists
@@ -669,7 +670,11 @@ class Table:
             after = columns[column + 1] = self.values[column + 1].tolist()
         low = before[row] + share * (after[row] - before[row])
         high = before[row + 1] + share * (after[row + 1] - before[row + 1])
-        place = min(max((voltage - v0) / (v1 - v0), 0.0), 1.0)
+        place = (voltage - v0) / (v1 - v0)
+        if place < 0.0:
+            return low, 0.0
+        if place > 1.0:
+            return high, 0.0
         return low + place * (high - low), (high - low) / (v1 - v0)
 
 
