@@ -362,3 +362,24 @@ def test_the_cost_joins_the_units_of_one_cells_pins(tmp_path):
             "arcs": [{"name": "A->Y", "pin": "A"}, {"name": "B->Y", "pin": "B"}]}
     lines = cp._costs(playback.by_pin([cell]), tmp_path)
     assert lines[2:] == ["| cell | A->Y | 4 | 3.0 | 2.0 |", "| cell | B->Y | 6 | 5.0 | 2.0 |"]
+
+
+# the first hold of a playback point
+
+@pytest.mark.parametrize("edges, slew, c1, c2, settling", [
+    # the 1 fF trajectory of the first table last lies outside its band at 40 ps
+    (("rise",), 100 * PS, 0.5 * FF, 0.5 * FF, 40 * PS),
+    # past the heaviest trajectory: its 60 ps grown by 6 fF over 3 fF
+    (("rise",), 100 * PS, 5.0 * FF, 1.0 * FF, 120 * PS),
+    # between slews both tables count, and the 3 fF trajectories of each last leave their band at 60 ps
+    (("rise",), 250 * PS, 1.5 * FF, 0.5 * FF, 60 * PS),
+    # measured against the low rail, the 1 fF trajectory is still away from it at 60 ps
+    (("fall",), 100 * PS, 0.5 * FF, 0.5 * FF, 60 * PS),
+    # the longer of the two edges stands
+    (("rise", "fall"), 100 * PS, 0.5 * FF, 0.5 * FF, 60 * PS),
+])
+def test_the_first_hold_by_hand(edges, slew, c1, c2, settling):
+    point = {"slew": slew, "c1": c1, "r": 1000.0, "c2": c2}
+    full = 200 * PS
+    expected = full + driver.HOLD_SETTLING * settling + 6 * 1000.0 * c2
+    assert driver.first_hold({edge: SOURCE for edge in edges}, point, full) == pytest.approx(expected, rel=1e-12)

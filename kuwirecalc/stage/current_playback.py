@@ -17,7 +17,6 @@ from .playback import BOUND_FLOOR, BOUND_SHARE, BUDGET_SHARE, LOAD_STRETCH, SLEW
 
 DECK = DECKS / "playback_current.sp"
 RETRIES = 6                 # doublings of the hold before a point is an error
-SETTLING = 1.1              # a trajectory's time to its final band, as a multiple, in the first hold
 COMMAND = "make driver-report (kuwirecalc playback --model current --report reports/driver.md)"
 
 
@@ -153,26 +152,6 @@ def first_edge(sources, slew, lead, step):
     return 20 * step + max(0.0, -earliest - lead)
 
 
-def _settling(trajectory, edge, vdd):
-    """Time from the input's delay threshold at which a trajectory last lay outside its final band."""
-    final = vdd if edge == "rise" else 0.0
-    outside = np.flatnonzero(np.abs(trajectory.voltage - final) > playback.SETTLED * vdd)
-    return trajectory.time[outside[-1]] if outside.size else trajectory.time[0]
-
-
-def _first_hold(sources, point, full):
-    """The settling time of the lightest trajectory at least as heavy as the point's load, or of the
-    heaviest grown with the load past it, and the pi's own time constants."""
-    load = point["c1"] + point["c2"]
-    longest = 0.0
-    for edge, source in sources.items():
-        for table, _, _ in driver.blend(source, point["slew"]):
-            heavier = [trajectory for trajectory in table.trajectories if trajectory.load >= load]
-            chosen = heavier[0] if heavier else table.trajectories[-1]
-            longest = max(longest, _settling(chosen, edge, source.vdd) * max(1.0, load / chosen.load))
-    return full + SETTLING * longest + 6 * point["r"] * point["c2"]
-
-
 def simulate_point(session, unit, arc, point, sources, files, states, written):
     """The cell's edges in each edge's own side state, and both current sources, near and far.
     written holds the source and slew of each edge's table file, which is rewritten only when they change."""
@@ -198,7 +177,7 @@ def simulate_point(session, unit, arc, point, sources, files, states, written):
         edge = first if input_rising else second
         reference = t1 + (marks.input_rise if input_rising else 1 - marks.input_fall) * full
         levels = characterise.side_levels(unit.inputs, arc, states[edge], vdd, input_rising)
-        hold = _first_hold(sources, point, full)
+        hold = driver.first_hold(sources, point, full)
         for attempt in range(RETRIES + 1):
             stop = t1 + full + hold
             # the other edge's source is clocked past the stop

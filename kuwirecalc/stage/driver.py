@@ -351,6 +351,7 @@ def thevenin(tables, slew, load):
 
 RATIO_FLOOR = 0.05      # share of the static current at the starting rail below which a ratio is held
 SETTLED = 0.005         # share of the swing within which a kept edge must end at its final rail
+HOLD_SETTLING = 1.1     # a trajectory's time to its final band, as a multiple, in a playback's first hold
 _SOURCES = {}           # files already read, by path and modification time
 
 
@@ -525,6 +526,27 @@ def blend(source, slew):
     first, second = source.tables[lower], source.tables[upper]
     switching = (1 - weight) * first.switching + weight * second.switching
     return [(first, 1 - weight, first.switching - switching), (second, weight, second.switching - switching)]
+
+
+def _settling(trajectory, edge, vdd):
+    """Time from the input's delay threshold at which a trajectory last lay outside its final band."""
+    final = vdd if edge == "rise" else 0.0
+    outside = np.flatnonzero(np.abs(trajectory.voltage - final) > SETTLED * vdd)
+    return trajectory.time[outside[-1]] if outside.size else trajectory.time[0]
+
+
+def first_hold(sources, point, full):
+    """The first hold of a playback point: the settling time of the lightest trajectory at least as
+    heavy as the point's load, or of the heaviest grown with the load past it, and the pi's own time
+    constants, after an input ramp of length full."""
+    load = point["c1"] + point["c2"]
+    longest = 0.0
+    for edge, source in sources.items():
+        for table, _, _ in blend(source, point["slew"]):
+            heavier = [trajectory for trajectory in table.trajectories if trajectory.load >= load]
+            chosen = heavier[0] if heavier else table.trajectories[-1]
+            longest = max(longest, _settling(chosen, edge, source.vdd) * max(1.0, load / chosen.load))
+    return full + HOLD_SETTLING * longest + 6 * point["r"] * point["c2"]
 
 
 def ratio_surface(source, slew, times, voltages):

@@ -160,7 +160,7 @@ def run(unit):
                     slew = point["slew"]
                     found = driver.table(source, slew)
                     threshold = LEAD - found.times[1]
-                    span = threshold + SETTLING * current_playback._first_hold({edge: source}, point, 0.0)
+                    span = threshold + SETTLING * driver.first_hold({edge: source}, point, 0.0)
                     try:
                         started = clock.process_time()
                         solved, steps = ours(source, slew, point, receivers, span, threshold, found)
@@ -475,7 +475,7 @@ def stage_run(unit):
     wire_resistance = sum(resistance for resistance, _ in unit["sections"])
     load = {"slew": slew, "c1": 0.0, "r": wire_resistance,
             "c2": network.total_capacitance() + len(STAGE_TAPS) * pin_capacitance}
-    span = threshold + SETTLING * current_playback._first_hold({"rise": source}, load, 0.0)
+    span = threshold + SETTLING * driver.first_hold({"rise": source}, load, 0.0)
     marks = source.marks
     levels = (marks.delay * vdd, marks.lower * vdd, marks.upper * vdd)
 
@@ -551,7 +551,7 @@ def profile(library, cell, receivers_path, kit, corner_name, build, count):
     source = driver.lookup(library, cell, arc, "rise", model="current", withheld=True)
     found = driver.table(source, point["slew"])
     threshold = LEAD - found.times[1]
-    span = threshold + SETTLING * current_playback._first_hold({"rise": source}, point, 0.0)
+    span = threshold + SETTLING * driver.first_hold({"rise": source}, point, 0.0)
     started = clock.process_time()
     ours(source, point["slew"], point, receivers, span, threshold, found)
     seconds_alone = clock.process_time() - started
