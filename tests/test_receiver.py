@@ -329,3 +329,29 @@ def test_a_receiver_element_holds_fanout_pins_of_its_stored_charge_and_extends_i
     last = (stored[-1] - stored[-2]) / (volts[-1] - volts[-2])
     assert element.charge(volts[-1] + 0.1) == pytest.approx((4 * (stored[-1] + 0.1 * last), 4 * last), rel=1e-12,
                                                            abs=0)
+
+
+# the charge that decks read
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_the_deck_charge_runs_on_half_a_volt_past_each_rail_as_the_element_does(edge):
+    vdd = 1.8
+    distances = np.asarray(cells.bins(vdd))
+    # a charge whose end segments have different slopes, so that each end's extension shows
+    charges = 1e-15 * (1.7 * distances + 0.4 * distances ** 2)
+    volts, stored = stage.stored_charge(distances, charges, vdd, edge)
+    pairs = [float(value) for value in stage.charge_pwl(volts, stored, vdd).split(", ")]
+    found_volts, found_charges = pairs[0::2], pairs[1::2]
+    assert found_volts[0] == -0.5 and found_volts[-1] == pytest.approx(vdd + 0.5, abs=1e-12)
+    assert found_volts[1:-1] == pytest.approx(list(volts), abs=1e-9)
+    tables = stage.Tables("rx", "plain", "tt", vdd, 1e-15, {"A": {}}, {
+        ("A", side): stage.Edges("rx", "A", side, vdd, (1e-12, 2e-12), (tuple(charges), tuple(charges)))
+        for side in stage.EDGES})
+    element = stage.element(tables, "A", edge, 1e-12, 0)
+    for volt, charge in ((found_volts[0], found_charges[0]), (found_volts[-1], found_charges[-1])):
+        assert charge == pytest.approx(element.charge(volt)[0], rel=1e-8)
+
+
+def test_pwl_pairs_take_numbers_and_parameter_names():
+    assert stage.pwl([-0.1, 0.05], [1.5e-15, 2.25e-15]) == "-0.1, 1.5e-15, 0.05, 2.25e-15"
+    assert stage.pwl([-0.1, 0.05], ["q_rise_0", "q_rise_1"]) == "-0.1, q_rise_0, 0.05, q_rise_1"

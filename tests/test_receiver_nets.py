@@ -6,7 +6,7 @@ import pytest
 
 from conftest import CASES
 from kuwirecalc.cells.receiver import bins
-from kuwirecalc.stage import receiver_nets as checks
+from kuwirecalc.stage import receiver, receiver_nets as checks
 from kuwirecalc.stage.receiver_nets import Error, NetError
 
 VDD = 1.8
@@ -130,7 +130,7 @@ def extended(volts, stored):
 
 
 @pytest.mark.parametrize("edge", ["rise", "fall"])
-def test_pwl_is_the_stored_charge_extended_past_the_rails(edge):
+def test_the_deck_charge_is_the_stored_charge_extended_past_the_rails(edge):
     if edge == "rise":
         volts, stored = list(DISTANCES), list(CHARGES)
     else:
@@ -139,7 +139,7 @@ def test_pwl_is_the_stored_charge_extended_past_the_rails(edge):
         stored = [CHARGES[-1] - charge for charge in reversed(CHARGES)]
     expected_volts, expected_charges = extended(volts, stored)
 
-    found_volts, found_charges = points(checks._pwl(DISTANCES, CHARGES, VDD, edge))
+    found_volts, found_charges = points(receiver.charge_pwl(*receiver.stored_charge(DISTANCES, CHARGES, VDD, edge), VDD))
     assert found_volts == pytest.approx(expected_volts, abs=1e-6)
     assert found_charges == pytest.approx(expected_charges, rel=1e-8, abs=1e-27)
     assert found_volts[0] == -0.5 and found_volts[-1] == VDD + 0.5

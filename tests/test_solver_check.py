@@ -5,7 +5,8 @@ import pytest
 
 from kuwirecalc.cells.measure import Thresholds
 from kuwirecalc.rc import mna
-from kuwirecalc.stage import driver, solver_check as check
+from kuwirecalc.cells import receiver as runs
+from kuwirecalc.stage import driver, receiver, solver_check as check
 
 PS, FF = 1e-12, 1e-15
 MARKS = Thresholds(0.5, 0.5, 0.5, 0.5, 0.2, 0.8, 0.2, 0.8, 1.0, 1e-9, 1e-12)
@@ -113,6 +114,21 @@ def test_the_table_holds_its_edge_values_past_each_end_and_has_no_slope_past_its
     assert found.at(6.0 * PS, 5.0) == pytest.approx((direct(4.0 * PS, 1.8)[0], 0.0), rel=1e-12)
     # on the last voltage row the end segment's slope still stands
     assert found.at(1.7 * PS, 1.8) == pytest.approx(direct(1.7 * PS, 1.8), rel=1e-12)
+
+
+def test_the_receivers_charge_in_the_model_deck_runs_half_a_volt_past_the_rails():
+    vdd = 1.8
+    distances = np.asarray(runs.bins(vdd))
+    charges = tuple(tuple((2e-15 * distances + 0.3e-15 * distances ** 2).tolist()) for _ in range(3))
+    edges = {(check.RECEIVER[1], edge): receiver.Edges(check.RECEIVER[0], check.RECEIVER[1], edge, vdd,
+                                                        (10 * PS, 100 * PS, 1000 * PS), charges)
+             for edge in driver.EDGES}
+    tables = receiver.Tables(check.RECEIVER[0], "plain", "tt", vdd, 5e-15, {check.RECEIVER[1]: {}}, edges)
+    text, capacitance = check._charge_pwl(tables, vdd)
+    volts = [float(value) for value in text.split(", ")[0::2]]
+    assert volts[0] == -0.5 and volts[-1] == pytest.approx(vdd + 0.5, abs=1e-12)
+    # the charge up to the last bin at 1.775 V, over the 1.8 V swing
+    assert capacitance == pytest.approx((2e-15 * 1.775 + 0.3e-15 * 1.775 ** 2) / vdd, rel=1e-9)
 
 
 def _varying_source():

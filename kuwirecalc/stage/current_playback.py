@@ -12,7 +12,7 @@ from ..kit import corner as find_corner, full_name
 from ..ngspice import SpiceError, fill, run_session
 from ..tech import lef
 from ..tools import DECKS
-from . import driver, playback
+from . import driver, playback, receiver
 from .playback import BOUND_FLOOR, BOUND_SHARE, BUDGET_SHARE, LOAD_STRETCH, SLEW_SHARE, PlaybackError
 
 DECK = DECKS / "playback_current.sp"
@@ -124,8 +124,7 @@ def table_text(source, slew, found=None):
 def charge_lines(vdd):
     names = {edge: [f"q_{edge}_{index}" for index in range(driver.charge_points(vdd).size)] for edge in driver.EDGES}
     params = [f".param {' '.join(f'{name}=0' for name in names[edge])}" for edge in driver.EDGES]
-    pwl = {edge: ", ".join(f"{point:.6g}, {name}" for point, name in zip(driver.charge_points(vdd), names[edge]))
-           for edge in driver.EDGES}
+    pwl = {edge: receiver.pwl(driver.charge_points(vdd), names[edge]) for edge in driver.EDGES}
     return "\n".join(params), pwl
 
 

@@ -11,6 +11,7 @@ from ..cells import receiver as runs
 from ..rc import mna
 
 EDGES = runs.EDGES
+EXTENSION = 0.5     # V, how far past either rail a deck's stored charge runs on along its end segments
 
 
 class ReceiverError(Exception):
@@ -97,6 +98,23 @@ def stored_charge(distances, charges, vdd, edge):
     if edge == "fall":
         return (vdd - distances)[::-1], (charges[-1] - charges)[::-1]
     raise ReceiverError(f"unknown edge {edge!r}")
+
+
+def pwl(points, values):
+    """The pairs of an ngspice pwl function, each point with its value or the name of a parameter."""
+    return ", ".join(f"{point:.9g}, {value if isinstance(value, str) else format(value, '.9g')}"
+                     for point, value in zip(points, values))
+
+
+def charge_pwl(volts, stored, vdd):
+    """A pin's stored charge as pwl pairs against its own voltage, run on along its end segments to
+    EXTENSION past either rail, as its element in our solver runs on."""
+    volts, stored = list(map(float, volts)), list(map(float, stored))
+    low_slope = (stored[1] - stored[0]) / (volts[1] - volts[0])
+    high_slope = (stored[-1] - stored[-2]) / (volts[-1] - volts[-2])
+    low, high = -EXTENSION, vdd + EXTENSION
+    return pwl([low] + volts + [high], [stored[0] - (volts[0] - low) * low_slope] + stored +
+               [stored[-1] + (high - volts[-1]) * high_slope])
 
 
 def element(tables, pin, edge, slew, node, fanout=1):

@@ -27,7 +27,6 @@ RETRIES = 6                                 # doublings of the hold before a net
 FIRST_HOLD = 2e-9                           # s, before the wire's own settling
 SETTLING = 8.0                              # Elmore delays of the wire in the first hold
 GROUP = 12                                  # nets in one ngspice session, which loads the models once
-EXTENSION = 0.5                             # V, the charge tables' linear extension past either rail
 COPIES = ("reference", "rise", "fall")
 MODELS = ("liberty", "receiver")
 QUANTITIES = ("delay", "slew")
@@ -184,17 +183,6 @@ def _driver_line(unit, tag, copy):
     return f"xdrv_{tag} {_instance(unit.driver, unit.driver_ports, connections)} {unit.driver}"
 
 
-def _pwl(distances, charges, vdd, edge):
-    """pwl points of one table's stored charge against the far end's voltage, extended linearly past the rails."""
-    volts, stored = receiver.stored_charge(distances, charges, vdd, edge)
-    low_slope = (stored[1] - stored[0]) / (volts[1] - volts[0])
-    high_slope = (stored[-1] - stored[-2]) / (volts[-1] - volts[-2])
-    low, high = -EXTENSION, vdd + EXTENSION
-    points = [(low, stored[0] - (volts[0] - low) * low_slope)] + list(zip(volts, stored)) + \
-             [(high, stored[-1] + (high - volts[-1]) * high_slope)]
-    return ", ".join(f"{volt:.6g}, {charge:.9g}" for volt, charge in points)
-
-
 def _reference_lines(unit, index, net):
     tag = f"{index}_reference"
     lines = [_driver_line(unit, tag, "reference"), *_wire_lines(tag, net["sections"])]
@@ -218,7 +206,8 @@ def _model_lines(unit, index, net, edge):
     vdd = unit.vdd
     terms = [f"wliberty*{net['liberty'][edge]:.9g}*v({node})"]
     for table_index, charges in enumerate(net["tables"][edge]):
-        terms.append(f"w_{tag}_{table_index}*pwl(v({node}), {_pwl(runs.bins(vdd), charges, vdd, edge)})")
+        volts, stored = receiver.stored_charge(runs.bins(vdd), charges, vdd, edge)
+        terms.append(f"w_{tag}_{table_index}*pwl(v({node}), {receiver.charge_pwl(volts, stored, vdd)})")
     body = "\n+ + ".join(terms)
     return [_driver_line(unit, tag, edge), *_wire_lines(tag, net["sections"]),
             f"c_model_{tag} {node} 0 q='{net['net']['fanout']}*({body})'"]

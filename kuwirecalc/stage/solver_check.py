@@ -78,10 +78,6 @@ def receiver_slew(receivers, edge):
     return slews[len(slews) // 2]
 
 
-def _pwl(points, values, scale=1.0):
-    return ", ".join(f"{point:.9g}, {scale * value:.9g}" for point, value in zip(points, values))
-
-
 def deck_text(source, slew, point, receivers, span, threshold, table_file, name, found):
     vdd = source.vdd
     Path(table_file).write_text(current_playback.table_text(source, slew, found))
@@ -89,20 +85,14 @@ def deck_text(source, slew, point, receivers, span, threshold, table_file, name,
     if point["kind"] == "pi":
         volts, stored = receiver.stored_charge(*receiver.lookup(receivers, RECEIVER[1], source.edge,
                                                                 receiver_slew(receivers, source.edge)), vdd, source.edge)
-        # the receiver's charge runs on along its end segments, as its element in our solver does
-        low = (stored[1] - stored[0]) / (volts[1] - volts[0])
-        high = (stored[-1] - stored[-2]) / (volts[-1] - volts[-2])
-        far_volts = [-driver.EXTENSION] + list(volts) + [vdd + driver.EXTENSION]
-        far_stored = [stored[0] - (volts[0] + driver.EXTENSION) * low] + list(stored) + \
-                     [stored[-1] + (vdd + driver.EXTENSION - volts[-1]) * high]
         wire = [f"r1 near far {point['r']:.9g}", f"c2 far 0 {point['c2']:.9g}",
-                f"c_receivers far 0 q='{FANOUT}*pwl(v(far), {_pwl(far_volts, far_stored)})'",
+                f"c_receivers far 0 q='{FANOUT}*pwl(v(far), {receiver.charge_pwl(volts, stored, vdd)})'",
                 "rhold_far far rail 1e12"]
     step = span / STEPS_PER_SPAN
     return fill(DECK.read_text(), {
         "POINT": name, "START": 0.0 if source.edge == "rise" else vdd,
         "CLOCK_START": f"{-threshold:.12g}", "CLOCK_END": f"{1 - threshold:.12g}", "TABLE": table_file,
-        "CHARGE": _pwl(driver.charge_points(vdd), driver.charges(source, vdd)), "LOAD": f"{point['c1']:.9g}",
+        "CHARGE": receiver.pwl(driver.charge_points(vdd), driver.charges(source, vdd)), "LOAD": f"{point['c1']:.9g}",
         "WIRE": "\n".join(wire), "FIRST": f"{span * FIRST_SHARE:.6g}", "SPAN": f"{span:.9g}", "STEP": f"{step:.6g}",
     })
 
@@ -384,15 +374,10 @@ def _stage_network(unit):
 
 
 def _charge_pwl(receivers, vdd):
-    """The receiver's stored charge as pwl points, extended along its end segments as its element is."""
+    """The receiver's stored charge as pwl pairs, and its mean capacitance over the swing."""
     volts, stored = receiver.stored_charge(*receiver.lookup(receivers, RECEIVER[1], "rise",
                                                             receiver_slew(receivers, "rise")), vdd, "rise")
-    low = (stored[1] - stored[0]) / (volts[1] - volts[0])
-    high = (stored[-1] - stored[-2]) / (volts[-1] - volts[-2])
-    far_volts = [-driver.EXTENSION] + list(volts) + [vdd + driver.EXTENSION]
-    far_stored = [stored[0] - (volts[0] + driver.EXTENSION) * low] + list(stored) + \
-                 [stored[-1] + (vdd + driver.EXTENSION - volts[-1]) * high]
-    return _pwl(far_volts, far_stored), float(stored[-1] - stored[0]) / vdd
+    return receiver.charge_pwl(volts, stored, vdd), float(stored[-1] - stored[0]) / vdd
 
 
 def _model_deck(unit, network, source, threshold, span, table_file, found, receivers):
@@ -410,7 +395,7 @@ def _model_deck(unit, network, source, threshold, span, table_file, found, recei
         lines += [f"c_receiver{tap} n{tap} 0 q='pwl(v(n{tap}), {charge})'", f"rhold{tap} n{tap} rail 1e12"]
     return fill(DECK.read_text(), {
         "POINT": "stage net", "START": 0.0, "CLOCK_START": f"{-threshold:.12g}", "CLOCK_END": f"{1 - threshold:.12g}",
-        "TABLE": table_file, "CHARGE": _pwl(driver.charge_points(vdd), driver.charges(source, vdd)),
+        "TABLE": table_file, "CHARGE": receiver.pwl(driver.charge_points(vdd), driver.charges(source, vdd)),
         "LOAD": f"{network.capacitors[0][2]:.9g}", "WIRE": "\n".join(lines), "FIRST": f"{span * FIRST_SHARE:.6g}",
         "SPAN": f"{span:.9g}", "STEP": f"{span / STEPS_PER_SPAN:.6g}"})
 
