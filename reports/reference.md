@@ -24,10 +24,14 @@ how strongly each output drives compared with the kit's tables.
 
 ## Results
 
+The figures below come from `make reference-report` on the libraries that `make assemble` builds
+from the committed fragments. The medians are sign-off's, and each cell's median is the one in the
+generated part at the end of this report.
+
 | kind | entries | median | bound | cell furthest from the kit |
 |---|---|---|---|---|
-| plain | 13668 | 11.07% | 25% | xor2_4, 24.4% |
-| extracted | 13668 | 7.35% | 10% | xor2_4, 13.7% |
+| plain | 13668 | 11.11% | 25% | xor2_4, 24.2% |
+| extracted | 13668 | 7.29% | 10% | xor2_4, 13.6% |
 
 Every cell stays in both libraries, because both medians lie within their bounds.
 
@@ -36,7 +40,7 @@ Every cell stays in both libraries, because both medians lie within their bounds
 The errors are not spread evenly. Three effects account for the largest of them, and each was
 looked at as follows.
 
-**Slow ramps into small loads.** The worst entry of every plain cell, and of six of the eight
+**Slow ramps into small loads.** The worst entry of every plain cell, and of five of the eight
 extracted cells, lies at the smallest load and one of the three slowest input slews. There the
 output switches while the input is still moving and the delay is near zero or negative, so that a
 small difference in time is a large share. At 1.288 ns and
