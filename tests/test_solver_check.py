@@ -5,7 +5,8 @@ import pytest
 
 from kuwirecalc.cells.measure import Thresholds
 from kuwirecalc.rc import mna
-from kuwirecalc.stage import driver, solver_check as check
+from kuwirecalc.cells import receiver as runs
+from kuwirecalc.stage import driver, receiver, solver_check as check
 
 PS, FF = 1e-12, 1e-15
 MARKS = Thresholds(0.5, 0.5, 0.5, 0.5, 0.2, 0.8, 0.2, 0.8, 1.0, 1e-9, 1e-12)
@@ -91,6 +92,43 @@ def test_the_table_is_bilinear_off_its_grid_in_both_axes_and_in_its_last_interva
     found = driver.Table(times, voltages, values)
     for time, volts in ((0.4 * PS, 0.1), (1.7 * PS, 0.65), (3.9 * PS, 1.5), (3.2 * PS, 0.5), (0.2 * PS, 1.75)):
         assert found.at(time, volts) == pytest.approx(direct(time, volts), rel=1e-12)
+
+
+def test_the_table_holds_its_edge_values_past_each_end_and_has_no_slope_past_its_voltages():
+    times = np.array([0.0, 1.0, 2.5, 4.0]) * PS
+    voltages = np.array([-0.2, 0.4, 0.9, 1.8])
+
+    def direct(time, volts):
+        share = time / PS
+        return 1e-4 * (1 + 2 * share + 3 * volts + 5 * share * volts), 1e-4 * (3 + 5 * share)
+
+    found = driver.Table(times, voltages, np.array([[direct(time, volts)[0] for volts in voltages] for time in times]))
+    # past the voltage rows, below and above, at an inner time
+    assert found.at(1.7 * PS, -0.5) == pytest.approx((direct(1.7 * PS, -0.2)[0], 0.0), rel=1e-12)
+    assert found.at(1.7 * PS, 5.0) == pytest.approx((direct(1.7 * PS, 1.8)[0], 0.0), rel=1e-12)
+    # past the time columns, before and after, at an inner voltage: the edge column and its slope
+    assert found.at(-1.0 * PS, 0.65) == pytest.approx(direct(0.0, 0.65), rel=1e-12)
+    assert found.at(6.0 * PS, 0.65) == pytest.approx(direct(4.0 * PS, 0.65), rel=1e-12)
+    # past both, at each corner
+    assert found.at(-1.0 * PS, -0.5) == pytest.approx((direct(0.0, -0.2)[0], 0.0), rel=1e-12)
+    assert found.at(6.0 * PS, 5.0) == pytest.approx((direct(4.0 * PS, 1.8)[0], 0.0), rel=1e-12)
+    # on the last voltage row the end segment's slope still stands
+    assert found.at(1.7 * PS, 1.8) == pytest.approx(direct(1.7 * PS, 1.8), rel=1e-12)
+
+
+def test_the_receivers_charge_in_the_model_deck_runs_half_a_volt_past_the_rails():
+    vdd = 1.8
+    distances = np.asarray(runs.bins(vdd))
+    charges = tuple(tuple((2e-15 * distances + 0.3e-15 * distances ** 2).tolist()) for _ in range(3))
+    edges = {(check.RECEIVER[1], edge): receiver.Edges(check.RECEIVER[0], check.RECEIVER[1], edge, vdd,
+                                                        (10 * PS, 100 * PS, 1000 * PS), charges)
+             for edge in driver.EDGES}
+    tables = receiver.Tables(check.RECEIVER[0], "plain", "tt", vdd, 5e-15, {check.RECEIVER[1]: {}}, edges)
+    text, capacitance = check._charge_pwl(tables, vdd)
+    volts = [float(value) for value in text.split(", ")[0::2]]
+    assert volts[0] == -0.5 and volts[-1] == pytest.approx(vdd + 0.5, abs=1e-12)
+    # the charge up to the last bin at 1.775 V, over the 1.8 V swing
+    assert capacitance == pytest.approx((2e-15 * 1.775 + 0.3e-15 * 1.775 ** 2) / vdd, rel=1e-9)
 
 
 def _varying_source():

@@ -12,12 +12,11 @@ from ..kit import corner as find_corner, full_name
 from ..ngspice import SpiceError, fill, run_session
 from ..tech import lef
 from ..tools import DECKS
-from . import driver, playback
+from . import driver, playback, receiver
 from .playback import BOUND_FLOOR, BOUND_SHARE, BUDGET_SHARE, LOAD_STRETCH, SLEW_SHARE, PlaybackError
 
 DECK = DECKS / "playback_current.sp"
 RETRIES = 6                 # doublings of the hold before a point is an error
-SETTLING = 1.1              # a trajectory's time to its final band, as a multiple, in the first hold
 COMMAND = "make driver-report (kuwirecalc playback --model current --report reports/driver.md)"
 
 
@@ -125,8 +124,7 @@ def table_text(source, slew, found=None):
 def charge_lines(vdd):
     names = {edge: [f"q_{edge}_{index}" for index in range(driver.charge_points(vdd).size)] for edge in driver.EDGES}
     params = [f".param {' '.join(f'{name}=0' for name in names[edge])}" for edge in driver.EDGES]
-    pwl = {edge: ", ".join(f"{point:.6g}, {name}" for point, name in zip(driver.charge_points(vdd), names[edge]))
-           for edge in driver.EDGES}
+    pwl = {edge: receiver.pwl(driver.charge_points(vdd), names[edge]) for edge in driver.EDGES}
     return "\n".join(params), pwl
 
 
@@ -151,26 +149,6 @@ def first_edge(sources, slew, lead, step):
     rest when the transient begins."""
     earliest = min(driver.time_columns(source, slew)[1] for source in sources.values())
     return 20 * step + max(0.0, -earliest - lead)
-
-
-def _settling(trajectory, edge, vdd):
-    """Time from the input's delay threshold at which a trajectory last lay outside its final band."""
-    final = vdd if edge == "rise" else 0.0
-    outside = np.flatnonzero(np.abs(trajectory.voltage - final) > playback.SETTLED * vdd)
-    return trajectory.time[outside[-1]] if outside.size else trajectory.time[0]
-
-
-def _first_hold(sources, point, full):
-    """The settling time of the lightest trajectory at least as heavy as the point's load, or of the
-    heaviest grown with the load past it, and the pi's own time constants."""
-    load = point["c1"] + point["c2"]
-    longest = 0.0
-    for edge, source in sources.items():
-        for table, _, _ in driver.blend(source, point["slew"]):
-            heavier = [trajectory for trajectory in table.trajectories if trajectory.load >= load]
-            chosen = heavier[0] if heavier else table.trajectories[-1]
-            longest = max(longest, _settling(chosen, edge, source.vdd) * max(1.0, load / chosen.load))
-    return full + SETTLING * longest + 6 * point["r"] * point["c2"]
 
 
 def simulate_point(session, unit, arc, point, sources, files, states, written):
@@ -198,7 +176,7 @@ def simulate_point(session, unit, arc, point, sources, files, states, written):
         edge = first if input_rising else second
         reference = t1 + (marks.input_rise if input_rising else 1 - marks.input_fall) * full
         levels = characterise.side_levels(unit.inputs, arc, states[edge], vdd, input_rising)
-        hold = _first_hold(sources, point, full)
+        hold = driver.first_hold(sources, point, full)
         for attempt in range(RETRIES + 1):
             stop = t1 + full + hold
             # the other edge's source is clocked past the stop
