@@ -228,6 +228,9 @@ def test_a_unit_that_keeps_its_edges_takes_the_finer_step():
     kept, plain = ch.Unit(**{**ch.asdict(_unit()), "drivers": "cell.npz"}), _unit()
     assert ch.step_share(kept) == ch.KEPT_STEP_SHARE and ch.step_share(plain) == ch.STEP_SHARE
     assert ch.KEPT_STEP_SHARE < ch.STEP_SHARE
+    finer = ch.Unit(**{**ch.asdict(kept), "cell": "sky130_fd_sc_hd__a221oi_2"})
+    assert ch.step_share(finer) == ch.FINER_KEPT["sky130_fd_sc_hd__a221oi_2"] < ch.KEPT_STEP_SHARE
+    assert ch.step_share(ch.Unit(**{**ch.asdict(finer), "drivers": ""})) == ch.STEP_SHARE
     assert ch.step_share(ch.Unit(**{**ch.asdict(_unit()), "refinement": 4.0})) == ch.STEP_SHARE / 4
 
 

@@ -25,8 +25,11 @@ RETRIES = 6
 # largest step as a share of the output's transition: tables, tables whose output edges are kept for
 # the current source, and playback
 STEP_SHARE = 1 / 25
-KEPT_STEP_SHARE = 1 / 100
+KEPT_STEP_SHARE = 1 / 50
 PLAYBACK_STEP_SHARE = 1 / 100
+# Cells whose current source misses at KEPT_STEP_SHARE keep their edges at this finer share.
+# a221oi_2's C1->Y fall came out 5.05% early into 200 um of li1 at a 50th, against 4.67% at a hundredth.
+FINER_KEPT = {"sky130_fd_sc_hd__a221oi_2": 1 / 100}
 # s, the largest print step at the first load of each input slew
 FIRST_CEILING = 5e-12
 # s, hold at the first load of each input slew, and the least hold after that
@@ -294,8 +297,10 @@ def first_hold(previous, load):
 def step_share(unit):
     """The unit's largest step as a share of the output slew. The current source differentiates the
     kept edges, which a 25th of the slew left too coarse for it (xor2_4's stage on n25 of the stage
-    check came out 5 ps early), so a unit that keeps them takes the finer share."""
-    return (KEPT_STEP_SHARE if unit.drivers else STEP_SHARE) / unit.refinement
+    check came out 5 ps early), so a unit that keeps them takes a finer share."""
+    if not unit.drivers:
+        return STEP_SHARE / unit.refinement
+    return FINER_KEPT.get(unit.cell, KEPT_STEP_SHARE) / unit.refinement
 
 
 def run_pair(session, unit, arc_index, state_index, waveforms):

@@ -44,19 +44,19 @@ GRIDS = {
 
 # CPU seconds of one transient over those of one model load (6.8 CPU s), per netlist kind and cell,
 # from the unit results of `kuwirecalc characterise` on every cell at tt, two transients a point. The
-# plain kind keeps its output edges for the current source and steps at a hundredth of the output
-# slew, and the extracted kind at a 25th. characterise.slew_groups splits a unit by input slew from
-# these; a cell without a figure is never split.
+# plain kind keeps its output edges for the current source and steps at a 50th of the output slew
+# (a221oi_2 at a hundredth), and the extracted kind at a 25th. characterise.slew_groups splits a unit
+# by input slew from these; a cell without a figure is never split.
 COSTS = {
     'plain': {
         'sky130_fd_sc_hd__a221oi_2': 0.045,
-        'sky130_fd_sc_hd__buf_8': 0.085,
-        'sky130_fd_sc_hd__inv_1': 0.005,
-        'sky130_fd_sc_hd__mux2i_1': 0.020,
-        'sky130_fd_sc_hd__nand2_1': 0.007,
-        'sky130_fd_sc_hd__nand3_1': 0.009,
-        'sky130_fd_sc_hd__o2bb2a_1': 0.033,
-        'sky130_fd_sc_hd__xor2_4': 0.090,
+        'sky130_fd_sc_hd__buf_8': 0.047,
+        'sky130_fd_sc_hd__inv_1': 0.003,
+        'sky130_fd_sc_hd__mux2i_1': 0.012,
+        'sky130_fd_sc_hd__nand2_1': 0.003,
+        'sky130_fd_sc_hd__nand3_1': 0.002,
+        'sky130_fd_sc_hd__o2bb2a_1': 0.021,
+        'sky130_fd_sc_hd__xor2_4': 0.051,
     },
     'extracted': {
         'sky130_fd_sc_hd__a221oi_2': 0.016,
