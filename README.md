@@ -95,10 +95,11 @@ into groups of input slews, by each cell's cost of a transient in `COSTS` of
 `kuwirecalc/cells/grids.py`. The tables, the slowest side state and the kept trajectories are then
 assembled from the units, and a point that two units claim is an error. Each grid point takes a
 transient for each input edge, from the DC operating point before it. The largest step of a
-transient is a 25th of the faster output slew at the next smaller load, or a hundredth in the plain
-kind, whose output edges are kept for the current-source driver, and the hold after each edge follows
-the settling and the output slew of that load. `reports/characterisation.md` gives the error of these
-rules against the tables that they replaced and what they save.
+transient is a 25th of the faster output slew at the next smaller load, or a 50th in the plain
+kind, whose output edges are kept for the current-source driver (a hundredth for a221oi_2), and the
+hold after each edge follows the settling and the output slew of that load.
+`reports/characterisation.md` gives the error of these rules against the tables that they replaced
+and what they save.
 
 | kind | netlist | written by |
 |---|---|---|

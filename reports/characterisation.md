@@ -31,7 +31,8 @@ when it sets its side state. Between its transients only the load capacitors and
 input's PWL change, and they are altered in place. The largest step, which is also the print step,
 is a 25th of the faster output slew at the next smaller load of the same input slew, and at least
 0.5 ps. Where characterisation keeps the output edges for the current-source driver, which is the
-plain kind, the step is a hundredth of that slew, because the driver differentiates the edges. At the first load of each slew only the input ramp is known, so the step there is held to
+plain kind, the step is a 50th of that slew, and a hundredth for a221oi_2, because the driver
+differentiates the edges. At the first load of each slew only the input ramp is known, so the step there is held to
 5 ps and to a 25th of the faster output slew at the first load of the next faster slew. The hold
 after each edge follows the next smaller load at the same slew: its settling after the ramp with a
 margin of a quarter, and no less than four of its slower output slews, grown in proportion to the
@@ -80,8 +81,20 @@ cells (`kuwirecalc playback --model current`) missed 19 of 3060 gated figures, u
 on a221oi_2's A1->Y fall at a 154 ps input into 200 um of li1 and +33% in slew on mux2i_1's S->Y
 fall, and the stage check put xor2_4's A->X fall on net n25 5.4% early. With xor2_4's edges kept at a
 hundredth, the same stage came out at 107.3 ps against ngspice's 107.9 ps, as it did with the edges
-of the old rule. So the plain kind, which keeps the edges, stays at a hundredth, and the extracted
-kind, which keeps none, takes a 25th. The comparison above was made with both kinds at a 25th.
+of the old rule. The comparison above was made with both kinds at a 25th.
+
+Those edges were resampled by straight lines between ngspice's points, whose slope jumps at every
+point. A kept edge is now resampled on a cubic spline through the points, which holds the slope of a
+logistic edge printed at a 25th of its 20% to 80% time to 0.01% of its peak, against 1.9% for the
+straight lines (`tests/test_characterise.py`). With the spline, current-source playback of all eight
+cells missed 9 of the 2992 gated figures at a 25th and 1 at a 50th. That one was a221oi_2's C1->Y
+fall into 200 um of li1 at a 154 ps input, 5.05% early. At a 50th the worst share of the bound of
+every other arc and edge moved by less than 0.1 from the run at a hundredth, except a221oi_2's A1->Y
+and A2->Y falls (0.79 to 0.95 and 1.10 to 1.38). So the plain kind keeps its edges at a 50th, and
+a221oi_2, whose stacked pull-down is the most sensitive to the step, at a hundredth (`FINER_KEPT` in
+`kuwirecalc/cells/characterise.py`). The extracted kind, which keeps no edges, takes a 25th. The
+plain tables at a 50th lay within 0.18 of the rebuilt tolerance of the tables at a hundredth, at
+a221oi_2's C1->Y cell_fall (`kuwirecalc drift`).
 
 The edge that the input's fall makes moved further, by up to 7.9% (a221oi_2 A1->Y cell_rise at the
 first slew and load), because it now starts from the DC operating point rather than from what the hold
