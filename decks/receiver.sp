@@ -1,7 +1,8 @@
 * kuwirecalc receiver deck: {CELL} at {CORNER}, {KIND} netlist
-* Each input's source ramps up at t1 and down at t2 through its own series resistance into a small
-* shunt capacitance, so that the pin's edges have the rounded shape of a wire's far end. A zero-volt
-* source between the shunt and the pin carries the current that the pin draws.
+* Each input's source drives its own series resistance into a small shunt capacitance, so that the
+* pin's edges have the rounded shape of a wire's far end. A zero-volt source between the shunt and the
+* pin carries the current that the pin draws. The side pins sit at their levels, and the measured pin's
+* source and resistance are altered in place for each edge to one ramp, up or down, from its own start.
 * Fields in capitals are filled by kuwirecalc.cells.receiver; lower-case names are ngspice parameters.
 
 .option scale=1e-6

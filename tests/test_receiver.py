@@ -329,3 +329,144 @@ def test_a_receiver_element_holds_fanout_pins_of_its_stored_charge_and_extends_i
     last = (stored[-1] - stored[-2]) / (volts[-1] - volts[-2])
     assert element.charge(volts[-1] + 0.1) == pytest.approx((4 * (stored[-1] + 0.1 * last), 4 * last), rel=1e-12,
                                                            abs=0)
+
+
+# the step and hold of one edge
+
+class EdgeSession:
+    """Stands in for ngspice on the receiver deck: the pin follows an RC edge of time constant tau
+    from t1, and the output Y falls delay after the pin's middle, ramping over ramp."""
+
+    def __init__(self, tau, delay=50e-12, ramp=20e-12, capacitance=2e-15):
+        self.tau, self.delay, self.ramp, self.capacitance = tau, delay, ramp, capacitance
+        self.stops, self.steps, self.transients, self.retried = [], [], 0, 0
+
+    def alter(self, values):
+        self.values = dict(values)
+
+    def alter_devices(self, values):
+        self.devices = dict(values)
+
+    def tran(self, step, stop):
+        self.transients += 1
+        self.steps.append(step)
+        self.stops.append(stop)
+        axis = np.arange(0.0, stop + step / 2, step)
+        # the pin's one ramp, as `alter @v_a[pwl]` gives it
+        points = [float(value) for value in self.devices["@v_a[pwl]"].strip("[] ").split()]
+        start, low, high = points[2], points[3], points[5]
+        progress = np.where(axis > start, 1 - np.exp(-(axis - start) / self.tau), 0.0)
+        pin = low + (high - low) * progress
+        flow = self.capacitance * np.gradient(pin, axis)
+        switched = start + self.tau * math.log(2) + self.delay
+        output = np.clip((axis - switched) / self.ramp, 0.0, 1.0)
+        output = VDD * (1 - output) if high > low else VDD * output
+        self.waves = {"time": axis, "a": pin, "vs_a#branch": flow, "y": output}
+
+    def vector(self, name):
+        return self.waves[name]
+
+    def clear(self):
+        pass
+
+
+UNIT = cells.Unit(cell="sky130_fd_sc_hd__inv_1", corner="tt_025C_1v80", kind="plain", netlist="", folder="",
+                  models="", process="tt", vdd=VDD, temp=25.0, ports=["A", "Y"], inputs=["A"], outputs=["Y"],
+                  arcs=[], thresholds=asdict(MARKS), first_slew=10e-12, last_slew=1e-9)
+
+
+@pytest.mark.parametrize("limit", ["SHORTEST_STEP", "LONGEST_STEP"])
+@pytest.mark.parametrize("factor", [0.99, 1.01])
+def test_the_step_is_a_share_of_the_edge_within_its_limits(limit, factor):
+    capacitance = 1e-15
+    bound = getattr(cells, limit)
+    # the resistance whose share of the edge is the limit itself, then just inside or past it
+    resistance = bound / (cells.STEP_SHARE * cells.LN4 * (capacitance + cells.SHUNT)) * factor
+    inside = (factor > 1) == (limit == "SHORTEST_STEP")
+    expected = bound * factor if inside else bound
+    assert cells.edge_step(resistance, capacitance) == pytest.approx(expected, rel=1e-9)
+
+
+@pytest.mark.parametrize("edge", cells.EDGES)
+def test_an_edge_that_settles_within_its_first_hold_runs_once(edge):
+    resistance, capacitance = 10e3, 2e-15
+    tau = resistance * (capacitance + cells.SHUNT)
+    session = EdgeSession(tau)
+    hold = cells.table_hold(resistance, capacitance)
+    found, (axis, voltage, waves, start), settle = cells.simulate(session, UNIT, "A", resistance, capacitance,
+                                                                 edge, hold)
+    assert session.transients == 1 and waves == {}
+    assert session.stops == [pytest.approx(start + cells.FAST_RAMP + hold)]
+    assert found["slew"] == pytest.approx(cells.LN4 * tau / MARKS.derate, rel=0.02)
+    # the pin's charge at half swing, from its capacitance
+    assert cells.charge_at(found["charge"], VDD / 2, VDD) == pytest.approx(2e-15 * VDD / 2, rel=0.02)
+    # the pin leaves the band of its far rail at ln(200) time constants
+    assert settle == pytest.approx(tau * math.log(1 / cells.SETTLED), rel=0.02)
+
+
+@pytest.mark.parametrize("factor, runs", [(0.99, 1), (1.01, 2)])
+def test_a_pin_slower_than_its_hold_doubles_the_hold_until_it_settles(factor, runs):
+    resistance, capacitance = 10e3, 2e-15
+    # a time constant just inside or just past the one that the first hold settles
+    hold = cells.table_hold(resistance, capacitance)
+    tau = factor * (hold + cells.FAST_RAMP) / math.log(1 / cells.SETTLED)
+    session = EdgeSession(tau)
+    cells.simulate(session, UNIT, "A", resistance, capacitance, "rise", hold)
+    start = 20 * cells.edge_step(resistance, capacitance)
+    assert session.stops == [pytest.approx(start + cells.FAST_RAMP + hold * 2 ** run) for run in range(runs)]
+
+
+def test_an_output_that_switches_after_the_hold_doubles_it_when_outputs_are_waited_for():
+    resistance, capacitance = 10e3, 2e-15
+    tau = resistance * (capacitance + cells.SHUNT)
+    hold = cells.table_hold(resistance, capacitance)
+    # the output's ramp ends just past the first stop
+    delay = hold + cells.FAST_RAMP - tau * math.log(2) - 20e-12 + 1e-12
+    session = EdgeSession(tau, delay=delay)
+    cells.simulate(session, UNIT, "A", resistance, capacitance, "fall", hold)
+    assert session.transients == 1
+    _, (axis, voltage, waves, start), settle = cells.simulate(session, UNIT, "A", resistance, capacitance,
+                                                            "fall", hold, outputs=True)
+    assert session.transients == 3
+    assert waves["Y"][-1] == pytest.approx(VDD)
+    assert settle == pytest.approx(tau * math.log(2) + delay + 20e-12, abs=2 * cells.edge_step(resistance, capacitance))
+
+
+def test_an_edge_that_never_settles_fails_naming_its_hold():
+    resistance, capacitance = 10e3, 2e-15
+    hold = cells.table_hold(resistance, capacitance)
+    session = EdgeSession(1e3 * hold)
+    with pytest.raises(cells.ReceiverError, match="did not settle within a hold of .* after the pin's rise"):
+        cells.simulate(session, UNIT, "A", resistance, capacitance, "rise", hold)
+    assert session.transients == cells.RETRIES + 1
+
+
+def test_output_delays_take_each_edge_from_its_own_run():
+    marks = MARKS
+    axis = np.linspace(0, 1e-9, 1001)
+    rise_pin = np.clip((axis - 100e-12) / 100e-12, 0, 1) * VDD
+    fall_pin = VDD - rise_pin
+    rise_out = VDD - np.clip((axis - 180e-12) / 100e-12, 0, 1) * VDD
+    fall_out = np.clip((axis - 230e-12) / 100e-12, 0, 1) * VDD
+    waves = {"rise": (axis, rise_pin, {"Y": rise_out}, 100e-12), "fall": (axis, fall_pin, {"Y": fall_out}, 100e-12)}
+    arc = {"pin": "A", "output": "Y", "sense": "negative_unate"}
+    rise, fall = cells.output_delays(UNIT, arc, waves)
+    assert rise == pytest.approx(80e-12 + 100e-12 * (marks.output_fall - marks.input_rise), abs=1e-13)
+    assert fall == pytest.approx(130e-12 + 100e-12 * (marks.output_rise - (1 - marks.input_fall)), abs=1e-13)
+    # an output that never switches on one edge fails
+    waves["fall"] = (axis, fall_pin, {"Y": np.zeros_like(axis)}, 100e-12)
+    with pytest.raises(cells.ReceiverError, match="does not switch on the pin's fall edge"):
+        cells.output_delays(UNIT, arc, waves)
+
+
+def test_the_settling_of_an_edge_is_its_latest_node_in_either_order():
+    resistance, capacitance = 10e3, 2e-15
+    tau = resistance * (capacitance + cells.SHUNT)
+    hold = 4 * cells.table_hold(resistance, capacitance)
+    step = cells.edge_step(resistance, capacitance)
+    # the output before the pin, then the pin before the output
+    early, late = EdgeSession(tau, delay=0.0), EdgeSession(tau, delay=8 * tau)
+    settles = [cells.simulate(session, UNIT, "A", resistance, capacitance, "rise", hold, outputs=True)[2]
+               for session in (early, late)]
+    assert settles[0] == pytest.approx(tau * math.log(1 / cells.SETTLED), abs=2 * step)
+    assert settles[1] == pytest.approx(tau * math.log(2) + 8 * tau + 20e-12, abs=2 * step)

@@ -12,7 +12,7 @@ from ..kit import corner as find_corner
 from ..ngspice import SpiceError, fill, run_session, run_units
 from ..tools import DECKS
 from . import measure, netlists
-from .characterise import SETTLED, RETRIES, side_levels, transient
+from .characterise import SETTLED, RETRIES, ramp_pwl, settle_time, side_levels, transient
 from .logic import arcs as find_arcs
 
 DECK = DECKS / "receiver.sp"
@@ -20,9 +20,10 @@ BIN = 0.025                 # V, the step of the charge table
 LOAD = 5e-15                # F, on every output of a receiver, here and in every reference deck
 SHUNT = 1e-15               # F, between the series resistance and the pin
 FAST_RAMP = 2e-12           # s, the source's edge behind the series resistance
-HOLD_TIME_CONSTANTS = 12    # RC time constants of the edge in the first hold
-FIRST_HOLD = 2e-9           # s, added to them for the cell's output
-STEP_SHARE = 1 / 200        # print step over the edge's 20% to 80% time
+PIN_TIME_CONSTANTS = 8      # RC time constants of the edge in the first hold of a table's edge
+FIRST_HOLD = 2e-9           # s, added to them for the cell's outputs in the first side state's edge
+HOLD_MARGIN = 1.25          # the side states' hold over the settling of the edge before
+STEP_SHARE = 1 / 50         # print step over the edge's 20% to 80% time
 SHORTEST_STEP, LONGEST_STEP = 0.1e-12, 20e-12
 SIDE_RESISTANCE = 1.0       # ohm, behind a side pin, which holds it at its level
 EDGES_PER_PIN = 8           # series resistances, so edges, per pin
@@ -67,8 +68,8 @@ class Unit:
 # the deck
 
 def input_lines(inputs):
-    """Per input: levels, its series resistance, the source that ramps up at t1 and down at t2, the
-    shunt and the sensing source in front of the pin."""
+    """Per input: levels, its series resistance, its source, the shunt and the sensing source in front
+    of the pin. The source ramps up at t1 and down at t2 until simulate alters it to one edge."""
     levels, sources = [], []
     for pin in inputs:
         name = pin.lower()
@@ -217,60 +218,75 @@ def _cpu():
     return used.ru_utime + used.ru_stime
 
 
-def simulate(session, unit, pin, state, resistance, capacitance):
-    """One transient of the pin through resistance, up at t1 and down at t2, with the hold doubled until every node settles."""
+def edge_step(resistance, capacitance):
+    """Print step of an edge through resistance, a share of its 20% to 80% time within the step's limits."""
+    return min(max(STEP_SHARE * LN4 * resistance * (capacitance + SHUNT), SHORTEST_STEP), LONGEST_STEP)
+
+
+def hold_state(session, unit, pin, state):
+    """Holds every other input at its side state behind its small resistance, at a reset of the deck."""
+    levels = side_levels(unit.inputs, {"pin": pin}, state, unit.vdd)
+    resistances = {f"r_{other.lower()}": SIDE_RESISTANCE for other in unit.inputs if other != pin}
+    session.alter({**levels, **resistances, "ramp": FAST_RAMP, "cshunt": SHUNT, "cout": LOAD})
+
+
+def simulate(session, unit, pin, resistance, capacitance, edge, hold, outputs=False):
+    """One edge of the pin through resistance, from the DC operating point before it, with the hold
+    doubled until the pin has settled at its far rail and, with outputs, every output at a rail.
+
+    Each edge starts from its own operating point, as characterisation's edges do, so that no edge
+    depends on how far a hold let a floating stack node settle. Only the pin's resistance and source
+    are altered here, in place and with no reset, because a reset of xor2_4 costs about as much as
+    its transient. The session must already hold the pin's side state (hold_state sets it).
+
+    Returns the edge's slew and charge table, its waveforms and the settling that the run showed."""
     marks = measure.Thresholds(**unit.thresholds)
     vdd = unit.vdd
     name = pin.lower()
-    constant = resistance * (capacitance + SHUNT)
-    step = min(max(STEP_SHARE * LN4 * constant, SHORTEST_STEP), LONGEST_STEP)
+    rising = edge == "rise"
+    step = edge_step(resistance, capacitance)
     t1 = 20 * step
-    hold = HOLD_TIME_CONSTANTS * constant + FIRST_HOLD
-    levels = side_levels(unit.inputs, {"pin": pin}, state, vdd)
-    values = {**levels, f"r_{name}": resistance, **{f"r_{other.lower()}": SIDE_RESISTANCE
-                                                   for other in unit.inputs if other != pin}}
 
     for attempt in range(RETRIES + 1):
-        t2 = t1 + FAST_RAMP + hold
-        stop = t2 + FAST_RAMP + hold
-        session.alter({**values, "ramp": FAST_RAMP, "t1": t1, "t2": t2, "cshunt": SHUNT, "cout": LOAD})
+        stop = t1 + FAST_RAMP + hold
+        session.alter_devices({f"r_{name}": f"{resistance:.9g}",
+                               f"@v_{name}[pwl]": ramp_pwl(t1, FAST_RAMP, vdd, rising)})
         transient(session, step, stop)
         axis = session.vector("time")
         voltage = session.vector(name)
         current = session.vector(f"vs_{name}#branch")
-        outputs = {output: session.vector(output.lower()) for output in unit.outputs}
+        waves = {output: session.vector(output.lower()) for output in unit.outputs} if outputs else {}
         session.clear()
         if axis[-1] < stop - step / 2:
             raise SpiceError(f"waveform ends at {axis[-1]:.4g} s, before the stop time {stop:.4g} s")
 
-        # the pin at its rail, and every output at one, before the fall and at the end
-        def near(wave, at, rails):
-            return min(abs(float(np.interp(at, axis, wave)) - rail) for rail in rails) <= SETTLED * vdd
-
-        settled = near(voltage, t2, [vdd]) and near(voltage, stop, [0.0])
-        settled &= all(near(wave, at, [0.0, vdd]) for wave in outputs.values() for at in (t2, stop))
-        if settled:
+        # the pin at its far rail, and each output at the rail nearest it, at the stop
+        nodes = [(voltage, vdd if rising else 0.0)] + [(wave, vdd if wave[-1] > vdd / 2 else 0.0)
+                                                       for wave in waves.values()]
+        if all(abs(wave[-1] - rail) <= SETTLED * vdd for wave, rail in nodes):
             break
         hold *= 2
     else:
-        raise ReceiverError(f"the nodes did not settle within a hold of {hold / 2:.3g} s")
+        raise ReceiverError(f"the nodes did not settle within a hold of {hold / 2:.3g} s after the pin's {edge}")
 
-    found = {}
-    for edge, start in (("rise", t1), ("fall", t2)):
-        rising = edge == "rise"
-        found[edge] = {"resistance": resistance,
-                       "slew": edge_slew(axis, voltage, start, rising, vdd, marks),
-                       "charge": charge_table(axis, voltage, current, start, rising, vdd)}
-    return found, (axis, voltage, outputs, (("rise", t1), ("fall", t2)))
+    settle = max(settle_time(axis, wave, t1, stop, rail, vdd) for wave, rail in nodes)
+    found = {"resistance": resistance, "slew": edge_slew(axis, voltage, t1, rising, vdd, marks),
+             "charge": charge_table(axis, voltage, current, t1, rising, vdd)}
+    return found, (axis, voltage, waves, t1), settle
+
+
+def table_hold(resistance, capacitance):
+    """The first hold of an edge that waits for the pin alone: an RC edge is within 0.03% of its rail by then."""
+    return PIN_TIME_CONSTANTS * resistance * (capacitance + SHUNT)
 
 
 def output_delays(unit, arc, waves):
     """Delay of the arc's output behind each edge of the pin, from threshold to threshold."""
     marks = measure.Thresholds(**unit.thresholds)
     vdd = unit.vdd
-    axis, voltage, outputs, starts = waves
     delays = []
-    for edge, start in starts:
+    for edge in EDGES:
+        axis, voltage, outputs, start = waves[edge]
         rising = edge == "rise"
         share = marks.input_rise if rising else marks.input_fall
         reference = measure.crossing(axis, voltage, share * vdd, rising, start)
@@ -298,24 +314,36 @@ def run(unit):
                 raise ReceiverError(f"{where}: no arc starts at the pin")
             try:
                 # pin capacitance from a fast edge, to size the resistances
-                found, _ = simulate(session, unit, pin, choices[0][1], SIZING_RESISTANCE, SIZING_GUESS)
-                capacitance = max(found[edge]["charge"][-1] for edge in EDGES) / bins(unit.vdd)[-1]
+                hold_state(session, unit, pin, choices[0][1])
+                hold = table_hold(SIZING_RESISTANCE, SIZING_GUESS)
+                charges = [simulate(session, unit, pin, SIZING_RESISTANCE, SIZING_GUESS, edge, hold)[0]["charge"][-1]
+                           for edge in EDGES]
+                capacitance = max(charges) / bins(unit.vdd)[-1]
                 chosen = resistances(unit.first_slew, unit.last_slew, capacitance, marks.derate)
 
                 # the slowest side state at the middle resistance
+                # Each side state's edge waits for the outputs too, from a hold that the edge before it showed.
                 middle = chosen[len(chosen) // 2]
+                hold = FIRST_HOLD + table_hold(middle, capacitance)
                 delays = []
                 for arc, state in choices:
-                    _, waves = simulate(session, unit, pin, state, middle, capacitance)
+                    hold_state(session, unit, pin, state)
+                    waves = {}
+                    for edge in EDGES:
+                        _, waves[edge], settle = simulate(session, unit, pin, middle, capacitance, edge, hold,
+                                                          outputs=True)
+                        hold = max(HOLD_MARGIN * settle, table_hold(middle, capacitance))
                     delays.append(output_delays(unit, arc, waves))
                 arc, state = choices[slowest_state(delays)]
 
+                hold_state(session, unit, pin, state)
                 edges = {edge: [] for edge in EDGES}
                 for resistance in chosen:
-                    found, _ = simulate(session, unit, pin, state, resistance, capacitance)
                     for edge in EDGES:
-                        check_table(found[edge]["charge"], unit.vdd, f"{where} {edge} through {resistance:.4g} ohm")
-                        edges[edge].append(found[edge])
+                        found, _, _ = simulate(session, unit, pin, resistance, capacitance, edge,
+                                               table_hold(resistance, capacitance))
+                        check_table(found["charge"], unit.vdd, f"{where} {edge} through {resistance:.4g} ohm")
+                        edges[edge].append(found)
                 for edge in EDGES:
                     check_span([entry["slew"] for entry in edges[edge]], unit.first_slew, unit.last_slew,
                                f"{where} {edge}")

@@ -512,6 +512,21 @@ def _check_rows(errors):
     return lines
 
 
+def _step_and_hold():
+    """The paragraph on the receiver runs' print step and hold, from the constants that set them."""
+    return [
+        f"Each edge runs in a transient of its own from the DC operating point before it, as characterisation's "
+        f"edges do, so that no table depends on how far a hold let a floating stack node settle. The print step, "
+        f"which ngspice also takes as its largest step, is 1/{round(1 / runs.STEP_SHARE)} of the edge's 20% to 80% "
+        f"time, held between {runs.SHORTEST_STEP * 1e12:g} ps and {runs.LONGEST_STEP * 1e12:g} ps. The hold after "
+        f"the source's ramp is {runs.PIN_TIME_CONSTANTS} RC time constants of the edge, and it is doubled, up to "
+        f"{runs.RETRIES} times, until the pin lies within {runs.SETTLED:.1%} of the swing of its far rail. The edges "
+        f"that choose the side state wait for every output to reach a rail as well. The first of them holds "
+        f"{runs.FIRST_HOLD * 1e9:g} ns beyond the time constants, and each later one {runs.HOLD_MARGIN:g} times the "
+        f"settling that the edge before it showed. The side pins are set once per side state, and between edges "
+        f"only the measured pin's resistance and source are altered, with no reset of the deck."]
+
+
 def _cost_rows(cells, build, corner_name):
     lines = ["| cell | pin | transients | CPU s |", "|---|---|---|---|"]
     for cell in cells:
@@ -549,6 +564,8 @@ def report(units, results, errors, library_path, build, corner_name, slews, wall
         f"state of the pin's slowest arc, and every output carries {runs.LOAD * 1e15:g} fF. The charge that the "
         f"pin draws is tabulated against its own voltage in {runs.BIN * 1e3:g} mV bins, per edge and resistance "
         "(`cells/receiver.py`).",
+        "",
+        *_step_and_hold(),
         "",
         "In the check, a receiver is a capacitor whose charge is an expression of its voltage, the pin's table "
         "interpolated linearly in slew between the two nearest characterised edges. Each net is solved twice: "
