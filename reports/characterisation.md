@@ -178,28 +178,34 @@ side states on them took about an hour and a half of one session per netlist kin
 
 ## Cost
 
-The committed fragments were written by `kuwirecalc characterise --kind plain` and `--kind extracted`
-on all eight cells, each on six or eight cores that other work shared (load averages of 12 to 19).
-The plain kind keeps its output edges and steps at a hundredth of the output slew, and the extracted
-kind at a 25th. Each unit loaded the device models once, and no transient had to be run again with a
-shorter step.
+The committed plain fragments were written by `make lib-plain` (`kuwirecalc characterise --kind
+plain` on all eight cells) pinned to six cores while other work ran on the machine's other two, and
+the extracted fragments by `kuwirecalc characterise --kind extracted` on six or eight cores that
+other work shared (load averages of 12 to 19). The plain kind keeps its output edges and steps at a
+50th of the output slew, a221oi_2 at a hundredth, and the extracted kind at a 25th. Each unit loaded
+the device models once, and no transient had to be run again with a shorter step. The receiver runs
+are not counted here.
 
-| cell | units a kind | transients | plain, CPU s | extracted, CPU s | longest unit, plain, CPU s |
+| cell | transients a kind | plain units | plain, CPU s | longest plain unit, CPU s | extracted, CPU s |
 |---|---|---|---|---|---|
-| nand3_1 | 3 | 1092 | 84.4 | 40.8 | 29.5 |
-| a221oi_2 | 21 | 9996 | 3194.3 | 1259.1 | 181.3 |
-| mux2i_1 | 6 | 2028 | 314.9 | 164.3 | 63.6 |
-| o2bb2a_1 | 12 | 1512 | 416.7 | 258.9 | 36.2 |
-| xor2_4 | 4 | 1344 | 853.3 | 323.0 | 257.7 |
-| buf_8 | 1 | 392 | 233.6 | 74.6 | 233.6 |
-| inv_1 | 1 | 432 | 21.2 | 14.1 | 21.2 |
-| nand2_1 | 2 | 720 | 46.2 | 29.5 | 23.4 |
+| nand3_1 | 1092 | 3 | 57.3 | 19.8 | 40.8 |
+| a221oi_2 | 9996 | 42 | 2634.2 | 73.8 | 1259.1 |
+| mux2i_1 | 2028 | 6 | 157.2 | 29.2 | 164.3 |
+| o2bb2a_1 | 1512 | 12 | 235.5 | 22.3 | 258.9 |
+| xor2_4 | 1344 | 4 | 400.2 | 123.3 | 323.0 |
+| buf_8 | 392 | 1 | 98.2 | 98.2 | 74.6 |
+| inv_1 | 432 | 1 | 12.2 | 12.2 | 14.1 |
+| nand2_1 | 720 | 2 | 24.6 | 12.6 | 29.5 |
+
+At a hundredth the plain kind had cost 84.4 CPU s for nand3_1, 853.3 for xor2_4 and 233.6 for buf_8,
+the three cells that CI rebuilds, so the 50th takes about half of that.
 
 A unit is split by input slew where its transients are estimated at more than twenty model loads
-(`COSTS` in `kuwirecalc/cells/grids.py`, from these runs at 6.8 CPU s a load). In the plain kind that
-splits each arc of xor2_4 and a221oi_2 and buf_8's one arc into two groups, and the extracted kind
-splits none. Split and whole units gave the same tables: xor2_4 and buf_8 characterised again with the
-split lay within 0.07 of the rebuilt tolerance of the committed fragments (`kuwirecalc drift`).
+(`COSTS` in `kuwirecalc/cells/grids.py`, from these runs at 6.8 CPU s a load). That splits each arc
+and side state of a221oi_2 into two groups in the plain kind and none in the extracted kind. Split and
+whole units gave the same tables: at a hundredth, when xor2_4 and buf_8 were split too, both cells
+characterised again with the split lay within 0.07 of the rebuilt tolerance of the committed
+fragments (`kuwirecalc drift`).
 
 The speed was measured on nand3_1, xor2_4 and buf_8 in the plain kind, which CI rebuilds, by
 `kuwirecalc characterise --kind plain nand3_1 xor2_4 buf_8` run twice side by side on the code before
@@ -214,8 +220,8 @@ edge each.
 | xor2_4 | 672 | 968.2, 960.2 | 928.3, 927.5 | 0.70, 0.72 | 0.70, 1.45 |
 | buf_8 | 196 | 307.0, 307.1 | 246.5, 249.8 | 0.64, 0.79 | 0.68, 1.58 |
 
-The plain kind costs about what it did, because the savings of the shorter holds and of no reset pay
-for the second transient of each point, and the current source keeps the step at a hundredth. Before
+The plain kind cost about what it did, because the savings of the shorter holds and of no reset paid
+for the second transient of each point at the hundredth that the current source then kept. Before
 the change buf_8 ran 210 transients for its 196 points, because 14 holds proved short. The extracted
 kind at a 25th costs about a third of the plain kind, xor2_4 323 CPU s against 853. The change of
 wall time is larger than that of CPU time, because a cell is no longer one core's work: before it,
