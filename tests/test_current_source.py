@@ -307,6 +307,17 @@ def test_the_table_is_the_surface_at_its_own_points_and_bilinear_between():
     assert slope == pytest.approx((found.values[column, row + 1] - found.values[column, row]) / driver.VOLTAGE_STEP)
 
 
+def test_the_solver_reads_the_table_as_at_reads_it_after_its_delay():
+    found = driver.table(SOURCE, 180 * PS)
+    delay = 7 * PS
+    read = found.reader(delay)
+    # off the grid in both axes, in the last interval of each, and past the last voltage row
+    last = found.times[-2] + 0.3 * (found.times[-1] - found.times[-2])
+    for time, volts in ((40 * PS, 0.137), (last, found.voltages[-2] + 0.01), (55 * PS, found.voltages[-1] + 1.0)):
+        assert read(time + delay, volts) == pytest.approx(found.at(time, volts), rel=1e-9, abs=1e-15)
+    assert read(55 * PS + delay, found.voltages[-1] + 1.0)[1] == 0.0
+
+
 def test_our_solver_with_a_source_element_against_a_hand_exponential():
     # I_dc(v) = g (1.8 - v) and a ratio of 1, so a load C with C(v) = 1 fF charges with tau = (C + 1 fF) / g
     conductance = 1e-4

@@ -16,6 +16,7 @@ step and cuts it by eight, as SPICE does.
 import bisect
 import math
 from dataclasses import dataclass
+from operator import mul
 from typing import Callable, Optional
 
 import numpy as np
@@ -235,8 +236,7 @@ class Correction:
     def base(self, present, level, stored):
         """y = A^-1 (carry v + feed s + U stored), the solution with the elements' slopes left out."""
         if self.small:
-            return [sum(value * voltage for value, voltage in zip(moved, present)) + fed * level
-                    + sum(value * other for value, other in zip(row, stored))
+            return [sum(map(mul, moved, present)) + fed * level + sum(map(mul, row, stored))
                     for moved, fed, row in zip(self.moved, self.fed, self.rows)]
         if self.solve is None:
             return self.inverse @ (self.carry @ present) + self.feed * level + self.spread @ np.array(stored)
@@ -248,7 +248,7 @@ class Correction:
     def corrected(self, base, extra):
         """y - A^-1 U e: the voltages from the base solution and the elements' part e beyond it."""
         if self.small:
-            return [value - sum(entry * other for entry, other in zip(row, extra)) for value, row in zip(base, self.rows)]
+            return [value - sum(map(mul, row, extra)) for value, row in zip(base, self.rows)]
         return base - self.spread @ np.array(extra)
 
     def newton(self, guess, start, excess, slope):
@@ -258,11 +258,15 @@ class Correction:
         if len(guess) == 1:
             residual = guess[0] - start[0] + coupling[0][0] * excess[0]
             return [guess[0] - residual / (1.0 + coupling[0][0] * slope[0])]
-        residual = [guess[row] - start[row] + sum(value * other for value, other in zip(coupling[row], excess))
-                    for row in range(len(guess))]
+        if len(guess) == 2:
+            (s00, s01), (s10, s11) = coupling
+            (g0, g1), (e0, e1) = guess, excess
+            r0, r1 = g0 - start[0] + (s00 * e0 + s01 * e1), g1 - start[1] + (s10 * e0 + s11 * e1)
+            c0, c1 = self.reduced(slope, [r0, r1])
+            return [g0 - r0 + (s00 * c0 + s01 * c1), g1 - r1 + (s10 * c0 + s11 * c1)]
+        residual = [value - first + sum(map(mul, row, excess)) for value, first, row in zip(guess, start, coupling)]
         corrected = self.reduced(slope, residual)
-        return [guess[row] - residual[row] + sum(value * other for value, other in zip(coupling[row], corrected))
-                for row in range(len(guess))]
+        return [value - other + sum(map(mul, row, corrected)) for value, other, row in zip(guess, residual, coupling)]
 
     def reduced(self, slope, residual):
         """(I + D S)^-1 D r for the slopes d and a residual r at the nonlinear nodes, as lists. One and
@@ -556,8 +560,10 @@ def simulate(network, span, levels, tolerance=None, max_steps=MAX_STEPS, max_rej
     conductance, capacitance, feed = matrices(network)
     count = len(network.nodes)
     limit = tolerance * abs(source.final)
-    element_corners = sorted({corner for element in nonlinear for corner in element.corners})
-    corners = set(source.corners) | set(element_corners)
+    # Python floats throughout, because numpy's scalars cost many times their arithmetic
+    span = float(span)
+    element_corners = sorted({float(corner) for element in nonlinear for corner in element.corners})
+    corners = set(map(float, source.corners)) | set(element_corners)
     breaks = sorted({corner for corner in corners if 0 < corner < span} | {span})
     balance = Balance(network, nonlinear, (conductance, capacitance, feed)) if nonlinear else None
     linear = None if balance else Linear(network, (conductance, capacitance, feed))

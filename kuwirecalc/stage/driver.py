@@ -554,31 +554,45 @@ def ratio_surface(source, slew, times, voltages):
     time, linear in voltage and held past the outermost, and blended across slew after alignment.
     Before a trajectory's first sample, the start of the input ramp, its ratio is 0."""
     times, voltages = np.asarray(times, float), np.asarray(voltages, float)
-    surface = np.zeros((times.size, voltages.size))
+    surface = None
     for table, weight, shift in blend(source, slew):
         shifted = times + shift
         at = np.array([np.interp(shifted, trajectory.time, trajectory.voltage) for trajectory in table.trajectories])
         # no current before the input moves, and the last ratio held after the output settles
         ratio = np.array([np.interp(shifted, trajectory.time, trajectory.ratio, left=0.0)
                           for trajectory in table.trajectories])
+
         # every time at once: the trajectories in voltage order, and the voltages read between them as
         # np.interp reads them, held past the outermost
         order = np.argsort(at, axis=0, kind="stable")
         # trajectories that meet at one voltage are separated by rounding's worth, so the order holds
         levels = np.take_along_axis(at, order, axis=0) + np.arange(at.shape[0])[:, None] * 1e-12
         values = np.take_along_axis(ratio, order, axis=0)
-        # above[v, t], how many trajectories lie at or below voltage v at time t
-        first = np.searchsorted(voltages, levels.ravel(), side="left").reshape(levels.shape)
-        counts = np.zeros((voltages.size + 1, times.size), int)
-        np.add.at(counts, (first, np.broadcast_to(np.arange(times.size), first.shape)), 1)
-        above = np.cumsum(counts, axis=0)[:voltages.size]
-        upper = np.clip(above, 1, at.shape[0] - 1)
-        columns = np.arange(times.size)[None, :]
-        low_level, high_level = levels[upper - 1, columns], levels[upper, columns]
-        low_value, high_value = values[upper - 1, columns], values[upper, columns]
-        inside = low_value + (voltages[:, None] - low_level) * (high_value - low_value) / (high_level - low_level)
-        read = np.where(above == 0, values[0][None, :], np.where(above == at.shape[0], values[-1][None, :], inside))
-        surface += weight * read.T
+
+        # each time's pieces in voltage, the held ends first and last with no rise
+        count = at.shape[0]
+        pieces = (times.size, count + 1)
+        start_value, start_level = np.empty(pieces), np.zeros(pieces)
+        rise, run = np.zeros(pieces), np.ones(pieces)
+        start_value[:, 0], start_value[:, 1:] = values[0], values.T
+        start_level[:, 1:count] = levels[:-1].T
+        rise[:, 1:count] = (values[1:] - values[:-1]).T
+        run[:, 1:count] = (levels[1:] - levels[:-1]).T
+
+        # The piece of each time and voltage is how many trajectories lie at or below the voltage, a
+        # count that a cumulative sum over the flattened grid gives. One more count past the last
+        # voltage of every time makes that sum the piece's flat index.
+        width = voltages.size + 1
+        first = np.searchsorted(voltages, levels, side="left") + (np.arange(times.size) * width)[None, :]
+        ends = np.arange(times.size) * width + voltages.size
+        counts = np.bincount(np.concatenate((first.ravel(), ends)), minlength=times.size * width)
+        picked = np.cumsum(counts).reshape(times.size, width)[:, :voltages.size]
+        read = voltages[None, :] - start_level.take(picked)
+        read *= rise.take(picked)
+        read /= run.take(picked)
+        read += start_value.take(picked)
+        # the first table is taken as it stands, because zero plus it is itself
+        surface = weight * read if surface is None else surface + weight * read
     return surface
 
 
@@ -610,7 +624,7 @@ def time_columns(source, slew):
     leave a slope where there is no current."""
     times = np.concatenate([trajectory.time - shift for table, _, shift in blend(source, slew)
                             for trajectory in table.trajectories])
-    times = np.unique(times)
+    times = np.unique(times).tolist()
     kept = [times[0]]
     for time in times[1:]:
         if time - kept[-1] >= SHORTEST_STEP:
@@ -623,11 +637,18 @@ def thin(times, surface, tolerance):
     """Indexes of the columns to keep: a column is left out where the straight line between its kept
     neighbours stays within tolerance of it and of every column left out between them. The span
     from each kept column is found by doubling and then halving."""
+    spacing = np.asarray(times, float)
+
     def straight(start, end):
-        inside = slice(start + 1, end)
-        share = (times[inside] - times[start]) / (times[end] - times[start])
-        line = surface[start][None, :] + share[:, None] * (surface[end] - surface[start])[None, :]
-        return end == start + 1 or np.max(np.abs(line - surface[inside])) <= tolerance
+        if end == start + 1:
+            return True
+        # the line and its gap to each left-out column in place, because most calls span few columns
+        first = surface[start]
+        share = (spacing[start + 1:end] - spacing[start]) / (spacing[end] - spacing[start])
+        line = share[:, None] * (surface[end] - first)
+        line += first
+        line -= surface[start + 1:end]
+        return np.abs(line, out=line).max() <= tolerance
 
     last = times.size - 1
     kept, start = [0], 0
@@ -671,33 +692,46 @@ class Table:
 
     def at(self, time, voltage):
         """The current at one time and voltage and its slope in voltage. Past the grid's edges the
-        current is held at its edge value, so that past the first or last voltage row it has no slope.
-        The solver calls this at every Newton iteration, so it works on Python lists, not arrays."""
+        current is held at its edge value, so that past the first or last voltage row it has no slope."""
         try:
-            times, voltages, columns = self._lists
+            read = self._read
         except AttributeError:
-            # columns are turned into lists as a run first reaches them, because most are never read
-            object.__setattr__(self, "_lists", (self.times.tolist(), self.voltages.tolist(), {}))
-            times, voltages, columns = self._lists
-        column = min(max(bisect.bisect_right(times, time) - 1, 0), len(times) - 2)
-        row = min(max(bisect.bisect_right(voltages, voltage) - 1, 0), len(voltages) - 2)
-        t0, t1 = times[column], times[column + 1]
-        v0, v1 = voltages[row], voltages[row + 1]
-        share = min(max((time - t0) / (t1 - t0), 0.0), 1.0)
-        before = columns.get(column)
-        if before is None:
-            before = columns[column] = self.values[column].tolist()
-        after = columns.get(column + 1)
-        if after is None:
-            after = columns[column + 1] = self.values[column + 1].tolist()
-        low = before[row] + share * (after[row] - before[row])
-        high = before[row + 1] + share * (after[row + 1] - before[row + 1])
-        place = (voltage - v0) / (v1 - v0)
-        if place < 0.0:
-            return low, 0.0
-        if place > 1.0:
-            return high, 0.0
-        return low + place * (high - low), (high - low) / (v1 - v0)
+            read = self.reader()
+            object.__setattr__(self, "_read", read)
+        return read(time, voltage)
+
+    def reader(self, delay=0.0):
+        """at() as a function of the time since delay. The solver calls it at every Newton iteration,
+        so it works on Python lists, not arrays, and its lists are bound once."""
+        times, voltages, values = self.times.tolist(), self.voltages.tolist(), self.values
+        delay = float(delay)
+        last_column, last_row = len(times) - 2, len(voltages) - 2
+        # columns are turned into lists as a run first reaches them, because most are never read
+        columns = {}
+
+        def read(time, voltage):
+            if delay:
+                time = time - delay
+            column = min(max(bisect.bisect_right(times, time) - 1, 0), last_column)
+            row = min(max(bisect.bisect_right(voltages, voltage) - 1, 0), last_row)
+            t0, t1 = times[column], times[column + 1]
+            v0, v1 = voltages[row], voltages[row + 1]
+            share = min(max((time - t0) / (t1 - t0), 0.0), 1.0)
+            before = columns.get(column)
+            if before is None:
+                before = columns[column] = values[column].tolist()
+            after = columns.get(column + 1)
+            if after is None:
+                after = columns[column + 1] = values[column + 1].tolist()
+            low = before[row] + share * (after[row] - before[row])
+            high = before[row + 1] + share * (after[row + 1] - before[row + 1])
+            place = (voltage - v0) / (v1 - v0)
+            if place < 0.0:
+                return low, 0.0
+            if place > 1.0:
+                return high, 0.0
+            return low + place * (high - low), (high - low) / (v1 - v0)
+        return read
 
 
 def table(source, slew):
@@ -726,8 +760,7 @@ def element(source, slew, node, threshold, found=None):
     slopes = [(stored[index + 1] - stored[index]) / (points[index + 1] - points[index])
               for index in range(len(points) - 1)]
 
-    def current(time, voltage):
-        return found.at(time - threshold, voltage)
+    current = found.reader(threshold)
 
     # the charge's own segment slope, as ngspice's pwl charge gives it, so that Newton's Jacobian is exact
     def charge(voltage):
