@@ -13,6 +13,9 @@ SAMPLE_extracted := $(SAMPLE)
 # ARCS="A->X" narrows playback to those arcs of each cell, in both senses
 ARCS :=
 ARC_OPTIONS = $(foreach arc,$(ARCS),--arc '$(arc)')
+# NET="n01 n19" narrows the stage check to those nets of tests/cases/nets.toml
+NET :=
+NET_OPTIONS = $(foreach net,$(NET),--net $(net))
 # --lumped narrows current-source playback to its lumped loads
 LOADS :=
 LIBRARIES := $(foreach kind,$(KINDS),build/lib/$(kind)/$(CORNER).lib)
@@ -128,7 +131,7 @@ estimate: assemble-plain
 
 # every sink of tests/cases/nets.toml against transistor-level stages in ngspice; fails on a miss
 stage-check: assemble-plain
-	$(KUWIRECALC) stage-check --corner $(CORNER) --library build/lib/plain/$(CORNER).lib
+	$(KUWIRECALC) stage-check $(NET_OPTIONS) --corner $(CORNER) --library build/lib/plain/$(CORNER).lib
 
 # the same, and reports/stage.md
 stage-report: assemble-plain

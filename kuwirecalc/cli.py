@@ -548,7 +548,7 @@ def _stage_check(arguments):
     from .ngspice import run_units
     from .stage import stage_check
 
-    nets = stage_check.read_nets(arguments.nets)
+    nets = stage_check.chosen_nets(stage_check.read_nets(arguments.nets), arguments.net)
     _prepare(arguments, [item.driver for item in nets], [cell for item in nets for cell in item.cells])
     units = stage_check.plan(nets, arguments.corner, arguments.library, arguments.build, find_kit())
     results, wall = run_units(stage_check.run, units, arguments.cores)
@@ -788,6 +788,8 @@ def main(argv=None):
 
     step = commands.add_parser("stage-check", help="every sink of the test nets against transistor-level stages")
     step.add_argument("--nets", default="tests/cases/nets.toml")
+    step.add_argument("--net", action="append", default=[], metavar="NAME",
+                      help="only this net of the file; may be given again")
     step.add_argument("--library", default="build/lib/plain/tt_025C_1v80.lib", help="the Liberty that we wrote")
     step.add_argument("--corner", default="tt_025C_1v80")
     step.add_argument("--report", help="write the stage report here")

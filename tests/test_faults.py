@@ -10,7 +10,8 @@ PATCHES = sorted((ROOT / "tests" / "faults").glob("*.patch"))
 
 def test_there_are_fault_patches():
     assert {path.name for path in PATCHES} >= {"buf_8_pulldown.patch", "rise_slew_from_fall.patch",
-                                              "xor2_4_driver_edges.patch"}
+                                              "xor2_4_driver_edges.patch", "mna_backward_euler.patch",
+                                              "edge_capacitance.patch", "pf_as_ff.patch", "li1_on_met1.patch"}
 
 
 @pytest.mark.parametrize("patch", PATCHES, ids=[path.stem for path in PATCHES])

@@ -25,6 +25,14 @@ def test_the_committed_nets_read_back():
     assert {item.layer for item in nets} == {"li1", "met1", "met2", "met3"}
 
 
+def test_chosen_nets_keep_the_files_order_and_refuse_an_unknown_name():
+    nets = check.read_nets(CASES / "nets.toml")
+    assert [item.name for item in check.chosen_nets(nets, ["n19", "n01"])] == ["n01", "n19"]
+    assert check.chosen_nets(nets, []) == nets
+    with pytest.raises(check.CheckError, match="no net n99"):
+        check.chosen_nets(nets, ["n01", "n99"])
+
+
 NET = ('[[net]]\nname = "n1"\ndriver = "nand3_1"\npin = "A"\ninput_slew = "50ps"\nlayer = "met1"\n'
        'length = "100um"\nfanout = ["nand3_1:A*2"]\n')
 

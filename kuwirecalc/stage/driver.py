@@ -183,7 +183,6 @@ def read(path, cells=(), drivers=""):
 # what it hands a stage until it passes, and each stands on signoff/pending with its measured error.
 # Playback still measures them, with withheld=True.
 WITHHELD = {
-    ("sky130_fd_sc_hd__a221oi_2", "A2->Y negative_unate", "fall"),
     ("sky130_fd_sc_hd__inv_1", "A->Y negative_unate", "fall"),
     ("sky130_fd_sc_hd__xor2_4", "B->X negative_unate", "fall"),
     ("sky130_fd_sc_hd__xor2_4", "B->X positive_unate", "rise"),

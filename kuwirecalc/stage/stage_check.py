@@ -344,6 +344,16 @@ def plan(nets, corner_name, library_path, build, kit, group=GROUP):
     return units
 
 
+def chosen_nets(nets, names):
+    """The nets that names picks, in the file's order, or all of them; a name that picks no net is an error."""
+    if not names:
+        return nets
+    unknown = sorted(set(names) - {item.name for item in nets})
+    if unknown:
+        raise CheckError(f"no net {', '.join(unknown)} in the nets file")
+    return [item for item in nets if item.name in names]
+
+
 # comparison
 
 @dataclass(frozen=True)
