@@ -195,8 +195,8 @@ Findings of the design review
      - The step rule cannot be set within one ngspice transient.
      - ngspice takes one largest step for a whole transient, so no setting follows each edge and grows through the holds.
      - medium
-     - The largest step is a 25th of the faster output slew at the next smaller load, and the holds follow that load's settling and output slew.
-     - ``make lib`` on every cell and both kinds against the tables that the rule replaced, with the largest differences simulated again at sixteen times finer steps (``kuwirecalc drift --reference``), in ``reports/characterisation.md``. ``tests/test_units.py`` holds the rule to an RC section's hand figures.
+     - The largest step is a 25th of the faster output slew at the next smaller load, and the holds follow that load's settling and output slew. The plain kind, whose kept edges the current source differentiates, takes a 50th, and a221oi_2 a hundredth.
+     - ``make lib`` on every cell and both kinds against the tables that the rule replaced, with the largest differences simulated again at sixteen times finer steps (``kuwirecalc drift --reference``), and current-source playback of all eight cells at a 25th and a 50th, in ``reports/characterisation.md``. ``tests/test_units.py`` holds the rule to an RC section's hand figures.
    * - 31
      - Splitting every arc by slew multiplies model loads.
      - After the faster step a nand3_1 arc's transients cost less than one model load, so nine sessions a kind would cost about 78 CPU s where three cost 23.
