@@ -302,8 +302,7 @@ unequal branches. The reference deck (`decks/stage_ref.sp`) includes the kit's S
 driver and the real receivers, loads each receiver's output as the receiver runs did, and builds the
 same sections from Magic's reference wires in `tests/cases/wire_rc_magic.csv`, never from `lef.py`.
 It measures with `.meas` at a print step of a 25th of the deck's fastest sink slew and no less than
-0.5 ps. Every sink's delay and slew must lie within
-5% or 2 ps of it. An arc that misses is left out of the published figures and listed on
+0.5 ps. Every sink's delay and slew must lie within 5% or 2 ps of it. An arc that misses is left out of the published figures and listed on
 `signoff/pending` with its measured error, and the check still measures it without gating it.
 
 The zero-wire check drives a lumped load at every input slew and load of the kit's own tables by the
@@ -313,7 +312,7 @@ must be at most 25%.
 | command | does |
 |---|---|
 | `make estimate` | the stage on the default net of `kuwirecalc stage` |
-| `make stage-check` | runs the 48 nets and fails on a miss of a published arc |
+| `make stage-check` | runs the 48 nets and fails on a miss of a published arc; `NET="n33 n44"` runs those nets alone |
 | `make stage-report` | runs the 48 nets and writes `reports/stage.md` |
 | `make stage-zero` | runs the zero-wire check and fails on a median over its bound |
 | `make stage-zero-report` | runs the zero-wire check and adds its section to `reports/stage.md` |
@@ -323,15 +322,15 @@ Ceff errors beside the published ones, the cost of our stages beside the ngspice
 and the zero-wire medians. One arc and edge is left out so far, nand3_1 B->Y's falling edge, whose
 slew on the net n10 (15 receiver pins on 4 um of met1) missed, and it stands on `signoff/pending`.
 
-The two gates cost the following in the runs that wrote `reports/stage.md`, on six cores that other
-work shared and with every driver's and receiver's tables already under `build/`. A fresh build first
-characterises the drivers and receivers that it lacks. Their cost in CI, on two cores, is in the CI
-table below.
+The two gates cost the following in the runs that wrote `reports/stage.md`, on five cores while other
+work ran on the machine's other three, with every driver's and receiver's tables already under
+`build/`. A fresh build first characterises the drivers and receivers that it lacks. Their cost in
+CI, on two cores, is in the CI table below.
 
 | command | wall (s) | our stages (CPU s) | ngspice (CPU s) |
 |---|---|---|---|
-| `make stage-check` | 274 | 88.7 | 907.6 |
-| `make stage-zero` | 62 | 115.7 | none |
+| `make stage-check` | 156 | 68.0 | 523.8 |
+| `make stage-zero` | 46 | 85 | none |
 
 ## Tools
 
@@ -347,8 +346,9 @@ fixed sample, writes the extracted netlists and runs `signoff run signoff/hd_pla
 so sign-off simulates what we characterised. Only a run whose last line is SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed stands on `signoff/pending`, and no release is
 cut while that list holds a row. Sign-off's faults check plants each patch of `tests/faults/` in a
-copy and runs only what must catch it: buf_8 alone is characterised again, and xor2_4's A->X arcs
-alone are played back (`ARCS="A->X"`).
+copy and runs only what must catch it: buf_8 alone is characterised again, xor2_4's A->X arcs alone
+are played back (`ARCS="A->X"`), each layer-RC fault runs the stage check on the one net that shows
+it (`NET=n44`), and the solver and threshold faults run the tests that pin them.
 
 ## CI
 
