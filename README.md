@@ -357,27 +357,30 @@ order, prints the pending list and fails if a row of it is an accuracy check. At
 each step's wall time and the CPU time of the step's processes. The figures below are from a run on a
 clean clone pinned to two cores (`taskset -c 0,1`) while other work ran on the machine's other six.
 
-The run was of commit 249289f, and it passed in 47.6 minutes.
+The run was of commit cbac8b1, and it passed in 26.9 minutes.
 
 | step | command | wall (min) | CPU (s) |
 |---|---|---|---|
-| venv and tests | `make test` | 3.2 | 260.3 |
-| assemble and mapping | `make assemble map` | 0.1 | 4.0 |
-| Thevenin playback of the sample | `make playback CELLS="nand3_1 xor2_4"` | 1.6 | 112.5 |
-| fixed sample afresh | `make -j2 rebuilt` | 18.0 | 2077.5 |
-| current-source playback of the sample | `make playback-current CELLS="nand3_1 xor2_4"` | 4.3 | 307.9 |
-| nonlinear solver check | `make solver-nonlinear` | 0.4 | 43.5 |
-| receiver sample | `make receivers-sample` | 1.6 | 176.3 |
-| stage check | `make stage-check` | 11.1 | 1196.5 |
-| zero-wire stage | `make stage-zero` | 1.1 | 125.1 |
-| extracted netlists | `make netlists KIND=extracted` | 0.1 | 4.4 |
-| sign-off of the plain library, with its four faults | `signoff run signoff/hd_plain.toml` | 6.2 | 610.1 |
-| sign-off of the extracted library | `signoff run signoff/hd_extracted.toml` | 0.2 | 18.6 |
-| whole run | `.ci/run` | 47.6 | 4936.8 |
+| venv and tests | `make test` | 2.5 | 248.2 |
+| assemble and mapping | `make assemble map` | 0.1 | 3.7 |
+| Thevenin playback of the sample | `make playback CELLS="nand3_1 xor2_4"` | 1.2 | 130.3 |
+| fixed sample afresh | `make -j2 rebuilt` | 9.9 | 1083.4 |
+| current-source playback of the sample | `make playback-current CELLS="nand3_1 xor2_4"` | 1.8 | 201.7 |
+| nonlinear solver check | `make solver-nonlinear` | 0.3 | 31.5 |
+| receiver sample | `make receivers-sample` | 1.2 | 129.7 |
+| stage check | `make stage-check` | 4.4 | 471.2 |
+| zero-wire stage | `make stage-zero` | 0.8 | 88.2 |
+| extracted netlists | `make netlists KIND=extracted` | 0.1 | 3.3 |
+| sign-off of the plain library, with its six faults | `signoff run signoff/hd_plain.toml` | 4.6 | 445.4 |
+| sign-off of the extracted library | `signoff run signoff/hd_extracted.toml` | 0.2 | 16.6 |
+| whole run | `.ci/run` | 26.9 | 2853.3 |
 
 The stage check's time includes the receiver runs of the five cells that the rebuilt sample lacks.
-Without the two stage steps the run would have taken 35.4 minutes, which is about the 35 that the
-plan leaves for them, so the run stands over that on `signoff/pending`.
+The same steps took 47.6 minutes at commit 249289f. Four changes made the difference. The plain
+kind keeps its edges at a 50th of the output slew and not a hundredth, the receiver runs take one
+edge a transient at a 50th of its time, the stage check's references step at a 25th of the sink
+slews that the tables expect, and playback runs a unit per input pin. The three layer-RC faults
+joined the plain sign-off after this run, each with a stage check of one net.
 
 ## Layout
 
