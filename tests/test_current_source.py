@@ -338,16 +338,21 @@ def test_our_solver_with_a_source_element_against_a_hand_exponential():
                                                   rel=1e-3)
 
 
-def test_the_cost_of_each_arc_comes_from_the_units_that_ran_it(tmp_path):
-    runs = tmp_path / "runs" / "cell.tt_025C_1v80.plain"
+def _unit_results(folder):
+    """Two characterisation units of one arc each, and the two output runs."""
+    runs = folder / "runs" / "cell.tt_025C_1v80.plain"
     for label, arc, transients, seconds in (("A", 0, 4, 3.0), ("B", 1, 6, 5.0)):
         (runs / label).mkdir(parents=True)
         (runs / label / "result.json").write_text(json.dumps({
             "points": [{"arc": arc}] * (transients // 2), "transients": transients, "cpu_seconds": seconds}))
     for name in ("capacitance", "current"):
-        (tmp_path / "runs" / f"cell.tt_025C_1v80.plain.output_{name}").mkdir()
-        (tmp_path / "runs" / f"cell.tt_025C_1v80.plain.output_{name}" / "result.json").write_text(
+        (folder / "runs" / f"cell.tt_025C_1v80.plain.output_{name}").mkdir()
+        (folder / "runs" / f"cell.tt_025C_1v80.plain.output_{name}" / "result.json").write_text(
             json.dumps({"cpu_seconds": 2.0}))
+
+
+def test_the_cost_of_each_arc_comes_from_the_units_that_ran_it(tmp_path):
+    _unit_results(tmp_path)
     unit = {"cell": "cell", "corner": "tt_025C_1v80", "arcs": [{"name": "A->Y"}, {"name": "B->Y"}]}
     lines = cp._costs([unit], tmp_path)
     assert lines[2:] == ["| cell | A->Y | 4 | 3.0 | 2.0 |", "| cell | B->Y | 6 | 5.0 | 2.0 |"]
@@ -360,15 +365,7 @@ def test_the_cost_without_unit_results_fails(tmp_path):
 
 
 def test_the_cost_joins_the_units_of_one_cells_pins(tmp_path):
-    runs = tmp_path / "runs" / "cell.tt_025C_1v80.plain"
-    for label, arc, transients, seconds in (("A", 0, 4, 3.0), ("B", 1, 6, 5.0)):
-        (runs / label).mkdir(parents=True)
-        (runs / label / "result.json").write_text(json.dumps({
-            "points": [{"arc": arc}] * (transients // 2), "transients": transients, "cpu_seconds": seconds}))
-    for name in ("capacitance", "current"):
-        (tmp_path / "runs" / f"cell.tt_025C_1v80.plain.output_{name}").mkdir()
-        (tmp_path / "runs" / f"cell.tt_025C_1v80.plain.output_{name}" / "result.json").write_text(
-            json.dumps({"cpu_seconds": 2.0}))
+    _unit_results(tmp_path)
     cell = {"cell": "cell", "corner": "tt_025C_1v80", "folder": "f",
             "arcs": [{"name": "A->Y", "pin": "A"}, {"name": "B->Y", "pin": "B"}]}
     lines = cp._costs(playback.by_pin([cell]), tmp_path)

@@ -93,6 +93,11 @@ def test_missing_cell_arc_or_edge_fails(library):
     ('"0.02, 0.06, 0.42"', '"0.02, 0.06"', "do not fill its index"),
     ('index_2 ("0.001, 0.01, 0.1");', 'index_2 ("0.001, 0.01, zero");', "unreadable index_2"),
     ("slew_derate_from_library : 1.0;", "", "slew_derate_from_library"),
+    # a template that we cannot place is named
+    ('variable_2 : "total_output_net_capacitance";', 'variable_2 : "output_net_length";',
+     "template delay_3x3 has variables input_net_transition, output_net_length"),
+    ('variable_2 : "total_output_net_capacitance";\n', "", "template delay_3x3 has variables input_net_transition, "),
+    ('cell_rise ("delay_3x3")', 'cell_rise ("delay_4x4")', "names template delay_4x4, which the library does not define"),
 ])
 def test_garbled_library_fails(tmp_path, old, new, message):
     text = LIBRARY.read_text()
@@ -171,21 +176,6 @@ def test_a_swapped_template_over_unchanged_data_changes_the_tables(tmp_path):
     assert rise.loads == pytest.approx([slew * PF for slew in SLEWS])
     assert rise.delay[0][2] == pytest.approx(CELL_RISE[2][0] * NS)
     assert rise.delay[2][0] == pytest.approx(CELL_RISE[0][2] * NS)
-
-
-@pytest.mark.parametrize("old, new, message", [
-    ('variable_2 : "total_output_net_capacitance";', 'variable_2 : "output_net_length";',
-     "template delay_3x3 has variables input_net_transition, output_net_length"),
-    ('variable_2 : "total_output_net_capacitance";\n', "", "template delay_3x3 has variables input_net_transition, "),
-    ('cell_rise ("delay_3x3")', 'cell_rise ("delay_4x4")', "names template delay_4x4, which the library does not define"),
-])
-def test_a_template_we_cannot_place_fails_and_names_it(tmp_path, old, new, message):
-    text = LIBRARY.read_text()
-    assert old in text
-    path = tmp_path / "garbled.lib"
-    path.write_text(text.replace(old, new, 1))
-    with pytest.raises(driver.DriverError, match=message):
-        driver.read(path)
 
 
 def test_missing_library_fails(tmp_path):

@@ -177,6 +177,13 @@ def run_deck(session, path, nodes, where):
     return reference, seconds, points
 
 
+def windowed(spec):
+    """Each drive of a network with the network that it drives and the window of its transient."""
+    for drive, ramp in drives(spec).items():
+        generated = network(spec, ramp)
+        yield drive, generated, mna.window(generated, moments.elmore(moments.node_moments(generated, 1)))
+
+
 def run_network(arguments):
     """One network under every drive, in one ngspice session, beside our solver and the moments."""
     spec, folder = arguments
@@ -185,9 +192,7 @@ def run_network(arguments):
     session = Session(folder / "ngspice.log")
     results = []
     try:
-        for drive, ramp in drives(spec).items():
-            generated = network(spec, ramp)
-            span = mna.window(generated, moments.elmore(moments.node_moments(generated, 1)))
+        for drive, generated, span in windowed(spec):
             path = folder / f"{drive.replace(' ', '_')}.sp"
             path.write_text(deck(generated, drive, span))
 
@@ -417,9 +422,7 @@ def run_speed(arguments):
     session = Session(folder / "ngspice.log")
     results = []
     try:
-        for drive, ramp in drives(spec).items():
-            generated = network(spec, ramp)
-            span = mna.window(generated, moments.elmore(moments.node_moments(generated, 1)))
+        for drive, generated, span in windowed(spec):
             where = f"{spec[0]}, {drive}"
             started = time.process_time()
             ours = mna.timing(generated, span, MARKS)
