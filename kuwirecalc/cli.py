@@ -616,6 +616,34 @@ def _stage_zero(arguments):
     return 1 if delay > stage_check.ZERO_MEDIAN else 0
 
 
+def _peers(arguments):
+    from .kit import kit as find_kit
+    from .ngspice import run_units
+    from .peers import sta
+    from .stage import driver, stage_check
+
+    nets = stage_check.read_nets(arguments.nets)
+    stage_check.chosen_nets(nets, arguments.names)
+    units = sta.plan(nets, arguments.names, arguments.corner, arguments.library, arguments.build, find_kit())
+    results, wall = run_units(sta.run, units, arguments.cores)
+    errors, zero, wired = sta.compare(units, results)
+    drivers = sorted({net["driver"] for unit in units for net in unit["nets"]})
+    library = driver.read(arguments.library, drivers)
+    classes = {(net["driver"], net["arc"]): sta.arc_class(library, net["driver"], net["sense"])
+               for unit in units for net in unit["nets"]}
+    cores = arguments.cores or len(os.sched_getaffinity(0))
+    text = sta.section(units, results, errors, zero, wired, classes, wall, cores)
+    print(text)
+    if arguments.report:
+        path = Path(arguments.report)
+        path.write_text(stage_check.with_section(path.read_text() if path.is_file() else "# Stage\n", text,
+                                                 sta.HEADING))
+        print(f"wrote the peer section of {arguments.report}")
+    print(f"OpenSTA {sum(result['sta_seconds'] for result in results):.1f} CPU s, our stages and the rest "
+          f"{sum(result['python_seconds'] for result in results):.1f} CPU s, {wall:.0f} s wall")
+    return 0
+
+
 def main(argv=None):
     from .ngspice import one_thread
 
@@ -806,6 +834,17 @@ def main(argv=None):
     step.add_argument("--build", default="build")
     step.add_argument("--cores", type=int)
     step.set_defaults(run=_stage_zero)
+
+    step = commands.add_parser("peers", help="OpenSTA's delay calculators on our Liberty and SPEF of the test "
+                                             "nets, beside our stage and the stage check's references")
+    step.add_argument("names", nargs="*", metavar="NETS", help="nets of the nets file (default: every net)")
+    step.add_argument("--nets", default="tests/cases/nets.toml")
+    step.add_argument("--library", default="build/lib/plain/tt_025C_1v80.lib", help="the Liberty that we wrote")
+    step.add_argument("--corner", default="tt_025C_1v80")
+    step.add_argument("--report", help="write the peer section of this stage report")
+    step.add_argument("--build", default="build")
+    step.add_argument("--cores", type=int)
+    step.set_defaults(run=_peers)
 
     arguments = parser.parse_args(argv)
     try:
