@@ -21,7 +21,7 @@ LOADS :=
 LIBRARIES := $(foreach kind,$(KINDS),build/lib/$(kind)/$(CORNER).lib)
 export TMPDIR ?= /tmp
 
-.PHONY: venv lib receivers-lib assemble rebuilt netlists map reference-report wires layer-report solver-report solver-equal-accuracy solver-nonlinear solver-nonlinear-report solver-speed playback playback-current driver-report receiver-tables receivers receivers-sample estimate stage-check stage-report stage-zero stage-zero-report test test-spice test-other signoff clean
+.PHONY: venv lib receivers-lib assemble rebuilt netlists map reference-report wires layer-report solver-report solver-equal-accuracy solver-nonlinear solver-nonlinear-report solver-speed playback playback-current driver-report receiver-tables receivers receivers-sample estimate stage-check stage-report stage-zero stage-zero-report peers peers-check test test-spice test-other signoff clean
 
 venv: .venv/installed
 .venv/installed: pyproject.toml
@@ -144,6 +144,16 @@ stage-zero: assemble-plain
 # the same, and its section of reports/stage.md
 stage-zero-report: assemble-plain
 	$(KUWIRECALC) stage-zero --corner $(CORNER) --library build/lib/plain/$(CORNER).lib --report reports/stage.md
+
+# OpenSTA's delay calculators on our SPEF and Liberty of the stage check's nets, against the references
+# that `make stage-check` leaves in build/stage_check, and its section of reports/stage.md; fails on an
+# OpenSTA warning, an unread report or a net capacitance off the tree's
+peers: assemble-plain
+	$(KUWIRECALC) peers $(NET) --corner $(CORNER) --library build/lib/plain/$(CORNER).lib --report reports/stage.md
+
+# the same without writing the report, as CI runs it after the stage check
+peers-check: assemble-plain
+	$(KUWIRECALC) peers $(NET) --corner $(CORNER) --library build/lib/plain/$(CORNER).lib
 
 # the tests that run ngspice beside the rest, because they take about half of the time
 test: venv
