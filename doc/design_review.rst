@@ -1,7 +1,7 @@
 Design review record
 ====================
 
-This record keeps each finding of the design review of the architecture with its fix and the test or run that covers it, and each case of the second review of the plan with its outcome. The characterisation of the eight cells at tt_025C_1v80 on the kit's plain netlists and on our Magic extraction of the kit's layout, the comparison of the extracted devices with the plain netlist, the Liberty writer, Yosys's mapping onto each library, sign-off of both libraries with ``signoff run``, the planted buf_8 netlist and xor2_4 driver faults, the layer RC reader ``lef.py``, Magic's reference wires, the transient solver with the Elmore, D2M and pi model figures, the Thevenin driver and the current-source driver with their playback in ngspice, the two effective-capacitance loops, the receiver model of every input pin with its check against real receiver cells, and the stage calculator with its check against transistor-level stages are built. A finding or case whose part is not built names the row of ``signoff/pending`` that stands for it until the part and its test exist.
+This record keeps each finding of the design review of the architecture with its fix and the test or run that covers it, and each case of the second review of the plan with its outcome. The characterisation of the eight cells at tt_025C_1v80 on the kit's plain netlists and on our Magic extraction of the kit's layout, the comparison of the extracted devices with the plain netlist, the Liberty writer, Yosys's mapping onto each library, sign-off of both libraries with ``signoff run``, the planted buf_8 netlist and xor2_4 driver faults, the layer RC reader ``lef.py``, Magic's reference wires, the transient solver with the Elmore, D2M and pi model figures, the Thevenin driver and the current-source driver with their playback in ngspice, the two effective-capacitance loops, the receiver model of every input pin with its check against real receiver cells, the stage calculator with its check against transistor-level stages, and the SPEF of every test net with OpenSTA's delay calculators as a peer are built. A finding or case whose part is not built names the row of ``signoff/pending`` that stands for it until the part and its test exist.
 
 Findings of the design review
 -----------------------------
@@ -141,8 +141,8 @@ Findings of the design review
      - OpenSTA's two-pole calculator cannot serve as a peer.
      - dmp_ceff_two_pole gave zero wire delay on all 88 probe points in the installed OpenSTA.
      - medium
-     - The peers are dmp_ceff_elmore and arnoldi, and two-pole is reported as such.
-     - The peer table of ``reports/stage.md``. Pending as ``plan:spef_sta``.
+     - Each calculator runs in an OpenSTA session of its own, with the calculator set before the SPEF is read, so that no reduction of an earlier calculator or of ``report_net`` is left on the net. Two-pole is then compared like the others, and a calculator that gives zero wire delay on every net with a wire is reported as such and kept out of the comparison.
+     - The peer section of ``reports/stage.md`` (``make peers``), where two-pole gave wire delay on every net of the 48-net sample, and ``tests/test_peers.py``, which runs every calculator on a one-section net.
    * - 22
      - The narrowed resistivity range gives the wrong advice for the slip that it targets.
      - met1 at 125 ohm/sq (4.37e-5 ohm m) is found, but a figure within 10 times its range was read as a wrong figure, so every metal's mohm/sq slip was advised as one.
@@ -166,13 +166,13 @@ Findings of the design review
      - Five loads no more than 3 times apart span 81 times, while one driver's test nets span 147 to 320 times.
      - high
      - At least 7 loads no more than 3 times apart, denser small loads at the slowest slew, and every needed side state.
-     - Not built yet. Pending as ``plan:sweep``.
+     - Not built yet. The sweep's load grid is to be covered by current-source playback at the sweep's reduced grid and by ngspice repeats of every fifth net at its worst and best condition. Pending as ``plan:sweep``.
    * - 26
      - The sweep moves the transistors with temperature but not the wires.
      - met1 is 16% more resistive at 80 C than at 30 C, which moves buf_8 into 2000 um of met1 by about 19 ps.
      - high
      - Each layer's sheet resistance is scaled with the kit's tc1 and tc2, and the reference wires give them to ngspice's resistor.
-     - Not built yet. Pending as ``plan:sweep:wire_temperature``.
+     - Not built yet. The temperature scaling is to be covered by the sweep's transistor-level repeats, the corner spot checks at 100 C and -40 C and a hand check of one scaled wire. Pending as ``plan:sweep:wire_temperature``.
    * - 27
      - A Newton count-out ends the stage instead of shortening the step.
      - buf_8 at a 1.5 ns input into 20 um of li1: a 250 ps step lands on the turn-on, the first update is 12.8 V off, and the iteration cycles between two points until its count.

@@ -253,7 +253,7 @@ def sink_figures(net, report, where):
             wires.append(arc[(edge, edge)])
             found.append((driver_arc[(into, edge)] + arc[(edge, edge)], report["slews"][pin][edge]))
         figures[edge] = found
-    return figures, max(wires) <= ZERO_DELAY
+    return figures, max(wires)
 
 
 # one net
@@ -281,8 +281,8 @@ def measure(net, files, calculator, total):
     where = f"{net['name']} {calculator}"
     report = parse(run_sta(net, files, calculator), where)
     check_capacitance(report, total, where)
-    figures, zero = sink_figures(net, report, where)
-    return {"sinks": figures, "zero_wire": zero, "capacitance": report["capacitance"], "version": report["version"],
+    figures, longest = sink_figures(net, report, where)
+    return {"sinks": figures, "zero_wire": longest <= ZERO_DELAY, "wire": longest, "capacitance": report["capacitance"], "version": report["version"],
             "driver": report["edges"][(f"driver/{net['pin']}", f"driver/{net['output']}")]}
 
 
@@ -437,6 +437,8 @@ def prima_apart(errors):
 
 def section(units, results, errors, zero, wired, classes, wall, cores):
     out = kept_out(zero, wired)
+    wire_delays = {net["name"]: peer["dmp_ceff_elmore"]["wire"] for unit, result in zip(units, results)
+                   for net, peer in zip(unit["nets"], result["peers"])}
     nets = sum(len(unit["nets"]) for unit in units)
     versions = sorted({peer[calculator]["version"] for result in results for peer in result["peers"]
                        for calculator in CALCULATORS})
@@ -474,7 +476,8 @@ def section(units, results, errors, zero, wired, classes, wall, cores):
                          "out of the tables.")
         elif zero[calculator]:
             lines.append(f"{calculator} gave no wire delay on {len(zero[calculator])} of the {len(wired)} nets with "
-                         f"a wire ({', '.join(zero[calculator])}).")
-    lines += ["", f"prima's figures lie within {apart:.1e} of dmp_ceff_elmore's at every sink, which is OpenSTA's "
+                         f"a wire ({', '.join(zero[calculator])}), where dmp_ceff_elmore's longest wire delay is "
+                         f"{max(wire_delays[name] for name in zero[calculator]) * 1e12:.3f} ps.")
+    lines += ["", f"prima gave dmp_ceff_elmore's figures within {apart:.1e} at every sink, which is OpenSTA's "
               "single-precision rounding, because our Liberty has no CCS tables.", ""]
     return "\n".join(lines)

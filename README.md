@@ -317,11 +317,23 @@ must be at most 25%.
 | `make stage-report` | runs the 48 nets and writes `reports/stage.md` |
 | `make stage-zero` | runs the zero-wire check and fails on a median over its bound |
 | `make stage-zero-report` | runs the zero-wire check and adds its section to `reports/stage.md` |
+| `make peers-check` | runs OpenSTA on the 48 nets against the stage check's references and fails on a warning, an unread report or a net capacitance off the tree's |
+| `make peers` | the same, and adds its section to `reports/stage.md` |
 
 `reports/stage.md` holds the check's table, the worst figure of each driver arc, the Thevenin and
 Ceff errors beside the published ones, the cost of our stages beside the ngspice run of the same nets,
 and the zero-wire medians. One arc and edge is left out so far, nand3_1 B->Y's falling edge, whose
 slew on the net n10 (15 receiver pins on 4 um of met1) missed, and it stands on `signoff/pending`.
+
+OpenSTA is run on the same nets as a peer by `kuwirecalc peers [NETS]`. Each net is written as a
+SPEF from the RC tree that our stage solves and as a Verilog netlist of the stage, and
+`tcl/sta_dcalc.tcl` reads them with our plain Liberty into OpenSTA, one session for each of
+dmp_ceff_elmore, arnoldi, dmp_ceff_two_pole and prima. The command reads the ngspice references that
+`make stage-check` left in `build/stage_check` rather than running ngspice again, and it stops if a
+deck there is not the one that the present nets plan. Any OpenSTA warning fails the run, and so does a
+wire capacitance in `report_net` more than 0.1% off the tree's total. The errors at the sinks are
+reported per arc class beside ours and are not gated. On the 48 nets it took 55 s and 103 CPU s on two
+cores, most of it our own stages, which it solves again for the comparison.
 
 The two gates cost the following in the runs that wrote `reports/stage.md`, on six cores that other
 work shared and with every driver's and receiver's tables already under `build/`. A fresh build first
@@ -387,7 +399,7 @@ plan leaves for them, so the run stands over that on `signoff/pending`.
 | `kuwirecalc/rc/` | RC networks, our transient solver, moments and the pi model |
 | `kuwirecalc/cells/` | cell netlists, characterisation, output and receiver runs in ngspice, Liberty, mapping and the kit comparison |
 | `kuwirecalc/stage/` | the Thevenin driver and current source, the receiver model, the effective capacitance, the wire trees, both playbacks, the receiver check, the nonlinear solver check, the stage and the stage check |
-| `kuwirecalc/peers/` | the formats that OpenSTA reads (none written yet) |
+| `kuwirecalc/peers/` | the SPEF and Verilog netlist of each test net and OpenSTA's delay calculators as a peer |
 | `kuwirecalc/` | the command line and the modules that every part uses (`kit`, `ngspice`, `tools`, `pending`) |
 | `decks/` | SPICE deck templates, with `{NAME}` fields that the package fills |
 | `lib/KIND/CORNER/` | the committed Liberty: a header and one fragment per cell |
