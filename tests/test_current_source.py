@@ -394,3 +394,28 @@ def test_the_first_hold_by_hand(edges, slew, c1, c2, settling):
     full = 200 * PS
     expected = full + driver.HOLD_SETTLING * settling + 6 * 1000.0 * c2
     assert driver.first_hold({edge: SOURCE for edge in edges}, point, full) == pytest.approx(expected, rel=1e-12)
+
+
+def test_the_solver_reads_past_every_edge_of_a_table_as_its_edge():
+    times, voltages = np.array([0.0, 1.0, 3.0]), np.array([-1.0, 0.5, 2.0])
+    values = np.array([[1.0, 2.0, 4.0], [3.0, 7.0, 5.0], [6.0, 11.0, 8.0]])
+    read = driver.Table(times, voltages, values).reader()
+
+    def bilinear(time, volts):
+        column, row = min(int(np.searchsorted(times, time, side="right")) - 1, 1), \
+            min(int(np.searchsorted(voltages, volts, side="right")) - 1, 1)
+        column, row = max(column, 0), max(row, 0)
+        share = min(max((time - times[column]) / (times[column + 1] - times[column]), 0.0), 1.0)
+        low, high = (values[column, row + side] + share * (values[column + 1, row + side] - values[column, row + side])
+                     for side in (0, 1))
+        place = (volts - voltages[row]) / (voltages[row + 1] - voltages[row])
+        if place < 0.0 or place > 1.0:
+            return (low if place < 0.0 else high), 0.0
+        return low + place * (high - low), (high - low) / (voltages[row + 1] - voltages[row])
+
+    # off the grid, in the last interval of each axis, and before and past every edge
+    for time in (-0.5, 0.4, 2.2, 3.0, 4.5):
+        for volts in (-3.0, -1.0, 0.1, 1.7, 2.0, 2.6):
+            assert read(time, volts) == pytest.approx(bilinear(time, volts), rel=1e-15)
+    # by hand in the last interval of both: rows 9.4 and 6.8 at a share of 0.6, 0.8 of the way between
+    assert read(2.2, 1.7) == pytest.approx((9.4 + 0.8 * (6.8 - 9.4), (6.8 - 9.4) / 1.5))

@@ -495,3 +495,52 @@ def test_a_zero_length_net_against_the_full_refactorisation(monkeypatch):
     monkeypatch.setattr(mna, "Balance", FullBalance)
     refactored = mna.simulate(network, 1e-9, (0.36, 0.9, 1.44), nonlinear=elements)
     assert woodbury.crossings == pytest.approx(refactored.crossings, rel=1e-9)
+
+
+# the small solves
+
+def _correction(count, dense=True):
+    """A correction on an unequal matrix of count nodes, every node nonlinear."""
+    matrix = np.diag(np.arange(2.0, 2.0 + count)) + 0.3 * np.eye(count, k=1) + 0.2 * np.eye(count, k=-1)
+    return matrix, mna.Correction(matrix, np.eye(count), np.ones(count), list(range(count)), dense)
+
+
+def test_the_dense_factorisation_against_numpy_on_unequal_values():
+    matrix, correction = _correction(5)
+    assert correction.spread == pytest.approx(np.linalg.inv(matrix), rel=1e-13, abs=1e-15)
+    present, stored = np.array([0.1, 0.5, 0.2, 0.9, 0.4]), [1.0, -2.0, 0.5, 0.0, 3.0]
+    assert correction.base(present, 0.7, stored) == pytest.approx(
+        np.linalg.solve(matrix, present + 0.7 + np.array(stored)), rel=1e-13)
+
+
+def test_a_singular_dense_matrix_fails():
+    with pytest.raises(np.linalg.LinAlgError):
+        mna.Correction(np.zeros((5, 5)), np.eye(5), np.ones(5), [0, 2], True)
+
+
+@pytest.mark.parametrize("slope", [[0.5, 2.0, 0.0, 3.0, 1.5], [1.5, 3.0, 0.0, 2.0, 0.5]])
+def test_the_reduced_solve_of_five_nodes_against_numpy_in_both_orders(slope):
+    _, correction = _correction(5)
+    residual = [0.3, -0.1, 0.7, 0.2, -0.4]
+    matrix = np.eye(5) + np.array(slope)[:, None] * correction.coupling_array
+    expected = np.linalg.solve(matrix, np.array(slope) * np.array(residual))
+    assert correction.reduced(slope, residual) == pytest.approx(expected, rel=1e-13, abs=1e-16)
+
+
+def test_a_singular_reduced_solve_fails():
+    _, correction = _correction(3)
+    # the first node uncoupled, and a slope of -1 / S[0][0] there, leave I + D S a zero first row
+    correction.coupling_array[0, 1:] = 0.0
+    slope = [-1.0 / correction.coupling[0][0], 2.0, 0.5]
+    with pytest.raises(np.linalg.LinAlgError):
+        correction.reduced(slope, [1.0, 1.0, 1.0])
+
+
+def test_dense_stamping_against_the_sparse_matrices():
+    network = rctree.Network("coupled", ["a", "b", "c"], [(0, 1, 100.0), (1, 2, 250.0)],
+                             [(0, None, 1 * FF), (1, 2, 0.4 * FF), (2, None, 3 * FF)], rctree.drive(1.8, 50.0),
+                             [(0, 50.0)])
+    sparse, dense = mna.matrices(network), mna.matrices(network, dense=True)
+    for first, second in zip(sparse[:2], dense[:2]):
+        assert first.toarray() == pytest.approx(second, rel=1e-15)
+    assert sparse[2] == pytest.approx(dense[2])

@@ -20,6 +20,7 @@ from operator import mul
 from typing import Callable, Optional
 
 import numpy as np
+from scipy.linalg.lapack import dgesv as gesv, dgetrf as getrf, dgetrs as getrs
 from scipy.sparse import csc_matrix
 from scipy.sparse.linalg import splu
 
@@ -34,7 +35,7 @@ ROOT_TOLERANCE = 1e-12  # of the step, where the crossing search stops
 SPAN_ELMORES = 5.0      # window after the source's last corner, in the largest Elmore delay
 NEWTON_ITERATIONS = 40  # Newton steps within one time step before the step is rejected
 NEWTON_TOLERANCE = 1e-9 # largest Newton update at convergence, as a share of the swing
-DENSE_NODES = 200       # networks up to this size keep a dense inverse for Newton's iteration
+DENSE_NODES = 200       # networks up to this size keep a dense factorisation for Newton's iteration
 SMALL_NODES = 4         # networks up to this size with nonlinear elements are stepped on lists
 SWEEP_POINTS = 145      # voltages over the swing at which each node's least capacitance is sought
 
@@ -85,8 +86,9 @@ class Nonlinear:
 
 # matrices
 
-def matrices(network):
-    """Sparse G and C, and the Norton conductance that carries the source into each node."""
+def matrices(network, dense=False):
+    """Sparse G and C, or dense ones where asked, and the Norton conductance that carries the source
+    into each node."""
     count = len(network.nodes)
     for node, value in network.source_resistors:
         if not value > 0:
@@ -97,6 +99,17 @@ def matrices(network):
                               f"{'ground' if b is None else network.nodes[b]} is {value:g}, not positive")
 
     def stamped(elements, inverse):
+        if dense:
+            # stamped in place, because building a sparse matrix costs more than a small network's run
+            matrix = np.zeros((count, count))
+            for a, b, value in elements:
+                value = 1.0 / value if inverse else value
+                matrix[a, a] += value
+                if b is not None:
+                    matrix[b, b] += value
+                    matrix[a, b] -= value
+                    matrix[b, a] -= value
+            return matrix
         rows, columns, values = [], [], []
         for a, b, value in elements:
             value = 1.0 / value if inverse else value
@@ -220,10 +233,16 @@ class Correction:
             self.rows = [[row[node] for node in nodes] for row in inverse]
             self.spread = np.array(self.rows)
         elif dense:
-            inverse = np.linalg.inv(matrix)
-            self.carry, self.feed, self.inverse = carry, inverse @ feed, inverse
-            self.solve = None
-            self.spread = np.ascontiguousarray(inverse[:, nodes])
+            # LAPACK's LU directly, because an inverse costs three times the factorisation and
+            # scipy's wrappers cost more than the back-substitution at this size
+            factor, pivots, info = getrf(matrix)
+            if info != 0:
+                raise np.linalg.LinAlgError("singular")
+            self.carry, self.feed = carry, feed
+            self.solve = lambda right: getrs(factor, pivots, right)[0]
+            picked = np.zeros((matrix.shape[0], len(nodes)))
+            picked[nodes, np.arange(len(nodes))] = 1.0
+            self.spread = self.solve(picked)
         else:
             factor = splu(matrix.tocsc())
             self.carry, self.feed, self.solve = carry, feed, factor.solve
@@ -238,8 +257,6 @@ class Correction:
         if self.small:
             return [sum(map(mul, moved, present)) + fed * level + sum(map(mul, row, stored))
                     for moved, fed, row in zip(self.moved, self.fed, self.rows)]
-        if self.solve is None:
-            return self.inverse @ (self.carry @ present) + self.feed * level + self.spread @ np.array(stored)
         right = self.carry @ present + self.feed * level
         for index, node in enumerate(self.nodes):
             right[node] += stored[index]
@@ -286,8 +303,11 @@ class Correction:
             return [(d * r0 - b * r1) / determinant, (a * r1 - c * r0) / determinant]
         slope = np.array(slope)
         matrix = slope[:, None] * self.coupling_array
-        matrix[np.diag_indices(count)] += 1.0
-        return np.linalg.solve(matrix, slope * np.array(residual)).tolist()
+        matrix.flat[::count + 1] += 1.0
+        _, _, solution, info = gesv(matrix, slope * np.array(residual), overwrite_a=1, overwrite_b=1)
+        if info != 0:
+            raise np.linalg.LinAlgError("singular")
+        return solution.tolist()
 
 
 class Balance:
@@ -336,7 +356,8 @@ class Balance:
         self.dense = count <= DENSE_NODES
         self.small = count <= SMALL_NODES
         if self.dense:
-            self.conductance, self.capacitance = conductance.toarray(), capacitance.toarray()
+            self.conductance, self.capacitance = (matrix.toarray() if hasattr(matrix, "toarray") else np.array(matrix)
+                                                  for matrix in (conductance, capacitance))
             self.capacitance[self.nodes, self.nodes] += self.least
         else:
             self.conductance = conductance
@@ -382,11 +403,10 @@ class Balance:
         what the elements add to the step's balance beyond the linear matrix. The currents and charges
         themselves, with their slopes, are kept in self.raw."""
         current, current_slope, charge, charge_slope = self.raw = self.evaluate(moment, voltages)
-        least = self.least
-        values = [(charge[index] - least[index] * voltages[index]) / step - weight * current[index]
-                  for index in range(len(voltages))]
-        slopes = [(charge_slope[index] - least[index]) / step - weight * current_slope[index]
-                  for index in range(len(voltages))]
+        values = [(stored - least * voltage) / step - weight * flowing
+                  for stored, least, voltage, flowing in zip(charge, self.least, voltages, current)]
+        slopes = [(capacitance - least) / step - weight * conductance
+                  for capacitance, least, conductance in zip(charge_slope, self.least, current_slope)]
         return values, slopes
 
     def correction(self, key, matrices, problem):
@@ -444,7 +464,8 @@ class Balance:
         base = found.base(present, level, stored)
         start = [base[node] for node in nodes] if self.small else base[nodes].tolist()
         if predicted is not None:
-            guess = [min(max(value, low[index]), high[index]) for index, value in enumerate(predicted)]
+            guess = [low[index] if value < low[index] else high[index] if value > high[index] else value
+                     for index, value in enumerate(predicted)]
 
         # Newton's iteration on the nonlinear nodes
         tolerance = NEWTON_TOLERANCE * self.swing
@@ -457,8 +478,11 @@ class Balance:
             update = []
             exact = knots is not None
             for row in range(count):
-                following = proposed[row]
-                held = min(max(following, low[row]), high[row])
+                following = held = proposed[row]
+                if held < low[row]:
+                    held = low[row]
+                elif held > high[row]:
+                    held = high[row]
                 if exact and (held != following or bisect.bisect_right(knots[row], held) !=
                               bisect.bisect_right(knots[row], guess[row])):
                     exact = False
@@ -557,8 +581,8 @@ def simulate(network, span, levels, tolerance=None, max_steps=MAX_STEPS, max_rej
     sense = 1.0 if source.final > 0 else -1.0
     levels = tuple(float(level) for level in levels)
     targets = np.array(levels)[:, None]
-    conductance, capacitance, feed = matrices(network)
     count = len(network.nodes)
+    conductance, capacitance, feed = matrices(network, bool(nonlinear) and count <= DENSE_NODES)
     limit = tolerance * abs(source.final)
     # Python floats throughout, because numpy's scalars cost many times their arithmetic
     span = float(span)

@@ -705,18 +705,23 @@ class Table:
         so it works on Python lists, not arrays, and its lists are bound once."""
         times, voltages, values = self.times.tolist(), self.voltages.tolist(), self.values
         delay = float(delay)
-        last_column, last_row = len(times) - 2, len(voltages) - 2
+        # A search among the inner points gives the interval, the end ones held, with no clamping.
+        inner_times, inner_voltages = times[1:-1], voltages[1:-1]
         # columns are turned into lists as a run first reaches them, because most are never read
         columns = {}
 
         def read(time, voltage):
             if delay:
                 time = time - delay
-            column = min(max(bisect.bisect_right(times, time) - 1, 0), last_column)
-            row = min(max(bisect.bisect_right(voltages, voltage) - 1, 0), last_row)
+            column = bisect.bisect_right(inner_times, time)
+            row = bisect.bisect_right(inner_voltages, voltage)
             t0, t1 = times[column], times[column + 1]
             v0, v1 = voltages[row], voltages[row + 1]
-            share = min(max((time - t0) / (t1 - t0), 0.0), 1.0)
+            share = (time - t0) / (t1 - t0)
+            if share < 0.0:
+                share = 0.0
+            elif share > 1.0:
+                share = 1.0
             before = columns.get(column)
             if before is None:
                 before = columns[column] = values[column].tolist()
@@ -762,9 +767,11 @@ def element(source, slew, node, threshold, found=None):
 
     current = found.reader(threshold)
 
+    inner = points[1:-1]
+
     # the charge's own segment slope, as ngspice's pwl charge gives it, so that Newton's Jacobian is exact
     def charge(voltage):
-        segment = min(max(bisect.bisect_right(points, voltage) - 1, 0), len(slopes) - 1)
+        segment = bisect.bisect_right(inner, voltage)
         return stored[segment] + slopes[segment] * (voltage - points[segment]), slopes[segment]
 
     first = 1 + ZERO_COLUMNS

@@ -125,8 +125,11 @@ def element(tables, pin, edge, slew, node, fanout=1):
     volts, stored = volts.tolist(), stored.tolist()
     slopes = [(stored[index + 1] - stored[index]) / (volts[index + 1] - volts[index]) for index in range(len(volts) - 1)]
 
+    inner = volts[1:-1]
+
+    # the segment from the inner points alone, the end segments reaching past the table
     def charge(voltage):
-        segment = min(max(bisect.bisect_right(volts, voltage) - 1, 0), len(slopes) - 1)
+        segment = bisect.bisect_right(inner, voltage)
         return fanout * (stored[segment] + slopes[segment] * (voltage - volts[segment])), fanout * slopes[segment]
 
     return mna.Nonlinear(node, charge=charge, knots=tuple(volts[1:-1]))
