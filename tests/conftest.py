@@ -3,7 +3,14 @@ from pathlib import Path
 
 import pytest
 
+from kuwirecalc.ngspice import one_thread
+
 CASES = Path(__file__).parent / "cases"
+
+# BLAS on one thread, as in every process of the product, because the ngspice tests and the rest run
+# side by side in make test, and OpenBLAS's threads spun for many CPU minutes on the 200-node tree of
+# tests/test_mna.py when the machine's other cores were busy.
+one_thread()
 
 # pytest.approx's default absolute tolerance of 1e-12 would swallow any figure in seconds or farads,
 # so a comparison here takes none unless it names one.
