@@ -1,0 +1,488 @@
+"""Wire-load models from placement statistics on the site grid and the layer RC, one Liberty file per
+corner, and OpenSTA's net capacitance on them."""
+
+import json
+import os
+import re
+import resource
+import shutil
+import subprocess
+import time as clock
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy
+from liberty.parser import parse_liberty
+
+from ..cells import kitlib, liberty
+from ..kit import corner as find_corner, full_name
+from ..tech import lef
+from ..tools import TCL
+
+BLOCKS = {"glue": 50.0, "datapath": 200.0, "subsystem": 800.0}   # um, side of the square block
+SITE = (0.46, 2.72)        # um, the unithd site's width and height
+DATABASE = 1000            # coordinate units per um, so that every site position is an integer for FLUTE
+DRAWS = 2000
+SEED = 28
+FANOUTS = tuple(range(1, 33))
+SLOPE_FANOUTS = tuple(range(17, 33))
+# fanouts past the table, drawn for the report's comparison with Liberty's linear extension
+BEYOND = (40, 64)
+LAYERS = ("met1", "met2")
+HALF_PERIMETER = "_half_perimeter"
+SELECTION = "block_area"
+CORNERS = ("tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95")
+
+# the check's netlist: one driver per net and its fanout of load pins
+CHECKED_FANOUTS = (1, 2, 5, 16, 32, 40, 64)
+DRIVER = ("sky130_fd_sc_hd__buf_8", "A", "X")
+LOAD = ("sky130_fd_sc_hd__inv_1", "A", "Y")
+CAPACITANCE_SHARE = 1e-3   # OpenSTA's net capacitance against our written model
+TOP = "wireload_fanouts"
+
+STEINER_SCRIPT = Path(__file__).with_name("flute_trees.py")
+TEMPLATE = TCL / "sta_wireload.tcl"
+COMMAND = "make wireload (kuwirecalc wireload --report reports/wireload.md)"
+FIGURE = "build/reports/wireload.png"
+
+
+class WireloadError(Exception):
+    pass
+
+
+# the draws
+
+def block_side(name):
+    if name not in BLOCKS:
+        raise WireloadError(f"unknown block {name!r}; blocks are {', '.join(BLOCKS)}")
+    return BLOCKS[name]
+
+
+def check_fanouts(fanouts):
+    for fanout in fanouts:
+        if int(fanout) != fanout or fanout < 1:
+            raise WireloadError(f"fanout {fanout} must be a whole number of at least 1")
+
+
+def grid(side):
+    """The columns and rows of whole sites inside a square of the side in um."""
+    columns, rows = int(side / SITE[0] + 1e-9), int(side / SITE[1] + 1e-9)
+    if columns < 1 or rows < 1:
+        raise WireloadError(f"a block of {side:g} um holds no whole {SITE[0]:g} um by {SITE[1]:g} um site")
+    return columns, rows
+
+
+def site_pitch():
+    return round(SITE[0] * DATABASE), round(SITE[1] * DATABASE)
+
+
+def draw_pins(side, pins, draws=DRAWS, seed=SEED):
+    """Pin positions in database units, one row per draw and the driver first. Every fanout takes the
+    first pins of a row, so the fanouts share their draws."""
+    if draws < 2:
+        raise WireloadError(f"{draws} draws give no standard error; draw at least 2")
+    columns, rows = grid(side)
+    generator = numpy.random.default_rng(seed)
+    pitch = site_pitch()
+    xs = generator.integers(0, columns, size=(draws, pins)) * pitch[0]
+    ys = generator.integers(0, rows, size=(draws, pins)) * pitch[1]
+    return xs, ys
+
+
+def half_perimeters(xs, ys, fanouts):
+    """The half-perimeter of each draw's first fanout + 1 pins, in database units."""
+    check_fanouts(fanouts)
+    found = numpy.empty((xs.shape[0], len(fanouts)), dtype=numpy.int64)
+    for column, fanout in enumerate(fanouts):
+        if fanout + 1 > xs.shape[1]:
+            raise WireloadError(f"fanout {fanout} needs {fanout + 1} pins, and a draw holds {xs.shape[1]}")
+        x, y = xs[:, :fanout + 1], ys[:, :fanout + 1]
+        found[:, column] = x.max(axis=1) - x.min(axis=1) + y.max(axis=1) - y.min(axis=1)
+    return found
+
+
+def steiner_lengths(blocks, fanouts, folder):
+    """The FLUTE tree length of every fanout of every draw, in database units, from one OpenROAD process.
+    blocks maps a name to its (xs, ys)."""
+    check_fanouts(fanouts)
+    if shutil.which("openroad") is None:
+        raise WireloadError("openroad is not installed")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    pins, lengths, log = folder / "pins.json", folder / "lengths.json", folder / "openroad.log"
+    for name, (xs, ys) in blocks.items():
+        if fanouts and max(fanouts) + 1 > xs.shape[1]:
+            raise WireloadError(f"{name}: fanout {max(fanouts)} needs {max(fanouts) + 1} pins, and a draw holds "
+                                f"{xs.shape[1]}")
+    pins.write_text(json.dumps({"fanouts": list(fanouts), "blocks": [
+        {"name": name, "xs": xs.tolist(), "ys": ys.tolist()} for name, (xs, ys) in blocks.items()]}))
+    lengths.unlink(missing_ok=True)
+
+    done = subprocess.run(["openroad", "-python", "-no_init", "-no_splash", "-exit", str(STEINER_SCRIPT),
+                           str(pins), str(lengths)], cwd=folder, stdin=subprocess.DEVNULL, capture_output=True,
+                          text=True)
+    log.write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or not lengths.is_file():
+        raise WireloadError(f"openroad's Steiner trees failed with status {done.returncode}; see {log}")
+    found = json.loads(lengths.read_text())["lengths"]
+
+    # every draw and fanout back, as whole database units
+    result = {}
+    for name, (xs, _) in blocks.items():
+        array = numpy.asarray(found.get(name, []), dtype=numpy.int64)
+        if array.shape != (xs.shape[0], len(fanouts)):
+            raise WireloadError(f"{lengths}: block {name} has lengths of shape {array.shape}, not "
+                                f"{(xs.shape[0], len(fanouts))}")
+        result[name] = array
+    return result
+
+
+@dataclass
+class Statistics:
+    block: str
+    side: float                 # um
+    fanouts: tuple
+    tree: numpy.ndarray         # um, mean over the draws
+    tree_error: numpy.ndarray   # um, standard error of the mean
+    half: numpy.ndarray
+    half_error: numpy.ndarray
+
+    def at(self, kind, fanout):
+        values = self.tree if kind == "tree" else self.half
+        return float(values[self.fanouts.index(fanout)])
+
+
+def mean_and_error(lengths):
+    """Mean and standard error over the draws of each column, in um."""
+    values = numpy.asarray(lengths, dtype=float) / DATABASE
+    return values.mean(axis=0), values.std(axis=0, ddof=1) / numpy.sqrt(values.shape[0])
+
+
+def placement_statistics(folder, blocks=tuple(BLOCKS), draws=DRAWS, seed=SEED):
+    """Tree and half-perimeter means of every block at the table's fanouts and past them."""
+    fanouts = FANOUTS + BEYOND
+    drawn = {name: draw_pins(block_side(name), max(fanouts) + 1, draws, seed) for name in blocks}
+    trees = steiner_lengths(drawn, fanouts, folder)
+    found = {}
+    for name, (xs, ys) in drawn.items():
+        tree, tree_error = mean_and_error(trees[name])
+        half, half_error = mean_and_error(half_perimeters(xs, ys, fanouts))
+        found[name] = Statistics(name, BLOCKS[name], fanouts, tree, tree_error, half, half_error)
+    return found
+
+
+# the models
+
+def least_squares_slope(fanouts, lengths):
+    fanouts, lengths = numpy.asarray(fanouts, dtype=float), numpy.asarray(lengths, dtype=float)
+    if len(fanouts) < 2 or len(fanouts) != len(lengths):
+        raise WireloadError("a slope needs two or more fanouts, each with a length")
+    centred = fanouts - fanouts.mean()
+    if not numpy.any(centred):
+        raise WireloadError("a slope needs two different fanouts")
+    return float(numpy.sum(centred * (lengths - lengths.mean())) / numpy.sum(centred * centred))
+
+
+@dataclass(frozen=True)
+class Model:
+    name: str
+    area: float          # um2
+    resistance: float    # library resistance unit per um
+    capacitance: float   # library capacitance unit per um
+    slope: float         # um per fanout
+    lengths: tuple       # (fanout, um) in rising fanout
+
+    def length(self, fanout):
+        """Liberty's length of a fanout: the table's interpolation, extended by the slope past either end
+        and never negative."""
+        fanouts = [entry[0] for entry in self.lengths]
+        values = [entry[1] for entry in self.lengths]
+        if fanout <= fanouts[0]:
+            return max(values[0] - (fanouts[0] - fanout) * self.slope, 0.0)
+        if fanout >= fanouts[-1]:
+            return values[-1] + (fanout - fanouts[-1]) * self.slope
+        return float(numpy.interp(fanout, fanouts, values))
+
+
+def layer_rc(tech):
+    """Resistance in ohm/um and capacitance in F/um of a wire that runs half on met1 and half on met2,
+    each at its minimum width."""
+    wires = [lef.wire_rc(tech, name) for name in LAYERS]
+    return (sum(wire.r_per_um for wire in wires) / len(wires), sum(wire.c_per_um for wire in wires) / len(wires))
+
+
+def unit_of(text, units, source):
+    match = re.fullmatch(r"\s*([0-9.]+)\s*([a-zA-Z]+)\s*", str(text).strip('"'))
+    if not match or match[2].lower() not in units:
+        raise WireloadError(f"{source}: unit {text!r} is not one of {', '.join(units)}")
+    return float(match[1]) * units[match[2].lower()]
+
+
+def library_units(kit_library, source):
+    """The kit library's resistance unit in ohm and capacitance unit in F."""
+    resistance = kit_library.get_attribute("pulling_resistance_unit")
+    loads = kit_library.get_attributes("capacitive_load_unit")
+    if resistance is None or not loads:
+        raise WireloadError(f"{source}: no pulling_resistance_unit or no capacitive_load_unit")
+    scale, unit = loads[0]
+    capacitance = float(scale) * unit_of(f"1{kitlib.text_of(unit)}", {"pf": 1e-12, "ff": 1e-15}, source)
+    return unit_of(resistance, {"ohm": 1.0, "kohm": 1e3, "mohm": 1e6}, source), capacitance
+
+
+def models(found, tech, resistance_unit, capacitance_unit):
+    """Two models per block: the tree lengths under its name, the half-perimeter beside them."""
+    resistance, capacitance = layer_rc(tech)
+    made = []
+    for name, stats in found.items():
+        for suffix, kind in (("", "tree"), (HALF_PERIMETER, "half")):
+            lengths = tuple((fanout, stats.at(kind, fanout)) for fanout in FANOUTS)
+            slope = least_squares_slope(SLOPE_FANOUTS, [stats.at(kind, fanout) for fanout in SLOPE_FANOUTS])
+            made.append(Model(name + suffix, stats.side ** 2, resistance / resistance_unit,
+                              capacitance / capacitance_unit, slope, lengths))
+    return made
+
+
+# the Liberty file
+
+def library_name(corner_name):
+    return f"kuwirecalc_wireload_{corner_name}"
+
+
+def text(made, corner_name, kit_library, source, techlef, command):
+    """A library of wire-load groups whose header is the corner's kit header."""
+    heading = liberty.header(kit_library, library_name(corner_name), command, source).splitlines()
+    at = next(index for index, line in enumerate(heading) if line.startswith("library ("))
+    lines = [f"/* Generated by `{command}` from {DRAWS} draws of pins on the unithd site grid and the",
+             f"   layer RC of {Path(techlef).name}. Units, thresholds and operating conditions are copied",
+             f"   from the kit's {kitlib.text_of(kit_library.args[0])}. */", *heading[at:]]
+    for model in made:
+        lines += [f'    wire_load ("{model.name}") {{',
+                  f"        resistance : {liberty.number(model.resistance)};",
+                  f"        capacitance : {liberty.number(model.capacitance)};",
+                  f"        area : {liberty.number(model.area)};",
+                  f"        slope : {liberty.number(model.slope)};"]
+        lines += [f"        fanout_length ({fanout}, {liberty.number(length)});" for fanout, length in model.lengths]
+        lines.append("    }")
+
+    # the tree models by block area, the smallest block from zero
+    trees = sorted((model for model in made if not model.name.endswith(HALF_PERIMETER)), key=lambda model: model.area)
+    lines.append(f'    wire_load_selection ("{SELECTION}") {{')
+    low = 0.0
+    for model in trees:
+        lines.append(f'        wire_load_from_area ({liberty.number(low)}, {liberty.number(model.area)}, '
+                     f'"{model.name}");')
+        low = model.area
+    lines += ["    }", "}", ""]
+    return "\n".join(lines)
+
+
+def read_models(path):
+    """The models as written, read back from the file."""
+    path = Path(path)
+    if not path.is_file():
+        raise WireloadError(f"no wire-load file {path}")
+    try:
+        library = parse_liberty(path.read_text())
+    except Exception as error:
+        raise WireloadError(f"{path}: {error}") from None
+    found = []
+    for group in library.get_groups("wire_load"):
+        name = kitlib.text_of(group.args[0])
+        figures = {}
+        for attribute in ("resistance", "capacitance", "area", "slope"):
+            value = group.get_attribute(attribute)
+            if value is None:
+                raise WireloadError(f"{path}: wire_load {name} has no {attribute}")
+            figures[attribute] = float(value)
+        lengths = sorted((float(fanout), float(length)) for fanout, length in group.get_attributes("fanout_length"))
+        if not lengths:
+            raise WireloadError(f"{path}: wire_load {name} has no fanout_length")
+        found.append(Model(name, lengths=tuple(lengths), **figures))
+    if not found:
+        raise WireloadError(f"{path}: no wire_load group")
+    return found
+
+
+def write(corner_name, kit, folder, found, command):
+    corner = find_corner(corner_name)
+    techlef = kit.techlef(corner.rc)
+    tech = lef.read(techlef)
+    shipped = kit.liberty(corner_name)
+    kit_library = kitlib.read(shipped)
+    resistance_unit, capacitance_unit = library_units(kit_library, str(shipped))
+    made = models(found, tech, resistance_unit, capacitance_unit)
+    path = Path(folder) / f"{corner_name}.lib"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text(made, corner_name, kit_library, str(shipped), techlef, command))
+    return path, capacitance_unit
+
+
+# OpenSTA's net capacitance
+
+def net_name(fanout):
+    return f"fanout_{fanout}"
+
+
+def verilog(fanouts=CHECKED_FANOUTS):
+    """One buffer per checked fanout, each driving its own net into that many inverters."""
+    driver, driver_in, driver_out = DRIVER
+    load, load_in, load_out = LOAD
+    outputs = [f"out_{fanout}_{index}" for fanout in fanouts for index in range(fanout)]
+    lines = [f"module {TOP} (in, {', '.join(outputs)});", "  input in;", *[f"  output {port};" for port in outputs],
+             *[f"  wire {net_name(fanout)};" for fanout in fanouts], ""]
+    for fanout in fanouts:
+        net = net_name(fanout)
+        lines.append(f"  {driver} driver_{fanout} (.{driver_in}(in), .{driver_out}({net}));")
+        lines += [f"  {load} load_{fanout}_{index} (.{load_in}({net}), .{load_out}(out_{fanout}_{index}));"
+                  for index in range(fanout)]
+    return "\n".join(lines + ["endmodule", ""])
+
+
+def load_pin_capacitance(cell_library):
+    """The load pin's rise and fall capacitance from our cell library, in its capacitance unit."""
+    library = kitlib.read(cell_library, [LOAD[0]])
+    for pin in kitlib.cell_group(library, LOAD[0]).get_groups("pin"):
+        if kitlib.text_of(pin.args[0]) == LOAD[1]:
+            values = [pin.get_attribute(name) for name in ("rise_capacitance", "fall_capacitance")]
+            if None in values:
+                raise WireloadError(f"{cell_library}: pin {LOAD[1]} of {LOAD[0]} has no rise or fall capacitance")
+            return tuple(float(value) for value in values)
+    raise WireloadError(f"{cell_library}: {LOAD[0]} has no pin {LOAD[1]}")
+
+
+VALUE = r"(-?[0-9.]+(?:e[-+]?\d+)?)"
+NET_LINES = [re.compile(pattern) for pattern in (
+    r"Net \S+$", r"\s*Number of (drivers|loads|pins): \d+$", r"(Driver|Load) pins$",
+    r"\s*\S+ (input|output) \(\S+\)( .*)?$", r"$")]
+CAPACITANCE_LINE = re.compile(rf"\s*(Pin|Wire|Total) capacitance: {VALUE}(?:-{VALUE})?$")
+
+
+def parse(lines, log):
+    """Each model's and net's (least, greatest) pin, wire and total capacitance in fF. A warning, an
+    error, a line outside the frames and a line that is not understood each fail with the log's line."""
+    found, block = {}, None
+    for number, line in enumerate(lines, 1):
+        here = f"{log}, line {number}"
+        if re.match(r"\s*(\[?warning|\[?error)\b", line, re.I):
+            raise WireloadError(f"{here}: OpenSTA said {line.strip()!r}")
+        words = line.split()
+        if block is None:
+            if words[:2] == ["wireload", "begin"] and len(words) == 4:
+                block = (words[2], words[3], {})
+            elif words[:2] == ["wireload", "version"] and len(words) == 3:
+                found["version"] = words[2]
+            else:
+                raise WireloadError(f"{here}: a line outside OpenSTA's framed reports: {line!r}")
+            continue
+        if words == ["wireload", "end"]:
+            model, net, figures = block
+            if set(figures) != {"Pin", "Wire", "Total"}:
+                raise WireloadError(f"{here}: the report of {net} under {model} lacks a capacitance")
+            found[(model, net)] = figures
+            block = None
+            continue
+        match = CAPACITANCE_LINE.match(line)
+        if match:
+            block[2][match[1]] = (float(match[2]), float(match[3] or match[2]))
+        elif not any(pattern.match(line) for pattern in NET_LINES):
+            raise WireloadError(f"{here}: a line of report_net not understood: {line!r}")
+    if block is not None:
+        raise WireloadError(f"{log}: the report of {block[1]} under {block[0]} never ends")
+    if "version" not in found:
+        raise WireloadError(f"{log}: no OpenSTA version")
+    return found
+
+
+def run_sta(wireload_file, cell_library, folder, names):
+    """OpenSTA's report of every net under every named model, one session per model."""
+    if shutil.which("sta") is None:
+        raise WireloadError("sta (OpenSTA) is not installed")
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "fanouts.v").write_text(verilog())
+    environment = {**os.environ, "CELLS": str(Path(cell_library).resolve()),
+                   "WIRELOAD": str(Path(wireload_file).resolve()),
+                   "WIRELOAD_LIBRARY": library_name(Path(wireload_file).stem), "VERILOG": str(folder / "fanouts.v"),
+                   "TOP": TOP, "NETS": " ".join(net_name(fanout) for fanout in CHECKED_FANOUTS)}
+    found = {}
+    for name in names:
+        log = folder / f"sta_{name}.log"
+        done = subprocess.run(["sta", "-no_splash", "-no_init", "-exit", str(TEMPLATE)], cwd=folder,
+                              env={**environment, "MODEL": name}, stdin=subprocess.DEVNULL, capture_output=True,
+                              text=True)
+        log.write_text(done.stdout + done.stderr)
+        if done.returncode != 0:
+            raise WireloadError(f"sta exited with status {done.returncode}; see {log}")
+        found.update(parse((done.stdout + done.stderr).splitlines(), log))
+    return found
+
+
+@dataclass(frozen=True)
+class Comparison:
+    corner: str
+    model: str
+    fanout: int
+    quantity: str      # wire or total
+    ours: float        # fF
+    theirs: tuple      # fF, OpenSTA's least and greatest
+
+    @property
+    def error(self):
+        return max(abs(value - self.ours) / self.ours for value in self.theirs)
+
+
+def compare(corner_name, written, report, pins, capacitance_unit):
+    """OpenSTA's wire and total capacitance of each net against our written model, wire plus pins. The
+    wire must be the model's at every edge, and the total lies between the rise and fall pins'."""
+    femto = capacitance_unit / 1e-15
+    found = []
+    for model in written:
+        for fanout in CHECKED_FANOUTS:
+            key = (model.name, net_name(fanout))
+            if key not in report:
+                raise WireloadError(f"{corner_name}: OpenSTA gave no report of {key[1]} under {key[0]}")
+            wire = model.length(fanout) * model.capacitance * femto
+            figures = report[key]
+            found.append(Comparison(corner_name, model.name, fanout, "wire", wire, figures["Wire"]))
+            totals = sorted(wire + fanout * pin * femto for pin in pins)
+            found.append(Comparison(corner_name, model.name, fanout, "total low", totals[0], figures["Total"][:1]))
+            found.append(Comparison(corner_name, model.name, fanout, "total high", totals[1], figures["Total"][1:]))
+    return found
+
+
+def check(path, cell_library, folder):
+    """Every model of one written file through OpenSTA; returns the comparisons and OpenSTA's version."""
+    corner_name = Path(path).stem
+    written = read_models(path)
+    report = run_sta(path, cell_library, folder, [model.name for model in written])
+    pins = load_pin_capacitance(cell_library)
+    capacitance_unit = library_units(kitlib.read(cell_library), str(cell_library))[1]
+    return compare(corner_name, written, report, pins, capacitance_unit), report["version"]
+
+
+def misses(comparisons):
+    return [entry for entry in comparisons if entry.error > CAPACITANCE_SHARE]
+
+
+# the run
+
+def run(corners, kit, build, cell_library, command, draws=DRAWS, seed=SEED):
+    """The statistics, each corner's file and OpenSTA's comparison on it, with their CPU times."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    wall = clock.time()
+    found = placement_statistics(Path(build) / "wireload" / "steiner", draws=draws, seed=seed)
+    steiner = resource.getrusage(resource.RUSAGE_CHILDREN)
+    steiner_wall = clock.time() - wall
+    files, comparisons, versions = {}, [], set()
+    for corner_name in corners:
+        path, _ = write(corner_name, kit, Path(build) / "lib" / "wireload", found, command)
+        files[corner_name] = path
+        entries, version = check(path, cell_library, Path(build) / "wireload" / corner_name)
+        comparisons += entries
+        versions.add(version)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return {"statistics": found, "files": files, "comparisons": comparisons, "versions": sorted(versions),
+            "steiner_seconds": steiner.ru_utime + steiner.ru_stime - before.ru_utime - before.ru_stime,
+            "steiner_wall": steiner_wall,
+            "sta_seconds": after.ru_utime + after.ru_stime - steiner.ru_utime - steiner.ru_stime,
+            "wall": clock.time() - wall}

@@ -1,0 +1,20 @@
+# OpenSTA's net capacitance of the wire-load check's nets under one model of a wire-load file.
+# Every report is framed by "wireload begin" and "wireload end", which kuwirecalc.peers.wireload
+# reads; any other line is an error there.
+
+read_liberty $::env(CELLS)
+read_liberty $::env(WIRELOAD)
+read_verilog $::env(VERILOG)
+link_design $::env(TOP)
+set_cmd_units -capacitance fF
+puts "wireload version [sta::version]"
+
+# One model per session, because OpenSTA 3.1 keeps the wire capacitance of the first model that
+# a report used when set_wire_load_model later names another.
+set_wire_load_mode top
+set_wire_load_model -name $::env(MODEL) -library $::env(WIRELOAD_LIBRARY)
+foreach net $::env(NETS) {
+    puts "wireload begin $::env(MODEL) $net"
+    report_net -digits 6 $net
+    puts "wireload end"
+}
