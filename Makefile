@@ -21,7 +21,7 @@ LOADS :=
 LIBRARIES := $(foreach kind,$(KINDS),build/lib/$(kind)/$(CORNER).lib)
 export TMPDIR ?= /tmp
 
-.PHONY: venv lib receivers-lib assemble rebuilt netlists map reference-report wires layer-report solver-report solver-equal-accuracy solver-nonlinear solver-nonlinear-report solver-speed playback playback-current driver-report receiver-tables receivers receivers-sample estimate stage-check stage-report stage-zero stage-zero-report peers peers-check test test-spice test-other signoff clean
+.PHONY: venv lib receivers-lib assemble rebuilt netlists map reference-report wires layer-report solver-report solver-equal-accuracy solver-nonlinear solver-nonlinear-report solver-speed playback playback-current driver-report receiver-tables receivers receivers-sample estimate stage-check stage-report stage-zero stage-zero-report peers peers-check wireload wireload-check test test-spice test-other signoff clean
 
 venv: .venv/installed
 .venv/installed: pyproject.toml
@@ -154,6 +154,15 @@ peers: assemble-plain
 # the same without writing the report, as CI runs it after the stage check
 peers-check: assemble-plain
 	$(KUWIRECALC) peers $(NET) --corner $(CORNER) --library build/lib/plain/$(CORNER).lib
+
+# the wire-load models of tt, ss and ff from the site grid and the layer RC, the tt sample in lib/wireload,
+# reports/wireload.md and its figure in build/reports; fails on an OpenSTA warning or a net capacitance off ours
+wireload: assemble-plain
+	$(KUWIRECALC) wireload --library build/lib/plain/$(CORNER).lib --sample lib/wireload --report reports/wireload.md
+
+# the same files and OpenSTA's check as CI runs them, with the tt file held to the committed sample
+wireload-check: assemble-plain
+	$(KUWIRECALC) wireload --library build/lib/plain/$(CORNER).lib --check-sample lib/wireload
 
 # the tests that run ngspice beside the rest, because they take about half of the time
 test: venv

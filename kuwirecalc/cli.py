@@ -644,6 +644,52 @@ def _peers(arguments):
     return 0
 
 
+def _wireload(arguments):
+    from .kit import kit as find_kit
+    from .peers import wireload
+
+    corners = arguments.corners or list(wireload.CORNERS)
+    result = wireload.run(corners, find_kit(), arguments.build, arguments.library, wireload.GENERATOR)
+    for corner_name, path in result["files"].items():
+        print(f"wrote {path}")
+    for name, stats in result["statistics"].items():
+        last = stats.fanouts.index(wireload.FANOUTS[-1])
+        print(f"{name}: fanout {wireload.FANOUTS[-1]} tree {stats.tree[last]:.1f} um, half-perimeter "
+              f"{stats.half[last]:.1f} um")
+    print(f"Steiner trees {result['steiner_seconds']:.1f} CPU s ({result['steiner_wall']:.1f} s wall), OpenSTA "
+          f"{result['sta_seconds']:.1f} CPU s, {result['wall']:.0f} s wall")
+
+    # the committed sample of the tt file
+    tt = result["files"].get("tt_025C_1v80")
+    if (arguments.sample or arguments.check_sample) and tt is None:
+        raise wireload.WireloadError("the sample is the tt file, and tt_025C_1v80 was not written")
+    if arguments.sample:
+        Path(arguments.sample).mkdir(parents=True, exist_ok=True)
+        (Path(arguments.sample) / tt.name).write_bytes(tt.read_bytes())
+        print(f"wrote {Path(arguments.sample) / tt.name}")
+    if arguments.check_sample:
+        sample = Path(arguments.check_sample) / tt.name
+        if not sample.is_file() or sample.read_bytes() != tt.read_bytes():
+            raise wireload.WireloadError(f"{tt} is not the committed {sample}; run `make wireload` and commit it")
+        print(f"{tt} is the committed {sample} byte for byte")
+
+    if arguments.report:
+        cores = len(os.sched_getaffinity(0))
+        wireload.figure(result["statistics"], wireload.read_models(tt or next(iter(result["files"].values()))),
+                        wireload.FIGURE)
+        Path(arguments.report).write_text(wireload.report(result, cores))
+        print(f"wrote {arguments.report} and {wireload.FIGURE}")
+    missed = wireload.misses(result["comparisons"])
+    for entry in missed:
+        print(f"miss: {entry.corner} {entry.model} fanout {entry.fanout} {entry.quantity}: OpenSTA "
+              f"{entry.theirs} fF against our {entry.ours:.6g} fF ({entry.error:.2%})", file=sys.stderr)
+    worst = max(result["comparisons"], key=lambda entry: entry.error)
+    print(f"{len(missed)} of {len(result['comparisons'])} OpenSTA net capacitances outside "
+          f"{wireload.CAPACITANCE_SHARE:.1%} of our models; worst {worst.error:.2e} ({worst.corner} {worst.model} "
+          f"fanout {worst.fanout} {worst.quantity})")
+    return 1 if missed else 0
+
+
 def main(argv=None):
     from .ngspice import one_thread
 
@@ -845,6 +891,17 @@ def main(argv=None):
     step.add_argument("--build", default="build")
     step.add_argument("--cores", type=int)
     step.set_defaults(run=_peers)
+
+    step = commands.add_parser("wireload", help="wire-load models of each corner from the site grid and the layer "
+                                                "RC, with OpenSTA's net capacitance on them")
+    step.add_argument("--corners", nargs="+", metavar="CORNER", help="corners to write (default: tt, ss and ff)")
+    step.add_argument("--library", default="build/lib/plain/tt_025C_1v80.lib",
+                      help="the cell library that OpenSTA reads beside each file")
+    step.add_argument("--sample", metavar="FOLDER", help="copy the tt file into this folder")
+    step.add_argument("--check-sample", metavar="FOLDER", help="fail unless the tt file is this folder's byte for byte")
+    step.add_argument("--report", help="write this report and its figure")
+    step.add_argument("--build", default="build")
+    step.set_defaults(run=_wireload)
 
     arguments = parser.parse_args(argv)
     try:
