@@ -251,6 +251,14 @@ def test_comparison_takes_the_worse_end_in_both_orders():
     just_past = Comparison("tt", "glue", 1, "wire", 10.0, (10.0101,))
     within = Comparison("tt", "glue", 1, "wire", 10.0, (10.0099,))
     assert wireload.misses([within, just_past]) == [just_past]
+    assert wireload.misses([just_past, within]) == [just_past]
+
+
+def test_unknown_corner_fails_on_the_command_line(capsys):
+    from kuwirecalc import cli
+
+    assert cli.main(["wireload", "--corners", "tt_025C_1v81"]) == 1
+    assert "unknown corner 'tt_025C_1v81'" in capsys.readouterr().err
 
 
 def test_compare_adds_the_pins_and_fails_on_a_missing_net():

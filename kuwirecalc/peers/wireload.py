@@ -469,6 +469,10 @@ def misses(comparisons):
 
 def run(corners, kit, build, cell_library, command, draws=DRAWS, seed=SEED):
     """The statistics, each corner's file and OpenSTA's comparison on it, with their CPU times."""
+    for corner_name in corners:
+        find_corner(corner_name)
+    if not Path(cell_library).is_file():
+        raise WireloadError(f"no cell library {cell_library}; run `make assemble-plain` first")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     wall = clock.time()
     found = placement_statistics(Path(build) / "wireload" / "steiner", draws=draws, seed=seed)

@@ -344,6 +344,25 @@ CI, on two cores, is in the CI table below.
 | `make stage-check` | 156 | 68.0 | 523.8 |
 | `make stage-zero` | 46 | 85 | none |
 
+### Wire-load models
+
+Before placement a net has only its fanout, so `kuwirecalc wireload` writes wire-load models from
+placement statistics. For each fanout from 1 to 32, pins are drawn on the unithd site grid inside
+square blocks named `glue` (50 um), `datapath` (200 um) and `subsystem` (800 um), and OpenROAD's FLUTE
+gives each draw's Steiner tree in one `openroad -python` process. Each corner's file
+`build/lib/wireload/CORNER.lib` (tt, ss and ff, from the nom, max and min technology LEF) holds the
+tree lengths under the block's name, the half-perimeter lengths under the name with
+`_half_perimeter` appended, and a `wire_load_selection` by block area. The tt file is committed in
+`lib/wireload/`. `tcl/sta_wireload.tcl` sets each model in OpenSTA, whose net capacitance must equal
+ours, wire plus pins, within 0.1% at fanouts 1 to 64, with no warning in its log.
+`reports/wireload.md` gives the lengths and how far Liberty's linear extension lies from the drawn
+lengths past fanout 32.
+
+| command | does |
+|---|---|
+| `make wireload` | writes the three files, the tt sample, `reports/wireload.md` and its figure, and runs OpenSTA's check |
+| `make wireload-check` | writes the three files, runs OpenSTA's check and fails unless the tt file is the committed sample |
+
 ## Tools
 
 The tools that the project needs are ngspice with its shared library libngspice, Magic, OpenROAD,
