@@ -280,3 +280,26 @@ def test_netlist_has_each_fanout():
     text = wireload.verilog((1, 3))
     assert text.count("sky130_fd_sc_hd__inv_1 load_3_") == 3
     assert "sky130_fd_sc_hd__buf_8 driver_1 (.A(in), .X(fanout_1));" in text
+
+
+TINY_LIBRARY = """library (tiny) {
+    capacitive_load_unit (1, "pf");
+    pulling_resistance_unit : "1kohm";
+    cell ("sky130_fd_sc_hd__buf_8") { area : 10; }
+    cell ("sky130_fd_sc_hd__inv_1") { area : 2;
+        pin ("A") { direction : "input"; rise_capacitance : 0.0021; fall_capacitance : 0.0019; } }
+}
+"""
+
+
+def test_design_area_and_load_pins_from_a_small_library(tmp_path):
+    path = tmp_path / "tiny.lib"
+    path.write_text(TINY_LIBRARY)
+    # seven buffers and 1 + 2 + 5 + 16 + 32 + 40 + 64 = 160 inverters
+    assert wireload.design_area(path) == pytest.approx(7 * 10 + 160 * 2)
+    assert wireload.load_pin_capacitance(path) == (0.0021, 0.0019)
+    # another file, because the Liberty reader keeps each path's text
+    garbled = tmp_path / "without_fall.lib"
+    garbled.write_text(TINY_LIBRARY.replace("fall_capacitance : 0.0019; ", ""))
+    with pytest.raises(WireloadError, match="no rise or fall capacitance"):
+        wireload.load_pin_capacitance(garbled)

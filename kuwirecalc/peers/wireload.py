@@ -395,7 +395,8 @@ def parse(lines, log):
 
 
 def run_sta(wireload_file, cell_library, folder, names):
-    """OpenSTA's report of every net under every named model, one session per model."""
+    """OpenSTA's report of every net under every named model, one session per model, and under the
+    selection by area in a session of its own, whose reports are kept under the name selection."""
     if shutil.which("sta") is None:
         raise WireloadError("sta (OpenSTA) is not installed")
     folder = Path(folder).resolve()
@@ -406,11 +407,11 @@ def run_sta(wireload_file, cell_library, folder, names):
                    "WIRELOAD_LIBRARY": library_name(Path(wireload_file).stem), "VERILOG": str(folder / "fanouts.v"),
                    "TOP": TOP, "NETS": " ".join(net_name(fanout) for fanout in CHECKED_FANOUTS)}
     found = {}
-    for name in names:
-        log = folder / f"sta_{name}.log"
+    for name in [*names, ""]:
+        log = folder / f"sta_{name or 'selection'}.log"
         done = subprocess.run(["sta", "-no_splash", "-no_init", "-exit", str(TEMPLATE)], cwd=folder,
-                              env={**environment, "MODEL": name}, stdin=subprocess.DEVNULL, capture_output=True,
-                              text=True)
+                              env={**environment, "MODEL": name, "SELECTION": SELECTION}, stdin=subprocess.DEVNULL,
+                              capture_output=True, text=True)
         log.write_text(done.stdout + done.stderr)
         if done.returncode != 0:
             raise WireloadError(f"sta exited with status {done.returncode}; see {log}")
@@ -452,13 +453,27 @@ def compare(corner_name, written, report, pins, capacitance_unit):
 
 
 def check(path, cell_library, folder):
-    """Every model of one written file through OpenSTA; returns the comparisons and OpenSTA's version."""
+    """Every model of one written file through OpenSTA; returns the comparisons, OpenSTA's version and
+    the greatest wire capacitance in fF that OpenSTA gave under the selection by area."""
     corner_name = Path(path).stem
     written = read_models(path)
     report = run_sta(path, cell_library, folder, [model.name for model in written])
     pins = load_pin_capacitance(cell_library)
     capacitance_unit = library_units(kitlib.read(cell_library), str(cell_library))[1]
-    return compare(corner_name, written, report, pins, capacitance_unit), report["version"]
+    selected = max(report[("selection", net_name(fanout))]["Wire"][1] for fanout in CHECKED_FANOUTS)
+    return compare(corner_name, written, report, pins, capacitance_unit), report["version"], selected
+
+
+def design_area(cell_library, fanouts=CHECKED_FANOUTS):
+    """The check netlist's cell area in um2 from our cell library."""
+    library = kitlib.read(cell_library, [DRIVER[0], LOAD[0]])
+    areas = {}
+    for cell in (DRIVER[0], LOAD[0]):
+        value = kitlib.cell_group(library, cell).get_attribute("area")
+        if value is None:
+            raise WireloadError(f"{cell_library}: {cell} has no area")
+        areas[cell] = float(value)
+    return len(fanouts) * areas[DRIVER[0]] + sum(fanouts) * areas[LOAD[0]]
 
 
 def misses(comparisons):
@@ -478,16 +493,17 @@ def run(corners, kit, build, cell_library, command, draws=DRAWS, seed=SEED):
     found = placement_statistics(Path(build) / "wireload" / "steiner", draws=draws, seed=seed)
     steiner = resource.getrusage(resource.RUSAGE_CHILDREN)
     steiner_wall = clock.time() - wall
-    files, layers, comparisons, versions = {}, {}, [], set()
+    files, layers, selections, comparisons, versions = {}, {}, {}, [], set()
     for corner_name in corners:
         path, rc = write(corner_name, kit, Path(build) / "lib" / "wireload", found, command, draws)
         files[corner_name] = path
         layers[corner_name] = rc
-        entries, version = check(path, cell_library, Path(build) / "wireload" / corner_name)
+        entries, version, selections[corner_name] = check(path, cell_library, Path(build) / "wireload" / corner_name)
         comparisons += entries
         versions.add(version)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return {"statistics": found, "files": files, "layers": layers, "draws": draws, "seed": seed, "comparisons": comparisons, "versions": sorted(versions),
+    return {"statistics": found, "files": files, "layers": layers, "draws": draws, "seed": seed, "selections": selections,
+            "area": design_area(cell_library), "comparisons": comparisons, "versions": sorted(versions),
             "steiner_seconds": steiner.ru_utime + steiner.ru_stime - before.ru_utime - before.ru_stime,
             "steiner_wall": steiner_wall,
             "sta_seconds": after.ru_utime + after.ru_stime - steiner.ru_utime - steiner.ru_stime,
@@ -626,5 +642,14 @@ def report(result, cores, figure_path=FIGURE):
         lines.append(f"| {corner_name} | {count[corner_name]} | {entry.error:.2e} | {entry.model}, fanout "
                      f"{entry.fanout}, {entry.quantity} |")
     missed = misses(comparisons)
+    area = result["area"]
+    trees = sorted((model for model in written if not model.name.endswith(HALF_PERIMETER)), key=lambda model: model.area)
+    picked = next((model.name for model in trees if area <= model.area), trees[-1].name)
     lines += ["", f"{len(missed)} of {len(comparisons)} figures lie outside {CAPACITANCE_SHARE:.1%}.", ""]
+    selected = max(result["selections"].values())
+    lines.append(f"The netlist's cells cover {area:.0f} um2, so the selection `{SELECTION}` picks `{picked}`. Under "
+                 f"`set_wire_load_selection_group {SELECTION}` OpenSTA gave at most {selected:g} fF of wire on any "
+                 "net at any corner" + (", so it reads the selection but does not apply it, and the selection is "
+                 "held only by our own reading of the file." if selected == 0 else "."))
+    lines.append("")
     return "\n".join(lines)
