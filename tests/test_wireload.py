@@ -267,13 +267,13 @@ def test_compare_adds_the_pins_and_fails_on_a_missing_net():
                                                     "Total": (0.1 * model.length(fanout) + fanout * 2.0,
                                                               0.1 * model.length(fanout) + fanout * 2.5)}
               for fanout in wireload.CHECKED_FANOUTS}
-    found = wireload.compare("tt", [model], report, (2.5e-3, 2.0e-3), 1e-12)
+    found = wireload.compare("tt", [model], report, (2.5, 2.0), 1e-12, 1e-15)
     assert not wireload.misses(found)
     at_64 = [entry for entry in found if entry.fanout == 64 and entry.quantity == "wire"][0]
     assert at_64.ours == pytest.approx(0.1 * (40.0 + 32 * 3.0))
     del report[("glue", "fanout_40")]
     with pytest.raises(WireloadError, match="no report of fanout_40 under glue"):
-        wireload.compare("tt", [model], report, (2.0e-3, 2.0e-3), 1e-12)
+        wireload.compare("tt", [model], report, (2.0, 2.0), 1e-12, 1e-15)
 
 
 def test_netlist_has_each_fanout():

@@ -15,7 +15,7 @@ import numpy
 from liberty.parser import parse_liberty
 
 from ..cells import kitlib, liberty
-from ..kit import corner as find_corner, full_name
+from ..kit import corner as find_corner
 from ..tech import lef
 from ..tools import TCL
 
@@ -433,20 +433,20 @@ class Comparison:
         return max(abs(value - self.ours) / self.ours for value in self.theirs)
 
 
-def compare(corner_name, written, report, pins, capacitance_unit):
+def compare(corner_name, written, report, pins, wire_unit, pin_unit):
     """OpenSTA's wire and total capacitance of each net against our written model, wire plus pins. The
-    wire must be the model's at every edge, and the total lies between the rise and fall pins'."""
-    femto = capacitance_unit / 1e-15
+    wire must be the model's at every edge, and the total lies between the rise and fall pins'. The
+    units are the capacitance units of the wire-load file and of the cell library, in F."""
     found = []
     for model in written:
         for fanout in CHECKED_FANOUTS:
             key = (model.name, net_name(fanout))
             if key not in report:
                 raise WireloadError(f"{corner_name}: OpenSTA gave no report of {key[1]} under {key[0]}")
-            wire = model.length(fanout) * model.capacitance * femto
+            wire = model.length(fanout) * model.capacitance * wire_unit / 1e-15
             figures = report[key]
             found.append(Comparison(corner_name, model.name, fanout, "wire", wire, figures["Wire"]))
-            totals = sorted(wire + fanout * pin * femto for pin in pins)
+            totals = sorted(wire + fanout * pin * pin_unit / 1e-15 for pin in pins)
             found.append(Comparison(corner_name, model.name, fanout, "total low", totals[0], figures["Total"][:1]))
             found.append(Comparison(corner_name, model.name, fanout, "total high", totals[1], figures["Total"][1:]))
     return found
@@ -459,9 +459,10 @@ def check(path, cell_library, folder):
     written = read_models(path)
     report = run_sta(path, cell_library, folder, [model.name for model in written])
     pins = load_pin_capacitance(cell_library)
-    capacitance_unit = library_units(kitlib.read(cell_library), str(cell_library))[1]
+    wire_unit = library_units(parse_liberty(Path(path).read_text()), str(path))[1]
+    pin_unit = library_units(kitlib.read(cell_library), str(cell_library))[1]
     selected = max(report[("selection", net_name(fanout))]["Wire"][1] for fanout in CHECKED_FANOUTS)
-    return compare(corner_name, written, report, pins, capacitance_unit), report["version"], selected
+    return compare(corner_name, written, report, pins, wire_unit, pin_unit), report["version"], selected
 
 
 def design_area(cell_library, fanouts=CHECKED_FANOUTS):
@@ -594,8 +595,9 @@ def report(result, cores, figure_path=FIGURE):
         "| corner | technology LEF | R (ohm/um) | C (aF/um) |", "|---|---|---|---|",
         *[f"| {corner_name} | {find_corner(corner_name).rc} | {resistance:.4g} | {capacitance * 1e18:.4g} |"
           for corner_name, (resistance, capacitance) in result["layers"].items()], "",
-        "Note that the kit's three technology LEFs give met1 and met2 the same capacitance, so the corners' files "
-        "differ only in resistance and header.", "",
+        *(["Note that met1 and met2 have the same capacitance in every technology LEF read here, so the corners' "
+           "files differ only in resistance and header.", ""]
+          if len({capacitance for _, capacitance in result["layers"].values()}) == 1 else []),
         "## Lengths", "",
         "Each row gives the mean length in um with its standard error over the draws and the half-perimeter's share "
         "of the tree. The figure plots every fanout.", "",
@@ -636,7 +638,8 @@ def report(result, cores, figure_path=FIGURE):
               "every corner. Note that one OpenSTA session is run per model, because OpenSTA 3.1 keeps the wire "
               "capacitance of the first model that a report used when `set_wire_load_model` later names another. "
               "Every log was read with no warning. Only tt is characterised, so the load pins of every corner's "
-              "check come from the tt library.", "",
+              "check come from the tt library. `report_net` gives no resistance, so the written resistance is held "
+              "to the LEF by the unit tests alone.", "",
               "| corner | figures | worst error | worst at |", "|---|---|---|---|"]
     for corner_name, entry in worst.items():
         lines.append(f"| {corner_name} | {count[corner_name]} | {entry.error:.2e} | {entry.model}, fanout "
