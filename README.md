@@ -421,14 +421,15 @@ joined the plain sign-off after this run, each with a stage check of one net.
 | `kuwirecalc/rc/` | RC networks, our transient solver, moments and the pi model |
 | `kuwirecalc/cells/` | cell netlists, characterisation, output and receiver runs in ngspice, Liberty, mapping and the kit comparison |
 | `kuwirecalc/stage/` | the Thevenin driver and current source, the receiver model, the effective capacitance, the wire trees, both playbacks, the receiver check, the nonlinear solver check, the stage and the stage check |
-| `kuwirecalc/peers/` | the SPEF and Verilog netlist of each test net and OpenSTA's delay calculators as a peer |
+| `kuwirecalc/peers/` | the SPEF and Verilog netlist of each test net, OpenSTA's delay calculators as a peer, and the wire-load models with their Steiner trees from OpenROAD |
 | `kuwirecalc/` | the command line and the modules that every part uses (`kit`, `ngspice`, `tools`, `pending`) |
 | `decks/` | SPICE deck templates, with `{NAME}` fields that the package fills |
 | `lib/KIND/CORNER/` | the committed Liberty: a header and one fragment per cell |
+| `lib/wireload/` | the committed sample of the wire-load models at tt |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `doc/` | the design review table |
 | `reports/` | short reports of what was measured, each naming the command that made it |
-| `tcl/` | Tcl for Magic and OpenROAD |
+| `tcl/` | Tcl for Magic, OpenROAD and OpenSTA |
 | `tests/` | tests, with inputs that we wrote in `tests/cases/` and files taken from elsewhere in `tests/fixtures/` |
 
 The parts of the package follow the flow in the order of the table. A part imports only from the parts
