@@ -141,9 +141,10 @@ stage-report: assemble-plain
 stage-zero: assemble-plain
 	$(KUWIRECALC) stage-zero --corner $(CORNER) --library build/lib/plain/$(CORNER).lib
 
-# the same, and its section of reports/stage.md
+# the same on all eight cells, and its section of reports/stage.md; needs the trajectories of
+# `make lib KINDS=plain`
 stage-zero-report: assemble-plain
-	$(KUWIRECALC) stage-zero --corner $(CORNER) --library build/lib/plain/$(CORNER).lib --report reports/stage.md
+	$(KUWIRECALC) stage-zero --corner $(CORNER) --library build/lib/plain/$(CORNER).lib --report reports/stage.md $(CELLS)
 
 # OpenSTA's delay calculators on our SPEF and Liberty of the stage check's nets, against the references
 # that `make stage-check` leaves in build/stage_check, and its section of reports/stage.md; fails on an
