@@ -307,7 +307,8 @@ It measures with `.meas` at a print step of a 25th of the deck's fastest sink sl
 
 The zero-wire check drives a lumped load at every input slew and load of the kit's own tables by the
 current source of every arc of the same three drivers, and the median delay error against the kit
-must be at most 25%.
+must be at most 25%. The report's run takes every arc of all eight cells, from the trajectories of
+`make lib KINDS=plain`.
 
 | command | does |
 |---|---|
@@ -315,7 +316,7 @@ must be at most 25%.
 | `make stage-check` | runs the 48 nets and fails on a miss of a published arc; `NET="n33 n44"` runs those nets alone |
 | `make stage-report` | runs the 48 nets and writes `reports/stage.md` |
 | `make stage-zero` | runs the zero-wire check and fails on a median over its bound |
-| `make stage-zero-report` | runs the zero-wire check and adds its section to `reports/stage.md` |
+| `make stage-zero-report` | runs the zero-wire check on all eight cells and adds its section to `reports/stage.md` |
 | `make peers-check` | runs OpenSTA on the 48 nets against the stage check's references and fails on a warning, an unread report or a net capacitance off the tree's |
 | `make peers` | the same, and adds its section to `reports/stage.md` |
 
