@@ -28,3 +28,8 @@ def run(command, folder, log, environment=None, error=ToolError):
         raise error(f"{command[0]} exited with status {done.returncode}: "
                     + "; ".join(errors or ["no error line, see " + str(log)]))
     return done.stdout
+
+
+def cores_text(count):
+    """A count of cores as a report writes it."""
+    return f"{count} core" if count == 1 else f"{count} cores"
