@@ -295,9 +295,10 @@ def status(cell, arc, edge):
     return "published"
 
 
-def current_figures(item, built, source, context, edge, nodes, span_wire):
+def current_figures(item, built, source, context, edge, nodes, span_wire, watched=()):
     """The published pass: the current source on the whole tree, with Liberty pin capacitances and
-    then with each sink's receiver charge at the slew of the first pass."""
+    then with each sink's receiver charge at the slew of the first pass. The figures of the watched
+    nodes follow the sinks' in the second pass's list."""
     vdd = source.vdd
     marks = source.marks
     found = driver.table(source, item.slew)
@@ -322,8 +323,8 @@ def current_figures(item, built, source, context, edge, nodes, span_wire):
             charges.append(receiver.element(context.receivers[entry.cell], entry.pin, edge, slew, node, entry.count))
         except receiver.ReceiverError as error:
             raise StageError(f"{item.name}: sink {entry.label}: {error}") from None
-    second = crossings(solve(network, span, levels, elements(charges), title + ", receivers"), nodes, threshold,
-                       marks.derate)
+    second = crossings(solve(network, span, levels, elements(charges), title + ", receivers"),
+                       list(nodes) + list(watched), threshold, marks.derate)
     return second, [slew for _, slew in first]
 
 
