@@ -21,7 +21,7 @@ LOADS :=
 LIBRARIES := $(foreach kind,$(KINDS),build/lib/$(kind)/$(CORNER).lib)
 export TMPDIR ?= /tmp
 
-.PHONY: venv lib receivers-lib assemble rebuilt netlists map reference-report wires layer-report solver-report solver-equal-accuracy solver-nonlinear solver-nonlinear-report solver-speed playback playback-current driver-report receiver-tables receivers receivers-sample estimate stage-check stage-report stage-zero stage-zero-report peers peers-check wireload wireload-check test test-spice test-other signoff clean
+.PHONY: venv lib receivers-lib assemble rebuilt netlists map reference-report wires layer-report solver-report solver-equal-accuracy solver-nonlinear solver-nonlinear-report solver-speed playback playback-current driver-report receiver-tables receivers receivers-sample estimate stage-check stage-report stage-zero stage-zero-report peers peers-check paths paths-sample paths-report wireload wireload-check test test-spice test-other signoff clean
 
 venv: .venv/installed
 .venv/installed: pyproject.toml
@@ -154,6 +154,20 @@ peers: assemble-plain
 # the same without writing the report, as CI runs it after the stage check
 peers-check: assemble-plain
 	$(KUWIRECALC) peers $(NET) --corner $(CORNER) --library build/lib/plain/$(CORNER).lib
+
+# every timed path of tests/cases/paths.toml, stage by stage with the published current-source stage,
+# against the whole path at transistor level, OpenSTA's arrivals on our SDF against our sums, and OpenSTA's
+# calculators on our SPEF beside them; fails on a path end outside 10% or an arrival off our sum
+paths: assemble-plain
+	$(KUWIRECALC) paths --corner $(CORNER) --library build/lib/plain/$(CORNER).lib
+
+# the same on CI's sample of paths, whose drivers are the cells whose current sources CI rebuilds
+paths-sample: assemble-plain
+	$(KUWIRECALC) paths --sample --corner $(CORNER) --library build/lib/plain/$(CORNER).lib
+
+# the whole set, and reports/paths.md
+paths-report: assemble-plain
+	$(KUWIRECALC) paths --corner $(CORNER) --library build/lib/plain/$(CORNER).lib --report reports/paths.md
 
 # the wire-load models of tt, ss and ff from the site grid and the layer RC, the tt sample in lib/wireload,
 # reports/wireload.md and its figure in build/reports; fails on an OpenSTA warning or a net capacitance off ours

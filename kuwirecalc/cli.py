@@ -644,6 +644,71 @@ def _peers(arguments):
     return 0
 
 
+def _paths(arguments):
+    from .kit import kit as find_kit
+    from .ngspice import run_units
+    from .peers import timed_paths
+    from .stage import paths
+    from .tech import lef
+
+    every = paths.read_paths(arguments.paths)
+    if arguments.write_verilog:
+        units = paths.plan(every, arguments.corner, arguments.library, arguments.build, find_kit())
+        Path(arguments.verilog).write_text(paths.verilog(units))
+        print(f"wrote {arguments.verilog}")
+        return 0
+    chosen = paths.chosen_paths(every, arguments.names, arguments.sample)
+    _prepare(arguments, paths.driver_cells(chosen), paths.sink_cells(chosen))
+    units = paths.plan(chosen, arguments.corner, arguments.library, arguments.build, find_kit())
+    paths.check_verilog(units, arguments.verilog, len(chosen) == len(every))
+
+    # our timing and ngspice, one worker for each path
+    results, wall = run_units(paths.run, units, arguments.cores)
+    loads = sorted({result["loads"] for result in results})
+    if loads != [1]:
+        print(f"error: path decks loaded the device models {loads} times, not once", file=sys.stderr)
+        return 1
+    errors = paths.compare(units, results)
+    for line in paths.summary(errors):
+        print(line)
+
+    # OpenSTA on our SDF and on our SPEF
+    timings = [result["ours"]["timings"] for result in results]
+    peer = timed_paths.run(units, timings, Path(arguments.build) / "paths" / "sta", arguments.library,
+                           arguments.verilog, lef.read(units[0]["techlef"]))
+    sdf_ends = timed_paths.end_arrivals(units, peer["sdf"])
+    peer_ends = {name: timed_paths.end_arrivals(units, found) for name, found in peer["peers"].items()}
+    for name, found in peer_ends.items():
+        print(f"OpenSTA {name} on our SPEF: " + ", ".join(
+            f"{key[0]} {key[1]} {value * 1e12:.2f} ps" for key, value in found.items()))
+    largest = max(abs(row[5] - row[4]) for row in peer["rows"])
+    print(f"OpenSTA on our SDF: {len(peer['rows'])} arrivals, {len(peer['off'])} off our sums, the largest "
+          f"difference {largest * 1e12:.4f} ps")
+    ours = sum(result["ours"]["seconds"] for result in results)
+    spice = sum(result["cpu_seconds"] for result in results)
+    print(f"our path timing {ours:.1f} CPU s, the ngspice sessions {spice:.1f} CPU s, OpenSTA "
+          f"{sum(peer['seconds'].values()):.1f} CPU s, {wall:.0f} s wall")
+    if arguments.report:
+        cores = arguments.cores or len(os.sched_getaffinity(0))
+        Path(arguments.report).write_text(paths.report(units, results, errors, peer, sdf_ends, peer_ends, wall, cores,
+                                                       timed_paths.CALCULATORS))
+        print(f"wrote {arguments.report}")
+
+    # the gate
+    missed = paths.misses(errors)
+    for error in missed:
+        print(f"miss: {error.path} {error.edge}: {error.value * 1e12:.2f} ps against ngspice's "
+              f"{error.reference * 1e12:.2f} ps ({error.relative * 100:+.2f}%, bound {paths.BOUND:.0%})",
+              file=sys.stderr)
+    for name, edge, pin, out, total, theirs in peer["off"]:
+        print(f"miss: OpenSTA on our SDF gives {theirs * 1e12:.4f} ps at {pin} ({name} {edge}), not our "
+              f"{total * 1e12:.4f} ps", file=sys.stderr)
+    computed = paths.ranked(errors)
+    print(f"{len(missed)} of {len(computed)} computed path ends outside {paths.BOUND:.0%} of ngspice, "
+          f"{len(errors) - len(computed)} not computed")
+    return 1 if missed or peer["off"] else 0
+
+
 def _wireload(arguments):
     from .kit import kit as find_kit
     from .peers import wireload
@@ -891,6 +956,20 @@ def main(argv=None):
     step.add_argument("--build", default="build")
     step.add_argument("--cores", type=int)
     step.set_defaults(run=_peers)
+
+    step = commands.add_parser("paths", help="the timed paths, stage by stage, against the whole path at "
+                                             "transistor level, and OpenSTA on our SDF and SPEF")
+    step.add_argument("names", nargs="*", metavar="PATHS", help="paths of the paths file (default: every path)")
+    step.add_argument("--sample", action="store_true", help="only the paths marked as CI's sample")
+    step.add_argument("--paths", default="tests/cases/paths.toml")
+    step.add_argument("--verilog", default="tests/cases/paths.v", help="the design's netlist")
+    step.add_argument("--write-verilog", action="store_true", help="write the netlist from the paths file and stop")
+    step.add_argument("--library", default="build/lib/plain/tt_025C_1v80.lib", help="the Liberty that we wrote")
+    step.add_argument("--corner", default="tt_025C_1v80")
+    step.add_argument("--report", help="write the paths report here")
+    step.add_argument("--build", default="build")
+    step.add_argument("--cores", type=int)
+    step.set_defaults(run=_paths)
 
     step = commands.add_parser("wireload", help="wire-load models of each corner from the site grid and the layer "
                                                 "RC, with OpenSTA's net capacitance on them")

@@ -44,7 +44,40 @@ def _value(value, unit):
 def text(design, net, network, pins, units=DEFAULT_UNITS):
     """The SPEF of one net. The driver pin takes the tree's node n0 and every other node is an internal
     node of the net; each receiver pin hangs from its node by HANGER."""
+    return design_text(design, [(net, network, pins)], units)
+
+
+def design_text(design, nets, units=DEFAULT_UNITS):
+    """The SPEF of a design's nets, each given as (net, network, pins), under one header."""
     _check_units(units)
+    if not nets:
+        raise SpefError(f"{design}: no net to write")
+    if len({net for net, _, _ in nets}) != len(nets):
+        raise SpefError(f"{design}: a net is written twice")
+    time_unit, capacitance_unit, resistance_unit, inductance_unit = units
+    lines = [
+        '*SPEF "IEEE 1481-1998"',
+        f'*DESIGN "{design}"',
+        '*DATE ""',
+        '*VENDOR "kuwirecalc"',
+        '*PROGRAM "kuwirecalc peers"',
+        '*VERSION "1"',
+        '*DESIGN_FLOW "PIN_CAP NONE"',
+        "*DIVIDER /",
+        "*DELIMITER :",
+        "*BUS_DELIMITER [ ]",
+        f"*T_UNIT 1 {time_unit}",
+        f"*C_UNIT 1 {capacitance_unit}",
+        f"*R_UNIT 1 {resistance_unit}",
+        f"*L_UNIT 1 {inductance_unit}",
+    ]
+    for net, network, pins in nets:
+        lines += ["", *_section(net, network, pins, capacitance_unit, resistance_unit)]
+    return "\n".join(lines + [""])
+
+
+def _section(net, network, pins, capacitance_unit, resistance_unit):
+    """One *D_NET, from the tree's capacitors and resistors and the hangers of its receiver pins."""
     drivers = [pin for pin in pins if pin.direction == "O"]
     if len(drivers) != 1 or drivers[0].node != 0:
         raise SpefError(f"{net}: the net needs one driver pin on node 0, not {[pin.name for pin in drivers]}")
@@ -57,7 +90,6 @@ def text(design, net, network, pins, units=DEFAULT_UNITS):
     if len({pin.name for pin in pins}) != len(pins):
         raise SpefError(f"{net}: a pin is named twice")
     names = [drivers[0].name] + [f"{net}:{number}" for number in range(1, len(network.nodes))]
-    time_unit, capacitance_unit, resistance_unit, inductance_unit = units
 
     # capacitances, each to ground
     capacitors = []
@@ -74,22 +106,7 @@ def text(design, net, network, pins, units=DEFAULT_UNITS):
     resistors = [(names[a], names[b], value) for a, b, value in network.resistors]
     resistors += [(names[pin.node], pin.name, HANGER) for pin in receivers]
 
-    lines = [
-        '*SPEF "IEEE 1481-1998"',
-        f'*DESIGN "{design}"',
-        '*DATE ""',
-        '*VENDOR "kuwirecalc"',
-        '*PROGRAM "kuwirecalc peers"',
-        '*VERSION "1"',
-        '*DESIGN_FLOW "PIN_CAP NONE"',
-        "*DIVIDER /",
-        "*DELIMITER :",
-        "*BUS_DELIMITER [ ]",
-        f"*T_UNIT 1 {time_unit}",
-        f"*C_UNIT 1 {capacitance_unit}",
-        f"*R_UNIT 1 {resistance_unit}",
-        f"*L_UNIT 1 {inductance_unit}",
-        "",
+    return [
         f"*D_NET {net} {_value(total, capacitance_unit)}",
         "*CONN",
         *[f"*I {pin.name} {pin.direction} *D {pin.cell}" for pin in pins],
@@ -98,9 +115,7 @@ def text(design, net, network, pins, units=DEFAULT_UNITS):
         "*RES",
         *[f"{index} {a} {b} {_value(value, resistance_unit)}" for index, (a, b, value) in enumerate(resistors, 1)],
         "*END",
-        "",
     ]
-    return "\n".join(lines)
 
 
 # reading back, for the checks
