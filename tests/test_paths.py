@@ -322,3 +322,15 @@ def test_a_reference_whose_path_end_never_crosses_fails():
     with pytest.raises(paths.PathError, match="d_f_2 never crossed"):
         paths.reference(session, unit)
     assert session.stops[1] == pytest.approx(paths.INPUT_START + 2 * (3e-9 - paths.INPUT_START))
+
+
+def test_ngspices_stage_delay_is_the_difference_of_its_arrivals():
+    unit = two_stages()
+    result = {"ours": {"timings": two_stage_timings()},
+              "points": {"rise": [(30 * PS, 1 * PS), (50 * PS, 1 * PS)], "fall": [(33 * PS, 1 * PS), (48 * PS, 1 * PS)]}}
+    found = [(entry[1], entry[2], round(entry[4] / PS, 4), round(entry[5] / PS, 4))
+             for entry in paths.stage_delays([unit], [result])]
+    assert found == [("rise", 1, 25.0, 30.0), ("rise", 2, 17.5, 20.0), ("fall", 1, 34.0, 33.0), ("fall", 2, 13.25, 15.0)]
+    unit["thresholds"] = {**unit["thresholds"], "output_fall": 0.4}
+    with pytest.raises(paths.PathError, match="thresholds differ"):
+        paths.stage_delays([unit], [result])

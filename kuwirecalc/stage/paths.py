@@ -641,18 +641,34 @@ def end_rows(errors, sdf_ends, peer_ends, calculators):
     return lines
 
 
-def stage_rows(units, results):
-    """Each computed path's arrival at every stage's on-path sink, ours against ngspice's."""
-    lines = ["| path | input edge | stage | driver arc | output edge | input slew (ps) | arrival, ours (ps) | "
-             "arrival, ngspice (ps) | slew, ours (ps) | slew, ngspice (ps) |", "|---|---|---|---|---|---|---|---|---|---|"]
+def stage_delays(units, results):
+    """Each computed stage's delay, ours and ngspice's, the latter being the difference of its arrivals at
+    consecutive on-path sinks, which holds because the input and output thresholds are both at the middle."""
+    found = []
     for unit, result in zip(units, results):
+        marks = measure.Thresholds(**unit["thresholds"])
+        if len({marks.input_rise, marks.input_fall, marks.output_rise, marks.output_fall}) != 1:
+            raise PathError(f"{unit['name']}: the input and output delay thresholds differ, so a stage's delay "
+                            "is not the difference of the arrivals")
         for timing in result["ours"]["timings"]:
-            total = 0.0
+            before = 0.0
             for number, (figures, measured) in enumerate(zip(timing.stages, result["points"][timing.edge]), 1):
-                total += figures.sinks[0][0]
-                lines.append(f"| {unit['name']} | {timing.edge} | {number} | {figures.cell.split('__')[-1]} "
-                             f"{figures.arc} | {figures.edge} | {_ps(figures.input_slew)} | {_ps(total)} | "
-                             f"{_ps(measured[0])} | {_ps(figures.sinks[0][1])} | {_ps(measured[1])} |")
+                found.append((unit["name"], timing.edge, number, figures, figures.sinks[0][0], measured[0] - before,
+                              measured))
+                before = measured[0]
+    return found
+
+
+def stage_rows(units, results):
+    """Each computed path's stages: the stage delay and the arrival and slew at its on-path sink, ours
+    against ngspice's."""
+    lines = ["| path | input edge | stage | driver arc | output edge | input slew (ps) | stage delay, ours (ps) | "
+             "stage delay, ngspice (ps) | stage error | arrival, ngspice (ps) | slew, ours (ps) | slew, ngspice (ps) |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for name, edge, number, figures, ours, theirs, measured in stage_delays(units, results):
+        lines.append(f"| {name} | {edge} | {number} | {figures.cell.split('__')[-1]} {figures.arc} | {figures.edge} | "
+                     f"{_ps(figures.input_slew)} | {_ps(ours)} | {_ps(theirs)} | {(ours - theirs) / theirs * 100:+.2f}% | "
+                     f"{_ps(measured[0])} | {_ps(figures.sinks[0][1])} | {_ps(measured[1])} |")
     return lines
 
 
@@ -676,6 +692,10 @@ def report(units, results, errors, peer, sdf_ends, peer_ends, wall, cores, calcu
     spice_seconds = sum(result["cpu_seconds"] for result in results)
     largest = max(abs(row[5] - row[4]) for row in peer["rows"])
     bad = worst(errors)
+    delays = stage_delays(units, results)
+    share = lambda entry: abs(entry[4] - entry[5]) / max(stage_check.BOUND_SHARE * entry[5], stage_check.BOUND_FLOOR)
+    outside = [entry for entry in delays if share(entry) > 1.0]
+    bad_stage = max(delays, key=share)
     lines = [
         "# Timed paths",
         "",
@@ -733,7 +753,12 @@ def report(units, results, errors, peer, sdf_ends, peer_ends, wall, cores, calcu
         "",
         "## Stages",
         "",
-        "The arrival and slew at each stage's on-path sink of the computed paths follow, ours against ngspice's.",
+        "Each computed stage's delay follows, ours against ngspice's, with ngspice's arrival and both slews at the "
+        "stage's on-path sink. A stage's delay inside a path is not gated, because its input is the previous "
+        f"stage's waveform and not a ramp. {len(outside)} of the {len(delays)} stage delays lie outside the stage's "
+        f"bound of {stage_check.BOUND_SHARE:.0%} or {stage_check.BOUND_FLOOR * 1e12:g} ps, and the worst is stage {bad_stage[2]} of {bad_stage[0]} on a {bad_stage[1]} input, "
+        f"{bad_stage[3].cell.split('__')[-1]} {bad_stage[3].arc} {bad_stage[3].edge}, at "
+        f"{(bad_stage[4] - bad_stage[5]) / bad_stage[5] * 100:+.2f}%.",
         "",
         *stage_rows(units, results),
         "",

@@ -363,6 +363,31 @@ lengths past fanout 32.
 | `make wireload` | writes the three files, the tt sample, `reports/wireload.md` and its figure, and runs OpenSTA's check |
 | `make wireload-check` | writes the three files, runs OpenSTA's check and fails unless the tt file is the committed sample |
 
+### Timed paths
+
+A stage estimate is used inside a path, so `kuwirecalc paths` times whole paths. The six paths of
+`tests/cases/paths.toml` chain four to eight driver cells through wires on li1 and met1 to met3, each
+from its own primary input to a receiver pin at its end, with side receivers on the nets as real cell
+pins. `tests/cases/paths.v` is the design's netlist, written from the paths file by
+`kuwirecalc paths --write-verilog`, and a run fails unless the committed netlist is the one that it
+writes. Every side input of a cell on a path is tied to its arc's slowest side state, in the netlist
+and in the reference deck alike, because the current sources were sampled in that state. Each path is
+timed stage by stage from the primary input's ramp with the published current-source stage, each
+stage's input slew being the previous stage's slew at its on-path sink, and the whole path runs at
+transistor level in ngspice (`decks/path_ref.sp`) for both edges. Every path end must lie within 10%
+of ngspice's arrival. An edge whose chain uses an arc that the stage does not publish stays in the set
+and is listed as not computed, with the arc named. `peers/sdf.py` writes the design's SDF from the
+same solves, and `tcl/sta_paths.tcl` has OpenSTA read it with our Liberty. Its arrival at every
+on-path sink must equal our sum within 0.01 ps for each stage up to the pin, and its log must hold no
+warning. OpenSTA's dmp_ceff_elmore and arnoldi on our SPEF of the same nets are reported beside it.
+`reports/paths.md` gives every path end's figures, each stage's delay and the CPU time of each part.
+
+| command | does |
+|---|---|
+| `make paths` | runs every path and both OpenSTA checks, and fails on a path end outside 10% or an arrival off our sum |
+| `make paths-sample` | the same on the two paths marked as CI's sample, whose drivers are nand3_1, xor2_4 and buf_8 |
+| `make paths-report` | the same as `make paths`, and writes `reports/paths.md` |
+
 ## Tools
 
 The tools that the project needs are ngspice with its shared library libngspice, Magic, OpenROAD,
@@ -420,8 +445,8 @@ joined the plain sign-off after this run, each with a stage check of one net.
 | `kuwirecalc/tech/` | the technology LEF reader, the layer RC report and Magic's reference wires |
 | `kuwirecalc/rc/` | RC networks, our transient solver, moments and the pi model |
 | `kuwirecalc/cells/` | cell netlists, characterisation, output and receiver runs in ngspice, Liberty, mapping and the kit comparison |
-| `kuwirecalc/stage/` | the Thevenin driver and current source, the receiver model, the effective capacitance, the wire trees, both playbacks, the receiver check, the nonlinear solver check, the stage and the stage check |
-| `kuwirecalc/peers/` | the SPEF and Verilog netlist of each test net and OpenSTA's delay calculators as a peer |
+| `kuwirecalc/stage/` | the Thevenin driver and current source, the receiver model, the effective capacitance, the wire trees, both playbacks, the receiver check, the nonlinear solver check, the stage, the stage check and the timed paths |
+| `kuwirecalc/peers/` | the SPEF and Verilog netlist of each test net, the SDF of the timed paths, OpenSTA's arrivals on it and OpenSTA's delay calculators as a peer |
 | `kuwirecalc/` | the command line and the modules that every part uses (`kit`, `ngspice`, `tools`, `pending`) |
 | `decks/` | SPICE deck templates, with `{NAME}` fields that the package fills |
 | `lib/KIND/CORNER/` | the committed Liberty: a header and one fragment per cell |
