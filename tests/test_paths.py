@@ -1,7 +1,7 @@
 import pytest
 
 from conftest import CASES
-from kuwirecalc.stage import paths, stage
+from kuwirecalc.stage import paths
 
 PS = 1e-12
 SAMPLE_DRIVERS = {"nand3_1", "xor2_4", "buf_8"}
@@ -92,11 +92,10 @@ def _stage(delay, slew, pin=1 * PS):
                              ((delay, slew), (delay + 5 * PS, slew)), 0.0)
 
 
-def test_the_path_sum_adds_each_stages_on_path_delay_and_ends_with_its_slew():
+def test_the_path_sum_adds_each_stages_on_path_delay():
     timing = paths.PathTiming("p", "rise", (_stage(100 * PS, 30 * PS), _stage(40 * PS, 60 * PS), _stage(7 * PS, 9 * PS)), ())
     # the side sinks' later delays are not on the path
     assert timing.arrival == pytest.approx(147 * PS)
-    assert timing.slew == 9 * PS
 
 
 class Library:

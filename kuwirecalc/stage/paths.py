@@ -25,8 +25,6 @@ PATH_KEYS = {"name", "input_slew", "end", "stage"}
 PATH_OPTIONAL = {"sample"}
 STAGE_KEYS = {"driver", "pin", "layer", "length"}
 STAGE_OPTIONAL = {"sense", "trunk", "branches", "width", "next", "fanout"}
-CHECK_COMMAND = "make paths (kuwirecalc paths)"
-SAMPLE_COMMAND = "make paths-sample (kuwirecalc paths --sample)"
 REPORT_COMMAND = "make paths-report (kuwirecalc paths --report reports/paths.md)"
 
 
@@ -44,10 +42,6 @@ class PathStage:
     net: str
     item: stage.Net
 
-    @property
-    def side(self):
-        return self.item.sinks[1:]
-
 
 @dataclass(frozen=True)
 class TimedPath:
@@ -60,10 +54,6 @@ class TimedPath:
     @property
     def input_port(self):
         return f"{self.name}_in"
-
-    @property
-    def end_instance(self):
-        return f"{self.name}_end"
 
 
 def _pin_text(text, where):
@@ -221,10 +211,6 @@ class PathTiming:
     @property
     def arrival(self):
         return sum(part.sinks[0][0] for part in self.stages)
-
-    @property
-    def slew(self):
-        return self.stages[-1].sinks[0][1]
 
     def missing_text(self):
         return ", ".join(f"{cell.split('__')[-1]} {arc} {edge} ({state})" for cell, arc, edge, state in self.missing)
@@ -546,7 +532,7 @@ def _constant(level):
     return "1'b1" if level else "1'b0"
 
 
-def receiver_instances(stage_unit, number, last, end_instance, next_instance):
+def receiver_instances(stage_unit, last, end_instance, next_instance):
     """(instance, sink index, sink) of every pin on a stage's net: the on-path sink first, then each copy
     of each side receiver, numbered from 1."""
     found = [(end_instance if last else next_instance, 0, stage_unit["sinks"][0])]
@@ -560,7 +546,7 @@ def stage_sinks(unit, number):
     stages = unit["stages"]
     last = number == len(stages)
     following = None if last else stages[number]["instance"]
-    return receiver_instances(stages[number - 1], number, last, f"{unit['name']}_end", following)
+    return receiver_instances(stages[number - 1], last, f"{unit['name']}_end", following)
 
 
 def _connections(cell, ports, found):
