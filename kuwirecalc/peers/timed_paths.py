@@ -164,7 +164,8 @@ def run(units, timings, folder, liberty, verilog, tech, calculators=CALCULATORS)
                                      pins, f"OpenSTA's {calculator} on our SPEF")
         seconds[calculator] = children_seconds() - started
     return {"sdf": found, "rows": rows, "off": off, "peers": peers, "version": version,
-            "sdf_path": str(sdf_path), "spef_path": str(spef_path), "seconds": seconds}
+            "sdf_path": str(sdf_path), "spef_path": str(spef_path), "seconds": seconds,
+            "allowance": STAGE_ROUNDING}
 
 
 def end_arrivals(units, arrivals):

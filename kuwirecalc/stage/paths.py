@@ -623,7 +623,7 @@ def end_rows(errors, sdf_ends, peer_ends, calculators):
                          f"{error.relative * 100:+.2f}% | {error.share():.2f} | {_ps(sdf_ends[key])} | {peers} |")
         else:
             lines.append(f"| {error.path} | {error.edge} | {error.stages} | {_ps(error.reference)} | not computed | | | "
-                         f"{_ps(sdf_ends[key])} (Liberty) | {peers} |")
+                         f"{_ps(sdf_ends[key])} (Liberty, no wire) | {peers} |")
     return lines
 
 
@@ -726,8 +726,9 @@ def report(units, results, errors, peer, sdf_ends, peer_ends, wall, cores, calcu
         f"and the worst is {bad.path} on a {bad.edge} input at {bad.relative * 100:+.2f}%, {bad.share():.2f} of the "
         f"bound. {len(missing)} path ends are not computed. OpenSTA's arrival on our SDF equals our sum at every "
         f"on-path sink of the computed ends within {largest * 1e12:.4f} ps, against an allowance of "
-        f"{0.01:g} ps for each stage up to the pin. Where an end is not computed, the SDF leaves its edge empty and "
-        "OpenSTA's SDF figure is its own Liberty figure. The figures from OpenSTA on our SPEF give each error "
+        f"{peer['allowance'] * 1e12:g} ps for each stage up to the pin. Where an end is not computed, the SDF leaves "
+        "the edges of its chain empty, so that OpenSTA's figure there comes from our Liberty at the pins' capacitance "
+        "with no wire. The figures from OpenSTA on our SPEF give each error "
         "against ngspice in brackets, reported and not gated.",
         "",
         *end_rows(errors, sdf_ends, peer_ends, calculators),
