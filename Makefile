@@ -21,7 +21,7 @@ LOADS :=
 LIBRARIES := $(foreach kind,$(KINDS),build/lib/$(kind)/$(CORNER).lib)
 export TMPDIR ?= /tmp
 
-.PHONY: venv lib receivers-lib assemble rebuilt netlists map reference-report wires layer-report solver-report solver-equal-accuracy solver-nonlinear solver-nonlinear-report solver-speed playback playback-current driver-report receiver-tables receivers receivers-sample estimate stage-check stage-report stage-zero stage-zero-report test test-spice test-other signoff clean
+.PHONY: venv lib receivers-lib assemble rebuilt netlists map reference-report wires layer-report solver-report solver-equal-accuracy solver-nonlinear solver-nonlinear-report solver-speed playback playback-current driver-report receiver-tables receivers receivers-sample estimate stage-check stage stage-report stage-zero stage-zero-report test test-spice test-other signoff clean
 
 venv: .venv/installed
 .venv/installed: pyproject.toml
@@ -129,13 +129,18 @@ receivers: assemble-plain receiver-tables
 estimate: assemble-plain
 	$(KUWIRECALC) stage --corner $(CORNER) --library build/lib/plain/$(CORNER).lib
 
-# every sink of tests/cases/nets.toml against transistor-level stages in ngspice; fails on a miss
+# every sink of CI's sample of tests/cases/nets.toml against transistor-level stages in ngspice; fails on a miss
 stage-check: assemble-plain
 	$(KUWIRECALC) stage-check $(NET_OPTIONS) --corner $(CORNER) --library build/lib/plain/$(CORNER).lib
 
-# the same, and reports/stage.md
+# every sink of CI's sample and the held-out nets, and the errors and histograms of each arc class in
+# build/reports; fails on a miss of a published arc
+stage: assemble-plain
+	$(KUWIRECALC) stage-check --held-out --corner $(CORNER) --library build/lib/plain/$(CORNER).lib
+
+# the same, and reports/stage.md with its histograms
 stage-report: assemble-plain
-	$(KUWIRECALC) stage-check --corner $(CORNER) --library build/lib/plain/$(CORNER).lib --report reports/stage.md
+	$(KUWIRECALC) stage-check --held-out --corner $(CORNER) --library build/lib/plain/$(CORNER).lib --report reports/stage.md
 
 # the zero-wire stage of the stage check's drivers against the kit's tables; fails on a median over its bound
 stage-zero: assemble-plain

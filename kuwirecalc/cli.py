@@ -548,7 +548,9 @@ def _stage_check(arguments):
     from .ngspice import run_units
     from .stage import stage_check
 
-    nets = stage_check.chosen_nets(stage_check.read_nets(arguments.nets), arguments.net)
+    # a net named on the command line may be held out
+    every = stage_check.read_nets(arguments.nets, held_out=arguments.held_out or bool(arguments.net))
+    nets = stage_check.chosen_nets(every, arguments.net)
     _prepare(arguments, [item.driver for item in nets], [cell for item in nets for cell in item.cells])
     units = stage_check.plan(nets, arguments.corner, arguments.library, arguments.build, find_kit())
     results, wall = run_units(stage_check.run, units, arguments.cores)
@@ -561,9 +563,26 @@ def _stage_check(arguments):
         print(line)
     ours, spice = stage_check.seconds(results)
     print(f"our stages {ours:.1f} CPU s, the ngspice sessions {spice:.1f} CPU s, {wall:.0f} s wall")
+    # the results file and the histograms of every arc class
+    rows = None
+    if arguments.held_out or arguments.report:
+        from .stage import arc_classes, driver
+        library = driver.read(arguments.library, sorted({item.driver for item in nets}))
+        classes = {(cell, arc): arc_classes.arc_class(arc, library.arc_names(cell))
+                   for cell, arc in library.arcs}
+        held_out = {item.name for item in nets} - {item.name for item in stage_check.read_nets(arguments.nets)}
+        results_path = Path(arguments.build) / stage_check.RESULTS
+        arc_classes.write(results_path, stage_check.result_rows(errors + stage_check.wire_errors(units, results),
+                                                                classes, held_out))
+        rows = arc_classes.read(results_path)
+        # the small picture goes beside the report, which links it by name
+        small = Path(arguments.report).with_name(stage_check.PICTURE.name) if arguments.report else None
+        for written in arc_classes.draw(rows, Path(arguments.build) / stage_check.HISTOGRAMS, small):
+            print(f"wrote {written}")
     if arguments.report:
         path = Path(arguments.report)
-        text = stage_check.report(units, results, errors, failures, wall, arguments.cores or len(os.sched_getaffinity(0)))
+        text = stage_check.report(units, results, errors, failures, wall, arguments.cores or len(os.sched_getaffinity(0)),
+                                  rows, held_out)
         # the zero-wire section is kept from the last run of stage-zero
         old = path.read_text() if path.is_file() else ""
         at = old.find("\n" + stage_check.ZERO_HEADING + "\n")
@@ -790,6 +809,7 @@ def main(argv=None):
     step.add_argument("--nets", default="tests/cases/nets.toml")
     step.add_argument("--net", action="append", default=[], metavar="NAME",
                       help="only this net of the file; may be given again")
+    step.add_argument("--held-out", action="store_true", help="the held-out nets as well as CI's sample")
     step.add_argument("--library", default="build/lib/plain/tt_025C_1v80.lib", help="the Liberty that we wrote")
     step.add_argument("--corner", default="tt_025C_1v80")
     step.add_argument("--report", help="write the stage report here")

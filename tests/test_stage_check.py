@@ -25,6 +25,39 @@ def test_the_committed_nets_read_back():
     assert {item.layer for item in nets} == {"li1", "met1", "met2", "met3"}
 
 
+def test_the_held_out_nets_follow_the_sample_and_cover_every_arc():
+    sample, held_out = check.read_sets(CASES / "nets.toml")
+    assert [item.name for item in sample] == [f"n{number:02d}" for number in range(1, 49)]
+    assert len(held_out) >= 150 and check.read_nets(CASES / "nets.toml", held_out=True) == sample + held_out
+    arcs = {(item.driver.split("__")[-1], item.pin, item.sense) for item in held_out}
+    assert len(arcs) == 24 and {cell for cell, _, _ in arcs} == {
+        "nand3_1", "a221oi_2", "mux2i_1", "o2bb2a_1", "xor2_4", "buf_8", "inv_1", "nand2_1"}
+    assert ("mux2i_1", "S", "positive_unate") in arcs and ("mux2i_1", "S", "negative_unate") in arcs
+    lengths = [item.topology.length for item in held_out]
+    assert min(lengths) == 0 and 1500 < max(lengths) <= 2000
+    assert max(item.topology.length for item in held_out if item.layer == "li1") <= 200
+    fanouts = [sum(entry.count for entry in item.sinks) for item in held_out]
+    assert min(fanouts) == 1 and max(fanouts) == 16
+    # every input slew lies off the slew grid of its driver's tables
+    grid = (10, 23.1, 53.1, 87.8, 122.5, 202.4, 282.3, 466.5, 650.7, 862.9, 1075, 1288, 1500)
+    grids = {"buf_8": (10, 28.2, 79.4, 151.5, 223.6, 426.8, 630, 1202, 1774.8), "a221oi_2": grid + (374.4,)}
+    assert all(min(abs(item.slew * 1e12 - point) / point
+                   for point in grids.get(item.driver.split("__")[-1], grid)) > 0.01 for item in held_out)
+    # trees whose branches differ in length
+    assert sum(1 for item in held_out if len({branch.length for branch in item.topology.branches}) > 1) >= 40
+
+
+def test_the_generator_writes_the_committed_nets(tmp_path, monkeypatch):
+    import importlib.util
+
+    spec = importlib.util.spec_from_file_location("make_nets", CASES / "make_nets.py")
+    generator = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(generator)
+    monkeypatch.setattr(generator, "OUT", tmp_path / "nets.toml")
+    generator.main()
+    assert (tmp_path / "nets.toml").read_bytes() == (CASES / "nets.toml").read_bytes()
+
+
 def test_chosen_nets_keep_the_files_order_and_refuse_an_unknown_name():
     nets = check.read_nets(CASES / "nets.toml")
     assert [item.name for item in check.chosen_nets(nets, ["n19", "n01"])] == ["n01", "n19"]
@@ -40,18 +73,32 @@ NET = ('[[net]]\nname = "n1"\ndriver = "nand3_1"\npin = "A"\ninput_slew = "50ps"
 @pytest.mark.parametrize("text, message", [
     (NET.replace('layer = "met1"\n', ""), "missing keys \\['layer'\\]"),
     (NET + 'colour = "red"\n', "unknown keys \\['colour'\\]"),
-    (NET + NET, "the name n1 is used twice"),
+    (NET + NET, "the names n1 are used twice"),
     (NET.replace('"50ps"', '"50"'), "not a number with a unit of s"),
     (NET.replace('"100um"', '"-100um"'), "not negative"),
-    (NET + "[other]\n", "holds \\[\\[net\\]\\] tables only"),
+    (NET + "[other]\n", "not \\[.other.\\]"),
     ("[[net\n", "nets.toml"),
     ("", "holds"),
+    (NET + NET.replace("[[net]]", "[[held_out]]"), "the names n1 are used twice"),
+    (NET + NET.replace("[[net]]", "[[heldout]]").replace("n1", "n2"), "not \\['heldout'\\]"),
+    (NET + 'held_out = 3\n', "unknown keys \\['held_out'\\]"),
+    ('held_out = 3\n' + NET, "held_out must be an array of tables"),
+    (NET + NET.replace("[[net]]", "[held_out]").replace("n1", "n2"), "held_out must be an array of tables"),
+    (NET.replace("[[net]]", "[[held_out]]"), "holds \\[\\[net\\]\\] tables and"),
+    (NET + NET.replace("[[net]]", "[[held_out]]").replace('"50ps"', '"fast"'), "\\[\\[held_out\\]\\] 1"),
 ])
 def test_a_missing_or_garbled_net_fails(tmp_path, text, message):
     path = tmp_path / "nets.toml"
     path.write_text(text)
     with pytest.raises(check.CheckError, match=message):
         check.read_nets(path)
+
+
+def test_the_held_out_nets_are_read_only_when_asked_for(tmp_path):
+    path = tmp_path / "nets.toml"
+    path.write_text(NET + NET.replace("[[net]]", "[[held_out]]").replace("n1", "n2"))
+    assert [item.name for item in check.read_nets(path)] == ["n1"]
+    assert [item.name for item in check.read_nets(path, held_out=True)] == ["n1", "n2"]
 
 
 def test_a_missing_nets_file_fails(tmp_path):
@@ -76,11 +123,13 @@ def test_a_copy_of_an_inverting_driver_moves_its_input_the_other_way():
     assert lines[1] == "v_in0r in0r 0 pwl(0 1.8 5e-11 1.8 1.5e-10 0.0)"
     assert lines[2] == "xd0r in0r high VGND VNB VPB VPWR w0r_n0 cell"
     assert sum(line.startswith("xr0r_0_") for line in lines) == 2
-    assert measures == [".meas tran d_0r_0 TRIG v(in0r) VAL=0.9 FALL=1 TARG v(w0r_t1_1) VAL=0.9 RISE=1",
+    assert measures == [".meas tran r_0r TRIG v(in0r) VAL=0.9 FALL=1 TARG v(w0r_n0) VAL=0.9 RISE=1",
+                        ".meas tran d_0r_0 TRIG v(in0r) VAL=0.9 FALL=1 TARG v(w0r_t1_1) VAL=0.9 RISE=1",
                         ".meas tran s_0r_0 TRIG v(w0r_t1_1) VAL=0.36 RISE=1 TARG v(w0r_t1_1) VAL=1.44 RISE=1"]
     _, falling = check.copy_lines(_net("positive_unate"), "fall")
-    assert falling[0].endswith("TRIG v(in0f) VAL=0.9 FALL=1 TARG v(w0f_t1_1) VAL=0.9 FALL=1")
-    assert falling[1].endswith("TRIG v(w0f_t1_1) VAL=1.44 FALL=1 TARG v(w0f_t1_1) VAL=0.36 FALL=1")
+    assert falling[0].endswith("TRIG v(in0f) VAL=0.9 FALL=1 TARG v(w0f_n0) VAL=0.9 FALL=1")
+    assert falling[1].endswith("TRIG v(in0f) VAL=0.9 FALL=1 TARG v(w0f_t1_1) VAL=0.9 FALL=1")
+    assert falling[2].endswith("TRIG v(w0f_t1_1) VAL=1.44 FALL=1 TARG v(w0f_t1_1) VAL=0.36 FALL=1")
 
 
 class Session:
@@ -113,8 +162,7 @@ def _unit():
 def _printed(failed=(), slews=(-30e-12, -30e-12)):
     lines = []
     for edge, slew in zip("rf", slews):
-        for kind, value in (("d", 40e-12), ("s", slew)):
-            name = f"{kind}_0{edge}_0"
+        for name, value in ((f"r_0{edge}", 25e-12), (f"d_0{edge}_0", 40e-12), (f"s_0{edge}_0", slew)):
             lines.append(f"stderr .meas tran {name} trig ... failed!" if name in failed
                          else f"stdout {name}                 =  {value:e} targ=  1e-10 trig=  6e-11")
     return lines
@@ -122,7 +170,13 @@ def _printed(failed=(), slews=(-30e-12, -30e-12)):
 
 def test_the_measurements_are_read_and_a_fall_slew_is_taken_as_its_size():
     found = check.reference(Session([_printed()]), _unit())
-    assert found == [{"rise": [(40e-12, 30e-12)], "fall": [(40e-12, 30e-12)]}]
+    assert found == [{"rise": [(40e-12, 30e-12)], "fall": [(40e-12, 30e-12)], "root": {"rise": 25e-12, "fall": 25e-12}}]
+
+
+def test_a_driver_output_that_never_crosses_its_threshold_fails():
+    session = Session([_printed({"r_0f"})] * (check.RETRIES + 1))
+    with pytest.raises(check.CheckError, match="r_0f never crossed"):
+        check.reference(session, _unit())
 
 
 def test_a_failed_measurement_doubles_the_hold_and_then_passes():
@@ -233,6 +287,23 @@ def test_a_net_that_our_stage_cannot_estimate_is_a_failure():
     assert errors == [] and failures == [check.Failure("n1", "n1: sink rx:A*1@trunk: slew outside")]
 
 
+def test_the_wire_delay_is_the_sinks_delay_less_the_driver_outputs():
+    from kuwirecalc.stage import stage
+
+    sink = stage.SinkFigures("rx:A*1@trunk", "t1_1", 101 * PS, 30 * PS, 99 * PS, 31 * PS, 16 * PS, 14 * PS, None)
+    found = stage.EdgeResult("n1", "cell", "A->Y negative_unate", "fall", "published", None, (sink,), 0.1)
+    results = [{"points": [{"rise": [(90 * PS, 30 * PS)], "fall": [(100 * PS, 30 * PS)],
+                            "root": {"rise": 70 * PS, "fall": 85 * PS}}], "ours": [{"results": [found]}]}]
+    errors = check.wire_errors([_unit()], results)
+    assert [(error.model, error.edge, error.quantity) for error in errors] == [
+        ("elmore", "fall", "wire delay"), ("d2m", "fall", "wire delay")]
+    assert errors[0].reference == pytest.approx(15 * PS) and errors[0].value == pytest.approx(16 * PS)
+    assert errors[1].value == pytest.approx(14 * PS)
+    rows = check.result_rows(errors, {("cell", "A->Y negative_unate"): "inverting"}, {"n1"})
+    assert {(row.set, row.arc_class) for row in rows} == {("held out", "inverting")}
+    assert check.result_rows(errors, {("cell", "A->Y negative_unate"): "inverting"}, set())[0].set == "sample"
+
+
 def test_no_figure_to_choose_from_fails():
     with pytest.raises(check.CheckError, match="no figure"):
         check.worst([])
@@ -289,3 +360,26 @@ def test_a_new_zero_wire_section_keeps_the_sections_after_it():
     assert replaced == "# Stage\n\n## Cost\n\nold cost\n\n" + check.ZERO_HEADING + "\n\nnew zero\n\n## Reference step\n\nkept\n"
     assert check.with_section("# Stage\n", check.ZERO_HEADING + "\n\nfirst\n") == \
         "# Stage\n\n" + check.ZERO_HEADING + "\n\nfirst\n"
+
+
+def _report_net(name):
+    from kuwirecalc.stage import stage, wire
+
+    item = stage.Net(name, "cell", "A", "", 50 * PS, "met1", None, wire.straight(10.0),
+                     (stage.Sink("rx", "A", 1, "trunk"),))
+    return {"item": item, "name": name, "driver": "cell", "arc": "A->Y negative_unate"}
+
+
+def test_the_report_splits_the_sets_and_gives_each_arc_class_its_figures():
+    unit = {"name": "stage_01", "corner": "tt", "nets": [_report_net("n1"), _report_net("n2")]}
+    results = [{"ours": [{"seconds": 1.0}, {"seconds": 1.0}], "cpu_seconds": 10.0}]
+    errors = [_error(101 * PS), _error(100 * PS, model="thevenin"), _error(107 * PS, net="n2"),
+              _error(110 * PS, model="thevenin", net="n2")]
+    rows = check.result_rows(errors, {("cell", "A->Y negative_unate"): "inverting"}, {"n2"})
+    text = check.report([unit], results, errors, [], 12.0, 2, rows, {"n2"})
+    assert "on the 1 nets of CI's sample and the 1 held-out nets of" in text
+    assert "1 of 2 published sink figures lie within the bound" in text
+    assert "On CI's sample 1 of 1 lie within it, and on the held-out nets 0 of 1." in text
+    assert "| inverting | published delay | 2 | 4.00% | +7.00% (+7.00 ps) | 1.40 | n2 cell A->Y negative_unate rise" in text
+    assert "| inverting | Thevenin and Ceff delay | 2 | 5.00% | +10.00% (+10.00 ps) | 2.00 |" in text
+    assert f"![Errors by arc class]({check.PICTURE.name})" in text

@@ -25,11 +25,18 @@ MOMENT_SOURCE = 1e-3      # ohm, the source resistance under which the wire's ow
 SHORTEST_RAMP = 1e-16     # s, the Thevenin ramp of a step, because a source's times must rise
 NEWTON_RETRY = 0.01       # share of the solver's tolerance in the one retry after Newton's iteration failed
 
-# Arcs and output edges whose stage missed the stage check: the stage prints no published figure for
-# them until they pass, and each stands on signoff/pending with its measured error. The check still
-# measures them.
+# Arcs and output edges whose stage missed the stage check on CI's sample or on the held-out nets:
+# the stage prints no published figure for them until they pass, and each stands on signoff/pending
+# with its measured error. The check still measures them.
 LEFT_OUT = {
     ("sky130_fd_sc_hd__nand3_1", "B->Y negative_unate", "fall"),
+    ("sky130_fd_sc_hd__a221oi_2", "A2->Y negative_unate", "fall"),
+    ("sky130_fd_sc_hd__mux2i_1", "A1->Y negative_unate", "fall"),
+    ("sky130_fd_sc_hd__mux2i_1", "S->Y positive_unate", "fall"),
+    ("sky130_fd_sc_hd__xor2_4", "A->X negative_unate", "fall"),
+    ("sky130_fd_sc_hd__xor2_4", "B->X positive_unate", "fall"),
+    ("sky130_fd_sc_hd__inv_1", "A->Y negative_unate", "rise"),
+    ("sky130_fd_sc_hd__nand2_1", "B->Y negative_unate", "rise"),
 }
 
 

@@ -14,14 +14,17 @@ from ..kit import corner as find_corner
 from ..ngspice import SpiceError, fill, run_session
 from ..tech import lef, wires
 from ..tools import DECKS
-from . import driver, receiver, solver_check, stage, wire
+from . import arc_classes, driver, receiver, solver_check, stage, wire
 from .playback import BOUND_FLOOR, BOUND_SHARE
 
 DECK = DECKS / "stage_ref.sp"
 NETS = Path("tests/cases/nets.toml")
 WIRES = Path("tests/cases/wire_rc_magic.csv")
 CHECK_COMMAND = "make stage-check (kuwirecalc stage-check)"
-REPORT_COMMAND = "make stage-report (kuwirecalc stage-check --report reports/stage.md)"
+REPORT_COMMAND = "make stage-report (kuwirecalc stage-check --held-out --report reports/stage.md)"
+RESULTS = "reports/stage_errors.csv"            # under the build folder
+HISTOGRAMS = "reports"                          # under the build folder
+PICTURE = Path("reports/stage_histograms.png")  # the committed run's histograms, beside reports/stage.md
 ZERO_COMMAND = "make stage-zero-report (kuwirecalc stage-zero --report reports/stage.md)"
 GROUP = 4                   # nets in one ngspice session, which loads the models once
 SLEW_SHARE = 1 / 25         # print step over the fastest sink slew of the session
@@ -37,6 +40,7 @@ ZERO_MEDIAN = 0.25          # the zero-wire median's bound
 NET_KEYS = {"name", "driver", "pin", "input_slew", "layer", "length", "fanout"}
 OPTIONAL_KEYS = {"sense", "trunk", "branches", "width"}
 QUANTITIES = ("delay", "slew")
+SETS = ("net", "held_out")  # the tables of CI's sample and of the held-out nets
 
 
 class CheckError(Exception):
@@ -45,7 +49,29 @@ class CheckError(Exception):
 
 # the nets file
 
-def read_nets(path):
+def _tables(path, data, key):
+    """The nets of one array of tables; a name may stand once in the whole file."""
+    entries = data.get(key, [])
+    if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
+        raise CheckError(f"{path}: {key} must be an array of tables, [[{key}]]")
+    nets = []
+    for index, entry in enumerate(entries):
+        where = f"{path} [[{key}]] {index + 1}"
+        unknown, missing = set(entry) - NET_KEYS - OPTIONAL_KEYS, NET_KEYS - set(entry)
+        if unknown or missing:
+            raise CheckError(f"{where}: unknown keys {sorted(unknown)}, missing keys {sorted(missing)}")
+        try:
+            nets.append(stage.net(entry["name"], entry["driver"], entry["pin"], entry["input_slew"], entry["layer"],
+                                  entry["length"], entry["fanout"], entry.get("trunk"), entry.get("branches", ()),
+                                  entry.get("sense", ""), entry.get("width")))
+        except (stage.StageError, wire.WireError, TypeError, AttributeError) as error:
+            raise CheckError(f"{where}: {error}") from None
+    return nets
+
+
+def read_sets(path):
+    """CI's sample, the [[net]] tables, and the held-out nets, the [[held_out]] tables, of the nets file.
+    Both are read and checked whichever of them is run."""
     path = Path(path)
     if not path.is_file():
         raise CheckError(f"{path}: no such file")
@@ -53,26 +79,23 @@ def read_nets(path):
         data = tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise CheckError(f"{path}: {error}") from None
-    if set(data) != {"net"}:
-        raise CheckError(f"{path}: holds [[net]] tables only, not {sorted(set(data) - {'net'})}")
-    nets, names = [], set()
-    for index, entry in enumerate(data["net"]):
-        where = f"{path} [[net]] {index + 1}"
-        unknown, missing = set(entry) - NET_KEYS - OPTIONAL_KEYS, NET_KEYS - set(entry)
-        if unknown or missing:
-            raise CheckError(f"{where}: unknown keys {sorted(unknown)}, missing keys {sorted(missing)}")
-        if entry["name"] in names:
-            raise CheckError(f"{where}: the name {entry['name']} is used twice")
-        names.add(entry["name"])
-        try:
-            nets.append(stage.net(entry["name"], entry["driver"], entry["pin"], entry["input_slew"], entry["layer"],
-                                  entry["length"], entry["fanout"], entry.get("trunk"), entry.get("branches", ()),
-                                  entry.get("sense", ""), entry.get("width")))
-        except (stage.StageError, wire.WireError, TypeError, AttributeError) as error:
-            raise CheckError(f"{where}: {error}") from None
-    if not nets:
-        raise CheckError(f"{path}: no net")
-    return nets
+    unknown = set(data) - set(SETS)
+    if unknown or "net" not in data:
+        raise CheckError(f"{path}: holds [[net]] tables and [[held_out]] tables only, not {sorted(unknown)}")
+    sample, held_out = (_tables(path, data, key) for key in SETS)
+    names = [item.name for item in sample + held_out]
+    twice = sorted({name for name in names if names.count(name) > 1})
+    if twice:
+        raise CheckError(f"{path}: the names {', '.join(twice)} are used twice")
+    if not sample:
+        raise CheckError(f"{path}: no net in CI's sample")
+    return sample, held_out
+
+
+def read_nets(path, held_out=False):
+    """CI's sample of the nets file, followed by its held-out nets with held_out."""
+    sample, others = read_sets(path)
+    return sample + others if held_out else sample
 
 
 # the reference deck
@@ -129,6 +152,9 @@ def copy_lines(net, edge):
     slew_levels = ((marks.slew_lower_rise, marks.slew_upper_rise) if rising
                    else (marks.slew_upper_fall, marks.slew_lower_fall))
     direction = "RISE" if rising else "FALL"
+    # the driver's output, from which the wire delays are taken
+    measures.append(f".meas tran r_{tag} TRIG v(in{tag}) VAL={input_level:.6g} {'RISE' if input_rises else 'FALL'}=1 "
+                    f"TARG v({node(net['nodes'][0])}) VAL={delay_level:.6g} {direction}=1")
     for index, sink in enumerate(net["sinks"]):
         at = node(net["nodes"][sink["node"]])
         for copy in range(sink["count"]):
@@ -190,6 +216,7 @@ def reference(session, unit):
     the step is refined while it is coarser than the fastest measured slew allows."""
     names = [f"{kind}_{net['index']}{edge[0]}_{index}" for net in unit["nets"] for edge in driver.EDGES
              for index in range(len(net["sinks"])) for kind in "ds"]
+    names += [f"r_{net['index']}{edge[0]}" for net in unit["nets"] for edge in driver.EDGES]
     marks = measure.Thresholds(**unit["nets"][0]["thresholds"])
     step, stop = unit["step"], unit["stop"]
     for attempt in range(RETRIES + 1):
@@ -217,6 +244,7 @@ def reference(session, unit):
         figures.append({edge: [(found[f"d_{net['index']}{edge[0]}_{index}"],
                                 abs(found[f"s_{net['index']}{edge[0]}_{index}"]) / marks.derate)
                                for index in range(len(net["sinks"]))] for edge in driver.EDGES})
+        figures[-1]["root"] = {edge: found[f"r_{net['index']}{edge[0]}"] for edge in driver.EDGES}
     return figures
 
 
@@ -411,6 +439,28 @@ def compare(units, results):
     return errors, failures
 
 
+def wire_errors(units, results):
+    """Elmore and D2M of every sink against ngspice's wire delay, the sink's delay less the driver
+    output's in the same transient, both at the delay threshold."""
+    errors = []
+    for unit, result in zip(units, results):
+        for net, figures, estimate in zip(unit["nets"], result["points"], result["ours"]):
+            for found in estimate.get("results", ()):
+                for index, sink in enumerate(found.sinks):
+                    measured_wire = figures[found.edge][index][0] - figures["root"][found.edge]
+                    for model, value in (("elmore", sink.elmore), ("d2m", sink.d2m)):
+                        errors.append(Error(net["name"], found.cell, found.arc, found.edge, sink.sink, model,
+                                            found.status, "wire delay", float(measured_wire), float(value)))
+    return errors
+
+
+def result_rows(errors, classes, held_out):
+    """The rows of the results file, each with its set and its arc's class."""
+    return [arc_classes.Row(error.net, "held out" if error.net in held_out else "sample", error.cell, error.arc,
+                            classes[(error.cell, error.arc)], error.edge, error.sink, error.model, error.status,
+                            error.quantity, error.reference, error.value) for error in errors]
+
+
 def worst(errors):
     if not errors:
         raise CheckError("no figure to choose the worst of")
@@ -583,7 +633,59 @@ def _time_rows(units, results):
     return lines
 
 
-def report(units, results, errors, failures, wall, cores):
+CLASS_HEADING = "## Arc classes"
+
+
+def class_section(rows):
+    """The worst and median errors of each arc class beside the Thevenin and Ceff, Elmore and D2M figures."""
+    lines = [
+        CLASS_HEADING, "",
+        "Each driver arc is put in a class by its cell's function. An arc whose input pin has arcs of both senses, "
+        "as the A and B of xor2_4 and the S of mux2i_1, is non-unate. Any other arc is inverting when it is "
+        "negative_unate and buffering when it is positive_unate, so the arcs of inv_1, nand2_1, nand3_1 and "
+        "a221oi_2, the A0 and A1 of mux2i_1 and the A1_N and A2_N of o2bb2a_1 are inverting, and buf_8 and the B1 "
+        "and B2 of o2bb2a_1 are buffering.",
+        "",
+        "The figures below count every sink of the arcs that the stage publishes, on CI's sample and the held-out "
+        "nets, on both edges. The published and the Thevenin and Ceff figures are each sink's delay from the "
+        "input's threshold and its slew, against the transistor-level stage. Elmore and D2M give the wire's "
+        "own delay from the driver's output to the sink, with the Liberty pin capacitances on the wire and an "
+        "ideal source, and they are compared with ngspice's wire delay, which is the sink's delay less the "
+        "driver output's in the same transient, both at the delay threshold. A wire delay that ngspice puts "
+        f"under {BOUND_FLOOR * 1e12:g} ps is not counted, because its relative error says nothing. The median is "
+        f"that of the size of the relative error. The table was made by `{REPORT_COMMAND}` with the rest of this "
+        "report.",
+        "",
+        "| class | figure | sinks | median error | worst error | share of bound | where |",
+        "|---|---|---|---|---|---|---|"]
+    for name, model, quantity, count, middle, bad in arc_classes.class_figures(rows):
+        lines.append(f"| {name} | {arc_classes.NAMES[model]} {quantity} | {count} | {middle * 100:.2f}% | "
+                     f"{bad.relative * 100:+.2f}% ({(bad.value - bad.reference) * 1e12:+.2f} ps) | "
+                     f"{bad.share():.2f} | {bad.where} |")
+    lines += [
+        "",
+        f"The same run writes its errors to `build/{RESULTS}` and draws the histograms of each class from them "
+        f"into `build/{HISTOGRAMS}/stage_<class>.png`, one panel for the delays and one for the slews, with the "
+        f"published and the Thevenin and Ceff errors in each. Errors past {arc_classes.SPAN:g}% are counted in "
+        "the outer bins, and the dotted lines mark 5%. The histograms of the run of this report follow.",
+        "",
+        f"![Errors by arc class]({PICTURE.name})",
+        ""]
+    return lines
+
+
+def _by_set(chosen, missed, held_out):
+    """The published figures within the bound on CI's sample and on the held-out nets, when both were run."""
+    unseen = [error for error in chosen if error.net in held_out]
+    if not unseen:
+        return ""
+    missed_unseen = sum(1 for error in missed if error.net in held_out)
+    return (f"On CI's sample {len(chosen) - len(unseen) - len(missed) + missed_unseen} of "
+            f"{len(chosen) - len(unseen)} lie within it, and on the held-out nets {len(unseen) - missed_unseen} "
+            f"of {len(unseen)}. ")
+
+
+def report(units, results, errors, failures, wall, cores, rows=None, held_out=frozenset()):
     """reports/stage.md from one run of the whole set."""
     chosen = gated(errors)
     missed = misses(errors)
@@ -591,11 +693,14 @@ def report(units, results, errors, failures, wall, cores):
     thevenin = [error for error in errors if error.model == "thevenin"]
     ours, spice = seconds(results)
     nets = sum(len(unit["nets"]) for unit in units)
+    unseen = sum(1 for unit in units for net in unit["nets"] if net["name"] in held_out)
+    sets = (f"the {nets} nets" if not unseen else
+            f"the {nets - unseen} nets of CI's sample and the {unseen} held-out nets")
     lines = [
         "# Stage",
         "",
         f"This report was generated by `{REPORT_COMMAND}` at {units[0]['corner']} on {cores} cores in {wall:.0f} s, "
-        f"on the {nets} nets of `{NETS}`.",
+        f"on {sets} of `{NETS}`.",
         "",
         "## Design",
         "",
@@ -617,7 +722,7 @@ def report(units, results, errors, failures, wall, cores):
         "## Check",
         "",
         f"{len(chosen) - len(missed)} of {len(chosen)} published sink figures lie within the bound, and "
-        f"{len(failures)} nets could not be estimated. The arcs that the stage does not publish, whose current "
+        f"{len(failures)} nets could not be estimated. {_by_set(chosen, missed, held_out)}The arcs that the stage does not publish, whose current "
         "source is withheld or whose stage was left out after it missed this check, are measured as well "
         f"({len(held)} figures, {sum(1 for error in held if not error.within)} outside the bound) and are not "
         f"gated. The Thevenin and Ceff figures keep {sum(1 for error in thevenin if error.within)} of "
@@ -631,6 +736,7 @@ def report(units, results, errors, failures, wall, cores):
         "",
         *_net_rows(units, errors, failures),
         "",
+        *(class_section(rows) if rows else []),
         "## Cost",
         "",
         f"Our stages took {ours:.1f} CPU s over every net and both edges, and the ngspice sessions {spice:.1f} CPU s, "
