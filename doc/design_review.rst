@@ -1,7 +1,7 @@
 Design review record
 ====================
 
-This record keeps each finding of the design review of the architecture with its fix and the test or run that covers it, and each case of the second review of the plan with its outcome. The characterisation of the eight cells at tt_025C_1v80 on the kit's plain netlists and on our Magic extraction of the kit's layout, the comparison of the extracted devices with the plain netlist, the Liberty writer, Yosys's mapping onto each library, sign-off of both libraries with ``signoff run``, the planted buf_8 netlist and xor2_4 driver faults, the layer RC reader ``lef.py``, Magic's reference wires, the transient solver with the Elmore, D2M and pi model figures, the Thevenin driver and the current-source driver with their playback in ngspice, the two effective-capacitance loops, the receiver model of every input pin with its check against real receiver cells, and the stage calculator with its check against transistor-level stages are built. A finding or case whose part is not built names the row of ``signoff/pending`` that stands for it until the part and its test exist.
+This record keeps each finding of the design review of the architecture with its fix and the test or run that covers it, and each case of the second review of the plan with its outcome. The characterisation of the eight cells at tt_025C_1v80 on the kit's plain netlists and on our Magic extraction of the kit's layout, the comparison of the extracted devices with the plain netlist, the Liberty writer, Yosys's mapping onto each library, sign-off of both libraries with ``signoff run``, the planted buf_8 netlist and xor2_4 driver faults, the layer RC reader ``lef.py``, Magic's reference wires, the transient solver with the Elmore, D2M and pi model figures, the Thevenin driver and the current-source driver with their playback in ngspice, the two effective-capacitance loops, the receiver model of every input pin with its check against real receiver cells, the stage calculator with its check against transistor-level stages on CI's sample and on held-out nets driven by every arc of the eight cells, and the three layer RC faults are built. A finding or case whose part is not built names the row of ``signoff/pending`` that stands for it until the part and its test exist.
 
 Findings of the design review
 -----------------------------
@@ -21,7 +21,7 @@ Findings of the design review
      - The reference wire was built from the same ``lef.py`` figures, so dropping the edge capacitance took 20 um of met1 from 1.69 fF to 0.07 fF in the estimate and in the reference alike. nand3_1 into one pin moved about 15% on both sides.
      - high
      - Reference wires come from Magic's extraction of drawn wires, committed per micrometre in ``tests/cases/wire_rc_magic.csv``. No reference deck reads ``lef.py``.
-     - ``make wires`` writes ``tests/cases/wire_rc_magic.csv`` from Magic and OpenROAD, and a test checks that ``kuwirecalc.tech.wires`` never imports ``lef.py``. The three ``[[fault]]`` entries, each failing a named short narrow or long wire net of the stage accuracy check, are pending as ``plan:fault:edge_capacitance``, ``plan:fault:pf_as_ff`` and ``plan:fault:li1_on_met1``.
+     - ``make wires`` writes ``tests/cases/wire_rc_magic.csv`` from Magic and OpenROAD, and a test checks that ``kuwirecalc.tech.wires`` never imports ``lef.py``. The three layer RC ``[[fault]]`` entries of ``hd_plain.toml`` each run ``make stage-check`` on one net of CI's sample whose wire shows the fault, n44 (22 um of li1), n37 (1005 um of met3) and n33 (350 um of met1), and must name that net's miss.
    * - 2
      - The buf_8 netlist fault cannot fail in the extracted configuration.
      - ``hd_extracted.toml`` simulates the netlist that the patched ``netlists.py`` wrote, so the Liberty and the new simulation agree.
@@ -45,7 +45,7 @@ Findings of the design review
      - Matching at 80% of VDD on a falling buf_8 output gives a Ceff of 14.9 to 26.8 fF instead of about 42 fF, and two of three fits take more than 30 iterations.
      - medium
      - The match point is the end of the slew window taken as a share of the swing, for both edges.
-     - ``tests/test_ceff.py`` runs both loops on a falling edge whose tables are the rising edge's and gets the same Ceff, and holds each loop's result to the fixed point of a second integration. The stage check (``make stage-check``) holds fall arcs of the 48 nets of ``tests/cases/nets.toml`` to transistor-level stages.
+     - ``tests/test_ceff.py`` runs both loops on a falling edge whose tables are the rising edge's and gets the same Ceff, and holds each loop's result to the fixed point of a second integration. The stage check holds the falling edges to transistor-level stages, on the 48 nets of CI's sample in ``tests/cases/nets.toml`` (``make stage-check``) and on its held-out nets, which every arc of the eight cells drives (``make stage``).
    * - 6
      - Full-swing pin capacitance puts the stage 13.6% off with a perfect driver.
      - nand3_1 driving 0.85 fF of wire and four nand3_1 inputs takes 103.3 ps in ngspice, 117.4 ps with a lumped 9.07 fF of Liberty pin capacitance and 104.1 ps with the effective capacitance up to 50%.
@@ -100,7 +100,7 @@ Findings of the design review
      - With the whole wire solved exactly the Thevenin driver kept 88 of 88 far delays but 69 of 88 far slews, up to 12.4% off on buf_8 met1 2000 um falls.
      - high
      - The published figures come from a current-source driver, and the Thevenin and Ceff figures are reported beside them.
-     - ``reports/driver.md`` sets the Thevenin driver's far-end errors on three resistive pi loads beside the current source's on the same loads and slews (``make driver-report``). The stage check on the nets of ``tests/cases/nets.toml`` (``make stage-check``, ``reports/stage.md``) gives the Thevenin and Ceff errors beside the published ones.
+     - ``reports/driver.md`` sets the Thevenin driver's far-end errors on three resistive pi loads beside the current source's on the same loads and slews (``make driver-report``). The stage check on the nets of ``tests/cases/nets.toml`` (``make stage-report``, ``reports/stage.md``) gives the Thevenin and Ceff errors beside the published ones, and the worst and median errors of each arc class beside those of Elmore and D2M on the wire's own delay.
    * - 15
      - One Ceff cannot serve delay and slew.
      - On resistive wires the Ceff matched at the end of the slew window is 1.05 to 1.85 times the one matched at 50%.

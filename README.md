@@ -294,16 +294,25 @@ b=150um@100um --fanout nand3_1:A*2@a inv_1:A@b`.
 
 ### Stage check
 
-The stage is held to transistor-level stages in ngspice on the 48 nets of `tests/cases/nets.toml`,
-which `tests/cases/make_nets.py` draws from a fixed seed. Sixteen nets are driven by each of nand3_1,
-xor2_4 and buf_8, at lengths, fanouts and input slews that no grid point used, on li1, met1, met2 and
-met3, and each driver has zero-length nets, nets that its receivers dominate, lines and trees with
-unequal branches. The reference deck (`decks/stage_ref.sp`) includes the kit's SPICE file for the
-driver and the real receivers, loads each receiver's output as the receiver runs did, and builds the
-same sections from Magic's reference wires in `tests/cases/wire_rc_magic.csv`, never from `lef.py`.
-It measures with `.meas` at a print step of a 25th of the deck's fastest sink slew and no less than
-0.5 ps. Every sink's delay and slew must lie within 5% or 2 ps of it. An arc that misses is left out of the published figures and listed on
-`signoff/pending` with its measured error, and the check still measures it without gating it.
+The stage is held to transistor-level stages in ngspice on the nets of `tests/cases/nets.toml`, which
+`tests/cases/make_nets.py` draws in two sets, each from its own fixed seed. CI's sample, the 48
+`[[net]]` tables, comes first and never changes when the other set grows. Sixteen of its nets are
+driven by each of nand3_1, xor2_4 and buf_8, at lengths, fanouts and input slews that no grid point
+used, on li1, met1, met2 and met3, and each driver has zero-length nets, nets that its receivers
+dominate, lines and trees with unequal branches. The held-out nets, the 168 `[[held_out]]` tables, are
+driven by every arc of all eight cells, seven nets to an arc: a zero-length net, a net that 8 to 16
+receiver pins dominate, a line of li1 up to 200 um, a line of metal from 200 um to 2000 um, a line on
+any layer and two trees with unequal branches, with 1 to 16 receiver pins and an input slew between
+two points of the driver's slew grid. The reader refuses any other table, a name used twice and a
+`held_out` that is not an array of tables.
+
+The reference deck (`decks/stage_ref.sp`) includes the kit's SPICE file for the driver and the real
+receivers, loads each receiver's output as the receiver runs did, and builds the same sections from
+Magic's reference wires in `tests/cases/wire_rc_magic.csv`, never from `lef.py`. It measures with
+`.meas` at a print step of a 25th of the deck's fastest sink slew and no less than 0.5 ps, at every
+sink and at the driver's output. Every sink's delay and slew must lie within 5% or 2 ps of it. An arc
+that misses on either set is left out of the published figures and listed on `signoff/pending` with
+its measured error, and the check still measures it without gating it.
 
 The zero-wire check drives a lumped load at every input slew and load of the kit's own tables by the
 current source of every arc of the same three drivers, and the median delay error against the kit
@@ -312,25 +321,36 @@ must be at most 25%.
 | command | does |
 |---|---|
 | `make estimate` | the stage on the default net of `kuwirecalc stage` |
-| `make stage-check` | runs the 48 nets and fails on a miss of a published arc; `NET="n33 n44"` runs those nets alone |
-| `make stage-report` | runs the 48 nets and writes `reports/stage.md` |
+| `make stage-check` | runs CI's sample and fails on a miss of a published arc; `NET="n33 n44"` runs those nets alone, from either set |
+| `make stage` | runs both sets, fails on a miss of a published arc, and writes the errors and histograms of each arc class under `build/reports/` |
+| `make stage-report` | does the same and writes `reports/stage.md` with `reports/stage_histograms.png` |
 | `make stage-zero` | runs the zero-wire check and fails on a median over its bound |
 | `make stage-zero-report` | runs the zero-wire check and adds its section to `reports/stage.md` |
 
 `reports/stage.md` holds the check's table, the worst figure of each driver arc, the Thevenin and
-Ceff errors beside the published ones, the cost of our stages beside the ngspice run of the same nets,
-and the zero-wire medians. One arc and edge is left out so far, nand3_1 B->Y's falling edge, whose
-slew on the net n10 (15 receiver pins on 4 um of met1) missed, and it stands on `signoff/pending`.
+Ceff errors beside the published ones, the worst and median errors of each arc class beside those of
+Elmore and D2M on the wire's own delay, the histograms of each class (`reports/stage_histograms.png`),
+the cost of our stages beside the ngspice run of the same nets, and the zero-wire medians. An arc is
+non-unate when its pin has arcs of both senses, and is otherwise inverting or buffering by its sense.
 
-The two gates cost the following in the runs that wrote `reports/stage.md`, on five cores while other
-work ran on the machine's other three, with every driver's and receiver's tables already under
-`build/`. A fresh build first characterises the drivers and receivers that it lacks. Their cost in
-CI, on two cores, is in the CI table below.
+Eight arcs and edges are left out so far, each because its slew missed on one or two nets, and each
+stands on `signoff/pending`. They are nand3_1 B->Y fall (n10), a221oi_2 A2->Y fall (n78 and n80),
+mux2i_1 A1->Y fall (n118) and S->Y positive_unate fall (n119), xor2_4 A->X negative_unate fall (n171)
+and B->X positive_unate fall (n180), inv_1 A->Y rise (n200) and nand2_1 B->Y rise (n211). The
+held-out net n110, mux2i_1 into 1304 um of met1 with ten receiver pins, cannot be estimated, because
+the slew at one of its mux2i_1 receivers, 4834 ps, lies past the 4444 ps of that pin's receiver
+tables. It stays in the set, `make stage` fails on it, and it stands on `signoff/pending` as well.
 
-| command | wall (s) | our stages (CPU s) | ngspice (CPU s) |
-|---|---|---|---|
-| `make stage-check` | 156 | 68.0 | 523.8 |
-| `make stage-zero` | 46 | 85 | none |
+The checks cost the following in the runs that wrote `reports/stage.md` and in one run of
+`make stage-check` on the same build, with every driver's and receiver's tables already under
+`build/` and other work on the machine's other cores. A fresh build first characterises the drivers
+and receivers that it lacks. Their cost in CI, on two cores, is in the CI table below.
+
+| command | cores | wall (s) | our stages (CPU s) | ngspice (CPU s) |
+|---|---|---|---|---|
+| `make stage-check` | 3 | 291 | 67.7 | 653.9 |
+| `make stage-report` | 3 | 1513 | 321.7 | 2820.0 |
+| `make stage-zero` | 5 | 46 | 85 | none |
 
 ## Tools
 
