@@ -1,7 +1,7 @@
 import pytest
 
 from conftest import CASES
-from kuwirecalc.stage import paths
+from kuwirecalc.stage import driver, paths, stage
 
 PS = 1e-12
 SAMPLE_DRIVERS = {"nand3_1", "xor2_4", "buf_8"}
@@ -111,7 +111,9 @@ class Context:
         self.library = Library(arcs)
 
 
-def test_an_edge_through_a_withheld_or_left_out_arc_is_not_computed_and_names_every_arc(tmp_path):
+def test_an_edge_through_a_withheld_or_left_out_arc_is_not_computed_and_names_every_arc(tmp_path, monkeypatch):
+    monkeypatch.setattr(driver, "WITHHELD", {("sky130_fd_sc_hd__inv_1", "A->Y negative_unate", "fall")})
+    monkeypatch.setattr(stage, "LEFT_OUT", {("sky130_fd_sc_hd__nand3_1", "B->Y negative_unate", "fall")})
     text = ('[[path]]\nname = "p1"\ninput_slew = "50ps"\nend = "nand2_1:A"\n'
             + STAGE.replace('"nand3_1"', '"inv_1"') + STAGE.replace('"A"', '"B"') + STAGE * 2)
     (tmp_path / "paths.toml").write_text(text)
