@@ -722,7 +722,7 @@ def report(units, results, errors, failures, wall, cores, rows=None, held_out=fr
         "## Check",
         "",
         f"{len(chosen) - len(missed)} of {len(chosen)} published sink figures lie within the bound, and "
-        f"{len(failures)} nets could not be estimated. {_by_set(chosen, missed, held_out)}The arcs that the stage does not publish, whose current "
+        f"{len(failures)} {'net' if len(failures) == 1 else 'nets'} could not be estimated. {_by_set(chosen, missed, held_out)}The arcs that the stage does not publish, whose current "
         "source is withheld or whose stage was left out after it missed this check, are measured as well "
         f"({len(held)} figures, {sum(1 for error in held if not error.within)} outside the bound) and are not "
         f"gated. The Thevenin and Ceff figures keep {sum(1 for error in thevenin if error.within)} of "

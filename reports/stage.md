@@ -10,7 +10,7 @@ The reference of each net is a transistor-level stage in ngspice (`decks/stage_r
 
 ## Check
 
-2878 of 2878 published sink figures lie within the bound, and 1 nets could not be estimated. On CI's sample 660 of 660 lie within it, and on the held-out nets 2218 of 2218. The arcs that the stage does not publish, whose current source is withheld or whose stage was left out after it missed this check, are measured as well (842 figures, 58 outside the bound) and are not gated. The Thevenin and Ceff figures keep 1947 of 3720 within the bound, reported and not gated. The worst figure of each driver arc and edge follows, with the Thevenin and Ceff worst on the same sinks and its share of the bound in brackets.
+2878 of 2878 published sink figures lie within the bound, and 1 net could not be estimated. On CI's sample 660 of 660 lie within it, and on the held-out nets 2218 of 2218. The arcs that the stage does not publish, whose current source is withheld or whose stage was left out after it missed this check, are measured as well (842 figures, 58 outside the bound) and are not gated. The Thevenin and Ceff figures keep 1947 of 3720 within the bound, reported and not gated. The worst figure of each driver arc and edge follows, with the Thevenin and Ceff worst on the same sinks and its share of the bound in brackets.
 
 | driver | arc | edge | sinks | published worst | share of bound | where | Thevenin and Ceff worst |
 |---|---|---|---|---|---|---|---|
