@@ -437,32 +437,34 @@ it (`NET=n44`), and the solver and threshold faults run the tests that pin them.
 `.ci/run` installs the Debian packages that it uses where they are missing, runs the steps below in
 order, prints the pending list and fails if a row of it is an accuracy check. At its end it prints
 each step's wall time and the CPU time of the step's processes. The figures below are from a run on a
-clean clone pinned to two cores (`taskset -c 0,1`) while other work ran on the machine's other six.
+clean clone pinned to two cores (`taskset -c 0,1`) while the machine's other six cores were mostly idle.
 
-The run was of commit cbac8b1, and it passed in 26.9 minutes.
+The run was of commit 290a2e1, and it passed in 25.1 minutes.
 
 | step | command | wall (min) | CPU (s) |
 |---|---|---|---|
-| venv and tests | `make test` | 2.5 | 248.2 |
-| assemble and mapping | `make assemble map` | 0.1 | 3.7 |
-| Thevenin playback of the sample | `make playback CELLS="nand3_1 xor2_4"` | 1.2 | 130.3 |
-| fixed sample afresh | `make -j2 rebuilt` | 9.9 | 1083.4 |
-| current-source playback of the sample | `make playback-current CELLS="nand3_1 xor2_4"` | 1.8 | 201.7 |
-| nonlinear solver check | `make solver-nonlinear` | 0.3 | 31.5 |
-| receiver sample | `make receivers-sample` | 1.2 | 129.7 |
-| stage check | `make stage-check` | 4.4 | 471.2 |
-| zero-wire stage | `make stage-zero` | 0.8 | 88.2 |
-| extracted netlists | `make netlists KIND=extracted` | 0.1 | 3.3 |
-| sign-off of the plain library, with its six faults | `signoff run signoff/hd_plain.toml` | 4.6 | 445.4 |
-| sign-off of the extracted library | `signoff run signoff/hd_extracted.toml` | 0.2 | 16.6 |
-| whole run | `.ci/run` | 26.9 | 2853.3 |
+| venv and tests | `make test` | 2.1 | 210.3 |
+| assemble and mapping | `make assemble map` | 0.0 | 2.9 |
+| Thevenin playback of the sample | `make playback CELLS="nand3_1 xor2_4"` | 1.0 | 106.6 |
+| fixed sample afresh | `make -j2 rebuilt` | 7.6 | 832.3 |
+| current-source playback of the sample | `make playback-current CELLS="nand3_1 xor2_4"` | 2.5 | 282.1 |
+| nonlinear solver check | `make solver-nonlinear` | 0.2 | 23.3 |
+| receiver sample | `make receivers-sample` | 1.1 | 125.5 |
+| stage check | `make stage-check` | 4.4 | 487.0 |
+| OpenSTA peer | `make peers-check` | 0.7 | 81.4 |
+| timed paths of the sample | `make paths-sample` | 0.7 | 77.7 |
+| zero-wire stage | `make stage-zero` | 0.4 | 45.1 |
+| wire-load models | `make wireload-check` | 0.2 | 10.3 |
+| extracted netlists | `make netlists KIND=extracted` | 0.0 | 3.1 |
+| sign-off of the plain library, with its nine faults | `signoff run signoff/hd_plain.toml` | 4.0 | 444.4 |
+| sign-off of the extracted library | `signoff run signoff/hd_extracted.toml` | 0.1 | 13.6 |
+| whole run | `.ci/run` | 25.1 | 2745.6 |
 
 The stage check's time includes the receiver runs of the five cells that the rebuilt sample lacks.
-The same steps took 47.6 minutes at commit 249289f. Four changes made the difference. The plain
-kind keeps its edges at a 50th of the output slew and not a hundredth, the receiver runs take one
-edge a transient at a 50th of its time, the stage check's references step at a 25th of the sink
-slews that the tables expect, and playback runs a unit per input pin. The three layer-RC faults
-joined the plain sign-off after this run, each with a stage check of one net.
+The same run took 47.6 minutes at commit 249289f, with fewer steps and four faults. Four changes made
+the difference. The plain kind keeps its edges at a 50th of the output slew and not a hundredth, the
+receiver runs take one edge a transient at a 50th of its time, the stage check's references step at
+a 25th of the sink slews that the tables expect, and playback runs a unit per input pin.
 
 ## Layout
 
