@@ -6,7 +6,7 @@ import statistics
 from dataclasses import dataclass
 from pathlib import Path
 
-from .playback import BOUND_FLOOR, BOUND_SHARE
+from .playback import BOUND_FLOOR, BOUND_SHARE, Bounded
 
 CLASSES = ("inverting", "buffering", "non-unate")
 MODELS = ("published", "thevenin", "elmore", "d2m")
@@ -42,7 +42,7 @@ def arc_class(arc, arcs):
 
 
 @dataclass(frozen=True)
-class Row:
+class Row(Bounded):
     net: str
     set: str
     cell: str
@@ -55,13 +55,6 @@ class Row:
     quantity: str
     reference: float        # s
     value: float            # s
-
-    @property
-    def relative(self):
-        return (self.value - self.reference) / self.reference
-
-    def share(self):
-        return abs(self.value - self.reference) / max(BOUND_SHARE * abs(self.reference), BOUND_FLOOR)
 
     @property
     def where(self):

@@ -294,6 +294,23 @@ def run(unit):
 
 # comparison
 
+class Bounded:
+    """A figure held to the specification's bound against its reference: its value and reference in
+    seconds, as the dataclasses that take this in give them."""
+
+    @property
+    def relative(self):
+        return (self.value - self.reference) / self.reference
+
+    def share(self, fraction=BOUND_SHARE):
+        """The error as a share of fraction of the reference or the floor, whichever is larger."""
+        return abs(self.value - self.reference) / max(fraction * abs(self.reference), BOUND_FLOOR)
+
+    @property
+    def within(self):
+        return self.share() <= 1.0
+
+
 @dataclass(frozen=True)
 class Point:
     """Where a figure was played back: cell, arc, output edge, load kind and label, input slew and load."""
@@ -311,23 +328,11 @@ class Point:
 
 
 @dataclass(frozen=True)
-class Error(Point):
+class Error(Point, Bounded):
     quantity: str
     node: str
     reference: float
     value: float
-
-    @property
-    def relative(self):
-        return (self.value - self.reference) / self.reference
-
-    def share(self, fraction=BOUND_SHARE):
-        """The error as a share of fraction of the reference or the floor, whichever is larger."""
-        return abs(self.value - self.reference) / max(fraction * abs(self.reference), BOUND_FLOOR)
-
-    @property
-    def within(self):
-        return self.share() <= 1.0
 
     @property
     def where(self):

@@ -14,7 +14,7 @@ from ..ngspice import SpiceError, fill, run_session
 from ..tech import wires
 from ..tools import DECKS, cores_text
 from . import receiver, wire
-from .playback import BOUND_FLOOR, BOUND_SHARE
+from .playback import BOUND_FLOOR, BOUND_SHARE, Bounded
 
 DECK = DECKS / "receiver_net.sp"
 NETS = Path("tests/cases/receiver_nets.toml")
@@ -398,7 +398,7 @@ def elmore(sections, far):
 # comparison
 
 @dataclass(frozen=True)
-class Error:
+class Error(Bounded):
     net: str
     cell: str
     pin: str
@@ -408,18 +408,6 @@ class Error:
     quantity: str
     reference: float
     value: float
-
-    @property
-    def relative(self):
-        return (self.value - self.reference) / self.reference
-
-    def share(self):
-        """The error as a share of the bound: 5% of the reference or 2 ps, whichever is larger."""
-        return abs(self.value - self.reference) / max(BOUND_SHARE * abs(self.reference), BOUND_FLOOR)
-
-    @property
-    def within(self):
-        return self.share() <= 1.0
 
 
 def compare(units, results):

@@ -15,7 +15,7 @@ from ..ngspice import SpiceError, fill, run_session
 from ..tech import lef, wires
 from ..tools import DECKS, cores_text
 from . import arc_classes, driver, receiver, solver_check, stage, wire
-from .playback import BOUND_FLOOR, BOUND_SHARE
+from .playback import BOUND_FLOOR, BOUND_SHARE, Bounded
 
 DECK = DECKS / "stage_ref.sp"
 NETS = Path("tests/cases/nets.toml")
@@ -385,7 +385,7 @@ def chosen_nets(nets, names):
 # comparison
 
 @dataclass(frozen=True)
-class Error:
+class Error(Bounded):
     net: str
     cell: str
     arc: str
@@ -396,18 +396,6 @@ class Error:
     quantity: str
     reference: float
     value: float
-
-    @property
-    def relative(self):
-        return (self.value - self.reference) / self.reference
-
-    def share(self):
-        """The error as a share of the bound: 5% of the reference or 2 ps, whichever is larger."""
-        return abs(self.value - self.reference) / max(BOUND_SHARE * abs(self.reference), BOUND_FLOOR)
-
-    @property
-    def within(self):
-        return self.share() <= 1.0
 
     @property
     def where(self):
